@@ -1,0 +1,31 @@
+# cinlna-sg13: build and test entry points.
+#   make          netlists, logic, every bench at tt, results table and plots in docs/
+#   make test     known-answer tests, then the sign-off run at every corner with mismatch
+SHELL := /bin/bash
+CELLS   := lna_cg lna_nc lna_bias lna_det lna_mux
+XSCHEMRC := xschem/xschemrc
+NETLISTS := $(CELLS:%=build/%.spice)
+PY      := python3
+XHOME   := build/xhome
+
+.PHONY: all netlist rtl test clean
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem wants a HOME with a .xschem folder; one of our own keeps runs apart from the user's.
+build/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
+	@mkdir -p build $(XHOME)/.xschem
+	HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o build $< >build/$*.xschem.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/$*.xschem.log; exit 1; }
+
+# lna_ctrl compiled for Icarus: the .vvp that benches load through XSPICE d_cosim (simulation="ivlng").
+rtl: build/rtl/lna_ctrl.vvp
+
+build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s lna_ctrl -o $@ $<
+
+clean:
+	rm -rf build

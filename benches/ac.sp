@@ -1,0 +1,30 @@
+cinlna-sg13 ac: S11 and voltage gain from the pad into the mixer load, 1-8 GHz
+* Figures (measure.py ac): s11_max_db, gain_min_db, gain_4g_db and friends over 2.4-5 GHz;
+* op voltages of rfin, d, xa, out and M1's current, as stab prints them (F2).
+.include benches/dut.spice
+vs src 0 dc 0 ac 1
+rs src s1 50
+* DC block: the source carries no DC, so the operating point is stab's (F2)
+cb s1 rfin 1
+* test mode off
+vden den 0 0
+vs0 sel0 0 0
+vs1 sel1 0 0
+vs2 sel2 0 0
+vs3 sel3 0 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let op_rfin = v(rfin)
+let op_d = v(xlna.d)
+let op_xa = v(xlna.xcore.xnc.xa)
+let op_out = v(out)
+let op_i_m1_ma = 1e3*i(l.xlna.xls.l1)
+let op_i_vdd_ma = -1e3*i(vdd)
+print op_rfin op_d op_xa op_out op_i_m1_ma op_i_vdd_ma
+ac lin 141 1e9 8e9
+wrdata ac.dat v(rfin) v(out)
+.endc
+.end

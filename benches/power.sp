@@ -1,0 +1,19 @@
+cinlna-sg13 power: supply power at test mode off, reference current included, from a transient
+* kit-and-tools.md: a failed operating point silently turns into a transient one, so the idle
+* current is read from a transient after settling, not from .op. iref is drawn from vdd (dut.spice).
+.include benches/dut.spice
+rs rfin 0 50
+vden den 0 0
+vs0 sel0 0 0
+vs1 sel1 0 0
+vs2 sel2 0 0
+vs3 sel3 0 0
+.control
+set num_threads=1
+tran 1n 2u
+meas tran i_avg avg i(vdd) from=1.5u to=2u
+meas tran v_avg avg v(vdd) from=1.5u to=2u
+let power_mw = -i_avg*v_avg*1e3
+print power_mw
+.endc
+.end

@@ -1,0 +1,14 @@
+* lna_top: cinlna-sg13, the whole LNA (architecture.md, Block diagram, Cells and ports).
+* rfin: the pad (50 ohm source and 100 fF of pad and ESD are the bench's); rfout: to the mixer.
+* tp: the test pin (lna_mux); iref: 50 uA from the bench; det_en, s0..s3: from lna_ctrl.
+.subckt lna_top rfin rfout tp iref det_en s0 s1 s2 s3 vdd vss
+xcore rfin d rfout lx vbcg vbn vbnc vbpc vbc vdd vss lna_core
+* Ls 4 nH (Q 8, R 11 ohm): resonates the ~0.5 pF at rfin near 3.5 GHz, DC path of M1's current.
+xls rfin vss ind_q l=4n q=8
+* LL 3 nH (Q 6, R 11 ohm): shunt peaking of RL against the ~0.3 pF at out.
+xll vdd lx ind_q l=3n q=6
+xbias iref vbcg vbn vbnc vbpc vbc vbd det_en vdd vss lna_bias
+xdin rfin vbd din vdd vss lna_det
+xdout rfout vbd dout vdd vss lna_det
+xmux din dout vbcg vbn s0 s1 s2 s3 tp vdd vss lna_mux
+.ends lna_top

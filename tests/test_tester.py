@@ -1,0 +1,251 @@
+"""Known-answer tests of python/cinlna/tester.py: detector readings to gain in both level
+orders, refusal of non-monotonic readings, the test-mode procedure end to end on synthetic
+run folders with an analytic answer (gains, differences, settling figure), and refusal of
+missing or garbled tables."""
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import CASES, TESTER, assert_refused, figures, run_cli
+from cinlna import tester
+
+# --- 3. detector readings to gain ----------------------------------------------------------
+
+DIN = {-44.0: 0.300, -34.0: 0.302}   # V: a 2 mV rise
+DOUT = {-44.0: 0.400, -34.0: 0.460}  # V: a 60 mV rise
+# By hand: 10 log10(0.060 / 0.002) = 10 log10(30) = 14.771212547 dB.
+HAND_DB = 14.771212547
+
+
+def test_gain_both_orders_equal_hand_value():
+    high_first_in = {-34.0: 0.302, -44.0: 0.300}
+    high_first_out = [(-34.0, 0.460), (-44.0, 0.400)]
+    assert tester.gain_db(DIN, DOUT) == pytest.approx(HAND_DB, abs=1e-9)
+    assert tester.gain_db(high_first_in, high_first_out) == pytest.approx(HAND_DB, abs=1e-9)
+    assert tester.gain_db(high_first_in, DOUT) == tester.gain_db(DIN, high_first_out)
+
+
+@pytest.mark.parametrize("din, dout", [
+    ({-44.0: 0.302, -34.0: 0.300}, DOUT),            # din falls with level
+    (DIN, {-44.0: 0.460, -34.0: 0.400}),             # dout falls with level
+    ({-44.0: 0.300, -34.0: 0.300}, DOUT),            # din does not move
+    (DIN, {-44.0: 0.400, -30.0: 0.460}),             # levels differ between din and dout
+    ({-44.0: 0.300}, {-44.0: 0.400}),                # one level only
+    ({-44.0: 0.300, -34.0: float("nan")}, DOUT),     # not a number
+    ({-44.0: 0.300, -34.0: "0.302"}, DOUT),          # garbled reading
+])
+def test_non_monotonic_or_garbled_readings_refused(din, dout):
+    with pytest.raises(tester.ReadingError):
+        tester.gain_db(din, dout)
+
+
+def test_window_mean_is_time_weighted():
+    # A ramp v = t on a grid dense in its first half: the time-weighted mean over [0, 10]
+    # is 5 exactly; a plain mean of the samples would sit near 3.75.
+    t = np.concatenate([np.linspace(0, 5, 501), np.linspace(5.5, 10, 10)])
+    assert tester.window_mean(t, t.copy(), 0.0, 10.0) == pytest.approx(5.0, abs=1e-12)
+    assert np.mean(t) < 4.0
+    assert tester.window_mean(t, t.copy(), 2.25, 7.75) == pytest.approx(5.0, abs=1e-12)
+
+
+# --- synthetic run folders with a known answer ------------------------------------------------
+
+SEG_NS = 200.0   # each reading's setting lasts 200 ns; read at its end
+W_NS = 20.0
+READS_NS = [SEG_NS * (k + 1) for k in range(4)]
+FREQS = {"2g4": 2.4e9, "4g": 4e9}
+
+
+def ac_gain_db(f):
+    # A made-up LNA: 15.2 dB at 4 GHz falling 0.3 dB a GHz (linear in f, so interpolation is exact).
+    return 15.2 - 0.3 * (f / 1e9 - 4.0)
+
+
+def write_ac(path):
+    f = np.linspace(1e9, 8e9, 71)
+    vin = (0.45 - 0.12j) * np.ones_like(f)
+    vout = vin * 10 ** (ac_gain_db(f) / 20) * np.exp(-1j * 2 * np.pi * f * 60e-12)
+    with open(path, "w") as fh:
+        fh.write(" frequency       v(rfin)         v(rfin)         v(out)          v(out)         \n")
+        for i in range(len(f)):
+            fh.write(f" {f[i]:.8e} {vin[i].real: .8e} {vin[i].imag: .8e} "
+                     f"{vout[i].real: .8e} {vout[i].imag: .8e} \n")
+
+
+def tp_case(levels_v, v_before, tau_ns, seed):
+    """v(tp) through four settings: each settles exponentially (tau) from the last level.
+
+    Returns (time s, v) on a non-uniform grid and the analytic readings and settling figures.
+    """
+    rng = np.random.default_rng(seed)
+    # Steps of 0.05, 0.1 or 0.2 ns at random, counted in 0.05 ns units so that no two
+    # points print alike; a point at each change of setting, as a transient has at a
+    # source's breakpoint (the next setting starts there with a steep slope).
+    unit, seg_units = 0.05, int(round(SEG_NS / 0.05))
+    steps = rng.choice([1, 2, 4], size=4 * seg_units)
+    units = np.concatenate([[0], np.cumsum(steps)])
+    units = np.union1d(units[units < 4 * seg_units], seg_units * np.arange(5))
+    t_ns = units * unit
+    v = np.empty_like(t_ns)
+    prev = v_before
+    readings, settle = [], []
+    for k, level in enumerate(levels_v):
+        start = k * SEG_NS
+        seg = (t_ns >= start) & (t_ns <= start + SEG_NS) if k == 0 else \
+              (t_ns > start) & (t_ns <= start + SEG_NS)
+        a = prev - level
+        v[seg] = level + a * np.exp(-(t_ns[seg] - start) / tau_ns)
+
+        def mean(lo, hi):  # exact mean of level + a exp(-(t - start)/tau) over [lo, hi]
+            return level + a * tau_ns * (np.exp(-(lo - start) / tau_ns)
+                                         - np.exp(-(hi - start) / tau_ns)) / (hi - lo)
+        tk = READS_NS[k]
+        last, before = mean(tk - W_NS, tk), mean(tk - 2 * W_NS, tk - W_NS)
+        readings.append(last)
+        settle.append(abs(last - before))
+        prev = level
+    return t_ns * 1e-9, v, readings, settle
+
+
+def write_tp(path, t, v):
+    with open(path, "w") as fh:
+        fh.write(" time            v(tp)          \n")
+        for ti, vi in zip(t, v):
+            fh.write(f" {ti:.8e} {vi: .10e} \n")
+
+
+def make_run(folder, cases):
+    """cases: tag -> (levels_v in read order, v before, tau_ns, seed). Returns the answers."""
+    os.makedirs(folder, exist_ok=True)
+    write_ac(os.path.join(folder, "tm_ac.dat"))
+    answers = {}
+    for tag, (levels_v, v_before, tau_ns, seed) in cases.items():
+        t, v, r, s = tp_case(levels_v, v_before, tau_ns, seed)
+        write_tp(os.path.join(folder, f"tm_{tag}.dat"), t, v)
+        answers[tag] = (r, s)
+    return answers
+
+
+# din P1, din P2, dout P1, dout P2 (V), the level before (a bias monitor), tau, seed
+GOOD = {
+    "2g4": ([0.300, 0.3021, 0.400, 0.4 + 0.0021 * 10 ** (14.9 / 10)], 0.70, 15.0, 1),
+    "4g": ([0.300, 0.3019, 0.400, 0.4 + 0.0019 * 10 ** (15.5 / 10)], 0.65, 12.0, 2),
+}
+
+
+def run_testmode(folder, levels="-44,-34", reads=READS_NS, tags="2g4,4g", freqs="2.4e9,4e9"):
+    return run_cli(TESTER, "testmode", "--dir", folder, "--tags", tags, "--freqs", freqs,
+                   "--levels", levels, "--reads-ns", ",".join(f"{x:g}" for x in reads),
+                   "--window-ns", f"{W_NS:g}")
+
+
+def test_testmode_end_to_end(tmp_path):
+    answers = make_run(tmp_path, GOOD)
+    fig = figures(run_testmode(tmp_path))
+    names = []
+    worst = 0.0
+    for tag, f in FREQS.items():
+        r, s = answers[tag]
+        tm = 10 * math.log10((r[3] - r[2]) / (r[1] - r[0]))
+        ac = ac_gain_db(f)
+        names += [f"tm_gain_{tag}_db", f"ac_gain_{tag}_db", f"err_{tag}_db",
+                  f"din_diff_{tag}_mv", f"dout_diff_{tag}_mv"]
+        assert fig[f"tm_gain_{tag}_db"] == pytest.approx(tm, abs=2e-4)
+        assert fig[f"ac_gain_{tag}_db"] == pytest.approx(ac, abs=2e-4)
+        assert fig[f"err_{tag}_db"] == pytest.approx(abs(tm - ac), abs=3e-4)
+        assert fig[f"din_diff_{tag}_mv"] == pytest.approx((r[1] - r[0]) * 1e3, abs=2e-4)
+        assert fig[f"dout_diff_{tag}_mv"] == pytest.approx((r[3] - r[2]) * 1e3, abs=2e-4)
+        worst = max(worst, max(s))
+    assert list(fig) == names + ["settle_uv"]
+    # The residues are small but not nil: the analytic figure is a few tenths of a microvolt
+    # to a few microvolts, and the tester finds it to 1 %.
+    assert 0.1e-6 < worst < 5e-6
+    assert fig["settle_uv"] == pytest.approx(worst * 1e6, rel=0.01)
+    # The known gains are recovered: 14.9 dB at 2.4 GHz against 15.62 dB AC, 15.5 against 15.2.
+    assert fig["tm_gain_2g4_db"] == pytest.approx(14.9, abs=0.01)
+    assert fig["err_4g_db"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_testmode_levels_read_high_first(tmp_path):
+    # A tester that reads P2 before P1 gives its levels in that order: the same gain, to the
+    # residues (the settings follow each other in another order, so they differ by a few uV).
+    low_first = make_run(tmp_path / "a", {"2g4": GOOD["2g4"]})
+    lv, before, tau, seed = GOOD["2g4"]
+    high_first = make_run(tmp_path / "b", {"2g4": ([lv[1], lv[0], lv[3], lv[2]], before, tau, seed)})
+    fa = figures(run_testmode(tmp_path / "a", tags="2g4", freqs="2.4e9"))
+    fb = figures(run_testmode(tmp_path / "b", levels="-34,-44", tags="2g4", freqs="2.4e9"))
+    ra, rb = low_first["2g4"][0], high_first["2g4"][0]
+    # a: din P1, din P2, dout P1, dout P2; b: din P2, din P1, dout P2, dout P1
+    assert fa["tm_gain_2g4_db"] == pytest.approx(
+        10 * math.log10((ra[3] - ra[2]) / (ra[1] - ra[0])), abs=2e-4)
+    assert fb["tm_gain_2g4_db"] == pytest.approx(
+        10 * math.log10((rb[2] - rb[3]) / (rb[0] - rb[1])), abs=2e-4)
+    assert fb["tm_gain_2g4_db"] == pytest.approx(fa["tm_gain_2g4_db"], abs=0.01)
+    assert fb["din_diff_2g4_mv"] == pytest.approx(fa["din_diff_2g4_mv"], abs=0.01)
+    # The same folder read with the levels swapped is a falling din: refused.
+    assert_refused(run_testmode(tmp_path / "a", levels="-34,-44", tags="2g4", freqs="2.4e9"))
+
+
+def test_settling_figure_flags_a_slow_reading(tmp_path):
+    # tau = 20 ns over 200 ns settings: the residue at the reads is tens of microvolts.
+    slow = {"2g4": (GOOD["2g4"][0], 0.70, 20.0, 3), "4g": GOOD["4g"]}
+    answers = make_run(tmp_path, slow)
+    fig = figures(run_testmode(tmp_path))
+    worst = max(max(s) for _, s in answers.values())
+    assert worst > 5e-6
+    assert fig["settle_uv"] == pytest.approx(worst * 1e6, rel=0.01)
+
+
+def test_signoff_dir_is_the_default(tmp_path, monkeypatch):
+    make_run(tmp_path, GOOD)
+    args = ["testmode", "--tags", "2g4,4g", "--freqs", "2.4e9,4e9", "--levels", "-44,-34",
+            "--reads-ns", ",".join(f"{x:g}" for x in READS_NS), "--window-ns", "20"]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert "settle_uv" in figures(run_cli(TESTER, *args))
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert_refused(run_cli(TESTER, *args))
+
+
+# --- 4. missing and garbled tables and readings fail ---------------------------------------
+
+@pytest.mark.parametrize("fault", [
+    "missing_tm", "missing_ac", "garbled_tm_truncated.dat", "garbled_tm_textcell.dat",
+    "garbled_tm_nocolumn.dat", "empty.dat", "garbled_ac_truncated.dat", "garbled_ac_textcell.dat",
+    "garbled_ac_nocolumn.dat", "garbled_ac_narrow.dat"])
+def test_missing_or_garbled_tables_refused(tmp_path, fault):
+    make_run(tmp_path, GOOD)
+    assert figures(run_testmode(tmp_path))  # the folder is good before the fault
+    if fault == "missing_tm":
+        os.remove(tmp_path / "tm_4g.dat")
+    elif fault == "missing_ac":
+        os.remove(tmp_path / "tm_ac.dat")
+    elif fault.startswith("garbled_ac"):
+        shutil.copy(os.path.join(CASES, fault), tmp_path / "tm_ac.dat")
+    else:
+        shutil.copy(os.path.join(CASES, fault), tmp_path / "tm_4g.dat")
+    assert_refused(run_testmode(tmp_path))
+
+
+@pytest.mark.parametrize("kw", [
+    {"reads": [200, 400, 600, 900]},           # past the end of the waveform
+    {"reads": [30, 400, 600, 800]},            # settling window before time 0
+    {"reads": [200, 600, 400, 800]},           # not in the tester's order
+    {"reads": [200, 400, 600]},                # three reads
+    {"levels": "-44,-44"},                     # one level twice
+    {"levels": "-44,x"},                       # garbled level
+    {"tags": "2g4", "freqs": "2.4e9,4e9"},     # tags and frequencies disagree
+    {"freqs": "2.4e9,9e9"},                    # a tone the AC table does not cover
+])
+def test_bad_procedure_arguments_refused(tmp_path, kw):
+    make_run(tmp_path, GOOD)
+    assert_refused(run_testmode(tmp_path, **kw))
+
+
+def test_non_monotonic_waveform_refused(tmp_path):
+    # dout at P2 below dout at P1 in the waveform itself.
+    lv, before, tau, seed = GOOD["4g"]
+    make_run(tmp_path, {"2g4": GOOD["2g4"], "4g": ([lv[0], lv[1], lv[3], lv[2]], before, tau, seed)})
+    assert_refused(run_testmode(tmp_path))

@@ -1,0 +1,125 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_mux: test-pin multiplexer of cinlna-sg13. Four transmission gates onto tp, gate i closed by s<i> (one-hot from lna_ctrl).
+a0 = det_in.dout, a1 = det_out.dout (<= 2 kOhm, 0.2-0.9 V), a2 = vbcg (0.6-0.8 V), a3 = vbn (0.5-0.7 V). All s low: every gate open, tp high-Z.
+Tester on tp: 1 MOhm || 10 pF. Design review F6: at ss 1.08 V -40 C Vthn+|Vthp| ~ vdd, so near 0.55 V both TG devices are in weak inversion.} -40 -420 0 0 0.3 0.3 {}
+C {ipin.sym} -200 -300 0 0 {name=p0 lab=a0}
+C {ipin.sym} -200 -270 0 0 {name=p1 lab=a1}
+C {ipin.sym} -200 -240 0 0 {name=p2 lab=a2}
+C {ipin.sym} -200 -210 0 0 {name=p3 lab=a3}
+C {ipin.sym} -200 -180 0 0 {name=p4 lab=s0}
+C {ipin.sym} -200 -150 0 0 {name=p5 lab=s1}
+C {ipin.sym} -200 -120 0 0 {name=p6 lab=s2}
+C {ipin.sym} -200 -90 0 0 {name=p7 lab=s3}
+C {opin.sym} -100 -300 0 0 {name=p8 lab=tp}
+C {iopin.sym} -100 -240 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -100 -210 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN0 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l14 lab=a0}
+C {lab_pin.sym} 280 0 0 0 {name=l15 lab=s0}
+C {lab_pin.sym} 320 30 0 0 {name=l16 lab=tp}
+C {lab_pin.sym} 320 0 0 0 {name=l17 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=MP0 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 150 0 0 {name=l19 lab=tp}
+C {lab_pin.sym} 280 180 0 0 {name=l20 lab=sb0}
+C {lab_pin.sym} 320 210 0 0 {name=l21 lab=a0}
+C {lab_pin.sym} 320 180 0 0 {name=l22 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=MIN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 350 0 0 {name=l24 lab=sb0}
+C {lab_pin.sym} 280 380 0 0 {name=l25 lab=s0}
+C {lab_pin.sym} 320 410 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 320 380 0 0 {name=l27 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=MIP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 490 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 280 520 0 0 {name=l30 lab=s0}
+C {lab_pin.sym} 320 550 0 0 {name=l31 lab=sb0}
+C {lab_pin.sym} 320 520 0 0 {name=l32 lab=vdd}
+T {TG nmos 100u = 20 x 5u, L 0.13u (min, least Ron). At ss_cold the TG
+peaks near 0.57 V, where both devices are in weak inversion and
+Ron ~ 1/W: 10u+10u gives 12.8 kOhm, 100u+100u 1.0 kOhm (half the 2 kOhm
+source; tt 68 Ohm, ff_cold 33 Ohm). Wider buys little: the four TGs
+put 0.44-0.47 pF on tp, +7 % on the 2k x 10p settling already.
+Bulk vss.} 360 -60 0 0 0.3 0.3 {}
+T {TG pmos 100u = 20 x 5u, L 0.13u: equal to the nmos, since in the
+dead zone both are in weak inversion and count alike; above 0.7 V
+it carries the gate alone (< 140 Ohm at ss_cold). Bulk vdd. Three
+open gates leak <= 13 nA into tp at ss_hot (tp high-Z: 13 mV on
+the tester's 1 MOhm, a 60 MOhm equivalent).} 360 140 0 0 0.3 0.3 {}
+T {inverter nmos 1u, L 0.13u: pulls sb low to close the TG pmos;
+small: the mux is static, it switches a few times a test.} 360 350 0 0 0.3 0.3 {}
+T {inverter pmos 2u, L 0.13u: 2x the nmos for a mid-rail trip;
+charges the TG pmos gate (~0.15 pF) in ~1 ns; holds sb at vdd
+(gate open) whenever s is low, with no static current.} 360 490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=MN1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -30 0 0 {name=l38 lab=a1}
+C {lab_pin.sym} 840 0 0 0 {name=l39 lab=s1}
+C {lab_pin.sym} 880 30 0 0 {name=l40 lab=tp}
+C {lab_pin.sym} 880 0 0 0 {name=l41 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 180 0 0 {name=MP1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 150 0 0 {name=l43 lab=tp}
+C {lab_pin.sym} 840 180 0 0 {name=l44 lab=sb1}
+C {lab_pin.sym} 880 210 0 0 {name=l45 lab=a1}
+C {lab_pin.sym} 880 180 0 0 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 380 0 0 {name=MIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 350 0 0 {name=l48 lab=sb1}
+C {lab_pin.sym} 840 380 0 0 {name=l49 lab=s1}
+C {lab_pin.sym} 880 410 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 880 380 0 0 {name=l51 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 520 0 0 {name=MIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 490 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 840 520 0 0 {name=l54 lab=s1}
+C {lab_pin.sym} 880 550 0 0 {name=l55 lab=sb1}
+C {lab_pin.sym} 880 520 0 0 {name=l56 lab=vdd}
+T {TG 1 (a1 = det_out.dout): all four
+devices sized as TG 0, for the same reasons: the inputs share the
+0.2-0.9 V range and the same tester load.} 920 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 0 0 0 {name=MN2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1440 -30 0 0 {name=l59 lab=a2}
+C {lab_pin.sym} 1400 0 0 0 {name=l60 lab=s2}
+C {lab_pin.sym} 1440 30 0 0 {name=l61 lab=tp}
+C {lab_pin.sym} 1440 0 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 180 0 0 {name=MP2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1440 150 0 0 {name=l64 lab=tp}
+C {lab_pin.sym} 1400 180 0 0 {name=l65 lab=sb2}
+C {lab_pin.sym} 1440 210 0 0 {name=l66 lab=a2}
+C {lab_pin.sym} 1440 180 0 0 {name=l67 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 380 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1440 350 0 0 {name=l69 lab=sb2}
+C {lab_pin.sym} 1400 380 0 0 {name=l70 lab=s2}
+C {lab_pin.sym} 1440 410 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1440 380 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 520 0 0 {name=MIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1440 490 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 1400 520 0 0 {name=l75 lab=s2}
+C {lab_pin.sym} 1440 550 0 0 {name=l76 lab=sb2}
+C {lab_pin.sym} 1440 520 0 0 {name=l77 lab=vdd}
+T {TG 2 (a2 = vbcg): all four
+devices sized as TG 0, for the same reasons: the inputs share the
+0.2-0.9 V range and the same tester load.} 1480 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=MN3 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l80 lab=a3}
+C {lab_pin.sym} 1960 0 0 0 {name=l81 lab=s3}
+C {lab_pin.sym} 2000 30 0 0 {name=l82 lab=tp}
+C {lab_pin.sym} 2000 0 0 0 {name=l83 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 180 0 0 {name=MP3 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 150 0 0 {name=l85 lab=tp}
+C {lab_pin.sym} 1960 180 0 0 {name=l86 lab=sb3}
+C {lab_pin.sym} 2000 210 0 0 {name=l87 lab=a3}
+C {lab_pin.sym} 2000 180 0 0 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 380 0 0 {name=MIN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 350 0 0 {name=l90 lab=sb3}
+C {lab_pin.sym} 1960 380 0 0 {name=l91 lab=s3}
+C {lab_pin.sym} 2000 410 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 2000 380 0 0 {name=l93 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 520 0 0 {name=MIP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 490 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 1960 520 0 0 {name=l96 lab=s3}
+C {lab_pin.sym} 2000 550 0 0 {name=l97 lab=sb3}
+C {lab_pin.sym} 2000 520 0 0 {name=l98 lab=vdd}
+T {TG 3 (a3 = vbn): all four
+devices sized as TG 0, for the same reasons: the inputs share the
+0.2-0.9 V range and the same tester load.} 2040 -60 0 0 0.3 0.3 {}
