@@ -8,8 +8,24 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: all netlist rtl test clean
+.PHONY: all netlist rtl schematics test clean
+BENCHES := ac stab noise power feedcut testmode ctrl
+
+# Main job: netlists, logic, every bench at tt, then the results table and plots in docs/.
 all: netlist rtl
+	@for b in $(BENCHES); do signoff sim signoff/cinlna.toml $$b --corner tt --samples 0 || exit 1; done
+	$(PY) python/cinlna/report.py --runs build/signoff --out docs
+
+# The schematics of lna_nc and lna_bias are written by their drafting script.
+schematics:
+	$(PY) xschem/draft_cells.py
+
+# Known-answer tests of the measurement code, then the sign-off run at every corner, with the
+# mismatch samples; its wall time is printed (design review F11).
+test: netlist rtl
+	$(PY) -m pytest -q tests
+	@start=$$(date +%s); signoff run signoff/cinlna.toml; rc=$$?; \
+	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$rc
 
 netlist: $(NETLISTS)
 

@@ -1,6 +1,7 @@
 cinlna-sg13 ac: S11 and voltage gain from the pad into the mixer load, 1-8 GHz
 * Figures (measure.py ac): s11_max_db, gain_min_db, gain_4g_db and friends over 2.4-5 GHz;
-* op voltages of rfin, d, xa, out and M1's current, as stab prints them (F2).
+* op voltages of rfin, d, xa, out and M1's current, as stab prints them (F2); the capacitance
+* and resistance the LNA puts at the pad (F1, F12).
 .include benches/dut.spice
 vs src 0 dc 0 ac 1
 rs src s1 50
@@ -26,5 +27,14 @@ let op_i_vdd_ma = -1e3*i(vdd)
 print op_rfin op_d op_xa op_out op_i_m1_ma op_i_vdd_ma
 ac lin 141 1e9 8e9
 wrdata ac.dat v(rfin) v(out)
+* Admittance the LNA adds at the pad, the choke taken out (F1, F12): pad, M1, aux gates through
+* Cc, Miller included. The source current is (1 - v(s1))/50; Ls carries i(l.xlna.xls.l1).
+let y_lna = ((1 - v(s1))/50 - i(l.xlna.xls.l1))/v(rfin)
+let c_rfin_ff = 1e15*imag(y_lna)/(2*pi*frequency)
+let r_in_ohm = 1/real(y_lna)
+meas ac cin_2g4_ff find c_rfin_ff at=2.4e9
+meas ac cin_4g_ff find c_rfin_ff at=4e9
+meas ac cin_5g_ff find c_rfin_ff at=5e9
+meas ac rin_4g_ohm find r_in_ohm at=4e9
 .endc
 .end

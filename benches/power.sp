@@ -2,7 +2,9 @@ cinlna-sg13 power: supply power at test mode off, reference current included, fr
 * kit-and-tools.md: a failed operating point silently turns into a transient one, so the idle
 * current is read from a transient after settling, not from .op. iref is drawn from vdd (dut.spice).
 .include benches/dut.spice
-rs rfin 0 50
+* the source as in the other benches: 50 ohm behind a DC block
+rs s1 0 50
+cb s1 rfin 1n
 vden den 0 0
 vs0 sel0 0 0
 vs1 sel1 0 0

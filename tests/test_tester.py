@@ -42,6 +42,30 @@ def test_non_monotonic_or_garbled_readings_refused(din, dout):
         tester.gain_db(din, dout)
 
 
+def test_falling_detector_both_orders_equal_hand_value():
+    # lna_det's reading falls as the tone grows: the same differences, negated, give the same
+    # gain with sense='falling', in either order of levels.
+    din = {-44.0: 0.302, -34.0: 0.300}
+    dout = {-34.0: 0.400, -44.0: 0.460}
+    assert tester.gain_db(din, dout, "falling") == pytest.approx(HAND_DB, abs=1e-9)
+    assert tester.gain_db(dict(reversed(list(din.items()))), dout, "falling") == pytest.approx(HAND_DB, abs=1e-9)
+
+
+@pytest.mark.parametrize("din, dout", [
+    (DIN, {-44.0: 0.460, -34.0: 0.400}),             # din rises though the detector falls
+    ({-44.0: 0.302, -34.0: 0.300}, DOUT),            # dout rises though the detector falls
+    ({-44.0: 0.302, -34.0: 0.302}, {-44.0: 0.460, -34.0: 0.400}),   # din does not move
+])
+def test_falling_sense_refuses_readings_that_do_not_fall(din, dout):
+    with pytest.raises(tester.ReadingError):
+        tester.gain_db(din, dout, "falling")
+
+
+def test_unknown_sense_refused():
+    with pytest.raises(tester.ReadingError):
+        tester.gain_db(DIN, DOUT, "sideways")
+
+
 def test_window_mean_is_time_weighted():
     # A ramp v = t on a grid dense in its first half: the time-weighted mean over [0, 10]
     # is 5 exactly; a plain mean of the samples would sit near 3.75.

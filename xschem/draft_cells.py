@@ -109,22 +109,24 @@ def lna_bias():
     # vbd: detector bias, gated by det_en
     s.mos('pmos', 'Minvp', 'den_b', 'det_en', 'vdd', 'vdd', '1u', '0.13u', 1, 'inverter: den_b = not det_en.', 2400, -300)
     s.mos('nmos', 'Minvn', 'den_b', 'det_en', 'vss', 'vss', '0.5u', '0.13u', 1, '', 2400, 0)
-    s.mos('pmos', 'P5', 'p5', 'vpm', 'vdd', 'vdd', '8u', '0.5u', 4, 'P5: 25 uA for the detector bias.', 2800, -600)
-    s.mos('pmos', 'Psw', 'vbd', 'den_b', 'p5', 'vdd', '2u', '0.13u', 1, 'Psw: opens the vbd branch when det_en = 0.', 2800, -300)
-    s.mos('nmos', 'Mdr', 'vbd', 'vbd', 'vss', 'vss', VBD_W, '0.13u', 1, VBD_NOTE, 2800, 0)
-    s.mos('nmos', 'Mpd', 'vbd', 'den_b', 'vss', 'vss', '0.5u', '0.13u', 1,
+    s.mos('pmos', 'P5', 'p5', 'vpm', 'vdd', 'vdd', '16u', '0.5u', 8, 'P5: 50 uA for the detector bias (test mode only).', 2800, -600)
+    s.mos('pmos', 'Psw', 'vbd', 'den_b', 'p5', 'vdd', '4u', '0.13u', 2, 'Psw: opens the vbd branch when det_en = 0.', 2800, -300)
+    s.mos('nmos', 'Mdr', 'vbd', 'vbd', 'vss', 'vss', VBD_W, '0.5u', 16, VBD_NOTE, 2800, 0)
+    s.mos('nmos', 'Mpd', 'vbd', 'den_b', 'vss', 'vss', '2u', '0.13u', 1,
           'Mpd: holds vbd at 0 when det_en = 0 (detectors draw nothing).', 2800, 300)
     # decoupling: the gates are fed from ~10 kohm, so the replica nodes need their own capacitance
     s.cap('Cdn', 'vbn', 'vss', '10e-6', '10e-6', 'Cd* 0.15 pF each: quiet bias nodes.', 3200, 0)
     s.cap('Cdnc', 'vbnc', 'vss', '10e-6', '10e-6', '', 3400, 0)
     s.cap('Cdpc', 'vbpc', 'vdd', '10e-6', '10e-6', '', 3600, 0)
     s.cap('Cdc', 'vbc', 'vss', '10e-6', '10e-6', '', 3800, 0)
-    s.cap('Cdd', 'vbd', 'vss', '10e-6', '10e-6', '', 4000, 0)
+    s.cap('Cdd', 'vbd', 'vss', '36e-6', '36e-6', 'Cdd 2 pF: holds vbd through level steps (lna_det).', 4000, 0)
     return s
 
 
-VBD_W = '1u'
-VBD_NOTE = 'Mdr: diode for vbd at 25 uA.'
+VBD_W = '32u'
+VBD_NOTE = ('Mdr: replica of lna_det\'s Md (2 um x 0.5 um fingers), 16 fingers at 48 uA = 0.75 uA per\n'
+            'square, Md\'s density: vbd ~ 0.33 V at tt. 1/gm ~ 1 kohm: lna_det needs vbd from <= 1 kohm\n'
+            'with ~2 pF, or level steps kick vbd through Mt and move din.')
 
 
 if __name__ == '__main__':

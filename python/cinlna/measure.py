@@ -255,6 +255,56 @@ def sp_figures(table, band=SP_BAND):
     ])
 
 
+def fundamental(t, v, freq, cycles):
+    """Complex amplitude of v at freq over the last whole `cycles` periods of a transient
+    (resampled onto a uniform grid of 64 points a period, then one DFT bin)."""
+    span = cycles / freq
+    if not t[-1] - t[0] >= span:
+        raise TableError(f"transient of {t[-1] - t[0]:.4g} s is shorter than {cycles} periods")
+    n = 64 * cycles
+    grid = t[-1] - span + span * np.arange(n) / n
+    vv = np.interp(grid, t, v)
+    return 2.0 * np.sum(vv * np.exp(-2j * np.pi * freq * (grid - grid[0]))) / n
+
+
+def p1db_figures(tables, freq, cycles, rs=50.0):
+    """Input 1 dB compression from a swept-level transient, one table a level, each with the
+    source EMF v(n1), the pad v(rfin) and the output v(out). Input level: available power
+    |EMF|^2/(8 Rs); gain: |v(out)|/|v(rfin)| at freq, as the gain rows define it."""
+    if len(tables) < 4:
+        raise TableError(f"{len(tables)} levels: a compression sweep needs at least 4")
+    points = []
+    for table in tables:
+        t = table.scale
+        emf = fundamental(t, table.real("v(n1)"), freq, cycles)
+        vin = fundamental(t, table.real("v(rfin)"), freq, cycles)
+        vout = fundamental(t, table.real("v(out)"), freq, cycles)
+        if abs(emf) == 0 or abs(vin) == 0:
+            raise TableError(f"{table.path}: no tone at {freq:g} Hz")
+        pav_dbm = 10.0 * math.log10(abs(emf) ** 2 / (8.0 * rs) / 1e-3)
+        points.append((pav_dbm, 20.0 * math.log10(abs(vout) / abs(vin)), table.path))
+    points.sort()
+    levels = [p[0] for p in points]
+    if any(b - a < 0.1 for a, b in zip(levels, levels[1:])):
+        raise TableError("two tables hold the same input level")
+    if levels[0] > -30.0:
+        raise TableError(f"lowest level {levels[0]:.1f} dBm is above -30 dBm: no small-signal gain")
+    g0 = points[0][1]
+    for (p_a, g_a, _), (p_b, g_b, _) in zip(points, points[1:]):
+        if g_b <= g0 - 1.0:
+            p1 = p_a + (g0 - 1.0 - g_a) * (p_b - p_a) / (g_b - g_a)
+            break
+    else:
+        raise TableError(f"no 1 dB compression up to {levels[-1]:.1f} dBm "
+                         f"(gain {points[-1][1]:.2f} dB against {g0:.2f} dB)")
+    return [
+        ("p1db_sch_dbm", p1, "%.4f"),
+        ("gain_small_db", g0, "%.4f"),
+        ("gain_expansion_db", max(0.0, max(g for _, g, _ in points) - g0), "%.4f"),
+        ("level_max_dbm", levels[-1], "%.4f"),
+    ]
+
+
 def format_figures(figures):
     return "\n".join(f"{name} = {fmt % value}" for name, value, fmt in figures)
 
@@ -283,12 +333,23 @@ def main(argv=None):
     pn.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm (default 50)")
     ps = sub.add_parser("sp", help="K, |D|, mu from s_1_1 s_2_1 s_1_2 s_2_2")
     ps.add_argument("file")
+    pc = sub.add_parser("p1db", help="input 1 dB compression from one transient table a level")
+    pc.add_argument("files", nargs="+")
+    pc.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
+    pc.add_argument("--cycles", type=int, default=10, help="whole periods analysed (default 10)")
     for q in (pa, pn, ps):
         q.add_argument("--band", nargs=2, type=float, metavar=("LO", "HI"),
                        help="band in Hz (default ac/noise 2.4e9 5e9, sp 1e9 8e9)")
     a = p.parse_args(argv)
 
     try:
+        if a.kind == "p1db":
+            if not (a.freq > 0 and a.cycles > 0):
+                raise TableError("--freq and --cycles must be positive")
+            figs = _finite("p1db", p1db_figures([read_table(f, "time") for f in a.files],
+                                                a.freq, a.cycles))
+            print(format_figures(figs))
+            return 0
         table = read_table(a.file, "frequency")
         if a.kind == "ac":
             figs = ac_figures(table, a.emf, a.rs, tuple(a.band) if a.band else AC_BAND)

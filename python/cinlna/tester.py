@@ -11,8 +11,8 @@ sharing k
 is the voltage gain from the pad to the output in dB; the detectors' offsets cancel in the
 differences.
 
-testmode reads a bench's run folder: tm_TAG.dat (wrdata: time, v(tp)) for each tone and
-tm_ac.dat (frequency; complex v(rfin), v(out)). Reading k is the time-weighted mean of v(tp)
+testmode reads a bench's run folder: tm_TAG.dat (wrdata: time, v(tp)) for each tone, or one
+table (--table) with the tones in turn and four read times for each, and tm_ac.dat (frequency; complex v(rfin), v(out)). Reading k is the time-weighted mean of v(tp)
 over [Tk - W, Tk]; the settling figure is the largest |mean[Tk-W, Tk] - mean[Tk-2W, Tk-W]|
 over the four reads and the tones, in microvolts.
 """
@@ -34,13 +34,21 @@ class ReadingError(ValueError):
     """Readings the procedure must refuse: missing, not finite, or not rising with level."""
 
 
-def gain_db(din, dout):
+SENSES = {"rising": 1.0, "falling": -1.0}
+
+
+def gain_db(din, dout, sense="rising"):
     """Voltage gain in dB from two-level readings.
 
     din, dout: mappings input level (dBm) -> detector reading (V), the same two levels in
-    each, in any order. Both differences (reading at the higher level minus reading at the
-    lower) must be positive.
+    each, in any order. sense: how the detector's reading moves as the tone grows, a
+    property of the detector cell ('rising', or 'falling' for lna_det, whose output follows
+    its load node down). Both differences (reading at the higher level minus reading at the
+    lower) must move that way, by more than nothing.
     """
+    if sense not in SENSES:
+        raise ReadingError(f"sense must be one of {sorted(SENSES)}, got {sense!r}")
+    sign = SENSES[sense]
     din, dout = dict(din), dict(dout)
     if len(din) != 2 or set(din) != set(dout):
         raise ReadingError(f"need readings at the same two levels for din and dout, got "
@@ -50,8 +58,9 @@ def gain_db(din, dout):
         for level in (lo, hi):
             if not isinstance(r[level], (int, float, np.floating)) or not math.isfinite(r[level]):
                 raise ReadingError(f"{name} at {level:g} dBm is not a finite number: {r[level]!r}")
-        if not r[hi] - r[lo] > 0:
-            raise ReadingError(f"{name} does not rise from {lo:g} to {hi:g} dBm: "
+        if not sign * (r[hi] - r[lo]) > 0:
+            word = "rise" if sign > 0 else "fall"
+            raise ReadingError(f"{name} does not {word} from {lo:g} to {hi:g} dBm: "
                                f"{r[lo]:.9g} V then {r[hi]:.9g} V")
     return 10.0 * math.log10((dout[hi] - dout[lo]) / (din[hi] - din[lo]))
 
@@ -86,7 +95,7 @@ def read_tp(path, reads_s, window_s):
     return readings, settle
 
 
-def testmode(directory, tags, freqs, levels, reads_ns, window_ns):
+def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising", table=None):
     """Figures of the test mode as (name, value, format) rows."""
     if len(tags) != len(freqs) or not tags:
         raise ReadingError(f"{len(tags)} tags for {len(freqs)} frequencies")
@@ -97,9 +106,9 @@ def testmode(directory, tags, freqs, levels, reads_ns, window_ns):
         raise ReadingError("a tag is given twice")
     if len(levels) != 2 or levels[0] == levels[1]:
         raise ReadingError(f"need two different levels, got {levels}")
-    if len(reads_ns) != 4:
-        raise ReadingError(f"need four read times (din P1, din P2, dout P1, dout P2), "
-                           f"got {len(reads_ns)}")
+    if len(reads_ns) not in (4, 4 * len(tags)) or (table is not None and len(reads_ns) != 4 * len(tags)):
+        raise ReadingError(f"need four read times (din P1, din P2, dout P1, dout P2) for all tones, "
+                           f"or four for each tone when they share one table; got {len(reads_ns)}")
     if not all(b > a for a, b in zip(reads_ns, reads_ns[1:])):
         raise ReadingError(f"read times must rise in the tester's order, got {reads_ns}")
     if not window_ns > 0:
@@ -118,21 +127,23 @@ def testmode(directory, tags, freqs, levels, reads_ns, window_ns):
     window_s = window_ns * 1e-9
     lo, hi = sorted(levels)
     figures, settle_all = [], []
-    for tag, freq in zip(tags, freqs):
-        r, settle = read_tp(os.path.join(directory, f"tm_{tag}.dat"), reads_s, window_s)
+    for k, (tag, freq) in enumerate(zip(tags, freqs)):
+        name = table if table is not None else f"tm_{tag}.dat"
+        mine = reads_s[4 * k:4 * k + 4] if len(reads_s) > 4 else reads_s
+        r, settle = read_tp(os.path.join(directory, name), mine, window_s)
         din = {levels[0]: r[0], levels[1]: r[1]}
         dout = {levels[0]: r[2], levels[1]: r[3]}
         try:
-            tm = gain_db(din, dout)
+            tm = gain_db(din, dout, sense)
         except ReadingError as exc:
-            raise ReadingError(f"tm_{tag}.dat: {exc}") from None
+            raise ReadingError(f"{name} ({tag}): {exc}") from None
         ac_gain = value_at(ac, ac_db, freq)
         figures += [
             (f"tm_gain_{tag}_db", tm, "%.4f"),
             (f"ac_gain_{tag}_db", ac_gain, "%.4f"),
             (f"err_{tag}_db", abs(tm - ac_gain), "%.4f"),
-            (f"din_diff_{tag}_mv", (din[hi] - din[lo]) * 1e3, "%.4f"),
-            (f"dout_diff_{tag}_mv", (dout[hi] - dout[lo]) * 1e3, "%.4f"),
+            (f"din_diff_{tag}_mv", abs(din[hi] - din[lo]) * 1e3, "%.4f"),
+            (f"dout_diff_{tag}_mv", abs(dout[hi] - dout[lo]) * 1e3, "%.4f"),
         ]
         settle_all += settle
     figures.append(("settle_uv", max(settle_all) * 1e6, "%.4f"))
@@ -176,6 +187,10 @@ def main(argv=None):
     pt.add_argument("--reads-ns", type=_floats, required=True,
                     help="read times T1..T4 in ns: din P1, din P2, dout P1, dout P2")
     pt.add_argument("--window-ns", type=float, required=True, help="averaging window in ns")
+    pt.add_argument("--table", default=None,
+                    help="one transient table for all tones, read in turn (default: tm_TAG.dat each)")
+    pt.add_argument("--sense", choices=sorted(SENSES), default="rising",
+                    help="how a detector reading moves as the tone grows (lna_det: falling)")
     # `--levels -44,-34`: argparse takes a value starting with '-' for an option; join it.
     argv = list(sys.argv[1:] if argv is None else argv)
     for i in range(len(argv) - 2, -1, -1):
@@ -188,7 +203,7 @@ def main(argv=None):
         sys.stderr.write("tester.py testmode: no --dir and SIGNOFF_DIR is not set\n")
         return 1
     try:
-        figs = testmode(directory, a.tags, a.freqs, a.levels, a.reads_ns, a.window_ns)
+        figs = testmode(directory, a.tags, a.freqs, a.levels, a.reads_ns, a.window_ns, a.sense, a.table)
     except (TableError, ReadingError) as exc:
         sys.stderr.write(f"tester.py testmode: {exc}\n")
         return 1

@@ -1,0 +1,33 @@
+cinlna-sg13 testmode, transient part: the production test through lna_ctrl, lna_mux and tp
+* Architecture, Test mode; design review F8, F9, F10. lna_ctrl (rtl/lna_ctrl.sv, run by Icarus
+* through d_cosim) decodes test_en and sel into det_en and s0..s3, which drive lna_mux. Tones at
+* -44 and -34 dBm available power: 2.4 GHz from 0 to 1.2 us, then 4 GHz to 2.4 us. Reading order
+* (F8), for each tone: din at P1 and P2 on one mux setting (sel = 0), then dout at P1 and P2
+* (sel = 1). Each reading ends a 300 ns window: a mux change settles in 250-330 ns at ss_cold
+* into the tester's 1 Mohm || 10 pF, and dout's level step in ~260 ns (lna_det drives from
+* ~0.6 kohm). tester.py reads the last 20 ns of each window.
+.include benches/dut.spice
+.include benches/lna_ctrl_cosim.inc
+* EMF amplitudes of -44 and -34 dBm into 50 ohm: A = 2 sqrt(2 Rs P)
+.param a1=3.9905e-3 a2=1.2619e-2
+vam1 am1 0 pwl(0 {a1} 300n {a1} 300.1n {a2} 600n {a2} 600.1n {a1} 900n {a1} 900.1n {a2} 1.2u {a2} 1.2001u 0)
+vam2 am2 0 pwl(0 0 1.2u 0 1.2001u {a1} 1.5u {a1} 1.5001u {a2} 1.8u {a2} 1.8001u {a1} 2.1u {a1} 2.1001u {a2})
+brf n1 0 v = v(am1)*sin(6.283185307179586*2.4e9*time) + v(am2)*sin(6.283185307179586*4e9*time)
+rs n1 s1 50
+* DC block: 1 nF is 0.07 ohm at 2.4 GHz; a 1 F block makes the solver take ~16 Newton
+* iterations a time point in a transient (docs/failures.md)
+cb s1 rfin 1n
+* tester inputs: test mode on at 5 ns; sel = 0 (din) or 1 (dout)
+vten ten 0 pwl(0 0 5n 0 5.1n {vdd})
+vsl1 sl1 0 0
+vsl0 sl0 0 pwl(0 0 600n 0 600.1n {vdd} 1.2u {vdd} 1.2001u 0 1.8u 0 1.8001u {vdd})
+xctl ten sl1 sl0 den sel0 sel1 sel2 sel3 vdd 0 lna_ctrl_cosim
+.control
+set wr_singlescale
+set wr_vecnames
+save tp
+* at most 1/20 of the 4 GHz period a step
+tran 12.5p 2.4u 0 12.5p
+wrdata tm_tran.dat v(tp)
+.endc
+.end

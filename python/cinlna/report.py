@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Results table and the datasheet's main plots from signoff's run folders.
+
+Reads every spec/values.csv under --runs (what `signoff run` and `signoff sim` leave: row,
+corner, value, unit, netlist) and the tt tables of the ac, noise and testmode benches, and
+writes OUT/results.md (one line a row, one column a corner, headed by the run and commit) and
+OUT/ac_tt.png, OUT/nf_tt.png. Nothing is computed here that a bench did not print or write.
+"""
+import argparse
+import csv
+import glob
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from cinlna.measure import TableError, noise_figure_db, read_table  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi"]
+
+
+def commit():
+    try:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                             check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return rev + ("+changes" if dirty else "")
+
+
+def values(runs):
+    table = {}
+    files = sorted(glob.glob(os.path.join(runs, "**", "spec", "values.csv"), recursive=True))
+    if not files:
+        raise SystemExit(f"report.py: no spec/values.csv under {runs}")
+    for path in files:
+        with open(path, newline="") as fh:
+            for rec in csv.DictReader(fh):
+                table[(rec["row"], rec["where"])] = (rec["value"], rec["unit"], rec["netlist"])
+    return table
+
+
+def one(runs, pattern):
+    found = sorted(glob.glob(os.path.join(runs, "**", pattern), recursive=True))
+    if not found:
+        raise SystemExit(f"report.py: no {pattern} under {runs}")
+    return found[-1]
+
+
+def plots(runs, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ac = read_table(one(runs, os.path.join("ac", "tt", "ac.dat")))
+    f = ac.scale / 1e9
+    vin, vout = ac.complex("v(rfin)"), ac.complex("v(out)")
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    ax.plot(f, 20 * np.log10(np.abs(vout / vin)), label="gain, pad to mixer (dB)")
+    ax.plot(f, 20 * np.log10(np.abs(2 * vin - 1)), label="S11 (dB)")
+    ax.axvspan(2.4, 5.0, color="0.9")
+    ax.axhline(10, ls=":", c="C0")
+    ax.axhline(-7, ls=":", c="C1")
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_title("cinlna-sg13 at tt: ac bench, schematic")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ac_tt.png"))
+
+    nz = read_table(one(runs, os.path.join("noise", "tt", "noise.dat")))
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    ax.plot(nz.scale / 1e9, noise_figure_db(nz.real("inoise_spectrum")), label="NF, aux feed in place")
+    try:
+        cut = read_table(one(runs, os.path.join("feedcut", "tt", "feedcut_noise.dat")))
+        ax.plot(cut.scale / 1e9, noise_figure_db(cut.real("inoise_spectrum")), "--",
+                label="NF, aux feed cut (feedcut)")
+    except SystemExit:
+        pass
+    ax.axhline(5.5, ls=":", c="k")
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("NF (dB)")
+    ax.set_title("cinlna-sg13 at tt: noise bench, schematic")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "nf_tt.png"))
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="report.py", description=__doc__.splitlines()[0])
+    p.add_argument("--runs", required=True, help="signoff's output folder (e.g. build/signoff)")
+    p.add_argument("--out", required=True)
+    p.add_argument("--run-name", default="signoff", help="what made the figures, for the header")
+    a = p.parse_args(argv)
+    vals = values(a.runs)
+    rows = []
+    for row in dict.fromkeys(r for r, _ in vals):
+        cells = []
+        for c in CORNERS:
+            v = vals.get((row, c))
+            cells.append(v[0] if v else "")
+        unit = next(v[1] for (r, _), v in vals.items() if r == row)
+        netlist = next(v[2] for (r, _), v in vals.items() if r == row)
+        rows.append(f"| {row} | {unit} | " + " | ".join(cells) + f" | {netlist} |")
+    text = [f"Figures from `{a.run_name}` at commit {commit()}, one column a corner "
+            "(worst value there; mismatch rows: worst of the 30 samples).", "",
+            "| row | unit | " + " | ".join(CORNERS) + " | netlist |",
+            "|---|---|" + "---|" * len(CORNERS) + "---|", *rows, ""]
+    os.makedirs(a.out, exist_ok=True)
+    with open(os.path.join(a.out, "results.md"), "w") as fh:
+        fh.write("\n".join(text))
+    try:
+        plots(a.runs, a.out)
+    except TableError as exc:
+        sys.stderr.write(f"report.py: {exc}\n")
+        return 1
+    print("\n".join(text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_det: square-law envelope detector, one cell used twice (rfin and rfout), off when vbd = 0.
+vbd = Vgs of a diode-connected replica of Md at 0.75 uA per square (0.33 V tt, 0.42 V ss_cold),
+from a source of <= 1 kOhm (Mt and Rg kick it at each level change). dout falls by k*I''*a^2/4 * Reff * 0.84 with tone amplitude a at rf.} -100 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cd model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=rf}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=g}
+T {Cd 8.5x8.5 um (108 fF): about 3.5x the gate, so k = Cd/(Cd+Cg) = 0.78 and rf sees ~24 fF} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Rg model=rppd w=0.5e-6 l=50e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=g}
+T {Rg 26 kOhm: omega*Rg*(Cd+Cg) > 50 at 2.4 GHz (no loss of k); Rg*C = 4 ns settles the gate} 60 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Md l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=m}
+C {lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=g}
+C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {Md 8/0.5 um at 12 uA (0.75 uA/sq, set by vbd): Vov_eff = 2Id/gm ~ 85 mV at ff_cold, square law within 0.2 dB} 360 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=Mc l=0.3u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=l9 sig_type=std_logic lab=x}
+C {lab_pin.sym} 280 -200 0 1 {name=l10 sig_type=std_logic lab=y}
+C {lab_pin.sym} 320 -170 0 0 {name=l11 sig_type=std_logic lab=m}
+C {lab_pin.sym} 320 -200 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {Mc cascode, copy of Mcb: holds Md at the Vds of Mr (currents track) and lifts Md ro out of the load} 360 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=Mr l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l13 sig_type=std_logic lab=r}
+C {lab_pin.sym} 680 0 0 1 {name=l14 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 720 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {Mr replica of Md with no RF: its current, mirrored by 7/8, cancels most of Md quiescent current} 760 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=Mcb l=0.3u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 0 {name=l17 sig_type=std_logic lab=y}
+C {lab_pin.sym} 680 -200 0 1 {name=l18 sig_type=std_logic lab=y}
+C {lab_pin.sym} 720 -170 0 0 {name=l19 sig_type=std_logic lab=r}
+C {lab_pin.sym} 720 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {Mcb diode: sets the cascode gate one Vgs above Vds of Mr (~0.15 V at ss_cold)} 760 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -450 0 0 {name=Mp1 l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -480 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 -450 0 1 {name=l22 sig_type=std_logic lab=y}
+C {lab_pin.sym} 720 -420 0 0 {name=l23 sig_type=std_logic lab=y}
+C {lab_pin.sym} 720 -450 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {Mp1 8 x 4/1 um: wide so Vsg is low and y stays high at 1.08 V; L = 1 um for ro and matching} 760 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=Mp2 l=1u w=4u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -480 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 -450 0 1 {name=l26 sig_type=std_logic lab=y}
+C {lab_pin.sym} 320 -420 0 0 {name=l27 sig_type=std_logic lab=x}
+C {lab_pin.sym} 320 -450 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {Mp2 7 units: alpha = 7/8 of Mr current, so Rl carries ~1.5 uA and can be large without headroom} 360 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -450 0 0 {name=Rl model=rppd w=0.5e-6 l=220e-6 m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 100 -480 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 -420 0 0 {name=l30 sig_type=std_logic lab=x}
+T {Rl 115 kOhm: Reff = Rl || ro(Mp2) ~ 88 kOhm gives din2-din1 > 1 mV at ss_hot; drop ~0.2 V; tau(x) ~ 6 ns} 160 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=Mf l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 -200 0 1 {name=l32 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1320 -170 0 0 {name=l33 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 1320 -200 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {Mf follower 20/0.13 um at 60 uA: Rout = 1/(gm+gmb) ~ 0.5 kOhm (F9); shifts x down to 0.2-0.5 V (F6)} 1360 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=Mt l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l35 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 1280 0 0 1 {name=l36 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 1320 30 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {Mt 40/0.5 um at 0.75 uA/sq: 60 uA sink from vbd (a local mirror leaked 60 nA when off); off when vbd = 0} 1360 40 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=rf}
+C {ipin.sym} -300 -360 0 0 {name=p2 lab=vbd}
+C {opin.sym} -300 -320 0 0 {name=p3 lab=dout}
+C {iopin.sym} -300 -280 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 -240 0 0 {name=p5 lab=vss}

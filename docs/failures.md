@@ -1,0 +1,70 @@
+# cinlna-sg13: design failures met, with cause and fix
+
+One note for each failure met while designing; the newest at the end. Figures name the run
+that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0` unless said).
+
+## Issue 2: whole amplifier, first cut
+
+1. **Aux NMOS in triode, gma 17 mS** (first sizing, ideal bias sources, tt). n1 sat at
+   0.05-0.1 V because vbnc was too low, so Mn ran at Vds below its Vdsat. Fix: vbnc from a
+   replica of one Mnc finger over Rn (8 kohm x 25 uA = 0.2 V), which holds n1 at 0.2 V.
+2. **NF 5.3-5.9 dB at tt** with gma 17-23 mS (aux pair at 1.2 mA, Mn 32 um, Mp 80 um). The
+   aux pair's drain noise dominated (noise shares Mp 0.25, Mn 0.14), as the budget's
+   gamma/(gma Rs k^2) term says. Fix: aux pair at 1.8 mA with Mn 90 um and Mp 224 um, Cc_n
+   and Cc_p scaled to keep k ~ 0.85, R1 raised to 300 ohm (Rs/R1 term) with Mc cut to
+   gmc = gma Rs/R1. NF went to 4.1 dB at tt.
+3. **A smaller choke to recentre S11 cost NF at 2.4 GHz.** Ls 3.4 nH brought S11 at 5 GHz
+   from -10.1 to -10.9 dB but raised NF at 2.4 GHz by 0.2 dB (tt) and 0.3 dB (ss_hot): the
+   choke's uncancelled loss G_Ls Rs = w0 Rs/(Q w^2 Ls) grows as Ls falls (review F5). Fix:
+   Ls back to 4 nH; S11 at 5 GHz stays near -9.7 dB at tt, inside the -7 dB row.
+4. **Bias currents 20 % low at ss_hot.** The PMOS/NMOS mirrors at L = 0.13 um lost current
+   to channel-length modulation at 1.08 V (M1 1.52 mA at ss_hot against 1.89 at tt), and NF
+   at ss_hot was 5.5-5.8 dB. Fix: mirror devices (Mref, Ms1, Ms2, Mpm, P1-P5) at L = 0.5 um;
+   replicas keep the L and finger of the device they bias. NF at ss_hot fell to 5.0 dB.
+5. **ac and stab biased different circuits (review F2, found here in the other direction).**
+   The ac bench's 50 ohm source carried 0.35 mA of M1's DC (rfin at 17 mV), the stab bench's
+   DC-blocked port none, so the op voltages differed. Fix: every bench drives rfin through an
+   ideal DC block; ac and stab now print equal op voltages.
+6. **d_cosim's Icarus simulation can't be reused across analyses.** In one deck, an `ac`
+   before the `tran` ran the VVP; the transient then printed "This VVP simulation has
+   already run" and the co-simulator's port counts came out 3/0 and 5/0, so the mux had no
+   control. Fix: testmode is a command bench with two decks, the AC gain in its own
+   (benches/testmode_ac.sp) and one transient with both tones in turn.
+7. **`meas` does not work on a noise analysis** (feedcut: "measure limited to tran, dc,
+   sp, or ac analysis"). Fix: feedcut writes wrdata tables that measure.py reads, as noise does.
+8. **wrdata of a per-level file name**: `p1db_$lvl.dat` is read as the variable `lvl.dat`.
+   Fix: files named `p1db_$lvl` with no extension.
+9. **lna_det's reading falls as the tone grows** (its follower tracks the load node, which
+   drops with detected current), and the tester procedure refused falling readings as
+   non-monotonic. Fix: tester.py takes the detector's sense (`--sense falling`) and still
+   refuses readings that do not move the way the sense says.
+
+## Found by the helpers on their blocks
+
+10. **Mux dead zone at ss_cold** (lna_mux): 10 um transmission gates peaked at 12.8 kohm near
+    0.55 V at 1.08 V, -40 C, slow: Vthn + |Vthp| nears the supply (F6). Fix: 100 um gates
+    (20 x 5 um), peak ~1.0 kohm.
+11. **Icarus 13: `$isunknown({det_en, s})` always returned 1** in lna_ctrl's bench. Fix: each
+    output tested on its own; the bench says why.
+12. **Settling decks stopped with "Timestep too small" at abstol=1e-15.** Fix: reltol=1e-6,
+    vntol=1e-9 with the default abstol.
+13. **Detector with a plain resistive load gave din differences of 0.75 mV at tt:** the load
+    was capped by Md's and the mirror's output resistance. Fix: Md cascoded (Mc), the replica
+    cascoded (Mcb), an 8:7 PMOS mirror returns most of the replica's current so that Rl
+    (115 kohm) carries ~1.9 uA; din difference 1.0 mV at ss_hot.
+14. **Slow detector load node** (14-20 ns): Md doubled and Rl halved, ~6 ns.
+15. **vbd kicked by level steps** through the follower sink's Cgd moved din (+1.6 dB ratio
+    error). Fix: cascoded Md, and vbd from lna_bias at <= 1 kohm (Mdr at 48 uA) with 2 pF.
+16. **A local mirror for the follower sink leaked 63 nA with the detector off.** Fix: the
+    sink's gate on vbd directly (19 nA at tt remains: open, see docs/review.md).
+17. **tester.py rejected `--levels -44,-34`** (argparse takes a value starting with '-' for an
+    option). Fix: such values are joined as `--levels=-44,-34`.
+18. **A read at the end of the transient was refused** (800 ns x 1e-9 rounds past the last
+    time point). Fix: a rounding slack of 1e-9 of the waveform span.
+19. **Transients 8x slower than they need be.** The benches' 1 F DC block at the pad made
+    ngspice take ~16 Newton iterations a time point (p1db: 20 s a level; testmode's first
+    transient on course for ~25 min a corner). Fix: the transient benches use 1 nF (0.07 ohm
+    at 2.4 GHz): ~3 iterations a point, 0.5 s against 3.9 s for a 5 ns test.
+20. **p1db at -4 and -7 dBm**: the solver stalled ("Timestep too small" at -4 dBm; time
+    points 1e-19 s apart at -7 dBm, which measure.py refuses as a garbled scale). Fix: the
+    sweep stops at -10 dBm, well past the 1 dB point, and the tone ramps up over 2 ns.
