@@ -25,9 +25,15 @@ xctl ten sl1 sl0 den sel0 sel1 sel2 sel3 vdd 0 lna_ctrl_cosim
 .control
 set wr_singlescale
 set wr_vecnames
-save tp
-* at most 1/20 of the 4 GHz period a step
-tran 12.5p 2.4u 0 12.5p
+save tp xlna.xdout.g
+* at most 1/20 of the 4 GHz period a step; 50 ns past the last reading, so that no reading
+* window touches the end of the transient
+tran 12.5p 2.45u 0 12.5p
 wrdata tm_tran.dat v(tp)
+* det_out's gate amplitude at P2 (F10: at most half of Md's overdrive at ff_cold)
+meas tran g_pp_2g4 pp v(xlna.xdout.g) from=1.0u to=1.2u
+meas tran g_pp_4g pp v(xlna.xdout.g) from=2.2u to=2.4u
+let dout_gate_peak_mv = 500*max(g_pp_2g4, g_pp_4g)
+print dout_gate_peak_mv
 .endc
 .end

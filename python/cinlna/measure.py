@@ -30,6 +30,7 @@ linearly in frequency.
 
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -189,12 +190,12 @@ def _finite(path, figures):
     return figures
 
 
-def ac_figures(table, emf=1.0, rs=50.0, band=AC_BAND):
+def ac_figures(table, emf=1.0, rs=50.0, band=AC_BAND, vin_name="v(rfin)", vout_name="v(out)"):
     """S11 and gain from complex v(rfin) and v(out); rs is the source and reference z0."""
     if not emf > 0 or not rs > 0:
         raise TableError("emf and rs must be positive")
-    vin = table.complex("v(rfin)")
-    vout = table.complex("v(out)")
+    vin = table.complex(vin_name)
+    vout = table.complex(vout_name)
     with np.errstate(divide="ignore", invalid="ignore"):
         s11_db = _db20(2.0 * vin / emf - 1.0)
         gain_db = _db20(vout / vin)
@@ -305,6 +306,21 @@ def p1db_figures(tables, freq, cycles, rs=50.0):
     ]
 
 
+def nf_rise_figures(normal, cut, rs=50.0, band=NOISE_BAND):
+    """How much NF rises when the aux feed is cut (feedcut bench): the evidence that the
+    auxiliary path cancels M1's noise. Both tables on the same frequency grid."""
+    if normal.scale.shape != cut.scale.shape or not np.allclose(normal.scale, cut.scale, rtol=1e-9):
+        raise TableError(f"{normal.path} and {cut.path} are not on the same frequency grid")
+    rise = (noise_figure_db(cut.real("inoise_spectrum"), rs)
+            - noise_figure_db(normal.real("inoise_spectrum"), rs))
+    return _finite(cut.path, [
+        ("nf_rise_2g4_db", value_at(cut, rise, 2.4e9), "%.4f"),
+        ("nf_rise_4g_db", value_at(cut, rise, 4.0e9), "%.4f"),
+        ("nf_rise_5g_db", value_at(cut, rise, 5.0e9), "%.4f"),
+        ("nf_rise_min_db", float(np.min(band_values(cut, rise, band))), "%.4f"),
+    ])
+
+
 def format_figures(figures):
     return "\n".join(f"{name} = {fmt % value}" for name, value, fmt in figures)
 
@@ -328,16 +344,24 @@ def main(argv=None):
                     help="source resistance in ohm, also the reference z0 (default 50); "
                          "S11 = 2 v(rfin)/emf - 1 holds for any such value, so it is only "
                          "checked to be positive")
+    pa.add_argument("--vin", default="v(rfin)", help="column of the pad voltage (default v(rfin))")
+    pa.add_argument("--vout", default="v(out)", help="column of the output voltage (default v(out))")
     pn = sub.add_parser("noise", help="NF from inoise_spectrum")
     pn.add_argument("file")
     pn.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm (default 50)")
     ps = sub.add_parser("sp", help="K, |D|, mu from s_1_1 s_2_1 s_1_2 s_2_2")
     ps.add_argument("file")
+    pr = sub.add_parser("nfrise", help="NF rise from a normal to a feed-cut noise table")
+    pr.add_argument("normal")
+    pr.add_argument("cut")
+    pr.add_argument("--rs", type=float, default=50.0)
     pc = sub.add_parser("p1db", help="input 1 dB compression from one transient table a level")
     pc.add_argument("files", nargs="+")
     pc.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
     pc.add_argument("--cycles", type=int, default=10, help="whole periods analysed (default 10)")
-    for q in (pa, pn, ps):
+    for q in (pa, pn):
+        q.add_argument("--prefix", default="", help="put before every figure's name (feedcut: cut_)")
+    for q in (pa, pn, ps, pr):
         q.add_argument("--band", nargs=2, type=float, metavar=("LO", "HI"),
                        help="band in Hz (default ac/noise 2.4e9 5e9, sp 1e9 8e9)")
     a = p.parse_args(argv)
@@ -350,9 +374,14 @@ def main(argv=None):
                                                 a.freq, a.cycles))
             print(format_figures(figs))
             return 0
+        if a.kind == "nfrise":
+            figs = nf_rise_figures(read_table(a.normal), read_table(a.cut), a.rs,
+                                   tuple(a.band) if a.band else NOISE_BAND)
+            print(format_figures(figs))
+            return 0
         table = read_table(a.file, "frequency")
         if a.kind == "ac":
-            figs = ac_figures(table, a.emf, a.rs, tuple(a.band) if a.band else AC_BAND)
+            figs = ac_figures(table, a.emf, a.rs, tuple(a.band) if a.band else AC_BAND, a.vin, a.vout)
         elif a.kind == "noise":
             figs = noise_figures(table, a.rs, tuple(a.band) if a.band else NOISE_BAND)
         else:
@@ -360,7 +389,11 @@ def main(argv=None):
     except TableError as exc:
         sys.stderr.write(f"measure.py {a.kind}: {exc}\n")
         return 1
-    print(format_figures(figs))
+    prefix = getattr(a, "prefix", "")
+    if prefix and not re.fullmatch(r"[A-Za-z_]\w*", prefix):
+        sys.stderr.write(f"measure.py {a.kind}: prefix '{prefix}' is not a word\n")
+        return 2
+    print(format_figures([(prefix + n, v, f) for n, v, f in figs]))
     return 0
 
 

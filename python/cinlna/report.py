@@ -104,12 +104,18 @@ def main(argv=None):
         cells = []
         for c in CORNERS:
             v = vals.get((row, c))
-            cells.append(v[0] if v else "")
+            drawn = [float(x[0]) for (r, w), x in vals.items() if r == row and w.startswith(c + " sample ")]
+            if v:
+                cells.append(v[0])
+            elif drawn:
+                cells.append(f"{min(drawn):.4g} to {max(drawn):.4g} ({len(drawn)} samples)")
+            else:
+                cells.append("")
         unit = next(v[1] for (r, _), v in vals.items() if r == row)
         netlist = next(v[2] for (r, _), v in vals.items() if r == row)
         rows.append(f"| {row} | {unit} | " + " | ".join(cells) + f" | {netlist} |")
     text = [f"Figures from `{a.run_name}` at commit {commit()}, one column a corner "
-            "(worst value there; mismatch rows: worst of the 30 samples).", "",
+            "(worst value there; mismatch rows: the range of their samples).", "",
             "| row | unit | " + " | ".join(CORNERS) + " | netlist |",
             "|---|---|" + "---|" * len(CORNERS) + "---|", *rows, ""]
     os.makedirs(a.out, exist_ok=True)
