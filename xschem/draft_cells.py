@@ -38,8 +38,9 @@ def lna_nc():
         s.port(k, n, i + 1)
     # aux pair, PMOS half on top
     s.mos('pmos', 'Mp', 'p1', 'gp', 'vdd', 'vdd', '224u', '0.13u', 112,
-          'Mp: 1.8 mA (the NMOS sets it), |Vgs| ~ 0.61 V at tt; gmp ~ 15 mS.\n'
-          '80 fingers of 2 um: gm per fF at L min; half of gma with Mn.', 0, -300)
+          'Mp: 2.7 mA at tt (the NMOS sets it), |Vgs| ~ 0.63 V; gmp ~ 23 mS.\n'
+          '112 fingers of 2 um at L min: half of gma ~ 45 mS with Mn, sized up from\n'
+          '80 um when the aux pair dominated NF (docs/failures.md).', 0, -300)
     s.mos('pmos', 'Mpc', 'xa', 'vbpc', 'p1', 'vdd', '224u', '0.13u', 112,
           'Mpc: cascode, keeps xa off Mp drain (F1: no Miller on rfin).\n'
           'Same fingers as Mp; vbpc holds p1 ~ vdd - 0.25 V (replica in lna_bias),\n'
@@ -47,21 +48,22 @@ def lna_nc():
     s.mos('nmos', 'Mnc', 'xa', 'vbnc', 'n1', 'vss', '90u', '0.13u', 100,
           'Mnc: cascode of Mn, gate vbnc holds n1 ~ 0.2 V (replica in lna_bias).', 0, 100)
     s.mos('nmos', 'Mn', 'n1', 'gn', 'vss', 'vss', '90u', '0.13u', 100,
-          'Mn: 1.8 mA = 72 fingers x 25 uA of its 0.9 um replica; gmn ~ 13 mS.', 0, 300)
-    s.cap('Ccn', 'rfin', 'gn', '26e-6', '26e-6', 'Cc_n 0.73 pF: ~5x Mn gate (0.12 pF), divider k ~ 0.85.', 400, 300)
+          'Mn: 2.7 mA = 100 fingers x ~27 uA (its 0.9 um replica carries 25 uA); gmn ~ 22 mS.', 0, 300)
+    s.cap('Ccn', 'rfin', 'gn', '26e-6', '26e-6', 'Cc_n 1.0 pF: ~5x Mn gate (~0.2 pF), divider k ~ 0.85.', 400, 300)
     s.res('Rbn', 'vbn', 'gn', '0.5e-6', '20e-6', 'Rb_n ~ 10 kohm: bias feed, >> 1/(w Cc_n) at 2.4 GHz.', 700, 300)
-    s.cap('Ccp', 'rfin', 'gp', '39e-6', '39e-6', 'Cc_p 1.6 pF: ~5x Mp gate (0.3 pF).', 400, -300)
+    s.cap('Ccp', 'rfin', 'gp', '39e-6', '39e-6', 'Cc_p 2.3 pF: ~5x Mp gate (~0.45 pF).', 400, -300)
     s.res('Rf', 'xa', 'gp', '0.5e-6', '40e-6', 'Rf ~ 20 kohm (F: >= 20 kohm): Mp diode-connected at DC,\n'
           'xa = vdd - |Vgs,p|; its noise current is 1/400 of Rs.', 700, -300)
     s.cap('Cx', 'xa', 'out', '26e-6', '26e-6', 'Cx 1.0 pF: ties xa to out above 1 GHz, blocks DC (out != xa).', 400, 0)
     # combiner and load
-    s.cap('Ccc', 'd', 'gc', '14e-6', '14e-6', 'Cc_c 0.29 pF: ~5x Mc gate; small, as it loads node d.', 1000, 300)
+    s.cap('Ccc', 'd', 'gc', '14e-6', '14e-6', 'Cc_c 0.29 pF: ~4x Mc gate (70 fF); small, as it loads node d.', 1000, 300)
     s.res('Rbc', 'vbc', 'gc', '0.5e-6', '20e-6', 'Rb_c ~ 10 kohm: bias feed of Mc.', 1300, 300)
-    s.mos('nmos', 'Mc', 'out', 'gc', 'vss', 'vss', '18u', '0.13u', 36,
-          'Mc: 0.7 mA = 28 fingers x 25 uA of its 0.5 um replica; gmc ~ 5 mS\n'
-          '= gma Rs / R1 (cancellation); overdrive ~ 0.2 V (F4).', 1000, 0)
-    s.res('RL', 'lx', 'out', '4e-6', '4.4e-6', 'RL ~ 300 ohm (4 x 4.4 um): out ~ vdd - 0.2 V at 0.7 mA;\n'
-          'sets gain 15-17 dB with LL (3 nH, off core) peaking C_out.', 1000, -300)
+    s.mos('nmos', 'Mc', 'out', 'gc', 'vss', 'vss', '24u', '0.13u', 48,
+          'Mc: 1.3 mA = 48 fingers x ~27 uA (its 0.5 um replica carries 25 uA; F4: 1.2 mA,\n'
+          'overdrive ~ 0.2 V). gmc ~ 9 mS: gmc R1 ~ 2.7 against gma Rs ~ 2.2; NF is least near here (noise bench, tt:\n'
+          '3.95 dB at 48 fingers, 4.09 at 36, 4.23 at 30), the residue of M1 at the band edges.', 1000, 0)
+    s.res('RL', 'lx', 'out', '4e-6', '4.4e-6', 'RL ~ 300 ohm (4 x 4.4 um): out ~ 0.78 V at tt with 1.3 mA;\n'
+          'sets gain 16.5-19 dB with LL (3 nH, off core) peaking C_out.', 1000, -300)
     return s
 
 
@@ -105,7 +107,7 @@ def lna_bias():
     # vbc: diode replica of one Mc finger
     s.mos('pmos', 'P4', 'vbc', 'vpm', 'vdd', 'vdd', '8u', '0.5u', 4, 'P4: 25 uA into the Mc replica.', 2000, -300)
     s.mos('nmos', 'Mcr', 'vbc', 'vbc', 'vss', 'vss', '0.5u', '0.13u', 1,
-          'Mcr: one 0.5 um finger of Mc (28): Mc = 0.7 mA.', 2000, 0)
+          'Mcr: one 0.5 um finger of Mc (48): Mc = 1.2 mA.', 2000, 0)
     # vbd: detector bias, gated by det_en
     s.mos('pmos', 'Minvp', 'den_b', 'det_en', 'vdd', 'vdd', '1u', '0.13u', 1, 'inverter: den_b = not det_en.', 2400, -300)
     s.mos('nmos', 'Minvn', 'den_b', 'det_en', 'vss', 'vss', '0.5u', '0.13u', 1, '', 2400, 0)

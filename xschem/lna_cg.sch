@@ -17,9 +17,9 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=d}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=vbcg}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=rfin}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-T {M1: 2.0 mA = 80 fingers x the 25 uA of the vbcg replica in lna_bias,
-which is one 0.8 um finger of the same shape.
-gm1' ~ 17 mS + gmb; with R1 and ro1, Rin ~ 50 ohm. W is kept to 64 um:
+T {M1: 2.1 mA at tt = 80 fingers x ~26 uA (the vbcg replica in lna_bias carries 25 uA,
+one 0.8 um finger of the same shape).
+gm1 ~ 18 mS + gmb; with R1 and ro1, Rin ~ 46 ohm (ac: rin_4g_ohm). W is kept to 64 um:
 its Cgs (~0.15 pF) is part of the 0.8 pF budget at rfin (F1).} 160 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=4e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=vdd}
