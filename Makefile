@@ -9,12 +9,12 @@ PY      := python3
 XHOME   := build/xhome
 
 .PHONY: all netlist rtl schematics test clean
-BENCHES := ac stab noise power feedcut testmode ctrl
+BENCHES := ac stab noise power feedcut p1db testmode ctrl
 
 # Main job: netlists, logic, every bench at tt, then the results table and plots in docs/.
 all: netlist rtl
 	@for b in $(BENCHES); do signoff sim signoff/cinlna.toml $$b --corner tt --samples 0 || exit 1; done
-	$(PY) python/cinlna/report.py --runs build/signoff --out docs
+	$(PY) python/cinlna/report.py --runs 'build/signoff/cinlna.sim.*' --out docs --run-name 'make (signoff sim, tt)'
 
 # The schematics of lna_nc and lna_bias are written by their drafting script.
 schematics:

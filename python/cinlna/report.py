@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Results table and the datasheet's main plots from signoff's run folders.
 
-Reads every spec/values.csv under --runs (what `signoff run` and `signoff sim` leave: row,
+Reads every spec/values.csv under the --runs folders (what `signoff run` and `signoff sim` leave: row,
 corner, value, unit, netlist) and the tt tables of the ac, noise and testmode benches, and
 writes OUT/results.md (one line a row, one column a corner, headed by the run and commit) and
 OUT/ac_tt.png, OUT/nf_tt.png. Nothing is computed here that a bench did not print or write.
@@ -33,9 +33,18 @@ def commit():
     return rev + ("+changes" if dirty else "")
 
 
+def folders(runs):
+    """The run folders that the patterns name (signoff's --out folders)."""
+    found = sorted({f for pattern in runs for f in glob.glob(pattern) if os.path.isdir(f)})
+    if not found:
+        raise SystemExit(f"report.py: no run folder matches {' '.join(runs)}")
+    return found
+
+
 def values(runs):
     table = {}
-    files = sorted(glob.glob(os.path.join(runs, "**", "spec", "values.csv"), recursive=True))
+    files = sorted(f for run in folders(runs)
+                   for f in glob.glob(os.path.join(run, "**", "spec", "values.csv"), recursive=True))
     if not files:
         raise SystemExit(f"report.py: no spec/values.csv under {runs}")
     for path in files:
@@ -46,7 +55,8 @@ def values(runs):
 
 
 def one(runs, pattern):
-    found = sorted(glob.glob(os.path.join(runs, "**", pattern), recursive=True))
+    found = sorted(f for run in folders(runs)
+                   for f in glob.glob(os.path.join(run, "**", pattern), recursive=True))
     if not found:
         raise SystemExit(f"report.py: no {pattern} under {runs}")
     return found[-1]
@@ -94,7 +104,9 @@ def plots(runs, out):
 
 def main(argv=None):
     p = argparse.ArgumentParser(prog="report.py", description=__doc__.splitlines()[0])
-    p.add_argument("--runs", required=True, help="signoff's output folder (e.g. build/signoff)")
+    p.add_argument("--runs", required=True, nargs="+",
+                   help="signoff's output folders, patterns allowed (build/signoff/cinlna, "
+                        "or build/signoff/cinlna.sim.* after `signoff sim`)")
     p.add_argument("--out", required=True)
     p.add_argument("--run-name", default="signoff", help="what made the figures, for the header")
     a = p.parse_args(argv)

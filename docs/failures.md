@@ -39,7 +39,7 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
    non-monotonic. Fix: tester.py takes the detector's sense (`--sense falling`) and still
    refuses readings that do not move the way the sense says.
 
-## Found by the helpers on their blocks
+## Met while designing the mux, the detector and the measurement code
 
 10. **Mux dead zone at ss_cold** (lna_mux): 10 um transmission gates peaked at 12.8 kohm near
     0.55 V at 1.08 V, -40 C, slow: Vthn + |Vthp| nears the supply (F6). Fix: 100 um gates
