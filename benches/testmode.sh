@@ -9,6 +9,30 @@ set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?testmode.sh runs under signoff (SIGNOFF_DIR is not set)}
 [[ -f $root/build/rtl/lna_ctrl.vvp ]] || { echo "testmode.sh: build/rtl/lna_ctrl.vvp is missing (make rtl)" >&2; exit 1; }
+# ngspice 45's d_cosim runs Icarus in a second thread, handed over by condition variables; now and
+# then both threads end up waiting on each other and ngspice sleeps for ever with no CPU time
+# (seen once in ~15 test-mode runs; docs/failures.md). A run whose CPU time stands still for
+# 120 s is taken as hung: it is killed and run once more, and the log says so. A second hang,
+# or any other failure, fails the bench.
+cpu_ticks() { awk '{print $14 + $15}' "/proc/$1/stat" 2>/dev/null || echo -1; }
+run_watched() {   # run_watched DECK: ngspice -b DECK in $dir; 0 done, 3 hung, else ngspice's exit
+  local deck=$1 pid last now still=0 rc
+  (cd "$dir" && exec ngspice -b "$deck.sp" >"$deck.log" 2>&1) &
+  pid=$!
+  last=$(cpu_ticks "$pid")
+  while kill -0 "$pid" 2>/dev/null; do
+    sleep 10
+    now=$(cpu_ticks "$pid")
+    if [[ $now == "$last" ]]; then still=$((still + 10)); else still=0; last=$now; fi
+    if (( still >= 120 )); then
+      kill "$pid" 2>/dev/null; wait "$pid" 2>/dev/null || true
+      return 3
+    fi
+  done
+  wait "$pid" && rc=0 || rc=$?
+  return "$rc"
+}
+
 # the d_cosim wrapper names the .vvp by $ROOT, which signoff puts in only for the decks it runs
 sed "s#\$ROOT#$root#g" benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
 for deck in testmode_ac testmode_tran; do
@@ -18,7 +42,17 @@ for deck in testmode_ac testmode_tran; do
     echo ".include $SIGNOFF_NETLIST"
     sed -e 1d -e "s#^\.include benches/lna_ctrl_cosim\.inc#.include $dir/lna_ctrl_cosim.inc#" "benches/$deck.sp"
   } >"$dir/$deck.sp"
-  (cd "$dir" && ngspice -b "$deck.sp" >"$deck.log" 2>&1) || { cat "$dir/$deck.log"; echo "testmode.sh: ngspice failed on $deck" >&2; exit 1; }
+  rc=0; run_watched "$deck" || rc=$?
+  if (( rc == 3 )); then
+    echo "testmode.sh: ngspice hung on $deck (no CPU time for 120 s, d_cosim); killed, running it once more"
+    rc=0; run_watched "$deck" || rc=$?
+  fi
+  if (( rc != 0 )); then
+    cat "$dir/$deck.log"
+    (( rc == 3 )) && echo "testmode.sh: ngspice hung on $deck a second time" >&2
+    echo "testmode.sh: ngspice failed on $deck (exit $rc)" >&2
+    exit 1
+  fi
   cat "$dir/$deck.log"
 done
 python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --sense falling \

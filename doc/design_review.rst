@@ -16,15 +16,15 @@ is at -40 C), and the upward swing of ``xa`` near compression eats into it.
 What the project does:
 
 - ``lna_bias`` fixes Mp's share: ``vbpc`` comes from a replica of one Mpc finger under
-  ``Rp`` (10 kohm x 25 uA), so ``p1 = VDD - 0.25 V`` at every corner; Mpc gets
-  ``|Vgs,p| - 0.25 V``.
+  ``Rp`` (10 kohm x 25 uA), so ``p1`` sits a fixed ~0.2-0.25 V below ``VDD`` at every corner
+  (rppd's spread moves it); Mpc gets the rest of ``|Vgs,p|``.
 - ``signoff/cinlna.toml`` adds two project corners, ``ff_hot_lo`` (ff, 1.08 V, 85 C) and
   ``ff_hot_hi`` (ff, 1.32 V, 85 C), where every row is held to its limits.
 - The ``p1db`` bench measures the schematic's own input 1 dB point at 4 GHz at every corner,
   these two included, and the project row ``p1db_schematic`` holds it to the specification's
   -22 dBm. ``signoff run`` at commit 7163a89: -14.72 dBm at ff_hot_lo and -14.43 dBm at
   ff_hot_hi, against -14.70 dBm at tt and -16.84 dBm at ss_cold (the worst); ac there: xa 0.554 V
-  at 1.08 V (|Vgs,p| 0.53 V, so Mpc has ~0.28 V and Mp 0.25 V at rest), gain 14.73 dB, NF
-  4.94 dB. On the schematic the pair does not set the compression at fast and hot.
+  at 1.08 V, gain 14.73 dB, NF 4.94 dB; the same deck's operating point with p1 printed gives
+  p1 = 0.874 V, so Mp has 0.21 V and Mpc 0.32 V at rest. On the schematic the pair does not set the compression at fast and hot.
 - The model's P1dB rows (``model`` bench) are not built yet and stay on the pending list; when
   the model comes, its fit runs at these corners too.

@@ -43,8 +43,8 @@ def lna_nc():
           '80 um when the aux pair dominated NF (docs/failures.md).', 0, -300)
     s.mos('pmos', 'Mpc', 'xa', 'vbpc', 'p1', 'vdd', '224u', '0.13u', 112,
           'Mpc: cascode, keeps xa off Mp drain (F1: no Miller on rfin).\n'
-          'Same fingers as Mp; vbpc holds p1 ~ vdd - 0.25 V (replica in lna_bias),\n'
-          'so Mp has 0.25 V and Mpc |Vgs,p| - 0.25 V at any supply.', 0, -100)
+          'Same fingers as Mp; vbpc holds p1 ~ 0.2-0.25 V below vdd (replica in lna_bias),\n'
+          'so Mp has that and Mpc the rest of |Vgs,p| at any supply (0.21/0.32 V at ff, 1.08 V, 85 C).', 0, -100)
     s.mos('nmos', 'Mnc', 'xa', 'vbnc', 'n1', 'vss', '90u', '0.13u', 100,
           'Mnc: cascode of Mn, gate vbnc holds n1 ~ 0.2 V (replica in lna_bias).', 0, 100)
     s.mos('nmos', 'Mn', 'n1', 'gn', 'vss', 'vss', '90u', '0.13u', 100,
@@ -99,8 +99,8 @@ def lna_bias():
           'Mnc2: Vgs of one Mnc finger at its current.', 1200, 0)
     s.res('Rn', 'sn', 'vss', '0.5e-6', '15e-6', 'Rn ~ 8 kohm: 25 uA x 8 k = 0.2 V = n1, Mn Vds.', 1200, 300)
     # vbpc: diode replica of one Mpc finger under Rp: p1 = vdd - I Rp
-    s.res('Rp', 'vdd', 'sp', '0.5e-6', '19e-6', 'Rp ~ 10 kohm: p1 = vdd - 0.25 V, Mp Vsd (issue 4 case 1:\n'
-          'Mp and Mpc share |Vgs,p|; Mp gets a fixed 0.25 V at any supply).', 1600, -300)
+    s.res('Rp', 'vdd', 'sp', '0.5e-6', '19e-6', 'Rp ~ 10 kohm: p1 ~ vdd - 0.2-0.25 V, Mp Vsd (issue 4 case 1:\n'
+          'Mp and Mpc share |Vgs,p|; Mp gets a fixed share at any supply).', 1600, -300)
     s.mos('pmos', 'Mpc2', 'vbpc', 'vbpc', 'sp', 'vdd', '2u', '0.13u', 1,
           'Mpc2: one 2 um finger of Mpc (80 fingers at 22.5 uA each).', 1600, 0)
     s.mos('nmos', 'Ms2', 'vbpc', 'iref', 'vss', 'vss', '4u', '0.5u', 2, 'Ms2: 25 uA sink for vbpc.', 1600, 300)

@@ -68,3 +68,10 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
 20. **p1db at -4 and -7 dBm**: the solver stalled ("Timestep too small" at -4 dBm; time
     points 1e-19 s apart at -7 dBm, which measure.py refuses as a garbled scale). Fix: the
     sweep stops at -10 dBm, well past the 1 dB point, and the tone ramps up over 2 ns.
+21. **ngspice hung in d_cosim during a CI run** (testmode at ff_cold, on a fresh clone): both
+    ngspice threads sat in futex waits, 13 minutes with no CPU time. ngspice 45 runs Icarus in a
+    second thread and hands over by pthread condition variables waited on with no predicate, so
+    a lost wake-up leaves both threads waiting; the same deck had run at that corner before.
+    Fix in the bench, not the tool: testmode.sh watches each ngspice run's CPU time, kills a run
+    that has used none for 120 s and runs it once more, saying so in its log; a second hang fails
+    the bench. The co-simulation itself is still ngspice's (listed in signoff/pending).
