@@ -9,12 +9,17 @@ PY      := python3
 XHOME   := build/xhome
 
 .PHONY: all netlist rtl schematics test clean
+# the commit a run is made at, with +changes when tracked files differ from it (for report.py)
+record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
+  git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
 BENCHES := ac stab noise power feedcut p1db testmode ctrl
 
 # Main job: netlists, logic, every bench at tt, then the results table and plots in docs/.
 all: netlist rtl
+	@mkdir -p build && $(call record_commit,build/sim-commit.txt)
 	@for b in $(BENCHES); do signoff sim signoff/cinlna.toml $$b --corner tt --samples 0 || exit 1; done
-	$(PY) python/cinlna/report.py --runs 'build/signoff/cinlna.sim.*' --out docs --run-name 'make (signoff sim, tt)'
+	$(PY) python/cinlna/report.py --runs 'build/signoff/cinlna.sim.*' --out docs \
+	  --run-name 'make (signoff sim, tt)' --commit-file build/sim-commit.txt
 
 # The schematics of lna_nc and lna_bias are written by their drafting script.
 schematics:
@@ -24,6 +29,7 @@ schematics:
 # mismatch samples; its wall time is printed (design review F11).
 test: netlist rtl
 	$(PY) -m pytest -q tests
+	@mkdir -p build && $(call record_commit,build/run-commit.txt)
 	@start=$$(date +%s); signoff run signoff/cinlna.toml; rc=$$?; \
 	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$rc
 

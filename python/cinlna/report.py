@@ -22,7 +22,15 @@ from cinlna.measure import TableError, noise_figure_db, read_table  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi"]
 
 
-def commit():
+def commit(record=None):
+    """The commit the runs were made at: read from the file that the Makefile wrote when the
+    runs started (--commit-file); without one, HEAD now, marked so."""
+    if record:
+        try:
+            with open(record) as fh:
+                return fh.read().strip() or "unknown"
+        except OSError:
+            return "unknown"
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                              check=True).stdout.strip()
@@ -30,7 +38,7 @@ def commit():
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
-    return rev + ("+changes" if dirty else "")
+    return rev + ("+changes" if dirty else "") + " (HEAD when the report was made)"
 
 
 def folders(runs):
@@ -52,6 +60,19 @@ def values(runs):
             for rec in csv.DictReader(fh):
                 table[(rec["row"], rec["where"])] = (rec["value"], rec["unit"], rec["netlist"])
     return table
+
+
+def row_figures(config="signoff/cinlna.toml"):
+    """Each [[spec]] row's figure (BENCH.NAME), from the configuration and what it includes."""
+    import tomllib
+    figures, todo = {}, [config]
+    while todo:
+        with open(todo.pop(), "rb") as fh:
+            conf = tomllib.load(fh)
+        inc = conf.get("include", [])
+        todo += [inc] if isinstance(inc, str) else list(inc)
+        figures.update({spec["name"]: spec["figure"] for spec in conf.get("spec", [])})
+    return figures
 
 
 def one(runs, pattern):
@@ -109,9 +130,11 @@ def main(argv=None):
                         "or build/signoff/cinlna.sim.* after `signoff sim`)")
     p.add_argument("--out", required=True)
     p.add_argument("--run-name", default="signoff", help="what made the figures, for the header")
+    p.add_argument("--commit-file", help="file holding the commit that the runs were made at")
     a = p.parse_args(argv)
     vals = values(a.runs)
     rows = []
+    fig = row_figures()
     for row in dict.fromkeys(r for r, _ in vals):
         cells = []
         for c in CORNERS:
@@ -125,11 +148,11 @@ def main(argv=None):
                 cells.append("")
         unit = next(v[1] for (r, _), v in vals.items() if r == row)
         netlist = next(v[2] for (r, _), v in vals.items() if r == row)
-        rows.append(f"| {row} | {unit} | " + " | ".join(cells) + f" | {netlist} |")
-    text = [f"Figures from `{a.run_name}` at commit {commit()}, one column a corner "
+        rows.append(f"| {row} | {fig.get(row, '?')} | {unit} | " + " | ".join(cells) + f" | {netlist} |")
+    text = [f"Figures from `{a.run_name}` at commit {commit(a.commit_file)}, one column a corner "
             "(worst value there; mismatch rows: the range of their samples).", "",
-            "| row | unit | " + " | ".join(CORNERS) + " | netlist |",
-            "|---|---|" + "---|" * len(CORNERS) + "---|", *rows, ""]
+            "| row | bench.figure | unit | " + " | ".join(CORNERS) + " | netlist |",
+            "|---|---|---|" + "---|" * len(CORNERS) + "---|", *rows, ""]
     os.makedirs(a.out, exist_ok=True)
     with open(os.path.join(a.out, "results.md"), "w") as fh:
         fh.write("\n".join(text))
