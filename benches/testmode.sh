@@ -11,9 +11,9 @@ dir=${SIGNOFF_DIR:?testmode.sh runs under signoff (SIGNOFF_DIR is not set)}
 [[ -f $root/build/rtl/lna_ctrl.vvp ]] || { echo "testmode.sh: build/rtl/lna_ctrl.vvp is missing (make rtl)" >&2; exit 1; }
 # ngspice 45's d_cosim runs Icarus in a second thread, handed over by condition variables; now and
 # then both threads end up waiting on each other and ngspice sleeps for ever with no CPU time
-# (seen once in ~15 test-mode runs; docs/failures.md). A run whose CPU time stands still for
-# 120 s is taken as hung: it is killed and run once more, and the log says so. A second hang,
-# or any other failure, fails the bench.
+# (seen in 2 of ~20 test-mode runs; docs/failures.md). A run whose CPU time stands still for
+# 120 s is taken as hung: it is killed and run again, at most three times in all, and the log
+# says so. A third hang, or any other failure, fails the bench.
 cpu_ticks() { awk '{print $14 + $15}' "/proc/$1/stat" 2>/dev/null || echo -1; }
 run_watched() {   # run_watched DECK: ngspice -b DECK in $dir; 0 done, 3 hung, else ngspice's exit
   local deck=$1 pid last now still=0 rc
@@ -33,8 +33,12 @@ run_watched() {   # run_watched DECK: ngspice -b DECK in $dir; 0 done, 3 hung, e
   return "$rc"
 }
 
-# the d_cosim wrapper names the .vvp by $ROOT, which signoff puts in only for the decks it runs
-sed "s#\$ROOT#$root#g" benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
+# The d_cosim wrapper names the .vvp by $ROOT, which signoff puts in only for the decks it runs.
+# ngspice lower-cases the .model line, path included, so the .vvp is copied into the run folder
+# (where ngspice runs) and named there by a relative, lower-case name.
+cp "$root/build/rtl/lna_ctrl.vvp" "$dir/lna_ctrl.vvp"
+sed 's#\$ROOT/build/rtl/lna_ctrl\.vvp#lna_ctrl.vvp#g' benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
+grep -q 'sim_args=\["lna_ctrl.vvp"\]' "$dir/lna_ctrl_cosim.inc" || { echo "testmode.sh: the d_cosim path in benches/lna_ctrl_cosim.inc was not set" >&2; exit 1; }
 for deck in testmode_ac testmode_tran; do
   {
     sed -n 1p "benches/$deck.sp"
@@ -42,14 +46,14 @@ for deck in testmode_ac testmode_tran; do
     echo ".include $SIGNOFF_NETLIST"
     sed -e 1d -e "s#^\.include benches/lna_ctrl_cosim\.inc#.include $dir/lna_ctrl_cosim.inc#" "benches/$deck.sp"
   } >"$dir/$deck.sp"
-  rc=0; run_watched "$deck" || rc=$?
-  if (( rc == 3 )); then
-    echo "testmode.sh: ngspice hung on $deck (no CPU time for 120 s, d_cosim); killed, running it once more"
+  for attempt in 1 2 3; do
     rc=0; run_watched "$deck" || rc=$?
-  fi
+    (( rc == 3 )) || break
+    echo "testmode.sh: ngspice hung on $deck (no CPU time for 120 s, d_cosim), attempt $attempt of 3; killed"
+  done
   if (( rc != 0 )); then
     cat "$dir/$deck.log"
-    (( rc == 3 )) && echo "testmode.sh: ngspice hung on $deck a second time" >&2
+    (( rc == 3 )) && echo "testmode.sh: ngspice hung on $deck three times" >&2
     echo "testmode.sh: ngspice failed on $deck (exit $rc)" >&2
     exit 1
   fi

@@ -73,5 +73,11 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     second thread and hands over by pthread condition variables waited on with no predicate, so
     a lost wake-up leaves both threads waiting; the same deck had run at that corner before.
     Fix in the bench, not the tool: testmode.sh watches each ngspice run's CPU time, kills a run
-    that has used none for 120 s and runs it once more, saying so in its log; a second hang fails
-    the bench. The co-simulation itself is still ngspice's (listed in signoff/pending).
+    that has used none for 120 s and runs it again, saying so in its log, three attempts in all;
+    a third hang fails the bench. A second hang (ss_hot, the next CI run) showed one rerun was
+    too few. The co-simulation itself is still ngspice's (listed in signoff/pending).
+22. **testmode failed on a fresh clone in /tmp/ci.VD5M**: "/tmp/ci.vd5m/.../lna_ctrl.vvp: Unable to
+    open input file". ngspice lower-cases the .model line, the d_cosim path included, so any
+    upper-case letter in the project's path broke the test mode (an earlier clone's path had
+    happened to work). Fix: testmode.sh copies the .vvp into the run folder, where ngspice runs,
+    and names it there by a relative, lower-case name.
