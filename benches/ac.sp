@@ -23,8 +23,10 @@ let op_d = v(xlna.d)
 let op_xa = v(xlna.xcore.xnc.xa)
 let op_out = v(out)
 let op_i_m1_ma = 1e3*i(l.xlna.xls.l1)
+* the combiner's current is the load choke's
+let op_i_mc_ma = 1e3*i(l.xlna.xll.l1)
 let op_i_vdd_ma = -1e3*i(vdd)
-print op_rfin op_d op_xa op_out op_i_m1_ma op_i_vdd_ma
+print op_rfin op_d op_xa op_out op_i_m1_ma op_i_mc_ma op_i_vdd_ma
 ac lin 141 1e9 8e9
 wrdata ac.dat v(rfin) v(out)
 * Admittance the LNA adds at the pad, the choke taken out (F1, F12): pad, M1, aux gates through

@@ -22,8 +22,10 @@ let op_d = v(xlna.d)
 let op_xa = v(xlna.xcore.xnc.xa)
 let op_out = v(out)
 let op_i_m1_ma = 1e3*i(l.xlna.xls.l1)
+* the combiner's current is the load choke's
+let op_i_mc_ma = 1e3*i(l.xlna.xll.l1)
 let op_i_vdd_ma = -1e3*i(vdd)
-print op_rfin op_d op_xa op_out op_i_m1_ma op_i_vdd_ma
+print op_rfin op_d op_xa op_out op_i_m1_ma op_i_mc_ma op_i_vdd_ma
 sp lin 141 1e9 8e9
 wrdata stab.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc

@@ -36,38 +36,38 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml` at commit 7163a89, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 02e55fe, one column a corner (worst value there; mismatch rows: the range of their samples).
 
-| row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | netlist |
-|---|---|---|---|---|---|---|---|---|
-| s11 | dB | -9.6443 | -9.9894 | -10.2092 | -8.6718 | -9.5316 | -9.3297 | schematic |
-| gain | dB | 16.5056 | 16.0414 | 14.5501 | 17.9459 | 14.7295 | 16.3365 | schematic |
-| nf | dB | 3.953 | 3.3367 | 4.8039 | 3.157 | 4.9392 | 4.5773 | schematic |
-| mc_gain | dB |  | 16.76 to 17.97 (30 samples) |  |  |  |  | schematic |
-| mc_nf | dB |  | 2.824 to 3.085 (30 samples) |  |  |  |  | schematic |
-| power | mW | 7.6993632 |  |  |  |  |  | schematic |
-| testmode_2g4 | dB | 0.0304 | 0.0103 | 0.0156 | 0.1172 | 0.0122 | 0.0111 | schematic |
-| testmode_4g | dB | 0.2321 | 0.2504 | 0.2704 | 0.158 | 0.2346 | 0.2348 | schematic |
-| stability_k |  | 4.41366 | 4.54769 | 5.01894 | 4.03146 | 4.84298 | 4.38273 | schematic |
-| stability_delta |  | 0.302143 | 0.314252 | 0.318587 | 0.283387 | 0.285376 | 0.28596 | schematic |
-| nf_typical | dB | 3.953 |  |  |  |  |  | schematic |
-| p1db_schematic | dBm | -14.6981 | -16.8449 | -15.5481 | -14.5754 | -14.7201 | -14.4264 | schematic |
-| testmode_settle | uV | 0.0759 | 0.0555 | 0.6188 | 1.9177 | 1.4861 | 3.0437 | schematic |
-| cancellation | dB | 3.2659 | 3.1168 | 3.8129 | 2.6945 | 3.6561 | 3.3663 | schematic |
-| ctrl_failures |  | 0.0 |  |  |  |  |  | configured |
-| ctrl_lint |  | 0.0 |  |  |  |  |  | configured |
+| row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| s11 | ac.s11_max_db | dB | -9.6443 | -9.9894 | -10.2092 | -8.6718 | -9.5316 | -9.3297 | schematic |
+| gain | ac.gain_min_db | dB | 16.5056 | 16.0414 | 14.5501 | 17.9459 | 14.7295 | 16.3365 | schematic |
+| nf | noise.nf_max_db | dB | 3.953 | 3.3367 | 4.8039 | 3.157 | 4.9392 | 4.5773 | schematic |
+| mc_gain | ac.gain_4g_db | dB |  | 16.76 to 17.97 (30 samples) |  |  |  |  | schematic |
+| mc_nf | noise.nf_4g_db | dB |  | 2.824 to 3.085 (30 samples) |  |  |  |  | schematic |
+| power | power.power_mw | mW | 7.6993632 |  |  |  |  |  | schematic |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.0304 | 0.0103 | 0.0156 | 0.1172 | 0.0122 | 0.0111 | schematic |
+| testmode_4g | testmode.err_4g_db | dB | 0.2321 | 0.2504 | 0.2704 | 0.158 | 0.2346 | 0.2348 | schematic |
+| stability_k | stab.k_min |  | 4.41366 | 4.54769 | 5.01894 | 4.03146 | 4.84298 | 4.38273 | schematic |
+| stability_delta | stab.delta_max |  | 0.302143 | 0.314252 | 0.318587 | 0.283387 | 0.285376 | 0.28596 | schematic |
+| nf_typical | noise.nf_max_db | dB | 3.953 |  |  |  |  |  | schematic |
+| p1db_schematic | p1db.p1db_sch_dbm | dBm | -14.6981 | -16.8449 | -15.5481 | -14.5754 | -14.7201 | -14.4264 | schematic |
+| testmode_settle | testmode.settle_uv | uV | 0.0759 | 0.0555 | 0.6188 | 1.9177 | 1.4861 | 3.0437 | schematic |
+| cancellation | feedcut.nf_rise_min_db | dB | 3.2659 | 3.1168 | 3.8129 | 2.6945 | 3.6561 | 3.3663 | schematic |
+| ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  | configured |
+| ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  | configured |
 
 Rows are the specification's (signoff/cinlna.limits.toml) and the project's own
 (signoff/cinlna.toml: p1db_schematic, testmode_settle, cancellation, ctrl_*). Every figure is on the
 schematic netlists; the layout is not drawn yet. The model's rows (p1db, model_gain, p1db_stretch)
 have no bench yet and stand on the open list, signoff/pending. The run's verdict: SIGNOFF OPEN.
 
-Other figures of the same run (bench, corner):
+Other figures of the same run, read from its logs (bench, corner):
 
 | figure | value | bench, corner |
 |---|---|---|
 | supply current, test mode off | 6.42 mA (7.70 mW, over the 6 mW budget, inside the 10 mW row) | ac and power, tt |
-| M1 / aux pair / combiner current | 2.12 / 2.74 / 1.34 mA | ac op point, tt (M1 from the choke's current) |
+| M1 / combiner current | 2.12 / 1.34 mA (the aux pair and the bias take the other 2.95 mA) | ac op point, tt (op_i_m1_ma, op_i_mc_ma: the chokes' currents) |
 | C at rfin, Miller and pad included | 909 / 783 / 722 fF at 2.4 / 4 / 5 GHz | ac, tt |
 | Rin at 4 GHz | 44.6 ohm | ac, tt |
 | gain at 2.4 / 4 / 5 GHz | 19.19 / 17.60 / 16.51 dB | ac, tt |
@@ -75,7 +75,7 @@ Other figures of the same run (bench, corner):
 | test-mode gain against AC gain, 2.4 / 4 GHz | 19.22 against 19.19 dB / 17.37 against 17.60 dB | testmode, tt |
 | din difference, -44 to -34 dBm | 1.11 mV (2.4 GHz), 1.05 mV (4 GHz) | testmode, tt |
 | schematic input P1dB at 4 GHz | -14.7 dBm | p1db, tt |
-| sign-off run's wall time | 4 min 24 s on 8 cores | signoff run, all corners |
+| sign-off run's wall time | 311 s on 8 cores | `make test` in .ci/run, fresh clone, all corners |
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)
 
