@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # testmode: command bench of cinlna-sg13 (architecture.md, Test mode; design review F8-F10).
-# Two plain decks at the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST): the AC gain
-# (benches/testmode_ac.sp) and the transient through lna_ctrl's d_cosim (benches/testmode_tran.sp);
-# d_cosim runs one Icarus simulation a deck, so they can't share one. Then the tester's procedure
+# Two plain decks at the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST): the ac bench's
+# own deck (benches/ac.sp, test mode off) for the AC gain, and the transient through lna_ctrl's
+# d_cosim (benches/testmode_tran.sp); d_cosim runs one Icarus simulation a deck, so the AC
+# analysis can't share the transient's deck. Then the tester's procedure
 # (python/cinlna/tester.py). The ngspice logs go to stdout, where signoff looks for errors; any
 # failed step exits non-zero.
 set -euo pipefail
@@ -39,7 +40,7 @@ run_watched() {   # run_watched DECK: ngspice -b DECK in $dir; 0 done, 3 hung, e
 cp "$root/build/rtl/lna_ctrl.vvp" "$dir/lna_ctrl.vvp"
 sed 's#\$ROOT/build/rtl/lna_ctrl\.vvp#lna_ctrl.vvp#g' benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
 grep -q 'sim_args=\["lna_ctrl.vvp"\]' "$dir/lna_ctrl_cosim.inc" || { echo "testmode.sh: the d_cosim path in benches/lna_ctrl_cosim.inc was not set" >&2; exit 1; }
-for deck in testmode_ac testmode_tran; do
+for deck in ac testmode_tran; do
   {
     sed -n 1p "benches/$deck.sp"
     echo ".include $SIGNOFF_HEADER"
@@ -59,6 +60,6 @@ for deck in testmode_ac testmode_tran; do
   fi
   cat "$dir/$deck.log"
 done
-python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --sense falling \
+python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
   --tags 2g4,4g --freqs 2.4e9,4e9 --levels -44,-34 \
   --reads-ns 300,600,900,1200,1500,1800,2100,2400 --window-ns 20

@@ -190,10 +190,8 @@ def _finite(path, figures):
     return figures
 
 
-def ac_figures(table, emf=1.0, rs=50.0, band=AC_BAND, vin_name="v(rfin)", vout_name="v(out)"):
-    """S11 and gain from complex v(rfin) and v(out); rs is the source and reference z0."""
-    if not emf > 0 or not rs > 0:
-        raise TableError("emf and rs must be positive")
+def s11_gain_db(table, emf=1.0, vin_name="v(rfin)", vout_name="v(out)"):
+    """S11 and voltage gain (pad to output) in dB over the table's grid."""
     vin = table.complex(vin_name)
     vout = table.complex(vout_name)
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -201,6 +199,14 @@ def ac_figures(table, emf=1.0, rs=50.0, band=AC_BAND, vin_name="v(rfin)", vout_n
         gain_db = _db20(vout / vin)
     if not np.all(np.isfinite(s11_db)) or not np.all(np.isfinite(gain_db)):
         raise TableError(f"{table.path}: S11 or gain is not finite (v(rfin) = 0 or S11 = 0)")
+    return s11_db, gain_db
+
+
+def ac_figures(table, emf=1.0, rs=50.0, band=AC_BAND, vin_name="v(rfin)", vout_name="v(out)"):
+    """S11 and gain from complex v(rfin) and v(out); rs is the source and reference z0."""
+    if not emf > 0 or not rs > 0:
+        raise TableError("emf and rs must be positive")
+    s11_db, gain_db = s11_gain_db(table, emf, vin_name, vout_name)
     gain_band = band_values(table, gain_db, band)
     return _finite(table.path, [
         ("s11_max_db", float(np.max(band_values(table, s11_db, band))), "%.4f"),

@@ -17,7 +17,7 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from cinlna.measure import TableError, noise_figure_db, read_table  # noqa: E402
+from cinlna.measure import TableError, noise_figure_db, read_table, s11_gain_db  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi"]
 
@@ -83,44 +83,44 @@ def one(runs, pattern):
     return found[-1]
 
 
+def _figure(plt, title, ylabel=None):
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    ax.set_xlabel("frequency (GHz)")
+    if ylabel:
+        ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, alpha=0.3)
+    return fig, ax
+
+
+def _save(fig, ax, path):
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def plots(runs, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     ac = read_table(one(runs, os.path.join("ac", "tt", "ac.dat")))
-    f = ac.scale / 1e9
-    vin, vout = ac.complex("v(rfin)"), ac.complex("v(out)")
-    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    ax.plot(f, 20 * np.log10(np.abs(vout / vin)), label="gain, pad to mixer (dB)")
-    ax.plot(f, 20 * np.log10(np.abs(2 * vin - 1)), label="S11 (dB)")
+    s11_db, gain_db = s11_gain_db(ac)
+    fig, ax = _figure(plt, "cinlna-sg13 at tt: ac bench, schematic")
+    ax.plot(ac.scale / 1e9, gain_db, label="gain, pad to mixer (dB)")
+    ax.plot(ac.scale / 1e9, s11_db, label="S11 (dB)")
     ax.axvspan(2.4, 5.0, color="0.9")
     ax.axhline(10, ls=":", c="C0")
     ax.axhline(-7, ls=":", c="C1")
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_title("cinlna-sg13 at tt: ac bench, schematic")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "ac_tt.png"))
+    _save(fig, ax, os.path.join(out, "ac_tt.png"))
 
-    nz = read_table(one(runs, os.path.join("noise", "tt", "noise.dat")))
-    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    ax.plot(nz.scale / 1e9, noise_figure_db(nz.real("inoise_spectrum")), label="NF, aux feed in place")
-    try:
-        cut = read_table(one(runs, os.path.join("feedcut", "tt", "feedcut_noise.dat")))
-        ax.plot(cut.scale / 1e9, noise_figure_db(cut.real("inoise_spectrum")), "--",
-                label="NF, aux feed cut (feedcut)")
-    except SystemExit:
-        pass
+    fig, ax = _figure(plt, "cinlna-sg13 at tt: noise and feedcut benches, schematic", "NF (dB)")
+    for bench, table, style, label in (("noise", "noise.dat", "-", "NF, aux feed in place"),
+                                       ("feedcut", "feedcut_noise.dat", "--", "NF, aux feed cut (feedcut)")):
+        nz = read_table(one(runs, os.path.join(bench, "tt", table)))
+        ax.plot(nz.scale / 1e9, noise_figure_db(nz.real("inoise_spectrum")), style, label=label)
     ax.axhline(5.5, ls=":", c="k")
-    ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("NF (dB)")
-    ax.set_title("cinlna-sg13 at tt: noise bench, schematic")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "nf_tt.png"))
+    _save(fig, ax, os.path.join(out, "nf_tt.png"))
 
 
 def main(argv=None):

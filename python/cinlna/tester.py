@@ -12,7 +12,8 @@ is the voltage gain from the pad to the output in dB; the detectors' offsets can
 differences.
 
 testmode reads a bench's run folder: tm_TAG.dat (wrdata: time, v(tp)) for each tone, or one
-table (--table) with the tones in turn and four read times for each, and tm_ac.dat (frequency; complex v(rfin), v(out)). Reading k is the time-weighted mean of v(tp)
+table (--table) with the tones in turn and four read times for each, and tm_ac.dat (or
+--ac-table; frequency; complex v(rfin), v(out)). Reading k is the time-weighted mean of v(tp)
 over [Tk - W, Tk]; the settling figure is the largest |mean[Tk-W, Tk] - mean[Tk-2W, Tk-W]|
 over the four reads and the tones, in microvolts.
 """
@@ -95,7 +96,8 @@ def read_tp(path, reads_s, window_s):
     return readings, settle
 
 
-def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising", table=None):
+def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising", table=None,
+             ac_table="tm_ac.dat"):
     """Figures of the test mode as (name, value, format) rows."""
     if len(tags) != len(freqs) or not tags:
         raise ReadingError(f"{len(tags)} tags for {len(freqs)} frequencies")
@@ -117,7 +119,7 @@ def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising"
         if not math.isfinite(x):
             raise ReadingError(f"not a finite number: {x}")
 
-    ac = read_table(os.path.join(directory, "tm_ac.dat"), "frequency")
+    ac = read_table(os.path.join(directory, ac_table), "frequency")
     with np.errstate(divide="ignore", invalid="ignore"):
         ac_db = 20.0 * np.log10(np.abs(ac.complex("v(out)") / ac.complex("v(rfin)")))
     if not np.all(np.isfinite(ac_db)):
@@ -187,6 +189,8 @@ def main(argv=None):
     pt.add_argument("--reads-ns", type=_floats, required=True,
                     help="read times T1..T4 in ns: din P1, din P2, dout P1, dout P2")
     pt.add_argument("--window-ns", type=float, required=True, help="averaging window in ns")
+    pt.add_argument("--ac-table", default="tm_ac.dat",
+                    help="the AC table (frequency; complex v(rfin), v(out)) in DIR (default tm_ac.dat)")
     pt.add_argument("--table", default=None,
                     help="one transient table for all tones, read in turn (default: tm_TAG.dat each)")
     pt.add_argument("--sense", choices=sorted(SENSES), default="rising",
@@ -203,7 +207,8 @@ def main(argv=None):
         sys.stderr.write("tester.py testmode: no --dir and SIGNOFF_DIR is not set\n")
         return 1
     try:
-        figs = testmode(directory, a.tags, a.freqs, a.levels, a.reads_ns, a.window_ns, a.sense, a.table)
+        figs = testmode(directory, a.tags, a.freqs, a.levels, a.reads_ns, a.window_ns, a.sense, a.table,
+                        a.ac_table)
     except (TableError, ReadingError) as exc:
         sys.stderr.write(f"tester.py testmode: {exc}\n")
         return 1

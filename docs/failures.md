@@ -29,7 +29,7 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
    before the `tran` ran the VVP; the transient then printed "This VVP simulation has
    already run" and the co-simulator's port counts came out 3/0 and 5/0, so the mux had no
    control. Fix: testmode is a command bench with two decks, the AC gain in its own
-   (benches/testmode_ac.sp) and one transient with both tones in turn.
+   (the ac bench's deck, benches/ac.sp) and one transient with both tones in turn.
 7. **`meas` does not work on a noise analysis** (feedcut: "measure limited to tran, dc,
    sp, or ac analysis"). Fix: feedcut writes wrdata tables that measure.py reads, as noise does.
 8. **wrdata of a per-level file name**: `p1db_$lvl.dat` is read as the variable `lvl.dat`.
