@@ -22,7 +22,7 @@ What the project does:
   ``ff_hot_hi`` (ff, 1.32 V, 85 C), where every row is held to its limits.
 - The ``p1db`` bench measures the schematic's own input 1 dB point at 4 GHz at every corner,
   these two included, and the project row ``p1db_schematic`` holds it to the specification's
-  -22 dBm. ``signoff run`` (``.ci/run`` on a fresh clone at commit 16cc706): -14.72 dBm at ff_hot_lo and -14.43 dBm at
+  -22 dBm. ``signoff run`` (``.ci/run`` on a fresh clone at commit 4465980): -14.72 dBm at ff_hot_lo and -14.43 dBm at
   ff_hot_hi, against -14.70 dBm at tt and -16.84 dBm at ss_cold (the worst); ac there: xa 0.554 V
   at 1.08 V, gain 14.73 dB, NF 4.94 dB; the same deck's operating point with p1 printed gives
   p1 = 0.874 V, so Mp has 0.21 V and Mpc 0.32 V at rest. On the schematic the pair does not set the compression at fast and hot.

@@ -36,7 +36,7 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 16cc706, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 4465980, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Other figures of the same run, read from its logs (bench, corner):
 | test-mode gain against AC gain, 2.4 / 4 GHz | 19.22 against 19.19 dB / 17.37 against 17.60 dB | testmode, tt |
 | din difference, -44 to -34 dBm | 1.11 mV (2.4 GHz), 1.05 mV (4 GHz) | testmode, tt |
 | schematic input P1dB at 4 GHz | -14.7 dBm | p1db, tt |
-| sign-off run's wall time | 257 s on 8 cores | `make test` in .ci/run, fresh clone, all corners |
+| sign-off run's wall time | 228 s on 8 cores | `make test` in .ci/run, fresh clone, all corners |
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)
 

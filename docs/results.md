@@ -1,4 +1,4 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 16cc706, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 4465980, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | netlist |
 |---|---|---|---|---|---|---|---|---|---|

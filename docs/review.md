@@ -2,7 +2,7 @@
 
 One line for each finding of the design review (shared design review, F1-F12), with the run that
 shows it closed, or "open" with the reason. Unless a line says otherwise, the figures come from
-`signoff run signoff/cinlna.toml` as `make test` ran it in `.ci/run` on a fresh clone at commit 16cc706 (schematic netlists, six corners: the four
+`signoff run signoff/cinlna.toml` as `make test` ran it in `.ci/run` on a fresh clone at commit 4465980 (schematic netlists, six corners: the four
 locked ones and the project's ff_hot_lo and ff_hot_hi), read from the run's logs under
 build/signoff/cinlna/spec/BENCH/CORNER.
 
@@ -16,9 +16,9 @@ build/signoff/cinlna/spec/BENCH/CORNER.
 | F6 | mux dead zone at 1.08 V, -40 C | closed on the schematic | lna_mux gates 100 um (Ron at most ~1.0 kohm at 0.57 V at ss_cold, from a standalone sweep made while sizing lna_mux; not a bench of the project). testmode at ss_cold: err_2g4_db 0.010, err_4g_db 0.250; readings at tp 0.14-0.27 V there. Mismatch of the detectors' offset is not run (signoff/pending: det_offset_mismatch). |
 | F7 | P1dB could pass on a model that never compresses | open | The model is not built (signoff/pending: model, cinlna:spec:p1db). The schematic's own P1dB, which the model bench must print beside the model's, is in place (p1db bench). |
 | F8 | test-mode readings carried residues | closed | Reading order din P1, din P2 (sel 0), then dout P1, dout P2 (sel 1), each after 300 ns; tester.py prints settle_uv, held to 5 uV by the project row testmode_settle: 3.04 uV at worst (ff_hot_hi). |
-| F9 | detector output impedance | closed | lna_det drives from ~0.6 kohm (follower); a test-mode transient of 2.45 us a corner takes ~4 min; the whole signoff run took 257 s on 8 cores (.ci/run at 16cc706). |
+| F9 | detector output impedance | closed | lna_det drives from ~0.6 kohm (follower); a test-mode transient of 2.45 us a corner takes ~4 min; the whole signoff run took 228 s on 8 cores (.ci/run at 4465980). |
 | F10 | fixed tester levels out of square law at ff_cold | closed on the schematic | -44/-34 dBm. testmode prints dout_gate_peak_mv: 42.8 mV at ff_cold against Md's effective overdrive 2 Id/gm of ~92 mV there (standalone run made while sizing lna_det; not a bench of the project): 0.47 of Vov (target 0.5). din difference at ss_hot: 1.04 mV (2.4 GHz), 1.02 mV (4 GHz), at least 1 mV as targeted; at ff_hot_lo/hi it is 0.71-0.79 mV, with the errors still 0.23-0.25 dB. |
-| F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the signoff run's wall time. At 16cc706: 257 s on 8 cores, the test-mode transients included. |
+| F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the signoff run's wall time. At 4465980: 228 s on 8 cores, the test-mode transients included. |
 | F12 | choke's series resistance lifts rfin | closed | The vbcg replica has 80 x R_Ls (Rr1 ~ 880 ohm) under its source. ac prints M1's current and Rin: op_i_m1_ma 2.12 mA, rfin 23 mV, rin_4g_ohm 44.6 ohm at tt (38.4-52.8 ohm over the corners). |
 
 The second review's cases (issue 4) are in doc/design_review.rst.
