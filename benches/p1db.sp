@@ -1,6 +1,6 @@
 cinlna-sg13 p1db: the schematic's own input 1 dB compression point at 4 GHz
-* Design review F4 and F7 (the model's P1dB must be set beside this one) and issue 4, case 1 (the
-* PMOS half of the aux pair at fast and hot). A 4 GHz tone from -40 to -10 dBm available power in
+* Design review F4 and F7 (the model's P1dB must be set beside this one) and the review case of the
+* PMOS half of the aux pair at fast and hot (docs/review.md). A 4 GHz tone from -40 to -10 dBm available power in
 * 3 dB steps, one transient a level, 25 ns each so that the coupling networks (Rb x Cc ~ 7 ns)
 * and the bias reach their large-signal state; measure.py p1db takes the fundamental over the last
 * 10 periods of v(n1) (source EMF), v(rfin) and v(out). Test mode off.

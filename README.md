@@ -98,7 +98,7 @@ Other figures of the same run, read from its logs (bench, corner):
 ## Documents
 
 - `docs/review.md`: the design review's findings F1-F12, each with the run that shows it closed,
-  or open with the reason. `doc/design_review.rst`: cases of the second review that held.
+  or open with the reason. the case P1 of the second reading is in the same file.
 - `docs/failures.md`: each design failure met, with cause and fix.
 - `signoff/pending`: every row not met yet, with its best figure, and every part of the
   specification not built yet.

@@ -3,7 +3,7 @@
 One note for each failure met while designing; the newest at the end. Figures name the run
 that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0` unless said).
 
-## Issue 2: whole amplifier, first cut
+## The first cut: the whole amplifier on schematics
 
 1. **Aux NMOS in triode, gma 17 mS** (first sizing, ideal bias sources, tt). n1 sat at
    0.05-0.1 V because vbnc was too low, so Mn ran at Vds below its Vdsat. Fix: vbnc from a
@@ -76,8 +76,8 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     that has used none for 120 s and runs it again, saying so in its log, three attempts in all;
     a third hang fails the bench. A second hang (ss_hot, the next CI run) showed one rerun was
     too few. The co-simulation itself is still ngspice's (listed in signoff/pending).
-22. **testmode failed on a fresh clone in /tmp/ci.VD5M**: "/tmp/ci.vd5m/.../lna_ctrl.vvp: Unable to
-    open input file". ngspice lower-cases the .model line, the d_cosim path included, so any
+22. **testmode failed on a fresh clone in a temporary folder whose name had capitals**:
+    "Unable to open input file" for the lower-cased path of lna_ctrl.vvp. ngspice lower-cases the .model line, the d_cosim path included, so any
     upper-case letter in the project's path broke the test mode (an earlier clone's path had
     happened to work). Fix: testmode.sh copies the .vvp into the run folder, where ngspice runs,
     and names it there by a relative, lower-case name.

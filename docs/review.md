@@ -1,7 +1,10 @@
 # cinlna-sg13: the project's review table
 
-One line for each finding of the design review (shared design review, F1-F12), with the run that
-shows it closed, or "open" with the reason. Unless a line says otherwise, the figures come from
+One line for each finding of the design reviews, with the run that shows it closed, or "open"
+with the reason: F1-F12 (the review of the architecture, held on the plan before any circuit),
+P1 (a case of the plan's second reading), R1-R6 (the review of the first cut) and G1-G5 (the
+review of the plan for the drawn core, the model and the logic). Each finding states its failing
+case in its own words. Unless a line says otherwise, the figures come from
 `signoff run signoff/cinlna.toml` as `make test` ran it in `.ci/run` on a fresh clone at commit 4465980 (schematic netlists, six corners: the four
 locked ones and the project's ff_hot_lo and ff_hot_hi), read from the run's logs under
 build/signoff/cinlna/spec/BENCH/CORNER.
@@ -21,4 +24,25 @@ build/signoff/cinlna/spec/BENCH/CORNER.
 | F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the signoff run's wall time. At 4465980: 228 s on 8 cores, the test-mode transients included. |
 | F12 | choke's series resistance lifts rfin | closed | The vbcg replica has 80 x R_Ls (Rr1 ~ 880 ohm) under its source. ac prints M1's current and Rin: op_i_m1_ma 2.12 mA, rfin 23 mV, rin_4g_ohm 44.6 ohm at tt (38.4-52.8 ohm over the corners). |
 
-The second review's cases (issue 4) are in doc/design_review.rst.
+## P1: the PMOS half of the aux pair at fast and hot
+
+Failing case: The aux pair's drain node sits at `xa = VDD - |Vgs,p|` (Rf makes Mp a
+diode at DC), so Mp and its cascode Mpc share only `|Vgs,p|` whatever the supply. That is
+smallest at fast process and 85 C, a condition that no locked corner runs (the only fast corner
+is at -40 C), and the upward swing of `xa` near compression eats into it.
+
+What the project does:
+
+- `lna_bias` fixes Mp's share: `vbpc` comes from a replica of one Mpc finger under
+  `Rp` (10 kohm x 25 uA), so `p1` sits a fixed ~0.2-0.25 V below `VDD` at every corner
+  (rppd's spread moves it); Mpc gets the rest of `|Vgs,p|`.
+- `signoff/cinlna.toml` adds two project corners, `ff_hot_lo` (ff, 1.08 V, 85 C) and
+  `ff_hot_hi` (ff, 1.32 V, 85 C), where every row is held to its limits.
+- The `p1db` bench measures the schematic's own input 1 dB point at 4 GHz at every corner,
+  these two included, and the project row `p1db_schematic` holds it to the specification's
+  -22 dBm. `signoff run` (`.ci/run` on a fresh clone at commit 4465980): -14.72 dBm at ff_hot_lo and -14.43 dBm at
+  ff_hot_hi, against -14.70 dBm at tt and -16.84 dBm at ss_cold (the worst); ac there: xa 0.554 V
+  at 1.08 V, gain 14.73 dB, NF 4.94 dB; the same deck's operating point with p1 printed gives
+  p1 = 0.874 V, so Mp has 0.21 V and Mpc 0.32 V at rest. On the schematic the pair does not set the compression at fast and hot.
+- The model's P1dB rows (`model` bench) are not built yet and stay on the pending list; when
+  the model comes, its fit runs at these corners too.
