@@ -5,6 +5,11 @@ cinlna-sg13 feedcut: gain and NF with the auxiliary feed cut, as evidence of noi
 * cut in this bench, never by a switch in the product. With the feed cut, M1's channel noise is
 * no longer cancelled and the aux pair gives no gain. measure.py reads the tables (post): the cut
 * copy's gain and NF (cut_...), and how far NF rises over the normal copy's (nf_rise_...).
+* Cancellation where it happens (design review G5): a current injected between d and rfin, where
+* M1's channel noise enters, reaches out through both paths; with the feed it cancels, with the
+* feed cut it does not. The last AC run quiets both sources and drives the two injections
+* (ii, iic: named nets only, so the bench runs on the extracted core too); measure.py suppress
+* prints 20 log10 |H_cut / H_feed| over 2.4-5 GHz (supp_...).
 .include benches/dut.spice
 vs src 0 dc 0 ac 1
 rs src s1 50 noisy=0
@@ -14,6 +19,9 @@ vs0 sel0 0 0
 vs1 sel1 0 0
 vs2 sel2 0 0
 vs3 sel3 0 0
+* the injections, off until the last analysis
+ii xlna.d rfin dc 0 ac 0
+iic dc rfc dc 0 ac 0
 * the cut copy
 ibc vdd ibc 50u
 cpadc rfc 0 100f
@@ -41,5 +49,11 @@ wrdata normal_noise.dat inoise_spectrum
 noise v(outc) vsc lin 27 2.4e9 5e9 1
 setplot noise3
 wrdata feedcut_noise.dat inoise_spectrum
+alter vs acmag=0
+alter vsc acmag=0
+alter ii acmag=1
+alter iic acmag=1
+ac lin 27 2.4e9 5e9
+wrdata feedcut_inj.dat v(out) v(outc)
 .endc
 .end

@@ -20,6 +20,8 @@ Figures (printed `name = value`, one a line):
          at 2.4, 4 (gain) and 5 GHz.
   noise  F = 1 + inoise^2 / (4 k T0 Rs), T0 = 290 K, inoise referred to the source EMF
          with the source itself noiseless; NF = 10 log10 F, at 2.4, 4, 5 GHz and worst.
+  suppress  20 log10 |H_cut / H_feed| of a current injected between d and rfin, read at out
+         with the aux feed and with it cut; at 2.4, 4, 5 GHz and least over the band.
   sp     Rollett K = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|), D = S11 S22 - S12 S21,
          mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|); least K and mu and largest
          |D| over 1-8 GHz.
@@ -327,6 +329,26 @@ def nf_rise_figures(normal, cut, rs=50.0, band=NOISE_BAND):
     ])
 
 
+def suppression_figures(table, band=NOISE_BAND, vfeed="v(out)", vcut="v(outc)"):
+    """How far the aux path cancels a current injected where M1's channel noise enters (between
+    d and rfin), at the output: 20 log10 |H_cut / H_feed|, H the transfer from the injected
+    current to out with the aux feed (vfeed) and with it cut (vcut), one table, one injection of
+    1 A in each copy (feedcut bench; design review G5). A balanced ratio gma Rs = gmc R1 makes
+    H_feed vanish; a ratio error e leaves |H_feed / H_cut| ~ e."""
+    feed = table.complex(vfeed)
+    cut = table.complex(vcut)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        sup = _db20(cut) - _db20(feed)
+    if not np.all(np.isfinite(sup)):
+        raise TableError(f"{table.path}: a transfer is zero or not finite")
+    return _finite(table.path, [
+        ("supp_2g4_db", value_at(table, sup, 2.4e9), "%.4f"),
+        ("supp_4g_db", value_at(table, sup, 4.0e9), "%.4f"),
+        ("supp_5g_db", value_at(table, sup, 5.0e9), "%.4f"),
+        ("supp_min_db", float(np.min(band_values(table, sup, band))), "%.4f"),
+    ])
+
+
 def format_figures(figures):
     return "\n".join(f"{name} = {fmt % value}" for name, value, fmt in figures)
 
@@ -361,13 +383,17 @@ def main(argv=None):
     pr.add_argument("normal")
     pr.add_argument("cut")
     pr.add_argument("--rs", type=float, default=50.0)
+    pu = sub.add_parser("suppress", help="suppression of a current injected between d and rfin")
+    pu.add_argument("file")
+    pu.add_argument("--vfeed", default="v(out)", help="output column with the aux feed")
+    pu.add_argument("--vcut", default="v(outc)", help="output column with the aux feed cut")
     pc = sub.add_parser("p1db", help="input 1 dB compression from one transient table a level")
     pc.add_argument("files", nargs="+")
     pc.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
     pc.add_argument("--cycles", type=int, default=10, help="whole periods analysed (default 10)")
     for q in (pa, pn):
         q.add_argument("--prefix", default="", help="put before every figure's name (feedcut: cut_)")
-    for q in (pa, pn, ps, pr):
+    for q in (pa, pn, ps, pr, pu):
         q.add_argument("--band", nargs=2, type=float, metavar=("LO", "HI"),
                        help="band in Hz (default ac/noise 2.4e9 5e9, sp 1e9 8e9)")
     a = p.parse_args(argv)
@@ -388,6 +414,9 @@ def main(argv=None):
         table = read_table(a.file, "frequency")
         if a.kind == "ac":
             figs = ac_figures(table, a.emf, a.rs, tuple(a.band) if a.band else AC_BAND, a.vin, a.vout)
+        elif a.kind == "suppress":
+            figs = suppression_figures(table, tuple(a.band) if a.band else NOISE_BAND,
+                                       a.vfeed, a.vcut)
         elif a.kind == "noise":
             figs = noise_figures(table, a.rs, tuple(a.band) if a.band else NOISE_BAND)
         else:

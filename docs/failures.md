@@ -81,3 +81,16 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     upper-case letter in the project's path broke the test mode (an earlier clone's path had
     happened to work). Fix: testmode.sh copies the .vvp into the run folder, where ngspice runs,
     and names it there by a relative, lower-case name.
+
+## The drawn core and the review of the first cut
+
+23. **The aux path cancels only about half of M1's channel noise** (feedcut, injection between d
+    and rfin; design review G5). |H_feed / H_cut| = 0.44-0.59 over the band at tt, in phase within
+    20 degrees: gma Rs falls short of gmc R1 (the Cc divider k ~ 0.85 and rfin's loading by the
+    aux gates). Suppression 4.56 dB at 2.4 GHz, 7.03 dB at 4 GHz (tt); 4.23 dB at worst (ss_hot).
+    Moving the ratio toward balance costs NF, because R1's and Mc's noise then refer higher:
+    R1 at l = 3.8/3.4 um gave 5.2/5.8 dB of suppression with NF 4.11/4.25 dB; Mc at 40/32
+    fingers gave 5.2/6.2 dB with NF 4.03/4.18 dB (3.95 dB as built; `signoff sim ... feedcut`
+    and `noise` at tt, schematic). Kept: the noise-optimal sizing, and the project row
+    suppression holds the ratio error to e <= 0.71 (3 dB), the share of M1's term that the noise
+    budget allows (signoff/cinlna.toml).
