@@ -217,3 +217,31 @@ def test_inf_and_bad_usage_fail(tmp_path):
     assert_refused(run_cli(MEASURE, "noise", p))
     assert_refused(run_cli(MEASURE, "bogus", p))
     assert_refused(run_cli(MEASURE, "noise", p, "--rs", "fifty"))
+
+
+# --- Suppression of an injected current (feedcut, design review G5) ---------------------------
+
+def test_suppression_of_a_known_ratio_error(tmp_path):
+    # H_feed = e(f) H_cut with e falling linearly from 0.5 at 2.4 GHz to 0.25 at 5 GHz:
+    # suppression -20 log10 e is 6.0206 dB at 2.4 GHz, 12.0412 dB at 5 GHz, least at 2.4 GHz.
+    f = np.linspace(2.4e9, 5e9, 27)
+    e = 0.5 - 0.25 * (f - 2.4e9) / 2.6e9
+    h_cut = 120.0 * np.exp(-1j * f / 1e9)
+    path = tmp_path / "inj.dat"
+    with open(path, "w") as fh:
+        fh.write("frequency v(out) v(out) v(outc) v(outc)\n")
+        for fi, hc, ei in zip(f, h_cut, e):
+            hf = ei * hc
+            fh.write(f"{fi:.8e} {hf.real:.10e} {hf.imag:.10e} {hc.real:.10e} {hc.imag:.10e}\n")
+    fig = figures(run_cli(MEASURE, "suppress", path))
+    assert fig["supp_2g4_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert fig["supp_5g_db"] == pytest.approx(12.0412, abs=1e-3)
+    e4 = 0.5 - 0.25 * 1.6 / 2.6
+    assert fig["supp_4g_db"] == pytest.approx(-20 * math.log10(e4), abs=0.02)
+    assert fig["supp_min_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_suppression_refuses_a_missing_column(tmp_path):
+    path = tmp_path / "inj.dat"
+    path.write_text("frequency v(out) v(out)\n2.4e9 1 0\n5e9 1 0\n")
+    assert_refused(run_cli(MEASURE, "suppress", path))
