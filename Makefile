@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: all netlist rtl schematics test clean
+.PHONY: all netlist rtl schematics test clean noise-shares
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
@@ -20,6 +20,13 @@ all: netlist rtl
 	@for b in $(BENCHES); do signoff sim signoff/cinlna.toml $$b --corner tt --samples 0 || exit 1; done
 	$(PY) python/cinlna/report.py --runs 'build/signoff/cinlna.sim.*' --out docs \
 	  --run-name 'make (signoff sim, tt)' --commit-file build/sim-commit.txt
+
+# The shares of the largest noise contributors at 2.4, 4 and 5 GHz, at tt, on the schematic
+# (device-named vectors, which the extraction renames: design review G4). Printed, not judged.
+noise-shares: netlist
+	signoff sim signoff/schematic_only.toml noise_shares --corner tt --samples 0 --schematic
+	@grep -h 'noise shares at' build/signoff/schematic_only.sim.noise_shares/spec/noise_shares/tt/run.log \
+	  || { echo "noise-shares: no share line in the run's log"; exit 1; }
 
 # The schematics of lna_nc and lna_bias are written by their drafting script.
 schematics:
