@@ -51,3 +51,13 @@ build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
 
 clean:
 	rm -rf build
+
+# A schematic's picture for the docs, drawn headless: xschem's SVG of a fixed view (its own
+# zoom_full leaves the texts out when no X display is open), its styles inlined for ImageMagick.
+SCH_VIEW_lna_cg := 1000 660 -220 -600 1000 140
+docs/%_sch.png: xschem/%.sch xschem/svg_inline.py $(XSCHEMRC)
+	@mkdir -p build $(XHOME)/.xschem && rm -f build/$*_sch.svg
+	HOME=$(abspath $(XHOME)) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --command "xschem print svg $(abspath build/$*_sch.svg) $(SCH_VIEW_$*)" $< >build/$*_sch.log 2>&1
+	$(PY) xschem/svg_inline.py build/$*_sch.svg build/$*_sch.inl.svg
+	convert -background white -flatten build/$*_sch.inl.svg -colors 64 $@
