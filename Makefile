@@ -61,3 +61,12 @@ docs/%_sch.png: xschem/%.sch xschem/svg_inline.py $(XSCHEMRC)
 	  --command "xschem print svg $(abspath build/$*_sch.svg) $(SCH_VIEW_$*)" $< >build/$*_sch.log 2>&1
 	$(PY) xschem/svg_inline.py build/$*_sch.svg build/$*_sch.inl.svg
 	convert -background white -flatten build/$*_sch.inl.svg -colors 64 $@
+
+# Layouts: one KLayout script per drawn leaf, the kit's PCells (SG13_dev), GDS in build/layout.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	$(KLAYOUT_ENV) klayout -zz -r $< -rd out=$@
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+layout: build/layout/lna_cg.gds
+.PHONY: layout
