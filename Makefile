@@ -70,3 +70,5 @@ build/layout/%.gds: layout/%.py
 	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
 layout: build/layout/lna_cg.gds
 .PHONY: layout
+docs/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@

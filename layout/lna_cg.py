@@ -78,18 +78,20 @@ NG, P = 80, 0.51
 pcell("nmos", {"w": "64u", "l": "0.13u", "ng": str(NG)}, X0, Y0)
 xs = lambda k: X0 + 0.15 + P * k                    # centre of source/drain strip k
 xg = lambda k: X0 + 0.405 + P * k                   # centre of gate k
-SB = (8.7, 10.7)           # source bus (rfin), Metal2, 2 um (~1 mA per um at its ends)
-GB = (10.95, 11.45)        # gate bus (vbcg), Metal2
+SB = (8.7, 10.2)           # source bus (rfin), Metal2, 1.5 um: a stack every 5 um takes its current up
+GB = (11.42, 11.80)        # gate bus (vbcg), Metal2, over the gate contacts, 1.2 um off the source bus
 DB = (Y0 + 1.1, Y0 + 3.1)  # drain bus (d), Metal2, 2 um: 2.1 mA at its east end
 
 # Gate: the PCell brings no gate contact. Poly strap under the row (0.42 um, 0.18 um from Activ);
-# a contact under every drain column, where no source strip passes, each on a Metal1 pad with a
-# Via1 up to the gate bus; the source strips cross the strap on Metal1 between them.
+# a contact under every drain column, where no source strip passes, with a Via1 on it up to the
+# gate bus (a short Metal1 pad: the pads face the source strips); the source strips cross the
+# strap on Metal1 between them. rfin to vbcg is C at the pad: 17 fF with a 0.5 um gate bus 0.25 um
+# off the source bus and 0.64 um pads, 7 fF now (docs/failures.md, The drawn core, 2).
 rect("GatPoly", xg(0) - 0.15, Y0 - 0.60, xg(NG - 1) + 0.15, Y0 - 0.18)
 for k in range(1, NG + 1, 2):
     rect("Cont", xs(k) - 0.08, Y0 - 0.47, xs(k) + 0.08, Y0 - 0.31)
-    rect("Metal1", xs(k) - 0.105, Y0 - 0.90, xs(k) + 0.105, Y0 - 0.26)
-    rect("Via1", xs(k) - 0.095, Y0 - 0.85, xs(k) + 0.095, Y0 - 0.66)
+    rect("Metal1", xs(k) - 0.135, Y0 - 0.56, xs(k) + 0.135, Y0 - 0.22)   # 0.092 um2 (M1.d)
+    rect("Via1", xs(k) - 0.095, Y0 - 0.485, xs(k) + 0.095, Y0 - 0.295)
 rect("Metal2", 3.0, GB[0], xs(NG - 1) + 0.2, GB[1])
 
 # Sources down to the source bus, drains up to the drain bus: each strip widened to 0.21 um for
@@ -107,10 +109,13 @@ rect("Metal2", X0 + 0.05, SB[0], X0 + 41.05, SB[1])
 rect("Metal2", X0 + 0.05, DB[0], X0 + 41.05, DB[1])
 
 # rfin: the source bus up to TopMetal1 by nine via stacks, 5 um apart; TopMetal1 from the west
-# edge (the pad's side) to the east edge, 6 um wide (y 8-14).
+# edge (the pad's side) to the east edge, 3.5 um wide over the row, 6 um (y 8-14) for its last
+# 3 um at each edge (the pad's wire; the shared edge).
 for i in range(9):
     stack("Metal2", "TopMetal1", X0 + 0.55 + 5.0 * i, (SB[0] + SB[1]) / 2)
-rect("TopMetal1", 0, 8, W, 14)
+rect("TopMetal1", 0, 8, W, 11.5)
+rect("TopMetal1", 0, 8, 3.0, 14)
+rect("TopMetal1", W - 3.0, 8, W, 14)
 
 # Dummy fingers, one a side, with their own Activ 0.21 um off the row (a finger pitch and a half
 # from the end gates): gate, source and drain on vss (shorted dummies, dropped by LVS).
