@@ -81,3 +81,38 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     upper-case letter in the project's path broke the test mode (an earlier clone's path had
     happened to work). Fix: testmode.sh copies the .vvp into the run folder, where ngspice runs,
     and names it there by a relative, lower-case name.
+
+## The drawn core
+
+Runs: `signoff run signoff/lna_cg.toml` (DRC, LVS, extraction, the cg_rin row) and
+`signoff extract signoff/lna_cg.toml lna_cg` (per-net wiring, build/extracted/lna_cg.spice).
+
+1. **d and rfin coupled by 34 fF in lna_cg's first drawing** (extract: rfin 46 fF, d 48 fF of
+   wiring against budgets of 30 and 20; Rin at ff_cold 60.4 ohm extracted against 56.5 on the
+   schematic). The drain strips ran up under the 2 um source bus to a drain bus beyond it, so
+   every drain strip faced a source strip for ~2 um and lay under rfin's Metal2. Coupling from
+   the non-inverting node d (A1 ~ 3.8 with a phase lag) feeds a negative conductance back
+   into rfin, so Rin rose and the stage's reverse path grew. Fix: sources leave the row
+   downward and drains upward, so the two nets face each other only along the 0.8 um fingers:
+   d-rfin 7.6 fF.
+2. **rfin to vbcg 17 fF** after that fix: the gate bus (Metal2, 0.5 um) lay 0.25 um from the
+   source bus and its 0.64 um Metal1 pads faced the source strips. Fix: Via1 straight on each
+   gate contact, the gate bus 0.38 um wide over the contacts, 1.2 um off a 1.5 um source bus;
+   rfin's TopMetal1 3.5 um wide over the row (6 um only at the two edges): rfin-vbcg 8.2 fF,
+   rfin 29.1 fF in all.
+3. **DRC Cnt.g at the two end gates**: the poly strap ended at the end gates' outer edges, so
+   the end contacts stood 15 nm out of poly. Fix: the strap runs 0.15 um past the end gates.
+4. **DRC V1.b, V1.c1 on the moved source strips** (vias 0.21 um apart, one below its strip's
+   end) and **M1.d on the short gate pads** (0.071 um2 against 0.09). Fix: vias re-spaced
+   inside the strip; pads 0.27 um wide.
+5. **The schematic's picture came out blank.** xschem's `--svg` in no-X mode zooms to the
+   devices without their texts, and ImageMagick's own SVG reader ignores the CSS classes in
+   which xschem writes its colours, so wires and texts vanished. Fix: the make rule prints a
+   fixed view (`xschem print svg F W H X1 Y1 X2 Y2`) and xschem/svg_inline.py copies each
+   class's style into the elements.
+6. **The noise bench cannot run with lna_cg extracted** (cinlna.toml with lna_cg's layout, noise
+   at tt: "RHS onoise_n.xlna.xcore.xcg.xm1.nsg13_lv_nmos^2/tot invalid" and 20 more). Its
+   contributor shares name devices, which the extraction renames (design review, G4). Open:
+   the shares move to a schematic-only target; until then lna_cg's layout key stays out of
+   cinlna.toml. The same deck without those lines gives NF 3.99 dB at tt with lna_cg
+   extracted (3.95 dB on the schematic).
