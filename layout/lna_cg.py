@@ -2,7 +2,7 @@
 # kit's PCells (library SG13_dev) one at a time, wired by hand. The west cell of the core.
 #   klayout -zz -r layout/lna_cg.py -rd out=build/layout/lna_cg.gds
 # Floorplan (um, the outline's lower-left corner at 0,0; docs/layout.md):
-#   y 0-3     vss rail (Metal2) over a ptap row: the substrate tie, LU.b distance < 6 um to M1
+#   y 0-3     vss rail (Metal2) over a ptap row: the substrate tie, 10 um from M1 (LU.b: 20 um)
 #   y 8-15    M1, 80 fingers in one row, a dummy finger at each end: source bus (rfin) and
 #             gate bus (vbcg) below the row, drain bus (d) above, all Metal2
 #   y 8-14    rfin on TopMetal1, from the pad (west edge) over M1's sources to the east edge
@@ -25,7 +25,7 @@ L = {name: ly.layer(n, d) for name, (n, d) in {
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "prBoundary": (189, 4),
-    "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
+    "Metal2.label": (10, 25), "Metal3.label": (30, 25),
     "TopMetal1.label": (126, 25)}.items()}
 
 
