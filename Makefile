@@ -21,7 +21,7 @@ all: netlist rtl
 	$(PY) python/cinlna/report.py --runs 'build/signoff/cinlna.sim.*' --out docs \
 	  --run-name 'make (signoff sim, tt)' --commit-file build/sim-commit.txt
 
-# The schematics of lna_nc and lna_bias are written by their drafting script.
+# The schematic of lna_bias is written by its drafting script (lna_nc.sch is drawn by hand).
 schematics:
 	$(PY) xschem/draft_cells.py
 
