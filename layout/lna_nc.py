@@ -65,6 +65,18 @@ def cuts(layer, x1, y1, x2, y2, size, space):
             box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
 
 
+def straps(xs, y1, y2):
+    """Metal2 straps 0.29 wide, one over each drain strip: they cross the gate bars with a fraction
+    of a plate's overlap (a full plate doubled the wiring of xa, n1 and p1)."""
+    for x in xs:
+        box("Metal2", x - 0.145, y1, x + 0.145, y2)
+
+
+def via1(xs, y):
+    for x in xs:
+        box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def stack(x1, y1, x2, y2, lo, hi):
     """Metal from layer lo to hi over the box, joined by cut arrays (lo, hi: names in METALS)."""
     a, b = METALS.index(lo), METALS.index(hi)
@@ -85,7 +97,7 @@ def row(kind, x0, y0, wf, ng, flip=False, s_ext=0.7, d_via=None):
     the far side from the sources' bus), sources (even strips) run out to a bus in Metal1, drains
     (odd strips) each with a Via1 to a Metal2 plate drawn by the caller. Local y: the active is
     0..wf, the strap above it; flip mirrors it so that the strap is below and the sources run up.
-    Returns global y of the gate bar (lo, hi), the drain vias' y, and the x span of the strips."""
+    Returns global y of the gate bar (lo, hi), the drain vias' y and x, the x span of the strips."""
     t = pya.DTrans(pya.DTrans.M0, pya.DVector(x0, y0 + wf)) if flip else pya.DTrans(pya.DVector(x0, y0))
     pcell(kind, {"w": "%gu" % (wf * ng), "l": "0.13u", "ng": str(ng)}, t)
 
@@ -109,7 +121,8 @@ def row(kind, x0, y0, wf, ng, flip=False, s_ext=0.7, d_via=None):
             put("Via1", s + 0.08 - 0.095, dv - 0.095, s + 0.08 + 0.095, dv + 0.095)
     bar = pya.DBox(0, wf + 0.23, 1, wf + 0.73).transformed(t)
     dvy = t.trans(pya.DPoint(0, dv)).y
-    return {"bar": (bar.bottom, bar.top), "dvy": dvy, "x": (x0 + 0.07, x0 + 0.23 + P * ng),
+    dx = [x0 + 0.15 + P * k for k in range(1, ng + 1, 2)]
+    return {"bar": (bar.bottom, bar.top), "dvy": dvy, "dx": dx, "x": (x0 + 0.07, x0 + 0.23 + P * ng),
             "g": (x0 + g0 - 0.10, x0 + g1 + 0.10)}
 
 
@@ -133,23 +146,30 @@ mn = row("nmos", XN, B + 2.6, 0.9, 100, s_ext=0.7)
 # n1: Metal1 bus over Mn's gate bar, where Mnc's sources land; Mn's drains reach it on Metal2
 n1_lo, n1_hi = mn["bar"][1] + 0.25, mn["bar"][1] + 1.05
 box("Metal1", XN, n1_lo, XN + W_N, n1_hi)
-box("Metal2", XN, mn["dvy"] - 0.2, XN + W_N, n1_hi)
-cuts("Via1", XN + 0.3, n1_lo + 0.05, XN + W_N - 0.3, n1_hi - 0.05, 0.19, 0.29)
+n1_mid = (n1_lo + n1_hi) / 2
+straps(mn["dx"], mn["dvy"] - 0.145, n1_mid + 0.145)
+via1(mn["dx"], n1_mid)
 mnc = row("nmos", XN, n1_hi + 0.6, 0.9, 100, s_ext=0.7)
 # Mpc, Mp: 112 fingers of 2 um, mirrored (strap below, sources up); drain vias near the xa side
 y_mpc = mnc["bar"][1] + 0.3 + 0.73
 mpc = row("pmos", XP, y_mpc, 2.0, 112, flip=True, s_ext=0.6, d_via=1.7)
-# xa: one Metal2 plate from Mnc's drain vias to Mpc's, over both gate bars
-xa_lo, xa_hi = mnc["dvy"] - 0.2, mpc["dvy"] + 0.2
-box("Metal2", XP, xa_lo, XR, xa_hi)
+# xa: Metal2 straps from Mnc's drain vias and Mpc's (the rows are offset by 6 fingers, so the
+# drains line up) to a Metal3 line over the gap between the two gate bars
+xa_mid = (mnc["bar"][1] + mpc["bar"][0]) / 2
+xa_lo, xa_hi = xa_mid - 0.5, xa_mid + 0.5
+straps(mnc["dx"], mnc["dvy"] - 0.145, xa_mid + 0.145)
+straps(mpc["dx"], xa_mid - 0.145, mpc["dvy"] + 0.145)
+for x in sorted(set(round(x, 3) for x in mnc["dx"] + mpc["dx"])):
+    box("Via2", x - 0.095, xa_mid - 0.095, x + 0.095, xa_mid + 0.095)
 # p1: Metal1 bus over Mpc, Mp's drains reach it on Metal2
 p1_lo = y_mpc + 2.0 + 0.5
 p1_hi = p1_lo + 0.8
 box("Metal1", XP, p1_lo, XR, p1_hi)
 y_mp = p1_hi + 0.25 + 0.73
 mp = row("pmos", XP, y_mp, 2.0, 112, flip=True, s_ext=0.6, d_via=1.7)
-box("Metal2", XP, p1_lo + 0.05, XR, mp["dvy"] + 0.2)
-cuts("Via1", XP + 0.3, p1_lo + 0.1, XR - 0.3, p1_hi - 0.05, 0.19, 0.29)
+p1_mid = (p1_lo + p1_hi) / 2
+straps(mp["dx"], p1_mid - 0.145, mp["dvy"] + 0.145)
+via1(mp["dx"], p1_mid)
 # vdd: Metal1 bus over Mp with an ntap strip (1 um wide, NBL.a), Metal2 rail 26-29 over it
 VDD_LO, VDD_HI = 26.0, 29.0
 assert y_mp + 2.0 + 0.6 > VDD_LO + 0.05, "Mp's sources must reach the vdd bus"
@@ -191,11 +211,13 @@ pcell("ptap1", {"w": "24u", "l": "1u"}, pya.DTrans(pya.DVector(XE, 1.6)))
 cuts("Via1", XE - 1.4, 1.1, XE + P * 48 + 1.9, 2.9, 0.19, 0.29)
 # out: Mc's drains on a Metal2 plate, which RL's lower head and Cx's top plate reach
 OUT_TOP = 9.7
-box("Metal2", XE - 0.2, mc["dvy"] - 0.2, XE + P * 48 + 0.5, OUT_TOP)
+straps(mc["dx"], mc["dvy"] - 0.145, 6.4)
+box("Metal2", XE - 0.2, 6.1, XE + P * 48 + 0.5, 7.1)      # a narrow bus: out's C costs gain
 
 # ---- RL (4 x 4.4 um, ~300 ohm), current along y, lower head on out, upper head lx ---------------
 XRL = XE + 1.0
 pcell("rppd", {"w": "4u", "l": "4.4u", "b": "0"}, pya.DTrans(pya.DVector(XRL, 9.6)))
+box("Metal2", XRL, 6.1, XRL + 4.0, OUT_TOP)
 cuts("Via1", XRL + 0.1, 9.6 - 0.43, XRL + 3.9, 9.6 - 0.13, 0.19, 0.29)
 lx_y = 9.6 + 4.4 + 0.28
 
@@ -235,35 +257,38 @@ box("Metal4", XGN - 0.9, rbn_e[1] - 0.45, XGN + 0.9, CY - 0.6)
 stack(XGN - 0.9, CY - 2.2, XGN + 0.9, CY - 0.5, "Metal4", "Metal5")
 box("Metal5", XCN, CY - 2.2, XGN + 0.9, CY - 0.4)
 
-# xa: Rf's east head up to the plate on Metal3; the plate east to Cx's bottom plate
+# xa: Rf's east head up to the Metal3 line; the line east to Cx's bottom plate
 stack(rf_e[0] - 0.25, rf_e[1] - 0.45, rf_e[0] + 0.25, rf_e[1] + 0.45, "Metal1", "Metal3")
-box("Metal3", rf_e[0] - 0.45, rf_e[1] - 0.45, rf_e[0] + 0.45, xa_hi - 0.3)
-stack(rf_e[0] - 0.45, xa_lo + 0.2, rf_e[0] + 0.45, xa_hi - 0.3, "Metal2", "Metal3")
-box("Metal2", XR, xa_lo, XCX - 1.0, xa_hi)
-stack(XCX - 3.8, xa_lo + 0.1, XCX - 0.9, xa_hi - 0.1, "Metal2", "Metal5")
-box("Metal5", XCX - 3.8, xa_lo + 0.1, XCX, xa_hi - 0.1)
+box("Metal3", rf_e[0] - 0.45, rf_e[1] - 0.45, rf_e[0] + 0.45, xa_mid)
+box("Metal3", mpc["dx"][0] - 0.3, xa_lo, XCX - 0.9, xa_hi)
+stack(XCX - 3.8, xa_mid - 1.3, XCX - 0.9, xa_mid + 1.3, "Metal3", "Metal5")
+box("Metal5", XCX - 3.8, xa_mid - 1.3, XCX, xa_mid + 1.3)
 
 # out: one via stack from Mc's drain plate up to TopMetal1, where Cx's top plate comes down
-stack(XE + 9.0, 6.3, XE + 15.0, OUT_TOP - 0.1, "Metal2", "TopMetal1")
-box("TopMetal1", XE + 9.0, 6.3, XE + 15.0, YCX + 2.0)
+stack(XE + 10.5, 6.1, XE + 13.5, 8.9, "Metal2", "TopMetal1")
+box("TopMetal1", XE + 10.5, 6.1, XE + 13.5, YCX + 2.0)
 
-# d: Metal3 from the west edge (y 20-22) east, under Cx, up to TopMetal1 onto Cc_c's top plate
-XD = XCC - 1.2
-box("Metal3", 0.0, 20.0, XD + 1.3, 22.0)
-stack(XD - 1.3, 19.6, XD + 1.3, 22.2, "Metal3", "TopMetal1")
-box("TopMetal1", XD - 1.3, YCC + 12.0, XD + 1.3, 22.2)
-box("TopMetal1", XD - 1.3, YCC + 12.0, XCC + 3.0, YCC + 13.9)
+# d: Metal3 from the west edge (y 20-22) down the west side, then TopMetal1 east along the vss
+# rail to Cc_c's top plate: clear of the stack and Cx (over them it coupled 8 fF into xa) and as
+# far from the substrate as the kit allows (on Metal3 the same route had 18 fF to vss)
+box("Metal3", 0.0, 20.0, 11.0, 22.0)
+box("Metal3", 10.0, 3.0, 11.0, 22.0)
+stack(9.2, 2.3, 11.8, 4.4, "Metal3", "TopMetal1")
+box("TopMetal1", 9.2, 2.5, XCC + 3.0, 4.4)
+box("TopMetal1", XCC - 1.0, 2.5, XCC + 3.0, 6.0)
 
-# gc: Mc's gate bar east to a stack onto Cc_c's bottom plate, and on to Rb_c's lower head
-XRBC = XCC + 14.0 + 3.0
-pcell("rppd", {"w": "0.5u", "l": "20u", "b": "0"}, pya.DTrans(pya.DVector(XRBC, 5.9)))
-box("Metal1", mc["g"][1], mc["bar"][0], XRBC + 0.48, mc["bar"][1])
+# gc: Mc's gate bar east to a stack onto Cc_c's bottom plate; Rb_c stands on the stack, between
+# Cx and Cc_c (a gate bar run on to Rb_c east of Cc_c added ~2 fF to gc)
+box("Metal1", mc["g"][1], mc["bar"][0], XCC - 1.6, mc["bar"][1])
 stack(XCC - 4.2, mc["bar"][0] - 0.3, XCC - 1.6, mc["bar"][1] + 0.4, "Metal1", "Metal5")
 box("Metal5", XCC - 4.2, mc["bar"][0] - 0.3, XCC, mc["bar"][1] + 0.4)
-vbc_y = 5.9 + 20.0 + 0.28
+XRBC, YRBC = XCC - 3.15, mc["bar"][1] + 1.2
+pcell("rppd", {"w": "0.5u", "l": "20u", "b": "0"}, pya.DTrans(pya.DVector(XRBC, YRBC)))
+box("Metal1", XRBC + 0.02, mc["bar"][1], XRBC + 0.48, YRBC - 0.13)
+vbc_y = YRBC + 20.0 + 0.28
 
 # ---- vdd, vss rails and the outline -------------------------------------------------------------
-WIDTH = XRBC + 2.5
+WIDTH = XCC + 14.6 + 1.5
 HEIGHT = CY + 39.0 + 1.6
 box("Metal2", 0.0, 0.0, WIDTH - 0.5, 3.0)     # vss rail
 box("prBoundary", 0.0, 0.0, WIDTH, HEIGHT)
@@ -273,13 +298,13 @@ label("Metal2", "vss", 1.0, 1.5)
 label("TopMetal1", "rfin", 1.0, 11.0)
 label("Metal3", "d", 1.0, 21.0)
 label("Metal2", "vdd", 1.0, 27.5)
-label("Metal2", "out", XE + 5.0, 8.5)
+label("Metal2", "out", XRL + 2.0, 8.0)  # on the out riser to RL's lower head
 label("Metal1", "lx", XRL + 2.0, lx_y)
 label("Metal1", "vbn", rbn_w[0], rbn_w[1])
 label("Metal1", "vbnc", mnc["g"][0] + 0.2, sum(mnc["bar"]) / 2)
 label("Metal1", "vbpc", mpc["g"][0] + 0.2, sum(mpc["bar"]) / 2)
 label("Metal1", "vbc", XRBC + 0.25, vbc_y)
-label("Metal2", "xa", (XP + XR) / 2, (xa_lo + xa_hi) / 2)
+label("Metal3", "xa", (XP + XR) / 2, xa_mid)
 label("Metal1", "n1", (XN + XN + W_N) / 2, (n1_lo + n1_hi) / 2)
 label("Metal1", "p1", (XP + XR) / 2, (p1_lo + p1_hi) / 2)
 label("Metal1", "gn", mn["g"][1] + 1.0, sum(mn["bar"]) / 2)
