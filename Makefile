@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: all netlist rtl schematics test clean
+.PHONY: all netlist rtl schematics test clean layout noise-shares
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
@@ -48,6 +48,28 @@ rtl: build/rtl/lna_ctrl.vvp
 build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s lna_ctrl -o $@ $<
+
+# Contributors' shares of the output noise at tt, on the schematics (they name devices, G4).
+noise-shares: netlist rtl
+	signoff sim signoff/cinlna.toml noise_shares --corner tt --samples 0 --schematic
+	@grep -h 'noise shares' build/signoff/cinlna.sim.noise_shares/spec/noise_shares/tt/run.log
+
+# Layouts of the drawn cells: one KLayout script each, IHP PCells (kit-and-tools.md, Layout).
+layout: build/layout/lna_nc.gds
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< >build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+
+# The schematic's picture in docs/ (generated: xschem's SVG through ImageMagick).
+docs/%_sch.png: xschem/%.sch
+	@mkdir -p build $(XHOME)/.xschem
+	HOME=$(abspath $(XHOME)) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set svg_font_name DejaVu-Sans' \
+	  --svg --plotfile build/$*_sch.svg $< >/dev/null 2>&1
+	sed -i 's/stroke-width: 0.550673/stroke-width: 1.2/; s/text {font-family: DejaVu-Sans;}/text {font-family: DejaVu Sans;}/' build/$*_sch.svg
+	convert -font DejaVu-Sans -density 288 build/$*_sch.svg -background white -flatten -trim +repage \
+	  -resize 1600x -colors 64 PNG8:$@
 
 clean:
 	rm -rf build

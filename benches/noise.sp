@@ -1,7 +1,8 @@
 cinlna-sg13 noise: noise figure from .noise, 2.4-5 GHz, source at T0 = 290 K
 * The 50 ohm source is noiseless (noisy=0): measure.py adds its 4 k T0 Rs, F = 1 + in^2/(4 k T0 Rs),
-* with in the input-referred noise at the source (design review F5). The shares of the largest
-* contributors are echoed at 2.4, 4 and 5 GHz (fractions of the output noise without the source).
+* with in the input-referred noise at the source (design review F5). No device is named here, so
+* the deck runs on extracted cells too; the contributors' shares are benches/noise_shares.sp, a
+* schematic-only diagnostic (`make noise-shares`; design review G4).
 .include benches/dut.spice
 vs src 0 dc 0 ac 1
 rs src s1 50 noisy=0
@@ -18,30 +19,5 @@ set wr_vecnames
 noise v(out) vs lin 27 2.4e9 5e9 1
 setplot noise1
 wrdata noise.dat inoise_spectrum
-let tot = onoise_spectrum^2
-let sh_m1 = onoise_n.xlna.xcore.xcg.xm1.nsg13_lv_nmos^2/tot
-let sh_r1 = onoise_n.xlna.xcore.xcg.xr1.nr1^2/tot
-let sh_mn = onoise_n.xlna.xcore.xnc.xmn.nsg13_lv_nmos^2/tot
-let sh_mp = onoise_n.xlna.xcore.xnc.xmp.nsg13_lv_pmos^2/tot
-let sh_casc = (onoise_n.xlna.xcore.xnc.xmnc.nsg13_lv_nmos^2+onoise_n.xlna.xcore.xnc.xmpc.nsg13_lv_pmos^2)/tot
-let sh_mc = onoise_n.xlna.xcore.xnc.xmc.nsg13_lv_nmos^2/tot
-let sh_rl = onoise_n.xlna.xcore.xnc.xrl.nr1^2/tot
-let sh_ls = onoise_r.xlna.xls.r1^2/tot
-let sh_ll = onoise_r.xlna.xll.r1^2/tot
-let sh_rb = (onoise_n.xlna.xcore.xnc.xrbn.nr1^2+onoise_n.xlna.xcore.xnc.xrbc.nr1^2+onoise_n.xlna.xcore.xnc.xrf.nr1^2)/tot
-foreach i 0 16 26
-  let fg = frequency[$i]/1e9
-  let a1 = sh_m1[$i]
-  let a2 = sh_r1[$i]
-  let a3 = sh_mn[$i]
-  let a4 = sh_mp[$i]
-  let a5 = sh_casc[$i]
-  let a6 = sh_mc[$i]
-  let a7 = sh_rl[$i]
-  let a8 = sh_ls[$i]
-  let a9 = sh_ll[$i]
-  let a10 = sh_rb[$i]
-  echo "noise shares at $&fg GHz: M1 $&a1 R1 $&a2 Mn $&a3 Mp $&a4 cascodes $&a5 Mc $&a6 RL $&a7 Ls $&a8 LL $&a9 bias-R $&a10"
-end
 .endc
 .end
