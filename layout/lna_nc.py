@@ -255,7 +255,7 @@ stack(XGN - 0.9, mn["bar"][0] - 0.25, XGN + 0.9, mn["bar"][1] + 0.25, "Metal1", 
 stack(XGN - 0.25, rbn_e[1] - 0.45, XGN + 0.25, rbn_e[1] + 0.45, "Metal1", "Metal4")
 box("Metal4", XGN - 0.9, rbn_e[1] - 0.45, XGN + 0.9, CY - 0.6)
 stack(XGN - 0.9, CY - 2.2, XGN + 0.9, CY - 0.5, "Metal4", "Metal5")
-box("Metal5", XCN, CY - 2.2, XGN + 0.9, CY - 0.4)
+box("Metal5", XCN + 25.0, CY - 2.2, XGN + 0.9, CY - 0.4)   # from the plate's east end only
 
 # xa: Rf's east head up to the Metal3 line; the line east to Cx's bottom plate
 stack(rf_e[0] - 0.25, rf_e[1] - 0.45, rf_e[0] + 0.25, rf_e[1] + 0.45, "Metal1", "Metal3")
