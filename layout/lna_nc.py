@@ -197,27 +197,35 @@ rf_w, rf_e = rppd_x(40.0, XP + 0.4 + 40.43)          # Rf 0.5 x 40 um: ~20.7 koh
 rbn_w, rbn_e = rppd_x(20.0, rf_e[0] + 1.3 + 20.61)   # Rb_n 0.5 x 20 um: ~10.4 kohm
 
 # ---- combiner Mc, with a dummy finger at each end, by the vss rail ----------------------------
+# Mirrored: its gate bar lies below the row and its drains' straps rise over the vss bus to the out
+# bus, so no out wire crosses gc (drawn the other way up, gc-out coupling was 3.1 fF, which Mc's
+# own gain multiplies: 0.28 dB of gain at 4 GHz, python/cinlna/wiring_cost.py).
 XE = rbn_e[0] + 4.0
-mc = row("nmos", XE, 4.6, 0.5, 48, s_ext=1.0)
+Y_MC = 4.6
+mc = row("nmos", XE, Y_MC, 0.5, 48, flip=True, s_ext=0.8)
+VSS_MC = (Y_MC + 0.5 + 0.7, Y_MC + 0.5 + 1.7)                    # vss bus over Mc, a ptap strip in it
 for xd in (XE - P, XE + P * 48):  # dummies share Mc's end sources; gate, source, drain on vss
-    pcell("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, pya.DTrans(pya.DVector(xd, 4.6)))
-    box("Metal1", xd + 0.07, 3.6, xd + 0.23, 4.6)
-    box("Metal1", xd + 0.58, 3.6, xd + 0.74, 4.6)
-    box("GatPoly", xd + 0.255, 4.06, xd + 0.555, 4.42)
-    box("Cont", xd + 0.325, 4.16, xd + 0.485, 4.32)
-    box("Metal1", xd + 0.07, 4.11, xd + 0.74, 4.37)
-box("Metal1", XE - 1.5, 1.0, XE + P * 48 + 2.0, 3.7)                 # vss bus with a ptap strip
-pcell("ptap1", {"w": "24u", "l": "1u"}, pya.DTrans(pya.DVector(XE, 1.6)))
-cuts("Via1", XE - 1.4, 1.1, XE + P * 48 + 1.9, 2.9, 0.19, 0.29)
-# out: Mc's drains on a Metal2 plate, which RL's lower head and Cx's top plate reach
-OUT_TOP = 9.7
-straps(mc["dx"], mc["dvy"] - 0.145, 6.4)
-box("Metal2", XE - 0.2, 6.1, XE + P * 48 + 0.5, 7.1)      # a narrow bus: out's C costs gain
+    pcell("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, pya.DTrans(pya.DTrans.M0, pya.DVector(xd, Y_MC + 0.5)))
+    yt = Y_MC + 0.5
+    box("Metal1", xd + 0.07, yt, xd + 0.23, yt + 0.8)
+    box("Metal1", xd + 0.58, yt, xd + 0.74, yt + 0.8)
+    box("GatPoly", xd + 0.255, yt + 0.18, xd + 0.555, yt + 0.54)
+    box("Cont", xd + 0.325, yt + 0.28, xd + 0.485, yt + 0.44)
+    box("Metal1", xd + 0.07, yt + 0.23, xd + 0.74, yt + 0.49)
+box("Metal1", XE - 2.0, VSS_MC[0], XE + P * 48 + 1.5, VSS_MC[1])
+pcell("ptap1", {"w": "24u", "l": "1u"}, pya.DTrans(pya.DVector(XE, VSS_MC[0])))
+for xa_, xb_ in ((XE - 2.0, XE - 0.8), (XE + P * 48 + 0.4, XE + P * 48 + 1.5)):   # down to the rail
+    box("Metal2", xa_, 0.0, xb_, VSS_MC[1])
+    cuts("Via1", xa_ + 0.05, VSS_MC[0] + 0.05, xb_ - 0.05, VSS_MC[1] - 0.05, 0.19, 0.29)
+# out: Mc's drains on Metal2 straps up to a narrow bus, which RL's lower head and Cx's top plate reach
+OUT_LO, OUT_TOP = VSS_MC[1] + 0.3, 9.7
+straps(mc["dx"], mc["dvy"] - 0.145, OUT_LO + 0.5)
+box("Metal2", XE - 0.5, OUT_LO, XE + P * 48 + 0.1, OUT_LO + 1.0)   # a narrow bus: out's C costs gain
 
 # ---- RL (4 x 4.4 um, ~300 ohm), current along y, lower head on out, upper head lx ---------------
 XRL = XE + 1.0
 pcell("rppd", {"w": "4u", "l": "4.4u", "b": "0"}, pya.DTrans(pya.DVector(XRL, 9.6)))
-box("Metal2", XRL, 6.1, XRL + 4.0, OUT_TOP)
+box("Metal2", XRL, OUT_LO, XRL + 4.0, OUT_TOP)
 cuts("Via1", XRL + 0.1, 9.6 - 0.43, XRL + 3.9, 9.6 - 0.13, 0.19, 0.29)
 lx_y = 9.6 + 4.4 + 0.28
 
@@ -265,8 +273,8 @@ stack(XCX - 3.8, xa_mid - 1.3, XCX - 0.9, xa_mid + 1.3, "Metal3", "Metal5")
 box("Metal5", XCX - 3.8, xa_mid - 1.3, XCX, xa_mid + 1.3)
 
 # out: one via stack from Mc's drain plate up to TopMetal1, where Cx's top plate comes down
-stack(XE + 10.5, 6.1, XE + 13.5, 8.9, "Metal2", "TopMetal1")
-box("TopMetal1", XE + 10.5, 6.1, XE + 13.5, YCX + 2.0)
+stack(XE + 10.5, OUT_LO, XE + 13.5, OUT_LO + 2.7, "Metal2", "TopMetal1")
+box("TopMetal1", XE + 10.5, OUT_LO, XE + 13.5, YCX + 2.0)
 
 # d: Metal3 from the west edge (y 20-22) down the west side, then TopMetal1 east along the vss
 # rail to Cc_c's top plate: clear of the stack and Cx (over them it coupled 8 fF into xa) and as

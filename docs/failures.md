@@ -81,3 +81,32 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     upper-case letter in the project's path broke the test mode (an earlier clone's path had
     happened to work). Fix: testmode.sh copies the .vvp into the run folder, where ngspice runs,
     and names it there by a relative, lower-case name.
+
+## The drawn core
+
+23. **Via arrays failed DRC** (lna_nc, first `signoff run signoff/lna_nc.toml`: V1.b1 1176, V2.b1
+    156, V3.b1 193, V4.b1 235). An array of more than 3 x 3 cuts needs 0.29 um between cuts, not
+    the single-cut 0.22 um. Fix: layout/lna_nc.py spaces every cut array 0.29 um.
+24. **Mc's east dummy left one diffusion strip floating** (same run: LVS "4 sg13_lv_nmos in the
+    layout, 3 in the schematic", an unmatched net at (109.25, 4.6), and M1.d on its lone contact).
+    Only the dummy's inner strip, shared with Mc's end source, reached vss. Fix: both strips of
+    each dummy run down to the vss bus; LVS then drops both dummies as shorted (gate, source and
+    drain on vss) and matches.
+25. **The drawn lna_nc cost 2.8 dB of gain** (`signoff sim signoff/cinlna.toml ac --corner tt`
+    with lna_nc's extraction: gain_min_db 13.70 against 16.51 on the schematic; S11 unchanged).
+    The same run without the extraction's wiring capacitors gave the schematic's gain, so it was
+    wiring, not the devices. Removing one net's capacitors at a time ranked the nets (dB at
+    4 GHz): gc 0.61, out 0.57, xa 0.43, d 0.32, p1 0.21, others 0.12 or less: per fF, out and gc
+    cost five times what xa does. Causes: Metal2 drain plates over whole rows (xa over both
+    cascode gate bars), d on Metal3 over the stack and under Cx (8 fF into xa), a gate bar run
+    from Mc past Cc_c to Rb_c, a 25 x 3.6 um out plate. Fix: Metal2 straps over the drain strips
+    only, d down the west side and on TopMetal1 along the vss rail, Rb_c standing on the gc via
+    stack, a 1 um out bus: gain_min_db 14.45 at tt (12.44 at ss_hot, the least; all corners
+    above the 10 dB row). What remains is mostly the fingers' own Metal1: xa's couplings to p1
+    (26 fF) and n1 (12.5 fF) hardly moved when its plate became straps (p1 27.7 to 26.1), so
+    they lie between the cascodes' own source and drain strips.
+26. **The noise bench failed on the extracted core** (`signoff sim signoff/cinlna.toml noise
+    --corner tt`, lna_nc extracted: "RHS onoise_n.xlna.xcore.xnc.xmn... invalid"): its
+    contributor shares named devices, which extraction renames (design review G4). Fix: the
+    shares moved to benches/noise_shares.sp, a schematic-only diagnostic (`make noise-shares`);
+    noise.sp names no device.
