@@ -94,17 +94,18 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     drain on vss) and matches.
 25. **The drawn lna_nc cost 2.8 dB of gain** (`signoff sim signoff/cinlna.toml ac --corner tt`
     with lna_nc's extraction: gain_min_db 13.70 against 16.51 on the schematic; S11 unchanged).
-    The same run without the extraction's wiring capacitors gave the schematic's gain, so it was
-    wiring, not the devices. Removing one net's capacitors at a time ranked the nets (dB at
-    4 GHz): gc 0.61, out 0.57, xa 0.43, d 0.32, p1 0.21, others 0.12 or less: per fF, out and gc
-    cost five times what xa does. Causes: Metal2 drain plates over whole rows (xa over both
-    cascode gate bars), d on Metal3 over the stack and under Cx (8 fF into xa), a gate bar run
+    Without the extraction's wiring capacitors the same deck gave the schematic's gain, so it was
+    wiring, not the devices. `python3 python/cinlna/wiring_cost.py build/signoff/cinlna.sim.ac
+    lna_nc NET ...` ranks the nets by the gain their wiring costs: out and gc cost ~0.025 dB per
+    fF, d 0.015, xa 0.006, the aux gates 0.003. Causes: Metal2 drain plates over whole rows (xa
+    over both cascode gate bars), d on Metal3 over the stack and under Cx (8 fF into xa), out's
+    straps crossing Mc's gate bar (3.1 fF of gc-out, which Mc's gain multiplies), a gate bar run
     from Mc past Cc_c to Rb_c, a 25 x 3.6 um out plate. Fix: Metal2 straps over the drain strips
-    only, d down the west side and on TopMetal1 along the vss rail, Rb_c standing on the gc via
-    stack, a 1 um out bus: gain_min_db 14.45 at tt (12.44 at ss_hot, the least; all corners
-    above the 10 dB row). What remains is mostly the fingers' own Metal1: xa's couplings to p1
-    (26 fF) and n1 (12.5 fF) hardly moved when its plate became straps (p1 27.7 to 26.1), so
-    they lie between the cascodes' own source and drain strips.
+    only, d down the west side and on TopMetal1 along the vss rail, Mc mirrored (gate bar below,
+    drains rising over its vss bus), Rb_c standing on the gc via stack, a 1 um out bus:
+    gain_min_db 14.53 at tt, 12.50 at ss_hot (the least; every corner above the 10 dB row). The
+    1.7 dB that remains at 4 GHz is spread over the nets (docs/layout.md, lna_nc as drawn); xa's
+    couplings to p1 and n1 hardly moved with the straps, so they lie in the cascodes' own fingers.
 26. **The noise bench failed on the extracted core** (`signoff sim signoff/cinlna.toml noise
     --corner tt`, lna_nc extracted: "RHS onoise_n.xlna.xcore.xnc.xmn... invalid"): its
     contributor shares named devices, which extraction renames (design review G4). Fix: the
