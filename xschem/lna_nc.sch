@@ -4,6 +4,10 @@ K {}
 V {}
 S {}
 E {}
+L 4 -640 -900 1320 -900 {}
+L 4 1320 -900 1320 280 {}
+L 4 1320 280 -640 280 {}
+L 4 -640 280 -640 -900 {}
 T {lna_nc: noise-cancelling stages of cinlna-sg13 (architecture.md, Block diagram; Cells and ports).
 Aux: cascoded current-reuse pair Mp-Mpc-Mnc-Mn, driven from rfin through Cc_p and Cc_n; its drains meet
 at xa, AC-tied to out by Cx (xa has no other DC path, so Ip = In). Combiner: Mc (CS) driven from d through
