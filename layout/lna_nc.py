@@ -128,16 +128,16 @@ def row(kind, x0, y0, wf, ng, flip=False, s_ext=0.7, d_via=None):
 
 # ---- the current-reuse stack -------------------------------------------------------------------
 B = 10.7            # bottom of the stack's vss bus; puts the vdd bus on the edge's vdd span (26-29)
-XP = 17.0           # the PMOS rows' left end; the NMOS rows are centred under them
+XP = 66.9           # the PMOS rows' left end (east of the combiner block); the NMOS rows are centred under them
 W_P = P * 112 + 0.3
 W_N = P * 100 + 0.3
 XN = XP + (W_P - W_N) / 2
 XR = XP + W_P       # right end of the stack
 
 # vss bus under the stack, a ptap strip in it, joined to the rail (Metal2, y 0-3) at both ends
-box("Metal1", 13.0, B, XR + 3.6, B + 2.0)
+box("Metal1", XP - 4.0, B, XR + 3.6, B + 2.0)
 pcell("ptap1", {"w": "50u", "l": "1u"}, pya.DTrans(pya.DVector(XN + 0.5, B + 0.5)))  # LU.b
-for xa_, xb_ in ((13.0, 15.5), (XR + 1.1, XR + 3.6)):
+for xa_, xb_ in ((XP - 4.0, XP - 1.5), (XR + 1.1, XR + 3.6)):
     box("Metal2", xa_, 0.0, xb_, B + 2.0)
     cuts("Via1", xa_ + 0.05, B + 0.05, xb_ - 0.05, B + 1.95, 0.19, 0.29)
 
@@ -175,7 +175,7 @@ VDD_LO, VDD_HI = 26.0, 29.0
 assert y_mp + 2.0 + 0.6 > VDD_LO + 0.05, "Mp's sources must reach the vdd bus"
 box("Metal1", XP - 0.5, VDD_LO + 0.02, XR + 0.5, VDD_HI - 0.2)
 pcell("ntap1", {"w": "1u", "l": "50u"}, pya.DTrans(pya.DTrans.R90, pya.DVector(XP + 53.0, VDD_LO + 0.8)))
-box("Metal2", 0.0, VDD_LO, XR + 0.5, VDD_HI)
+box("Metal2", 0.0, VDD_LO, XR + 0.5, VDD_HI)     # from the west edge, under Cc_c and Cx
 cuts("Via1", XP, VDD_LO + 0.1, XR, VDD_HI - 0.3, 0.19, 0.29)
 # one NWell over both PMOS rows, their straps and the tap; pSD over the straps
 box("NWell", XP - 0.7, mpc["bar"][0] - 0.06, XR + 0.7, VDD_HI - 0.6)
@@ -196,11 +196,15 @@ def rppd_x(l, x_east):
 rf_w, rf_e = rppd_x(40.0, XP + 0.4 + 40.43)          # Rf 0.5 x 40 um: ~20.7 kohm
 rbn_w, rbn_e = rppd_x(20.0, rf_e[0] + 1.3 + 20.61)   # Rb_n 0.5 x 20 um: ~10.4 kohm
 
-# ---- combiner Mc, with a dummy finger at each end, by the vss rail ----------------------------
-# Mirrored: its gate bar lies below the row and its drains' straps rise over the vss bus to the out
-# bus, so no out wire crosses gc (drawn the other way up, gc-out coupling was 3.1 fF, which Mc's
-# own gain multiplies: 0.28 dB of gain at 4 GHz, python/cinlna/wiring_cost.py).
-XE = rbn_e[0] + 4.0
+# ---- combiner block, west: Mc by the vss rail, RL, Cc_c and Cx over them --------------------
+# d enters at the west edge and meets Cc_c's top plate within a few um; out (Mc's drains, RL's
+# lower head, Cx's top plate) is one via stack between Cc_c and Cx; Cx's bottom plate reaches the
+# stack's xa line from its east side. (With this block east of the stack d ran 125 um and carried
+# 20 fF; per fF d costs 0.015 dB of gain, python/cinlna/wiring_cost.py.)
+# Mc mirrored: its gate bar lies below the row and its drains' straps rise over the vss bus to the
+# out bus, so no out wire crosses gc (drawn the other way up, gc-out coupling was 3.1 fF, which
+# Mc's own gain multiplies: 0.28 dB of gain at 4 GHz).
+XE = 8.0
 Y_MC = 4.6
 mc = row("nmos", XE, Y_MC, 0.5, 48, flip=True, s_ext=0.8)
 VSS_MC = (Y_MC + 0.5 + 0.7, Y_MC + 0.5 + 1.7)                    # vss bus over Mc, a ptap strip in it
@@ -222,39 +226,68 @@ OUT_LO, OUT_TOP = VSS_MC[1] + 0.3, 9.7
 straps(mc["dx"], mc["dvy"] - 0.145, OUT_LO + 0.5)
 box("Metal2", XE - 0.5, OUT_LO, XE + P * 48 + 0.1, OUT_LO + 1.0)   # a narrow bus: out's C costs gain
 
-# ---- RL (4 x 4.4 um, ~300 ohm), current along y, lower head on out, upper head lx ---------------
+# RL (4 x 4.4 um, ~300 ohm), current along y, lower head on out, upper head lx
 XRL = XE + 1.0
 pcell("rppd", {"w": "4u", "l": "4.4u", "b": "0"}, pya.DTrans(pya.DVector(XRL, 9.6)))
 box("Metal2", XRL, OUT_LO, XRL + 4.0, OUT_TOP)
 cuts("Via1", XRL + 0.1, 9.6 - 0.43, XRL + 3.9, 9.6 - 0.13, 0.19, 0.29)
 lx_y = 9.6 + 4.4 + 0.28
 
+
 # ---- MIM capacitors: top plate (TopMetal1) first, bottom plate (Metal5) on the gate side ------
 def cmim(side, x, y):
     pcell("cmim", {"w": "%gu" % side, "l": "%gu" % side}, pya.DTrans(pya.DVector(x, y)))
 
 
-CY = 32.0
-cmim(39.0, 4.0, CY)                  # Cc_p 2.3 pF, bottom plate gp
-XCN = 47.4
-cmim(26.0, XCN, CY)                  # Cc_n 1.0 pF, bottom plate gn
-XCX, YCX = XE + 7.0, 11.0
-cmim(26.0, XCX, YCX)                 # Cx 1.0 pF, top plate out, bottom plate xa
-XCC, YCC = XE + 38.0, 4.0
+XCC, YCC = 6.5, 16.0
 cmim(14.0, XCC, YCC)                 # Cc_c 0.29 pF, top plate d, bottom plate gc
+XCX, YCX = 26.4, 16.0
+cmim(26.0, XCX, YCX)                 # Cx 1.0 pF, top plate out, bottom plate xa
+CY = 32.0
+XCP = XP - 12.5
+cmim(39.0, XCP, CY)                  # Cc_p 2.3 pF, bottom plate gp
+XCN = XP + 30.4
+cmim(26.0, XCN, CY)                  # Cc_n 1.0 pF, bottom plate gn
+
+# d: Metal3 from the west edge (y 20-22) up to TopMetal1 and onto Cc_c's top plate
+box("Metal3", 0.0, 20.0, 5.1, 22.0)
+stack(2.5, 19.7, 5.1, 22.3, "Metal3", "TopMetal1")
+box("TopMetal1", 2.5, 19.7, XCC + 0.5, 22.3)
+
+# gc: Mc's gate bar west to a stack, Metal4 up to Cc_c's bottom plate; Rb_c over Cc_c
+box("Metal1", 2.4, mc["bar"][0], mc["g"][0], mc["bar"][1])
+stack(2.4, mc["bar"][0] - 0.3, 4.4, mc["bar"][1] + 0.4, "Metal1", "Metal4")
+box("Metal4", 2.4, mc["bar"][0] - 0.3, 4.4, YCC)
+stack(2.4, YCC - 0.8, 4.4, YCC + 0.8, "Metal4", "Metal5")
+box("Metal5", 2.4, YCC - 0.8, XCC, YCC + 0.8)
+XRBC, YRBC = XCC + 1.5, YCC + 14.0 + 2.0
+pcell("rppd", {"w": "0.5u", "l": "20u", "b": "0"}, pya.DTrans(pya.DVector(XRBC, YRBC)))
+stack(XRBC - 0.2, YCC + 14.0, XRBC + 0.7, YRBC - 0.13, "Metal1", "Metal5")
+box("Metal5", XRBC - 0.2, YCC + 13.0, XRBC + 0.7, YRBC - 0.13)
+box("Metal1", XRBC + 0.02, YCC + 14.0, XRBC + 0.48, YRBC - 0.13)
+vbc_y = YRBC + 20.0 + 0.28
+
+# out: one via stack from Mc's drain bus up to TopMetal1, where Cx's top plate comes down; it
+# keeps 1.64 um of TopMetal1 space to Cc_c's top plate and to rfin
+XOR = XCC + 14.0 + 2.0
+stack(XOR, OUT_LO, XOR + 3.0, OUT_LO + 2.7, "Metal2", "Metal5")
+box("Metal5", XOR, OUT_LO, XOR + 3.0, YCX + 2.67)
+stack(XOR, YCX + 0.07, XOR + 3.0, YCX + 2.67, "Metal5", "TopMetal1")
+box("TopMetal1", XOR, YCX + 0.07, XCX + 3.0, YCX + 2.67)   # level with, and well into, Cx's top plate
 
 # rfin: TopMetal1 from the west edge (y 8-14) to a spine between Cc_p and Cc_n, over both top plates
-box("TopMetal1", 0.0, 8.0, 48.5, 14.0)
-box("TopMetal1", 42.0, 8.0, 48.5, CY + 20.0)
+box("TopMetal1", 0.0, 8.0, XP + 31.5, 14.0)
+box("TopMetal1", XP + 25.0, 8.0, XP + 31.5, CY + 20.0)
 
-# gp: Mp's gate bar west to a stack at x 3.6-5.4, Metal4 up to Cc_p's bottom plate and down to Rf
-box("Metal1", 3.6, mp["bar"][0], mp["g"][0], mp["bar"][1])
-stack(3.6, mp["bar"][0] - 0.2, 5.4, mp["bar"][1] + 0.2, "Metal1", "Metal4")
-box("Metal4", 3.6, rf_w[1] - 0.45, 5.4, CY - 0.6)
-stack(3.0, CY - 2.2, 5.6, CY - 0.5, "Metal4", "Metal5")
-box("Metal5", 3.0, CY - 2.2, 5.6, CY - 0.4)
+# gp: Mp's gate bar west to a stack, Metal4 up to Cc_p's bottom plate and down to Rf
+XGP = XP - 13.4
+box("Metal1", XGP, mp["bar"][0], mp["g"][0], mp["bar"][1])
+stack(XGP, mp["bar"][0] - 0.2, XGP + 1.8, mp["bar"][1] + 0.2, "Metal1", "Metal4")
+box("Metal4", XGP, rf_w[1] - 0.45, XGP + 1.8, CY - 0.6)
+stack(XGP, CY - 2.2, XGP + 2.4, CY - 0.5, "Metal4", "Metal5")
+box("Metal5", XGP, CY - 2.2, XGP + 2.4, CY - 0.4)
 stack(rf_w[0] - 0.25, rf_w[1] - 0.45, rf_w[0] + 0.25, rf_w[1] + 0.45, "Metal1", "Metal4")
-box("Metal4", 3.6, rf_w[1] - 0.45, rf_w[0] + 0.3, rf_w[1] + 0.45)
+box("Metal4", XGP, rf_w[1] - 0.45, rf_w[0] + 0.3, rf_w[1] + 0.45)
 
 # gn: Mn's gate bar east to a stack, Metal4 up to Cc_n's bottom plate and down to Rb_n
 XGN = rbn_e[0]
@@ -265,38 +298,14 @@ box("Metal4", XGN - 0.9, rbn_e[1] - 0.45, XGN + 0.9, CY - 0.6)
 stack(XGN - 0.9, CY - 2.2, XGN + 0.9, CY - 0.5, "Metal4", "Metal5")
 box("Metal5", XCN + 25.0, CY - 2.2, XGN + 0.9, CY - 0.4)   # from the plate's east end only
 
-# xa: Rf's east head up to the Metal3 line; the line east to Cx's bottom plate
+# xa: Rf's east head up to the Metal3 line; the line west under Cx to a stack onto its bottom plate
 stack(rf_e[0] - 0.25, rf_e[1] - 0.45, rf_e[0] + 0.25, rf_e[1] + 0.45, "Metal1", "Metal3")
 box("Metal3", rf_e[0] - 0.45, rf_e[1] - 0.45, rf_e[0] + 0.45, xa_mid)
-box("Metal3", mpc["dx"][0] - 0.3, xa_lo, XCX - 0.9, xa_hi)
-stack(XCX - 3.8, xa_mid - 1.3, XCX - 0.9, xa_mid + 1.3, "Metal3", "Metal5")
-box("Metal5", XCX - 3.8, xa_mid - 1.3, XCX, xa_mid + 1.3)
+box("Metal3", XCX + 22.5, xa_lo, mpc["dx"][-1] + 0.3, xa_hi)
+stack(XCX + 22.5, xa_mid - 1.3, XCX + 25.5, xa_mid + 1.3, "Metal3", "Metal5")
 
-# out: one via stack from Mc's drain plate up to TopMetal1, where Cx's top plate comes down
-stack(XE + 10.5, OUT_LO, XE + 13.5, OUT_LO + 2.7, "Metal2", "TopMetal1")
-box("TopMetal1", XE + 10.5, OUT_LO, XE + 13.5, YCX + 2.0)
-
-# d: Metal3 from the west edge (y 20-22) down the west side, then TopMetal1 east along the vss
-# rail to Cc_c's top plate: clear of the stack and Cx (over them it coupled 8 fF into xa) and as
-# far from the substrate as the kit allows (on Metal3 the same route had 18 fF to vss)
-box("Metal3", 0.0, 20.0, 11.0, 22.0)
-box("Metal3", 10.0, 3.0, 11.0, 22.0)
-stack(9.2, 2.3, 11.8, 4.4, "Metal3", "TopMetal1")
-box("TopMetal1", 9.2, 2.5, XCC + 3.0, 4.4)
-box("TopMetal1", XCC - 1.0, 2.5, XCC + 3.0, 6.0)
-
-# gc: Mc's gate bar east to a stack onto Cc_c's bottom plate; Rb_c stands on the stack, between
-# Cx and Cc_c (a gate bar run on to Rb_c east of Cc_c added ~2 fF to gc)
-box("Metal1", mc["g"][1], mc["bar"][0], XCC - 1.6, mc["bar"][1])
-stack(XCC - 4.2, mc["bar"][0] - 0.3, XCC - 1.6, mc["bar"][1] + 0.4, "Metal1", "Metal5")
-box("Metal5", XCC - 4.2, mc["bar"][0] - 0.3, XCC, mc["bar"][1] + 0.4)
-XRBC, YRBC = XCC - 3.15, mc["bar"][1] + 1.2
-pcell("rppd", {"w": "0.5u", "l": "20u", "b": "0"}, pya.DTrans(pya.DVector(XRBC, YRBC)))
-box("Metal1", XRBC + 0.02, mc["bar"][1], XRBC + 0.48, YRBC - 0.13)
-vbc_y = YRBC + 20.0 + 0.28
-
-# ---- vdd, vss rails and the outline -------------------------------------------------------------
-WIDTH = XCC + 14.6 + 1.5
+# ---- vss rail and the outline ---------------------------------------------------------------------
+WIDTH = XGN + 0.9 + 1.5
 HEIGHT = CY + 39.0 + 1.6
 box("Metal2", 0.0, 0.0, WIDTH - 0.5, 3.0)     # vss rail
 box("prBoundary", 0.0, 0.0, WIDTH, HEIGHT)
@@ -316,11 +325,11 @@ label("Metal3", "xa", (XP + XR) / 2, xa_mid)
 label("Metal1", "n1", (XN + XN + W_N) / 2, (n1_lo + n1_hi) / 2)
 label("Metal1", "p1", (XP + XR) / 2, (p1_lo + p1_hi) / 2)
 label("Metal1", "gn", mn["g"][1] + 1.0, sum(mn["bar"]) / 2)
-label("Metal1", "gp", 8.0, sum(mp["bar"]) / 2)
-label("Metal1", "gc", mc["g"][1] + 1.0, sum(mc["bar"]) / 2)
+label("Metal1", "gp", XGP + 4.0, sum(mp["bar"]) / 2)
+label("Metal1", "gc", 5.5, sum(mc["bar"]) / 2)
 # vbnc and vbpc enter from the west on their gate bars
-box("Metal1", 10.0, mnc["bar"][0], mnc["g"][0], mnc["bar"][1])
-box("Metal1", 10.0, mpc["bar"][0], mpc["g"][0], mpc["bar"][1])
+box("Metal1", XP - 7.0, mnc["bar"][0], mnc["g"][0], mnc["bar"][1])
+box("Metal1", XP - 7.0, mpc["bar"][0], mpc["g"][0], mpc["bar"][1])
 
 out = os.path.join(os.environ.get("OUT_DIR", "build/layout"), "lna_nc.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
