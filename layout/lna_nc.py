@@ -226,12 +226,15 @@ OUT_LO, OUT_TOP = VSS_MC[1] + 0.3, 9.7
 straps(mc["dx"], mc["dvy"] - 0.145, OUT_LO + 0.5)
 box("Metal2", XE - 0.5, OUT_LO, XE + P * 48 + 0.1, OUT_LO + 1.0)   # a narrow bus: out's C costs gain
 
-# RL (4 x 4.4 um, ~300 ohm), current along y, lower head on out, upper head lx
-XRL = XE + 1.0
-pcell("rppd", {"w": "4u", "l": "4.4u", "b": "0"}, pya.DTrans(pya.DVector(XRL, 9.6)))
-box("Metal2", XRL, OUT_LO, XRL + 4.0, OUT_TOP)
-cuts("Via1", XRL + 0.1, 9.6 - 0.43, XRL + 3.9, 9.6 - 0.13, 0.19, 0.29)
-lx_y = 9.6 + 4.4 + 0.28
+# RL (4 x 4.4 um, ~300 ohm), current along y, east of Mc and under the rfin strip's level: its
+# upper head on the out bus, its lower head lx (under rfin it coupled rfin to out, which the gain
+# multiplies at the pad)
+XRL, YRL = XE + P * 48 + 2.7, 3.4
+pcell("rppd", {"w": "4u", "l": "4.4u", "b": "0"}, pya.DTrans(pya.DVector(XRL, YRL)))
+box("Metal2", XE + P * 48, OUT_LO, XRL + 4.0, OUT_LO + 1.0)
+cuts("Via1", XRL + 0.1, YRL + 4.4 + 0.13, XRL + 3.9, YRL + 4.4 + 0.43, 0.19, 0.29)
+box("Metal2", XRL, YRL + 4.4 + 0.03, XRL + 4.0, YRL + 4.4 + 0.53)
+lx_y = YRL - 0.28
 
 
 # ---- MIM capacitors: top plate (TopMetal1) first, bottom plate (Metal5) on the gate side ------
@@ -270,13 +273,13 @@ vbc_y = YRBC + 20.0 + 0.28
 # out: one via stack from Mc's drain bus up to TopMetal1, where Cx's top plate comes down; it
 # keeps 1.64 um of TopMetal1 space to Cc_c's top plate and to rfin
 XOR = XCC + 14.0 + 2.0
-stack(XOR, OUT_LO, XOR + 3.0, OUT_LO + 2.7, "Metal2", "Metal5")
-box("Metal5", XOR, OUT_LO, XOR + 3.0, YCX + 2.67)
-stack(XOR, YCX + 0.07, XOR + 3.0, YCX + 2.67, "Metal5", "TopMetal1")
+box("Metal2", XOR + 1.0, OUT_LO, XOR + 2.0, YCX + 0.5)          # narrow, and low, under rfin
+stack(XOR, YCX + 0.07, XOR + 3.0, YCX + 2.67, "Metal2", "TopMetal1")
 box("TopMetal1", XOR, YCX + 0.07, XCX + 3.0, YCX + 2.67)   # level with, and well into, Cx's top plate
 
 # rfin: TopMetal1 from the west edge (y 8-14) to a spine between Cc_p and Cc_n, over both top plates
-box("TopMetal1", 0.0, 8.0, XP + 31.5, 14.0)
+box("TopMetal1", 0.0, 8.0, 2.0, 14.0)
+box("TopMetal1", 2.0, 8.6, XP + 31.5, 12.0)     # clear of the out bus below and 4 um from Cx's top plate (out) above
 box("TopMetal1", XP + 25.0, 8.0, XP + 31.5, CY + 20.0)
 
 # gp: Mp's gate bar west to a stack, Metal4 up to Cc_p's bottom plate and down to Rf
@@ -315,7 +318,7 @@ label("Metal2", "vss", 1.0, 1.5)
 label("TopMetal1", "rfin", 1.0, 11.0)
 label("Metal3", "d", 1.0, 21.0)
 label("Metal2", "vdd", 1.0, 27.5)
-label("Metal2", "out", XRL + 2.0, 8.0)  # on the out riser to RL's lower head
+label("Metal2", "out", XOR + 1.5, OUT_LO + 0.5)  # on the out bus, at the stack up to Cx
 label("Metal1", "lx", XRL + 2.0, lx_y)
 label("Metal1", "vbn", rbn_w[0], rbn_w[1])
 label("Metal1", "vbnc", mnc["g"][0] + 0.2, sum(mnc["bar"]) / 2)
