@@ -100,14 +100,24 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     fF, d 0.015, xa 0.006, the aux gates 0.003. Causes: Metal2 drain plates over whole rows (xa
     over both cascode gate bars), d on Metal3 over the stack and under Cx (8 fF into xa), out's
     straps crossing Mc's gate bar (3.1 fF of gc-out, which Mc's gain multiplies), a gate bar run
-    from Mc past Cc_c to Rb_c, a 25 x 3.6 um out plate. Fix: Metal2 straps over the drain strips
-    only, d down the west side and on TopMetal1 along the vss rail, Mc mirrored (gate bar below,
-    drains rising over its vss bus), Rb_c standing on the gc via stack, a 1 um out bus:
-    gain_min_db 14.53 at tt, 12.50 at ss_hot (the least; every corner above the 10 dB row). The
-    1.7 dB that remains at 4 GHz is spread over the nets (docs/layout.md, lna_nc as drawn); xa's
-    couplings to p1 and n1 hardly moved with the straps, so they lie in the cascodes' own fingers.
+    from Mc past Cc_c to Rb_c, a 25 x 3.6 um out plate, and the combiner block east of the stack,
+    125 um from where d enters (d 20 fF). Fix: Metal2 straps over the drain strips only, Mc
+    mirrored (gate bar below, drains rising over its vss bus), a 1 um out bus, the combiner block
+    moved west by the shared edge, where d meets Cc_c within 7 um (d 5 fF): gain_min_db 14.67 at
+    tt, 12.64 at ss_hot (the least; every corner above the 10 dB row). The 1.6 dB that remains at
+    4 GHz is spread over the nets (docs/layout.md, lna_nc as drawn); xa's couplings to p1 and n1
+    hardly moved with the straps, so they lie in the cascodes' own fingers.
 26. **The noise bench failed on the extracted core** (`signoff sim signoff/cinlna.toml noise
     --corner tt`, lna_nc extracted: "RHS onoise_n.xlna.xcore.xnc.xmn... invalid"): its
     contributor shares named devices, which extraction renames (design review G4). Fix: the
     shares moved to benches/noise_shares.sp, a schematic-only diagnostic (`make noise-shares`);
     noise.sp names no device.
+27. **Moving the combiner block west put rfin over out** (`signoff sim signoff/cinlna.toml ac`,
+    lna_nc extracted: S11 at tt -9.51 to -9.25 dB, at ff_cold -8.75 to -8.43 dB; C at rfin at
+    2.4 GHz 943 to 985 fF). The rfin strip (TopMetal1, y 8-14 from the shared edge) now crosses
+    the combiner block, and 4.3 fF from rfin to out (a 3 um Metal5 riser of out under it, the
+    out bus at its edge) counts about seven times at the pad, since out swings about -6 rfin.
+    Fix: the strip narrowed to y 8.6-12 past the edge, out crossing it on a 1 um Metal2 riser,
+    RL moved east of Mc below the strip: rfin-out 2.1 fF, S11 -9.31 dB at tt and -8.52 dB at
+    ff_cold (-9.64 and -8.67 on the schematic). A grounded Metal4 shield under the strip took
+    off only 0.2 fF more and was left out.

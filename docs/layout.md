@@ -66,39 +66,43 @@ with this budget in the section below once the cells are drawn.
 
 ![lna_nc layout](lna_nc_layout.png)
 
-Outline 138.4 x 72.6 um = 10,048 um2 (`signoff run signoff/lna_nc.toml`: lna_nc.area_um2; DRC
-clean, LVS match, the aux_gain row met at tt, ss_hot and ff_cold). From the west edge: Cc_p and
-Cc_n over the stack, fed by one TopMetal1 spine from the rfin entry in the gap between them; the
-stack as four single-PCell rows, Mn and Mnc under Mpc and Mp, the rows offset by six fingers so
-that the drains of Mnc and Mpc line up and meet on Metal2 straps at one Metal3 line (xa) between
-the cascodes' gate bars; n1 and p1 on Metal1 buses right between their rows; Rf and Rb_n as poly
-bars under the stack; to the east, Mc by the vss rail (mirrored: its gate bar below, its drains'
-straps rising over its vss bus), RL, Cx over them with its top plate brought down to the one via
-stack where Mc's drains and RL's lower head meet (out), Cc_c and Rb_c beside Cx. d runs down the
-west side on Metal3 and east along the vss rail on TopMetal1. Mc has a dummy finger at each end
-(all terminals on vss, dropped by LVS as shorted).
+Outline 132.6 x 72.6 um = 9,627 um2 (`signoff run signoff/lna_nc.toml`: lna_nc.area_um2; DRC
+clean, LVS match, the aux_gain row met at tt, ss_hot and ff_cold). West, by the shared edge, the
+combiner block: Mc by the vss rail (mirrored: its gate bar below, its drains' Metal2 straps rising
+over its vss bus to a 1 um out bus), RL east of Mc at the same level (upper head on the out bus),
+Cc_c over them where d enters (d meets its top plate within 7 um), Rb_c standing on Cc_c, and Cx
+beside Cc_c, its top plate brought down to the one via stack from the out bus; out crosses the
+rfin strip on a 1 um Metal2 riser. East, the stack as four single-PCell rows, Mn and Mnc under Mpc
+and Mp, the rows offset by six fingers so that the drains of Mnc and Mpc line up and meet on
+Metal2 straps at one Metal3 line (xa) between the cascodes' gate bars; the xa line runs west under
+Cx to a via stack onto its bottom plate; n1 and p1 are Metal1 buses right between their rows; Rf
+and Rb_n lie as poly bars under the stack; Cc_p and Cc_n over it, fed by one TopMetal1 spine from
+the rfin strip in the gap between them. Mc has a dummy finger at each end (all terminals on vss,
+dropped by LVS as shorted).
 
 Wiring per net against the budget above, from `signoff extract signoff/lna_nc.toml lna_nc` and
-`python3 python/cinlna/wiring.py build/extracted/lna_nc.spice` (a coupling capacitor counts on
-both its nets; the whole cell: lna_nc.wiring_fF = 334.0 fF):
+`python3 python/cinlna/wiring.py build/extracted/lna_nc.spice --pairs NET ...` (a coupling
+capacitor counts on both its nets; the whole cell: lna_nc.wiring_fF = 335.9 fF):
 
 | net | budget (fF) | extracted (fF) | largest parts (fF) | gain it costs at 4 / 5 GHz (dB) |
 |---|---|---|---|---|
-| rfin | 30 | 25.2 | vss 12.5, gp 5.0, gn 2.7 | 0.03 / 0.04 |
-| d | 20 (both cells) | 20.4 | vss 13.9, rfin 1.9, gc 1.8 | 0.29 / 0.37 |
-| gn | 30 | 41.7 | vss 24.2 (Cc_n's bottom plate), n1 12.5 | 0.12 / 0.12 |
-| gp | 50 | 59.7 | vss 19.9 (Cc_p's bottom plate), vdd 17.6, p1 14.9 | 0.12 / 0.13 |
-| gc | 15 | 17.1 | vss 13.5, d 1.8, out 1.5 | 0.43 / 0.48 |
-| xa | 40 | 69.5 | p1 26.1, vss 12.9 (Cx's bottom plate), n1 12.5 | 0.44 / 0.52 |
-| out | 40 | 18.8 | vss 13.5, xa 2.4 | 0.46 / 0.53 |
+| rfin | 30 | 30.0 | vss 16.1, gp 4.7, gn 2.7, out 2.1 | 0.06 / 0.07 |
+| d | 20 (both cells) | 5.2 | vss 2.3, gc 1.6 | 0.07 / 0.08 |
+| gn | 30 | 41.3 | vss 24.3 (Cc_n's bottom plate), n1 12.5 | 0.11 / 0.11 |
+| gp | 50 | 60.3 | vss 19.7 (Cc_p's bottom plate), vdd 17.6, p1 14.9 | 0.14 / 0.15 |
+| gc | 15 | 18.7 | vss 13.4, out 1.7, d 1.6 | 0.47 / 0.52 |
+| xa | 40 | 71.9 | p1 26.1, n1 12.5, vss 11.8 (Cx's bottom plate) | 0.46 / 0.55 |
+| out | 40 | 21.6 | vss 14.2, xa 2.3, rfin 2.1 | 0.48 / 0.56 |
 
 The last column is what removing that net's wiring capacitors gives back to the whole LNA's
 gain (`signoff sim signoff/cinlna.toml ac --corner tt --samples 0`, then
 `python3 python/cinlna/wiring_cost.py build/signoff/cinlna.sim.ac lna_nc NET ...`); all of
-lna_nc's wiring costs 1.70 dB at 4 GHz and 2.02 dB at 5 GHz. Per fF, out and gc cost about
-0.025 dB, d 0.015, xa 0.006 and the gates of the aux pair 0.003, so the budget's weights do not
-follow the gain: gn, gp and xa overrun their budgets for a tenth of a dB each, while out and gc,
-within or near theirs, cost the most. xa's overrun lies mostly in the cascodes' own fingers: its
-couplings to p1 and n1 hardly moved when its Metal2 plate became straps (docs/failures.md, 25).
-The bottom plates are where this table put them: Cx's, on xa, would cost about four times as
-much per fF on out, and Cc_n's and Cc_p's cost little on the gates (on rfin they would cost S11).
+lna_nc's wiring costs 1.61 dB at 4 GHz and 1.88 dB at 5 GHz. Per fF, out and gc cost about
+0.025 dB, d 0.013, xa 0.006 and the gates of the aux pair 0.003, so the budget's weights do not
+follow the gain: gn, gp and xa overrun their budgets for about a tenth of a dB each, while out
+and gc, within or near theirs, cost the most. xa's overrun lies mostly in the cascodes' own
+fingers: its couplings to p1 and n1 hardly moved when its Metal2 plate became straps
+(docs/failures.md, 25). The bottom plates are where this table put them: Cx's, on xa, would cost
+about four times as much per fF on out, and Cc_n's and Cc_p's cost little on the gates. rfin's
+2.1 fF to out counts about seven times at the pad (out swings about -6 rfin): it is the residue
+of the rfin strip's crossing of the combiner block (docs/failures.md, 27).
