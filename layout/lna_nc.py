@@ -3,17 +3,16 @@
 #   klayout -zz -r layout/lna_nc.py        (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)
 # writes build/layout/lna_nc.gds. Coordinates in um; the outline's lower-left corner is (0, 0).
 #
-# Floorplan (docs/layout.md; architecture.md, Layout):
+# Floorplan (docs/layout.md, "lna_nc as drawn"; architecture.md, Layout):
 #   west edge, shared with lna_cg: vss M2 y 0-3, rfin TM1 y 8-14, d M3 y 20-22, vdd M2 y 26-29.
-#   middle: the current-reuse stack as four rows, bottom to top Mn, Mnc | xa | Mpc, Mp, one PCell
-#     each (100 or 112 fingers in a row, 51-57 um); the drains of Mnc and Mpc meet on one Metal2
-#     plate (xa) between the rows, so both routes to xa are a strip length; n1 and p1 are buses
-#     right between their two rows. vss under the stack, vdd over it.
-#   above the stack: Cc_p (west) and Cc_n (east), their top plates fed by one TopMetal1 spine
-#     from the rfin entry, in the gap between them; bottom plates (Metal5) on gp and gn.
-#   under the stack: Rf and Rb_n, horizontal poly bars.
-#   east: Mc by the vss rail, its drain plate (out) where Cx's top plate and RL's lower head meet
-#     (one via stack), Cx over it (bottom plate on xa), Cc_c (bottom on gc) and Rb_c beside.
+#   west: the combiner block. Mc by the vss rail, RL beside it, Cc_c over them where d enters,
+#     Cx beside Cc_c; out is one bus and one via stack up to Cx's top plate.
+#   east: the current-reuse stack as four rows, bottom to top Mn, Mnc | xa | Mpc, Mp, one PCell
+#     each (100 or 112 fingers in a row, 51-57 um); the drains of Mnc and Mpc meet on straps at
+#     one Metal3 line (xa) between the rows, so both routes to xa are a strip length; n1 and p1
+#     are buses right between their two rows. vss under the stack, vdd over it.
+#   over the stack: Cc_p and Cc_n, their top plates fed by one TopMetal1 spine from the rfin
+#     strip, in the gap between them; bottom plates (Metal5) on gp and gn. Under it: Rf and Rb_n.
 import os
 import pya
 
