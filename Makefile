@@ -15,7 +15,7 @@ record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr
 BENCHES := ac stab noise power feedcut p1db testmode ctrl
 
 # Main job: netlists, logic, every bench at tt, then the results table and plots in docs/.
-all: netlist rtl
+all: netlist rtl layout
 	@mkdir -p build && $(call record_commit,build/sim-commit.txt)
 	@for b in $(BENCHES); do signoff sim signoff/cinlna.toml $$b --corner tt --samples 0 || exit 1; done
 	$(PY) python/cinlna/report.py --runs 'build/signoff/cinlna.sim.*' --out docs \
@@ -27,7 +27,7 @@ schematics:
 
 # Known-answer tests of the measurement code, then the sign-off run at every corner, with the
 # mismatch samples; its wall time is printed (design review F11).
-test: netlist rtl
+test: netlist rtl layout
 	$(PY) -m pytest -q tests
 	@mkdir -p build && $(call record_commit,build/run-commit.txt)
 	@start=$$(date +%s); signoff run signoff/cinlna.toml; rc=$$?; \
