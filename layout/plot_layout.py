@@ -28,5 +28,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(PNG, 900, 1060)
+# 900 px across, the height following the cell's own proportions
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(PNG, 900, max(200, int(900 * box.height() / box.width()) + 40))
 print(f"plot_layout.py: wrote {PNG}")

@@ -127,3 +127,36 @@ Runs: `signoff run signoff/lna_cg.toml` (DRC, LVS, extraction, the cg_rin row) a
     shares moved to the schematic-only target `make noise-shares`; noise.sp names no device. The
     same deck without those lines gives NF 3.99 dB at tt with lna_cg
     extracted (3.95 dB on the schematic).
+
+30. **Via arrays failed DRC** (lna_nc, first `signoff run signoff/lna_nc.toml`: V1.b1 1176, V2.b1
+    156, V3.b1 193, V4.b1 235). An array of more than 3 x 3 cuts needs 0.29 um between cuts, not
+    the single-cut 0.22 um. Fix: layout/lna_nc.py spaces every cut array 0.29 um.
+31. **Mc's east dummy left one diffusion strip floating** (same run: LVS "4 sg13_lv_nmos in the
+    layout, 3 in the schematic", an unmatched net at (109.25, 4.6), and M1.d on its lone contact).
+    Only the dummy's inner strip, shared with Mc's end source, reached vss. Fix: both strips of
+    each dummy run down to the vss bus; LVS then drops both dummies as shorted (gate, source and
+    drain on vss) and matches.
+32. **The drawn lna_nc cost 2.8 dB of gain** (`signoff sim signoff/cinlna.toml ac --corner tt`
+    with lna_nc's extraction: gain_min_db 13.70 against 16.51 on the schematic; S11 unchanged).
+    Without the extraction's wiring capacitors the same deck gave the schematic's gain, so it was
+    wiring, not the devices. `python3 python/cinlna/wiring_cost.py build/signoff/cinlna.sim.ac
+    lna_nc NET ...` ranks the nets by the gain their wiring costs: out and gc cost ~0.025 dB per
+    fF, d 0.015, xa 0.006, the aux gates 0.003. Causes: Metal2 drain plates over whole rows (xa
+    over both cascode gate bars), d on Metal3 over the stack and under Cx (8 fF into xa), out's
+    straps crossing Mc's gate bar (3.1 fF of gc-out, which Mc's gain multiplies), a gate bar run
+    from Mc past Cc_c to Rb_c, a 25 x 3.6 um out plate, and the combiner block east of the stack,
+    125 um from where d enters (d 20 fF). Fix: Metal2 straps over the drain strips only, Mc
+    mirrored (gate bar below, drains rising over its vss bus), a 1 um out bus, the combiner block
+    moved west by the shared edge, where d meets Cc_c within 7 um (d 5 fF): gain_min_db 14.67 at
+    tt, 12.64 at ss_hot (the least; every corner above the 10 dB row). The 1.6 dB that remains at
+    4 GHz is spread over the nets (docs/layout.md, lna_nc as drawn); xa's couplings to p1 and n1
+    hardly moved with the straps, so they lie in the cascodes' own fingers.
+33. **Moving the combiner block west put rfin over out** (`signoff sim signoff/cinlna.toml ac`,
+    lna_nc extracted: S11 at tt -9.51 to -9.25 dB, at ff_cold -8.75 to -8.43 dB; C at rfin at
+    2.4 GHz 943 to 985 fF). The rfin strip (TopMetal1, y 8-14 from the shared edge) now crosses
+    the combiner block, and 4.3 fF from rfin to out (a 3 um Metal5 riser of out under it, the
+    out bus at its edge) counts about seven times at the pad, since out swings about -6 rfin.
+    Fix: the strip narrowed to y 8.6-12 past the edge, out crossing it on a 1 um Metal2 riser,
+    RL moved east of Mc below the strip: rfin-out 2.1 fF, S11 -9.31 dB at tt and -8.52 dB at
+    ff_cold (-9.64 and -8.67 on the schematic). A grounded Metal4 shield under the strip took
+    off only 0.2 fF more and was left out.
