@@ -121,3 +121,8 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     RL moved east of Mc below the strip: rfin-out 2.1 fF, S11 -9.31 dB at tt and -8.52 dB at
     ff_cold (-9.64 and -8.67 on the schematic). A grounded Metal4 shield under the strip took
     off only 0.2 fF more and was left out.
+28. **testmode took 30 minutes at tt with lna_nc extracted** (`signoff sim signoff/cinlna.toml
+    testmode --corner tt --samples 0`: rows met, err_4g_db 0.34; on the schematics it fits the
+    15 minute budget of design review F11). Magic extracts every finger as its own device, so
+    the transient carries ~470 PSP instances for lna_nc's five. Open: the bench's 40 minute
+    limit holds at tt, but six corners in CI's 120 minutes are not yet shown.
