@@ -106,3 +106,28 @@ fingers: its couplings to p1 and n1 hardly moved when its Metal2 plate became st
 about four times as much per fF on out, and Cc_n's and Cc_p's cost little on the gates. rfin's
 2.1 fF to out counts about seven times at the pad (out swings about -6 rfin): it is the residue
 of the rfin strip's crossing of the combiner block (docs/failures.md, 27).
+
+## lna_cg as drawn, and the core whole
+
+lna_cg (layout/lna_cg.py; docs/lna_cg.md has the drawing): M1's row of 80 fingers with a dummy at
+each end, sources down to a Metal2 bus under rfin's TopMetal1, drains up to a Metal2 bus and a
+Metal3 riser to R1, Cg above the row with its bottom plate on vss. From `signoff extract
+signoff/lna_cg.toml lna_cg` and `python3 python/cinlna/wiring.py build/extracted/lna_cg.spice`
+(lna_cg.wiring_fF = 62.7 fF):
+
+| net | budget (fF) | extracted (fF) | largest parts (fF) |
+|---|---|---|---|
+| rfin | 30 (lna_nc's side takes its own 30) | 29.1 | vss 13.3, vbcg 8.2, d 7.6 |
+| d | 20 (both cells) | 19.6 | vss 7.7, rfin 7.6, vbcg 3.8 |
+
+d's two halves add to 24.8 fF (19.6 here, 5.2 in lna_nc), 4.8 fF over its budget of 20 for the
+whole net.
+
+The core whole (layout/lna_core.py; `signoff run signoff/lna_core.toml`): 188.1 x 72.6 um, 13,656
+um2 (0.0137 mm2, inside the 0.04 mm2 of the architecture's budget). Its extracted wiring,
+lna_core.wiring_fF = 397.8 fF, against the leaves' sum 62.7 + 335.9 = 398.6 fF: the shared edge
+adds no coupling that the two cells alone do not already hold (the pieces of rfin, d, vdd and vss
+that meet there are each one cell's). DRC is clean across the edge and the core matches
+spice/lna_core.spice with the leaves' netlists in LVS.
+
+![the core as drawn: lna_cg west, lna_nc east](lna_core_layout.png)
