@@ -4,6 +4,7 @@
 * from 50 ohm and sets det_en and s0..s3 (nodes den, sel0..sel3).
 .include spice/ind_q.spice
 .include spice/lna_core.spice
+.include spice/lna_wires.spice
 .include spice/lna_top.spice
 .include benches/mixer_load.spice
 vdd vdd 0 {vdd}

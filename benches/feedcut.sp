@@ -26,6 +26,8 @@ xbiasc ibc vbcgc vbnc_ vbncc vbpcc vbcc vbdc 0 vdd 0 lna_bias
 xdinc rfc vbdc dinc vdd 0 lna_det
 xdoutc outc vbdc doutc vdd 0 lna_det
 xmixc outc 0 mixer_load
+* the same top-level wire loads as lna_top's (the cut copy has no mux, tp or control lines)
+xwc rfc outc lxc vbcgc vbnc_ vbncc vbpcc vbcc vbdc dinc doutc 0 ibc 0 0 0 0 0 0 lna_wires
 vsc srcc 0 dc 0 ac 1
 rsc srcc s1c 50 noisy=0
 cbc s1c rfc 1

@@ -11,4 +11,6 @@ xbias iref vbcg vbn vbnc vbpc vbc vbd det_en vdd vss lna_bias
 xdin rfin vbd din vdd vss lna_det
 xdout rfout vbd dout vdd vss lna_det
 xmux din dout vbcg vbn s0 s1 s2 s3 tp vdd vss lna_mux
+* estimated wire loads of the top-level routes (spice/lna_wires.spice): dropped from an LVS netlist
+xwires rfin rfout lx vbcg vbn vbnc vbpc vbc vbd din dout tp iref det_en s0 s1 s2 s3 vss lna_wires
 .ends lna_top

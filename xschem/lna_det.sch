@@ -39,18 +39,19 @@ C {lab_pin.sym} 680 -200 0 1 {name=l18 sig_type=std_logic lab=y}
 C {lab_pin.sym} 720 -170 0 0 {name=l19 sig_type=std_logic lab=r}
 C {lab_pin.sym} 720 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {Mcb diode: sets the cascode gate one Vgs above Vds of Mr (~0.15 V at ss_cold)} 760 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -450 0 0 {name=Mp1 l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -450 0 0 {name=Mp1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -480 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 -450 0 1 {name=l22 sig_type=std_logic lab=y}
 C {lab_pin.sym} 720 -420 0 0 {name=l23 sig_type=std_logic lab=y}
 C {lab_pin.sym} 720 -450 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {Mp1 8 x 4/1 um: wide so Vsg is low and y stays high at 1.08 V; L = 1 um for ro and matching} 760 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=Mp2 l=1u w=4u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+T {Mp1 8 fingers of 4/1 um: wide so Vsg is low and y stays high at 1.08 V; L = 1 um for ro and matching.
+Fingers (ng), not m= copies, so that Mp1 and Mp2 are two devices as drawn, each with its own mismatch draw} 760 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=Mp2 l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -450 0 1 {name=l26 sig_type=std_logic lab=y}
 C {lab_pin.sym} 320 -420 0 0 {name=l27 sig_type=std_logic lab=x}
 C {lab_pin.sym} 320 -450 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {Mp2 7 units: alpha = 7/8 of Mr current, so Rl carries ~1.5 uA and can be large without headroom} 360 -410 0 0 0.2 0.2 {}
+T {Mp2 7 fingers of 4/1 um: alpha = 7/8 of Mr current, so Rl carries ~1.5 uA and can be large without headroom} 360 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 -450 0 0 {name=Rl model=rppd w=0.5e-6 l=220e-6 m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 100 -480 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -420 0 0 {name=l30 sig_type=std_logic lab=x}
@@ -67,6 +68,41 @@ C {lab_pin.sym} 1280 0 0 1 {name=l36 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} 1320 30 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {Mt 40/0.5 um at 0.75 uA/sq: 60 uA sink from vbd (a local mirror leaked 60 nA when off); off when vbd = 0} 1360 40 0 0 0.2 0.2 {}
+T {Estimated wire loads (docs/layout.md, "Wire loads of the schematic cells and the top level"): 0.1 fF per um of route,
+lengths in a cell of about 50 x 40 um (Cd 9.7 um square, Rl folded into ~28 x 10 um, Mt and the PMOS mirror the widest rows).
+They stay until lna_det is drawn; its extraction then takes over.} -100 620 0 0 0.2 0.2 {}
+C {capa.sym} -100 750 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} -100 720 0 0 {name=lw1a sig_type=std_logic lab=rf}
+C {lab_pin.sym} -100 780 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {rf 10 um} -120 800 0 0 0.2 0.2 {}
+C {capa.sym} 40 750 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 40 720 0 0 {name=lw2a sig_type=std_logic lab=g}
+C {lab_pin.sym} 40 780 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {g 10 um} 20 800 0 0 0.2 0.2 {}
+C {capa.sym} 180 750 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 180 720 0 0 {name=lw3a sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 180 780 0 0 {name=lw3b sig_type=std_logic lab=vss}
+T {vbd 50 um} 160 800 0 0 0.2 0.2 {}
+C {capa.sym} 320 750 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 320 720 0 0 {name=lw4a sig_type=std_logic lab=m}
+C {lab_pin.sym} 320 780 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {m 10 um} 300 800 0 0 0.2 0.2 {}
+C {capa.sym} 460 750 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 460 720 0 0 {name=lw5a sig_type=std_logic lab=r}
+C {lab_pin.sym} 460 780 0 0 {name=lw5b sig_type=std_logic lab=vss}
+T {r 10 um} 440 800 0 0 0.2 0.2 {}
+C {capa.sym} 600 750 0 0 {name=Cw6 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 720 0 0 {name=lw6a sig_type=std_logic lab=y}
+C {lab_pin.sym} 600 780 0 0 {name=lw6b sig_type=std_logic lab=vss}
+T {y 40 um} 580 800 0 0 0.2 0.2 {}
+C {capa.sym} 740 750 0 0 {name=Cw7 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 740 720 0 0 {name=lw7a sig_type=std_logic lab=x}
+C {lab_pin.sym} 740 780 0 0 {name=lw7b sig_type=std_logic lab=vss}
+T {x 40 um} 720 800 0 0 0.2 0.2 {}
+C {capa.sym} 880 750 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 880 720 0 0 {name=lw8a sig_type=std_logic lab=dout}
+C {lab_pin.sym} 880 780 0 0 {name=lw8b sig_type=std_logic lab=vss}
+T {dout 20 um} 860 800 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=rf}
 C {ipin.sym} -300 -360 0 0 {name=p2 lab=vbd}
 C {opin.sym} -300 -320 0 0 {name=p3 lab=dout}

@@ -123,3 +123,58 @@ C {lab_pin.sym} 2000 520 0 0 {name=l98 lab=vdd}
 T {TG 3 (a3 = vbn): all four
 devices sized as TG 0, for the same reasons: the inputs share the
 0.2-0.9 V range and the same tester load.} 2040 -60 0 0 0.3 0.3 {}
+T {Estimated wire loads (docs/layout.md, "Wire loads of the schematic cells and the top level"): 0.1 fF per um of route,
+lengths in a cell of about 70 x 30 um (four gates side by side, each 20 fingers of 5 um in n and p). a<i>: cell edge to
+the gate's n and p drains; s<i>, sb<i>: inverter to the TG gates; tp runs across the four gates. They stay until lna_mux is drawn.} 0 650 0 0 0.3 0.3 {}
+C {capa.sym} 0 800 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 770 0 0 {name=lw1a lab=a0}
+C {lab_pin.sym} 0 830 0 0 {name=lw1b lab=vss}
+T {a0 20 um} -20 850 0 0 0.2 0.2 {}
+C {capa.sym} 160 800 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 160 770 0 0 {name=lw2a lab=a1}
+C {lab_pin.sym} 160 830 0 0 {name=lw2b lab=vss}
+T {a1 20 um} 140 850 0 0 0.2 0.2 {}
+C {capa.sym} 320 800 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 320 770 0 0 {name=lw3a lab=a2}
+C {lab_pin.sym} 320 830 0 0 {name=lw3b lab=vss}
+T {a2 20 um} 300 850 0 0 0.2 0.2 {}
+C {capa.sym} 480 800 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 480 770 0 0 {name=lw4a lab=a3}
+C {lab_pin.sym} 480 830 0 0 {name=lw4b lab=vss}
+T {a3 20 um} 460 850 0 0 0.2 0.2 {}
+C {capa.sym} 640 800 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 640 770 0 0 {name=lw5a lab=s0}
+C {lab_pin.sym} 640 830 0 0 {name=lw5b lab=vss}
+T {s0 20 um} 620 850 0 0 0.2 0.2 {}
+C {capa.sym} 800 800 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 800 770 0 0 {name=lw6a lab=s1}
+C {lab_pin.sym} 800 830 0 0 {name=lw6b lab=vss}
+T {s1 20 um} 780 850 0 0 0.2 0.2 {}
+C {capa.sym} 960 800 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 960 770 0 0 {name=lw7a lab=s2}
+C {lab_pin.sym} 960 830 0 0 {name=lw7b lab=vss}
+T {s2 20 um} 940 850 0 0 0.2 0.2 {}
+C {capa.sym} 1120 800 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1120 770 0 0 {name=lw8a lab=s3}
+C {lab_pin.sym} 1120 830 0 0 {name=lw8b lab=vss}
+T {s3 20 um} 1100 850 0 0 0.2 0.2 {}
+C {capa.sym} 1280 800 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1280 770 0 0 {name=lw9a lab=sb0}
+C {lab_pin.sym} 1280 830 0 0 {name=lw9b lab=vss}
+T {sb0 20 um} 1260 850 0 0 0.2 0.2 {}
+C {capa.sym} 1440 800 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1440 770 0 0 {name=lw10a lab=sb1}
+C {lab_pin.sym} 1440 830 0 0 {name=lw10b lab=vss}
+T {sb1 20 um} 1420 850 0 0 0.2 0.2 {}
+C {capa.sym} 1600 800 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 770 0 0 {name=lw11a lab=sb2}
+C {lab_pin.sym} 1600 830 0 0 {name=lw11b lab=vss}
+T {sb2 20 um} 1580 850 0 0 0.2 0.2 {}
+C {capa.sym} 1760 800 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1760 770 0 0 {name=lw12a lab=sb3}
+C {lab_pin.sym} 1760 830 0 0 {name=lw12b lab=vss}
+T {sb3 20 um} 1740 850 0 0 0.2 0.2 {}
+C {capa.sym} 1920 800 0 0 {name=Cw13 m=1 value=7f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1920 770 0 0 {name=lw13a lab=tp}
+C {lab_pin.sym} 1920 830 0 0 {name=lw13b lab=vss}
+T {tp 70 um} 1900 850 0 0 0.2 0.2 {}
