@@ -46,22 +46,25 @@ C {lab_pin.sym} 720 -420 0 0 {name=l23 sig_type=std_logic lab=y}
 C {lab_pin.sym} 720 -450 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {Mp1 8 fingers of 4/1 um: wide so Vsg is low and y stays high at 1.08 V; L = 1 um for ro and matching.
 Fingers (ng), not m= copies, so that Mp1 and Mp2 are two devices as drawn, each with its own mismatch draw} 760 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=Mp2 l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=Mp2 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -450 0 1 {name=l26 sig_type=std_logic lab=y}
 C {lab_pin.sym} 320 -420 0 0 {name=l27 sig_type=std_logic lab=x}
 C {lab_pin.sym} 320 -450 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {Mp2 7 fingers of 4/1 um: alpha = 7/8 of Mr current, so Rl carries ~1.5 uA and can be large without headroom} 360 -410 0 0 0.2 0.2 {}
+T {Mp2 6 fingers of 4/1 um: alpha = 6/8 of Mr current, so Rl carries ~3 uA (~0.35 V): Mp2 keeps ~0.25 V above its Vdsat
+for the mismatch offset at x (~60 mV sigma at ss_cold). At 7/8 the drop was ~0.2 V and 4 in 30 samples drove Mp2
+to triode, cutting Rl || ro and the conversion by up to 1.98 dB against the other detector (detpair bench)} 360 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 -450 0 0 {name=Rl model=rppd w=0.5e-6 l=220e-6 m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 100 -480 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -420 0 0 {name=l30 sig_type=std_logic lab=x}
-T {Rl 115 kOhm: Reff = Rl || ro(Mp2) ~ 88 kOhm gives din2-din1 > 1 mV at ss_hot; drop ~0.2 V; tau(x) ~ 6 ns} 160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=Mf l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Rl 115 kOhm: Reff = Rl || ro(Mp2) gives din2-din1 > 1 mV at ss_hot; drop ~0.35 V at 3 uA; tau(x) ~ 6 ns} 160 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=Mf l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 -200 0 1 {name=l32 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1320 -170 0 0 {name=l33 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 1320 -200 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {Mf follower 20/0.13 um at 60 uA: Rout = 1/(gm+gmb) ~ 0.5 kOhm (F9); shifts x down to 0.2-0.5 V (F6)} 1360 -160 0 0 0.2 0.2 {}
+T {Mf follower 60/0.13 um at 60 uA: Rout = 1/(gm+gmb) ~ 0.5 kOhm (F9); weak inversion, so its Vgs is ~40 mV less
+than at 20 um and dout stays above Mt's Vdsat with x ~0.35 V under vdd (F6: dout at 0.1-0.45 V over corners and mismatch)} 1360 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=Mt l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l35 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 1280 0 0 1 {name=l36 sig_type=std_logic lab=vbd}

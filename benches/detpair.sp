@@ -1,0 +1,71 @@
+cinlna-sg13 detpair: the detector pair's conversion mismatch, both detectors fed the same tone
+* Design review R4 (architecture.md, Test mode: k mismatch). Two lna_det cells, biased by lna_bias
+* with det_en high, take the same 4 GHz tone, each through its own input capacitor Cd, from one
+* node driven from 50 ohm and terminated in 50 ohm as the matched pad is: the node's amplitude is
+* the pad's at -44 and -34 dBm available power, as the test-mode bench defines the levels (EMF
+* A = 2 sqrt(2 Rs P)). With equal inputs the tester's ratio (d2(P2) - d2(P1))/(d1(P2) - d1(P1)) is
+* 1 for a matched pair, so detpair_err_db = |10 log10 of that ratio| is the gain error that the
+* pair's conversion mismatch alone gives. Each level lasts 200 ns; a reading is the time mean of
+* dout over the level's last 20 ns (80 periods of 4 GHz, whole cycles). detpair_read_min_v and
+* _max_v are the lowest and highest of the four readings, the window that lna_mux must pass
+* (design review F6); detpair_settle_uv is the largest change of a reading between its last two
+* 20 ns windows. A third level, 20 dB above P2 (the LNA's highest gain at 2.4 GHz over the corners,
+* so dout's detector's own tone at P2), gives detpair_low_v, the lower of the two readings there:
+* the bottom of the window in the test mode, where dout's reading sits. Top-level wire loads as
+* lna_top has them (spice/lna_wires.spice).
+.include spice/lna_wires.spice
+.param a1=3.9905e-3 a2=1.2619e-2 a3=1.2619e-1
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+vden den 0 {vdd}
+xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
+xd1 rf vbd d1 vdd 0 lna_det
+xd2 rf vbd d2 vdd 0 lna_det
+xw rf 0 0 vbcg vbn vbnc vbpc vbc vbd d1 d2 0 iref den 0 0 0 0 0 lna_wires
+* the tone: -44 dBm from 0 to 200 ns, -34 dBm from 200 to 400 ns, -14 dBm from 400 to 600 ns
+vam am 0 pwl(0 {a1} 200n {a1} 200.1n {a2} 400n {a2} 400.1n {a3})
+brf n1 0 v = v(am)*sin(6.283185307179586*4e9*time)
+rs n1 rf 50
+* the matched pad's 50 ohm (the LNA's input resistance)
+rterm rf 0 50
+.control
+set num_threads=1
+save d1 d2 rf
+* at most 1/20 of the 4 GHz period a step
+tran 12.5p 600n 0 12.5p
+meas tran d1_p1 avg v(d1) from=180n to=200n
+meas tran d2_p1 avg v(d2) from=180n to=200n
+meas tran d1_p2 avg v(d1) from=380n to=400n
+meas tran d2_p2 avg v(d2) from=380n to=400n
+meas tran d1_p1e avg v(d1) from=160n to=180n
+meas tran d2_p1e avg v(d2) from=160n to=180n
+meas tran d1_p2e avg v(d1) from=360n to=380n
+meas tran d2_p2e avg v(d2) from=360n to=380n
+meas tran rf_pp pp v(rf) from=380n to=400n
+meas tran d1_p3 avg v(d1) from=580n to=600n
+meas tran d2_p3 avg v(d2) from=580n to=600n
+let delta1_mv = 1e3*(d1_p2 - d1_p1)
+let delta2_mv = 1e3*(d2_p2 - d2_p1)
+let detpair_err_db = abs(10*log10(delta2_mv/delta1_mv))
+let rd = vector(4)
+let rd[0] = d1_p1
+let rd[1] = d1_p2
+let rd[2] = d2_p1
+let rd[3] = d2_p2
+let detpair_read_min_v = vecmin(rd)
+let detpair_read_max_v = vecmax(rd)
+let rd3 = vector(2)
+let rd3[0] = d1_p3
+let rd3[1] = d2_p3
+let detpair_low_v = vecmin(rd3)
+let ds = vector(4)
+let ds[0] = abs(d1_p1 - d1_p1e)
+let ds[1] = abs(d1_p2 - d1_p2e)
+let ds[2] = abs(d2_p1 - d2_p1e)
+let ds[3] = abs(d2_p2 - d2_p2e)
+let detpair_settle_uv = 1e6*vecmax(ds)
+* the node's amplitude at -34 dBm, against the pad's 6.3 mV
+let rf_peak_mv = 500*rf_pp
+print delta1_mv delta2_mv detpair_err_db detpair_read_min_v detpair_read_max_v detpair_low_v detpair_settle_uv rf_peak_mv
+.endc
+.end

@@ -81,3 +81,26 @@ that showed them (`signoff sim signoff/cinlna.toml BENCH --corner C --samples 0`
     upper-case letter in the project's path broke the test mode (an earlier clone's path had
     happened to work). Fix: testmode.sh copies the .vvp into the run folder, where ngspice runs,
     and names it there by a relative, lower-case name.
+
+## The drawn core
+
+Review repairs met before the core is drawn: wire loads, the detector pair under mismatch,
+power-up, and the corner crossings (docs/corners.md).
+
+23. **The detector pair's conversion differed by up to 1.98 dB under mismatch** (detpair,
+    `signoff sim signoff/cinlna.toml detpair --corner ss_cold --samples 30`: 4 of 30 samples
+    over the 1.2 dB row, samples 5, 7, 11, 17; readings 0.151-0.397 V). Cause: lna_det's PMOS
+    mirror returned 7/8 of the replica's current, so Rl carried ~1.5 uA and dropped only
+    ~0.2 V, leaving Mp2 ~0.1 V above its Vdsat at 1.08 V, -40 C. The Md-Mr offset (Vt sigma
+    ~2.8 mV at gm/Id ~23, ~0.6 uA) moves x by ~60 mV sigma; in sample 5 it lifted x to 0.98 V,
+    Mp2's Vsd fell to 0.100 V against a Vdsat of 0.104 V, and Rl || ro(Mp2) collapsed with the
+    conversion. The readings' differences cancel the offset, but not the load it spoils. Fix:
+    Mp2 6 fingers of 8 (Rl ~3 uA, ~0.35 V), so Mp2 keeps ~0.25 V; Mf 60 um (was 20) lifts dout
+    back by ~40 mV toward the mux and Mt's headroom. Wider or longer PMOS mirror devices
+    helped less (1.94 dB at 3x W) and slowed x and y.
+24. **NF 5.46 dB at ss MOS with best-case rppd and MIM, 1.08 V, 85 C** (crossings, noise at
+    ss_bcs_hot: 0.04 dB inside the 5.5 dB row before extraction; gain 13.1 dB, the lowest of any
+    corner). Cause: low R1 and RL (best-case rppd) raise the Rs/R1 and RL noise terms and lower
+    the gain; the locked ss_hot corner pairs slow MOS with worst-case rppd, which hides it. Not
+    mended in this round (lna_cg and lna_nc are being drawn); kept as the project corner
+    ss_bcs_hot in signoff/cinlna.toml, so CI holds every row there.

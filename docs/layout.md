@@ -19,6 +19,89 @@ which lna_cg and lna_nc abut.
 
 Lengths are route lengths along this sketch, rounded up to 50 um.
 
+## Wire loads of the schematic cells and the top level
+
+Until a cell is drawn, its schematic is simulated with estimated wire loads (specification;
+architecture.md, Layout: "Wire loads"). lna_cg and lna_nc carry none: they are being drawn, and
+their extraction takes over. The estimates below are ideal capacitors to vss, outside the LVS
+netlists: the top level's in their own subcircuit (spice/lna_wires.spice, instance xwires of
+lna_top, which an LVS netlist drops), each schematic cell's beside its devices (Cw1, Cw2, ... in
+xschem/lna_det.sch, xschem/lna_mux.sch, and lna_bias through xschem/draft_cells.py).
+
+**The rule: 0.1 fF per um of route, every net.** A minimum-width (0.2 um) Metal2 or Metal3 route
+over field oxide, with both fringes and one neighbour. The kit's Magic extraction rules
+($PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, nominal style) give, per um of
+route:
+
+| part | Metal2 | Metal3 |
+|---|---|---|
+| area to substrate, 0.2 um wide (18.2 / 12.0 aF/um2) | 3.6 aF | 2.4 aF |
+| fringe to substrate, both edges (34.8 / 31.4 aF/um each) | 69.6 aF | 62.7 aF |
+| sidewall to one neighbour 2 um away (41.0 / 37.7 aF/um over the spacing) | 20.8 aF | 19.1 aF |
+| sum | 94 aF | 84 aF |
+
+rounded up to 0.1 fF/um. A neighbour at minimum spacing (0.21 um) on both sides would give
+several times the sidewall term; long routes here run at relaxed spacing, and a route on a higher
+metal gives less, so the rule errs high for most nets and low only for a tightly packed bus.
+Lengths are rounded up to 10 um inside a cell and 50 um at the top level; a net's estimate is
+0.1 fF x its length.
+
+**Top level** (lengths along the floorplan sketch above; spice/lna_wires.spice):
+
+| net | route | length (um) | C (fF) |
+|---|---|---|---|
+| rfin | pad to the core 100, on to din's detector 50 | 150 | 15 |
+| rfout | core to the mixer's input device 100, to dout's detector 50 | 150 | 15 |
+| lx | core to the load choke LL (off core) | 50 | 5 |
+| vbcg, vbn, vbnc, vbpc, vbc | lna_bias to the core, each | 150 | 15 each |
+| vbd | lna_bias to both detectors | 300 | 30 |
+| din | din's detector to lna_mux | 200 | 20 |
+| dout | dout's detector to lna_mux, one row below it (not in the sketch) | 50 | 5 |
+| tp | lna_mux to the tp pad | 300 | 30 |
+| iref | the macro's south edge to lna_bias (not in the sketch) | 100 | 10 |
+| det_en, s0, s1, s2, s3 | lna_ctrl to lna_bias and lna_mux, each | 200 | 20 each |
+
+vdd and vss carry none: a supply grid with its decoupling, driven by ideal sources in the benches.
+
+**lna_det** (a cell of about 50 x 40 um: Cd 9.7 um square with its plate, Rl's 220 um folded
+into about 28 x 10 um, the PMOS mirror and Mt the widest rows):
+
+| net | route | length (um) | C (fF) |
+|---|---|---|---|
+| rf | cell edge to Cd's top plate | 10 | 1 |
+| g | Cd to Md's gate and Rg's head | 10 | 1 |
+| vbd | Rg, Mr's and Mt's gates, across the cell | 50 | 5 |
+| m, r | Md to Mc, Mr to Mcb | 10 | 1 each |
+| y | the PMOS mirror's gates, Mcb, Mc's gate | 40 | 4 |
+| x | Mp2's drain, Rl, Mc's drain, Mf's gate | 40 | 4 |
+| dout | Mf, Mt, to the cell edge | 20 | 2 |
+
+**lna_mux** (about 70 x 30 um: four gates side by side, each 20 fingers of 5 um in NMOS and PMOS):
+
+| net | route | length (um) | C (fF) |
+|---|---|---|---|
+| a0, a1, a2, a3 | cell edge to the gate's NMOS and PMOS drains | 20 | 2 each |
+| s0 ... s3, sb0 ... sb3 | inverter to the gates of its transmission gate | 20 | 2 each |
+| tp | across the four gates | 70 | 7 |
+
+**lna_bias** (about 90 x 40 um: six replica branches side by side under one PMOS mirror row,
+the decoupling MIMs beside them):
+
+| net | route | length (um) | C (fF) |
+|---|---|---|---|
+| iref | Mref to Ms1 and to Ms2 at the vbpc branch | 60 | 6 |
+| vpm | along the PMOS row, P1 to P5 and Mpm | 90 | 9 |
+| vbcg, vbn, vbnc, vbpc, vbc, vbd | replica to the cell edge and its decoupling | 20 | 2 each |
+| sr1, nr, sn, sp, p5 | inside one branch | 10 | 1 each |
+| det_en | cell edge to the inverter | 10 | 1 |
+| den_b | inverter to Psw and Mpd | 30 | 3 |
+
+**What they move** (tt, `signoff sim signoff/cinlna.toml BENCH --corner tt --samples 0`, before and
+after the wire loads): S11 worst -9.644 to -9.588 dB; gain worst 16.506 to 16.215 dB (at 5 GHz; 4
+GHz 17.599 to 17.391 dB); NF worst 3.953 to 3.935 dB; K least 4.414 (the sign-off run at 4465980
+that README.md cites; the circuit is unchanged since) to 4.471. The 15 fF on rfout lowers the output pole (gain
+at 5 GHz); the 15 fF at rfin is 2 % of the 0.91 pF that rfin already carries at 2.4 GHz.
+
 ## The shared edge of the core
 
 lna_cg sits west of lna_nc. In each cell's own coordinates the cell's outline (prBoundary) has its
