@@ -9,12 +9,12 @@ cinlna-sg13 detpair: the detector pair's conversion mismatch, both detectors fed
 * dout over the level's last 20 ns (80 periods of 4 GHz, whole cycles). detpair_read_min_v and
 * _max_v are the lowest and highest of the four readings, the window that lna_mux must pass
 * (design review F6); detpair_settle_uv is the largest change of a reading between its last two
-* 20 ns windows. A third level, 20 dB above P2 (the LNA's highest gain at 2.4 GHz over the corners,
-* so dout's detector's own tone at P2), gives detpair_low_v, the lower of the two readings there:
-* the bottom of the window in the test mode, where dout's reading sits. Top-level wire loads as
+* 20 ns windows. A third level, 19 dB above P2 (the LNA's gain at 2.4 GHz at ss_cold, 19.07 dB in
+* the ac bench, so dout's detector's own tone at P2 there), gives detpair_low_v, the lower of the
+* two readings at it: the bottom of the test mode's window, where dout's reading sits. Top-level wire loads as
 * lna_top has them (spice/lna_wires.spice).
 .include spice/lna_wires.spice
-.param a1=3.9905e-3 a2=1.2619e-2 a3=1.2619e-1
+.param a1=3.9905e-3 a2=1.2619e-2 a3=1.1247e-1
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vden den 0 {vdd}
@@ -22,7 +22,7 @@ xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
 xd1 rf vbd d1 vdd 0 lna_det
 xd2 rf vbd d2 vdd 0 lna_det
 xw rf 0 0 vbcg vbn vbnc vbpc vbc vbd d1 d2 0 iref den 0 0 0 0 0 lna_wires
-* the tone: -44 dBm from 0 to 200 ns, -34 dBm from 200 to 400 ns, -14 dBm from 400 to 600 ns
+* the tone: -44 dBm from 0 to 200 ns, -34 dBm from 200 to 400 ns, -15 dBm from 400 to 600 ns
 vam am 0 pwl(0 {a1} 200n {a1} 200.1n {a2} 400n {a2} 400.1n {a3})
 brf n1 0 v = v(am)*sin(6.283185307179586*4e9*time)
 rs n1 rf 50

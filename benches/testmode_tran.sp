@@ -26,9 +26,12 @@ xctl ten sl1 sl0 den sel0 sel1 sel2 sel3 vdd 0 lna_ctrl_cosim
 set wr_singlescale
 set wr_vecnames
 save tp xlna.xdout.g
-* at most 1/20 of the 4 GHz period a step; 50 ns past the last reading, so that no reading
-* window touches the end of the transient
-tran 12.5p 2.45u 0 12.5p
+* at most 1/40 of the 4 GHz period a step; 50 ns past the last reading, so that no reading
+* window touches the end of the transient. At 1/20 (12.5 ps) the detected level of the 4 GHz
+* readings wandered by +-10 uV from one 20 ns window to the next (settle_uv 9.3 uV at ff_cold)
+* and err_4g_db read 0.1 dB high; 6.25 ps holds them to 0.1 uV for ~45 % more run time
+* (docs/failures.md, 26)
+tran 6.25p 2.45u 0 6.25p
 wrdata tm_tran.dat v(tp)
 * det_out's gate amplitude at P2 (F10: at most half of Md's overdrive at ff_cold)
 meas tran g_pp_2g4 pp v(xlna.xdout.g) from=1.0u to=1.2u

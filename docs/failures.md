@@ -97,7 +97,30 @@ power-up, and the corner crossings (docs/corners.md).
     conversion. The readings' differences cancel the offset, but not the load it spoils. Fix:
     Mp2 6 fingers of 8 (Rl ~3 uA, ~0.35 V), so Mp2 keeps ~0.25 V; Mf 60 um (was 20) lifts dout
     back by ~40 mV toward the mux and Mt's headroom. Wider or longer PMOS mirror devices
-    helped less (1.94 dB at 3x W) and slowed x and y.
+    helped less (1.94 dB at 3x W) and slowed x and y. After: 30 samples met, worst 0.60 dB
+    (sample 7), readings 0.100-0.370 V. The price, seen in testmode: the output detector
+    compresses more over its large P1-P2 step (~100-140 mV at dout), so the nominal test-mode
+    error rose, at ss_cold from 0.003/0.26 dB to 0.20/0.39 dB (2.4/4 GHz) and at the crossing
+    ff_wcs_hot from 0.016/0.27 to 0.67/0.53 dB (the ratio change alone gave 0.66/0.53 there;
+    Mf alone changed nothing). Still inside the 1.5 dB rows, and the sum of nominal error and
+    pair mismatch (0.67 + 0.60 dB) is now inside 1.5 dB where it was not (0.27 + 1.98 dB).
+25. **The output detector has no room left at 1.08 V, -40 C under mismatch** (detpair's third
+    level, the -34 dBm tone 19-20 dB up as dout's detector sees it at ss_cold: readings down to
+    0.1 mV in 30 samples, 0.045 V without mismatch). Cause: at 1.08 V the supply is shared by
+    Mp2's headroom, Mf's Vgs (~0.52 V cold) and dout, which must hold Mt's Vdsat (~0.1 V) plus
+    dout's own ~150 mV step at P2 plus +-3 sigma of the Md-Mr offset (~50 mV sigma at dout):
+    about 1.16 V is needed. Not mended: it needs a detector whose offset does not reach its
+    load (an auto-zeroed mirror held before the tones, or a lower-shift output stage). Open in
+    signoff/pending (det_window_mismatch).
+26. **testmode_settle reads 6-9 uV at ff_cold and ff_wcs_hot** (testmode; 9.29 uV at ff_cold
+    after item 23, 9.15 uV at ff_wcs_hot before it). Cause: not slow settling. The 20 ns window
+    means of the last reading (dout at -34 dBm, 4 GHz) wander by +-10 uV from one window to the
+    next long after the step has settled, while the 2.4 GHz readings hold to 0.5 uV: the
+    transient's accuracy at 4 GHz (20 time steps a period at reltol 1e-4) puts jitter of that
+    size on the detected level (design review, less serious: a 0.4 V node is resolved to ~40 uV
+    at reltol 1e-4). Fix: testmode's transient takes at most 6.25 ps a step (1/40 of the 4 GHz
+    period): at ff_cold settle_uv 0.07 uV and err_4g_db 0.19 dB (0.31 dB at 12.5 ps), for
+    ~45 % more run time.
 24. **NF 5.46 dB at ss MOS with best-case rppd and MIM, 1.08 V, 85 C** (crossings, noise at
     ss_bcs_hot: 0.04 dB inside the 5.5 dB row before extraction; gain 13.1 dB, the lowest of any
     corner). Cause: low R1 and RL (best-case rppd) raise the Rs/R1 and RL noise terms and lower
