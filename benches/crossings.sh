@@ -15,8 +15,11 @@ corners=sf_cold_lo,sf_cold_hi,sf_hot_lo,sf_hot_hi,fs_cold_lo,fs_cold_hi,fs_hot_l
 make netlist rtl
 for b in "${benches[@]}"; do
   # a bench whose rows miss at a crossing exits non-zero; the table says which, so go on
+  # the commit the bench runs at (+changes when tracked files differ), kept beside its run for the table
+  c=$(git rev-parse --short HEAD); git diff --quiet HEAD -- || c="$c+changes"
   signoff sim signoff/crossings.toml "$b" --corner "$corners" --samples 0 -j "$cores" \
     --out "build/signoff/crossings.$b" >"build/crossings.$b.log" 2>&1 || true
+  echo "$c" >"build/signoff/crossings.$b/commit.txt"
   tail -n 4 "build/crossings.$b.log"
 done
 python3 python/cinlna/corners.py --config signoff/crossings.toml --corners "$corners" \

@@ -105,8 +105,8 @@ power-up, and the corner crossings (docs/corners.md).
     Mf alone changed nothing). Still inside the 1.5 dB rows, and the sum of nominal error and
     pair mismatch (0.67 + 0.60 dB) is now inside 1.5 dB where it was not (0.27 + 1.98 dB).
 25. **The output detector has no room left at 1.08 V, -40 C under mismatch** (detpair's third
-    level, the -34 dBm tone 19-20 dB up as dout's detector sees it at ss_cold: readings down to
-    0.1 mV in 30 samples, 0.045 V without mismatch). Cause: at 1.08 V the supply is shared by
+    level, the -34 dBm tone 19 dB up as dout's detector sees it at ss_cold: readings down to
+    1.1 mV in 30 samples, 0.086 V without mismatch, 0.237 V at tt). Cause: at 1.08 V the supply is shared by
     Mp2's headroom, Mf's Vgs (~0.52 V cold) and dout, which must hold Mt's Vdsat (~0.1 V) plus
     dout's own ~150 mV step at P2 plus +-3 sigma of the Md-Mr offset (~50 mV sigma at dout):
     about 1.16 V is needed. Not mended: it needs a detector whose offset does not reach its
