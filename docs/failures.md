@@ -160,8 +160,52 @@ Runs: `signoff run signoff/lna_cg.toml` (DRC, LVS, extraction, the cg_rin row) a
     RL moved east of Mc below the strip: rfin-out 2.1 fF, S11 -9.31 dB at tt and -8.52 dB at
     ff_cold (-9.64 and -8.67 on the schematic). A grounded Metal4 shield under the strip took
     off only 0.2 fF more and was left out.
-28. **testmode took 30 minutes at tt with lna_nc extracted** (`signoff sim signoff/cinlna.toml
+34. **testmode took 30 minutes at tt with lna_nc extracted** (`signoff sim signoff/cinlna.toml
     testmode --corner tt --samples 0`: rows met, err_4g_db 0.34; on the schematics it fits the
     15 minute budget of design review F11). Magic extracts every finger as its own device, so
     the transient carries ~470 PSP instances for lna_nc's five. Open: the bench's 40 minute
     limit holds at tt, but six corners in CI's 120 minutes are not yet shown.
+
+Review repairs met before the core is drawn: wire loads, the detector pair under mismatch,
+power-up, and the corner crossings (docs/corners.md).
+
+35. **The detector pair's conversion differed by up to 1.98 dB under mismatch** (detpair,
+    `signoff sim signoff/cinlna.toml detpair --corner ss_cold --samples 30`: 4 of 30 samples
+    over the 1.2 dB row, samples 5, 7, 11, 17; readings 0.151-0.397 V). Cause: lna_det's PMOS
+    mirror returned 7/8 of the replica's current, so Rl carried ~1.5 uA and dropped only
+    ~0.2 V, leaving Mp2 ~0.1 V above its Vdsat at 1.08 V, -40 C. The Md-Mr offset (Vt sigma
+    ~2.8 mV at gm/Id ~23, ~0.6 uA) moves x by ~60 mV sigma; in sample 5 it lifted x to 0.98 V,
+    Mp2's Vsd fell to 0.100 V against a Vdsat of 0.104 V, and Rl || ro(Mp2) collapsed with the
+    conversion. The readings' differences cancel the offset, but not the load it spoils. Fix:
+    Mp2 6 fingers of 8 (Rl ~3 uA, ~0.35 V), so Mp2 keeps ~0.25 V; Mf 60 um (was 20) lifts dout
+    back by ~40 mV toward the mux and Mt's headroom. Wider or longer PMOS mirror devices
+    helped less (1.94 dB at 3x W) and slowed x and y. After: 30 samples met, worst 0.60 dB
+    (sample 7), readings 0.100-0.370 V. The price, seen in testmode: the output detector
+    compresses more over its large P1-P2 step (~100-140 mV at dout), so the nominal test-mode
+    error rose, at ss_cold from 0.003/0.26 dB to 0.20/0.39 dB (2.4/4 GHz) and at the crossing
+    ff_wcs_hot from 0.016/0.27 to 0.67/0.53 dB (the ratio change alone gave 0.66/0.53 there;
+    Mf alone changed nothing). Still inside the 1.5 dB rows, and the sum of nominal error and
+    pair mismatch (0.67 + 0.60 dB) is now inside 1.5 dB where it was not (0.27 + 1.98 dB).
+36. **The output detector has no room left at 1.08 V, -40 C under mismatch** (detpair's third
+    level, the -34 dBm tone 19 dB up as dout's detector sees it at ss_cold: readings down to
+    1.1 mV in 30 samples, 0.086 V without mismatch, 0.237 V at tt). Cause: at 1.08 V the supply is shared by
+    Mp2's headroom, Mf's Vgs (~0.52 V cold) and dout, which must hold Mt's Vdsat (~0.1 V) plus
+    dout's own ~150 mV step at P2 plus +-3 sigma of the Md-Mr offset (~50 mV sigma at dout):
+    about 1.16 V is needed. Not mended: it needs a detector whose offset does not reach its
+    load (an auto-zeroed mirror held before the tones, or a lower-shift output stage). Open in
+    signoff/pending (det_window_mismatch).
+37. **testmode_settle reads 6-9 uV at ff_cold and ff_wcs_hot** (testmode; 9.29 uV at ff_cold
+    after item 35, 9.15 uV at ff_wcs_hot before it). Cause: not slow settling. The 20 ns window
+    means of the last reading (dout at -34 dBm, 4 GHz) wander by +-10 uV from one window to the
+    next long after the step has settled, while the 2.4 GHz readings hold to 0.5 uV: the
+    transient's accuracy at 4 GHz (20 time steps a period at reltol 1e-4) puts jitter of that
+    size on the detected level (design review, less serious: a 0.4 V node is resolved to ~40 uV
+    at reltol 1e-4). Fix: testmode's transient takes at most 6.25 ps a step (1/40 of the 4 GHz
+    period): at ff_cold settle_uv 0.07 uV and err_4g_db 0.19 dB (0.31 dB at 12.5 ps), for
+    ~45 % more run time.
+38. **NF 5.46 dB at ss MOS with best-case rppd and MIM, 1.08 V, 85 C** (crossings, noise at
+    ss_bcs_hot: 0.04 dB inside the 5.5 dB row before extraction; gain 13.1 dB, the lowest of any
+    corner). Cause: low R1 and RL (best-case rppd) raise the Rs/R1 and RL noise terms and lower
+    the gain; the locked ss_hot corner pairs slow MOS with worst-case rppd, which hides it. Not
+    mended in this round (lna_cg and lna_nc are being drawn); kept as the project corner
+    ss_bcs_hot in signoff/cinlna.toml, so CI holds every row there.
