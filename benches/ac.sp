@@ -27,6 +27,12 @@ let op_i_m1_ma = 1e3*i(l.xlna.xls.l1)
 let op_i_mc_ma = 1e3*i(l.xlna.xll.l1)
 let op_i_vdd_ma = -1e3*i(vdd)
 print op_rfin op_d op_xa op_out op_i_m1_ma op_i_mc_ma op_i_vdd_ma
+* the bias lines, which the block benches of lna_nc and the core take as corner params
+let op_vbn = v(xlna.vbn)
+let op_vbnc = v(xlna.vbnc)
+let op_vbpc = v(xlna.vbpc)
+let op_vbc = v(xlna.vbc)
+print op_vbn op_vbnc op_vbpc op_vbc
 ac lin 141 1e9 8e9
 wrdata ac.dat v(rfin) v(out)
 * Admittance the LNA adds at the pad, the choke taken out (F1, F12): pad, M1, aux gates through

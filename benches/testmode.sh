@@ -40,13 +40,19 @@ run_watched() {   # run_watched DECK: ngspice -b DECK in $dir; 0 done, 3 hung, e
 cp "$root/build/rtl/lna_ctrl.vvp" "$dir/lna_ctrl.vvp"
 sed 's#\$ROOT/build/rtl/lna_ctrl\.vvp#lna_ctrl.vvp#g' benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
 grep -q 'sim_args=\["lna_ctrl.vvp"\]' "$dir/lna_ctrl_cosim.inc" || { echo "testmode.sh: the d_cosim path in benches/lna_ctrl_cosim.inc was not set" >&2; exit 1; }
-for deck in ac testmode_tran; do
+# Three decks: the ac bench's (test mode off), then the test-mode transient once a tone, the two
+# tones at once (the 4 GHz run needs twice the time points: see testmode_tran.sp).
+write_deck() {   # write_deck SOURCE NAME [sed expressions...]
+  local src=$1 name=$2; shift 2
   {
-    sed -n 1p "benches/$deck.sp"
+    sed -n 1p "benches/$src.sp"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed -e 1d -e "s#^\.include benches/lna_ctrl_cosim\.inc#.include $dir/lna_ctrl_cosim.inc#" "benches/$deck.sp"
-  } >"$dir/$deck.sp"
+    sed -e 1d -e "s#^\.include benches/lna_ctrl_cosim\.inc#.include $dir/lna_ctrl_cosim.inc#" "$@" "benches/$src.sp"
+  } >"$dir/$name.sp"
+}
+run_deck() {     # run_deck NAME: up to three attempts against a d_cosim hang; 0 done, else failed
+  local deck=$1 attempt rc
   for attempt in 1 2 3; do
     rc=0; run_watched "$deck" || rc=$?
     (( rc == 3 )) || break
@@ -56,10 +62,27 @@ for deck in ac testmode_tran; do
     cat "$dir/$deck.log"
     (( rc == 3 )) && echo "testmode.sh: ngspice hung on $deck three times" >&2
     echo "testmode.sh: ngspice failed on $deck (exit $rc)" >&2
-    exit 1
+    return 1
   fi
-  cat "$dir/$deck.log"
-done
+  sed 's/^\(dout_gate_peak\)_mv/\1_'"${deck#tm_}"'_mv/' "$dir/$deck.log"
+}
+write_deck ac ac
+run_deck ac || exit 1
+write_deck testmode_tran tm_2g4 -e 's/tm_tran\.dat/tm_2g4.dat/'
+write_deck testmode_tran tm_4g -e 's/^\.param ftone=2\.4e9$/.param ftone=4e9/' \
+  -e 's/^tran 12\.5p 1\.25u 0 12\.5p$/tran 6.25p 1.25u 0 6.25p/' -e 's/tm_tran\.dat/tm_4g.dat/'
+grep -q '^\.param ftone=4e9$' "$dir/tm_4g.sp" && grep -q '^tran 6\.25p ' "$dir/tm_4g.sp" \
+  || { echo "testmode.sh: the 4 GHz deck was not set from testmode_tran.sp" >&2; exit 1; }
+run_deck tm_2g4 >"$dir/tm_2g4.out" & p2g4=$!
+run_deck tm_4g >"$dir/tm_4g.out" & p4g=$!
+ok=0; wait "$p2g4" || ok=1; wait "$p4g" || ok=1
+cat "$dir/tm_2g4.out" "$dir/tm_4g.out"
+(( ok == 0 )) || exit 1
+# One table on one time axis for the tester: the 2.4 GHz run up to 1.2 us, then the 4 GHz run
+# moved by 1.2 us (its readings at 1.5-2.4 us, as a tester taking the tones in turn sees them).
+awk 'FNR == 1 { if (NR == 1) print; next }
+     NR == FNR { if ($1 < 1.2e-6) print; next }
+     { printf "%.12e %s\n", $1 + 1.2e-6, $2 }' "$dir/tm_2g4.dat" "$dir/tm_4g.dat" >"$dir/tm_tran.dat"
 python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
   --tags 2g4,4g --freqs 2.4e9,4e9 --levels -44,-34 \
   --reads-ns 300,600,900,1200,1500,1800,2100,2400 --window-ns 20

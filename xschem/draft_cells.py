@@ -52,7 +52,9 @@ def lna_bias():
     s.res('Rr1', 'sr1', 'vss', '0.5e-6', '1.6e-6', 'Rr1 ~ 880 ohm = 80 x R_Ls (11 ohm): the replica sees\n'
           'the same 22 mV that the choke lifts rfin by (F12).', 400, 300)
     # vbn: cascode-compensated replica of one Mn finger, drain held at n1 like Mn's
-    s.mos('pmos', 'P2', 'vbn', 'vpm', 'vdd', 'vdd', '8u', '0.5u', 4, 'P2: 25 uA into the Mn replica.', 800, -300)
+    s.mos('pmos', 'P2', 'vbn', 'vpm', 'vdd', 'vdd', '6u', '0.5u', 3,
+          'P2: 3 fingers, 18.75 uA into the Mn replica: the aux pair at 100 x 18.75 uA ~ 1.9 mA;\n'
+          'more starves xa of headroom at 1.08 V, 85 C (docs/failures.md, 39).', 800, -300)
     s.mos('nmos', 'Mncr', 'vbn', 'vbnc', 'nr', 'vss', '0.9u', '0.13u', 1,
           'Mncr: replica of one Mnc finger; holds nr at n1 (~0.2 V).', 800, 0)
     s.mos('nmos', 'Mnr', 'nr', 'vbn', 'vss', 'vss', '0.9u', '0.13u', 1,
@@ -63,15 +65,17 @@ def lna_bias():
           'Mnc2: Vgs of one Mnc finger at its current.', 1200, 0)
     s.res('Rn', 'sn', 'vss', '0.5e-6', '15e-6', 'Rn ~ 8 kohm: 25 uA x 8 k = 0.2 V = n1, Mn Vds.', 1200, 300)
     # vbpc: diode replica of one Mpc finger under Rp: p1 = vdd - I Rp
-    s.res('Rp', 'vdd', 'sp', '0.5e-6', '19e-6', 'Rp ~ 10 kohm: p1 ~ vdd - 0.2-0.25 V, Mp Vsd (issue 4 case 1:\n'
+    s.res('Rp', 'vdd', 'sp', '0.5e-6', '19e-6', 'Rp ~ 10 kohm: p1 ~ vdd - 0.2-0.25 V, Mp Vsd (docs/review.md, P1:\n'
           'Mp and Mpc share |Vgs,p|; Mp gets a fixed share at any supply).', 1600, -300)
     s.mos('pmos', 'Mpc2', 'vbpc', 'vbpc', 'sp', 'vdd', '2u', '0.13u', 1,
           'Mpc2: one 2 um finger of Mpc (80 fingers at 22.5 uA each).', 1600, 0)
     s.mos('nmos', 'Ms2', 'vbpc', 'iref', 'vss', 'vss', '4u', '0.5u', 2, 'Ms2: 25 uA sink for vbpc.', 1600, 300)
     # vbc: diode replica of one Mc finger
-    s.mos('pmos', 'P4', 'vbc', 'vpm', 'vdd', 'vdd', '8u', '0.5u', 4, 'P4: 25 uA into the Mc replica.', 2000, -300)
+    s.mos('pmos', 'P4', 'vbc', 'vpm', 'vdd', 'vdd', '12u', '0.5u', 6,
+          'P4: 6 fingers, 37.5 uA into the Mc replica: Mc at 48 x 37.5 uA ~ 1.8 mA, the gain\n'
+          'and the RL and Mc noise terms of the drawn core (docs/failures.md, 39).', 2000, -300)
     s.mos('nmos', 'Mcr', 'vbc', 'vbc', 'vss', 'vss', '0.5u', '0.13u', 1,
-          'Mcr: one 0.5 um finger of Mc (48): Mc = 1.2 mA.', 2000, 0)
+          'Mcr: one 0.5 um finger of Mc (48): Mc = 48 x its current.', 2000, 0)
     # vbd: detector bias, gated by det_en
     s.mos('pmos', 'Minvp', 'den_b', 'det_en', 'vdd', 'vdd', '1u', '0.13u', 1, 'inverter: den_b = not det_en.', 2400, -300)
     s.mos('nmos', 'Minvn', 'den_b', 'det_en', 'vss', 'vss', '0.5u', '0.13u', 1, '', 2400, 0)

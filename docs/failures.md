@@ -209,3 +209,23 @@ power-up, and the corner crossings (docs/corners.md).
     the gain; the locked ss_hot corner pairs slow MOS with worst-case rppd, which hides it. Not
     mended in this round (lna_cg and lna_nc are being drawn); kept as the project corner
     ss_bcs_hot in signoff/cinlna.toml, so CI holds every row there.
+39. **NF 5.76 dB at ss_bcs_hot with the core extracted** (`signoff sim signoff/cinlna.toml noise
+    --corner ss_bcs_hot --samples 0`, lna_cg and lna_nc extracted, wire loads in: row 5.5 dB;
+    gain 10.94 dB there). The extraction's ~2 dB of gain loss (items 32, 33) lifts the RL, Mc
+    and R1 terms referred to the input, on top of the best-case rppd's low R1 and RL (item 38).
+    Three recorded attempts, each on lna_bias alone (ac, noise, feedcut at ss_bcs_hot and tt):
+    (1) the aux pair's current up 25 % (P2 5 fingers): NF 6.16 dB, worse: at 1.08 V and 85 C
+    the larger |Vgs,p| pulls xa down and the NMOS half loses its Vds; (2) Mc's current up 25 /
+    50 / 75 % (P4 5 / 6 / 7 fingers): NF 5.66 / 5.60 / 5.57 dB, out at 0.68 / 0.62 / 0.56 V;
+    (3) the aux pair down 25 % (P2 3 fingers) with Mc up 50 % (P4 6 fingers): NF 5.45 dB at
+    ss_bcs_hot, 4.02 dB at tt, gain 11.73 / 14.39 dB, supply 6.26 mA at tt (7.51 mW),
+    suppression 3.99 / 4.18 dB, p1db_schematic -12.7 dBm at tt. Kept (3): the aux pair at
+    ~1.9 mA and Mc at ~1.8 mA; the block benches' bias params (lna_nc.toml, lna_core.toml)
+    re-read from the ac bench's new op_vbn ... op_vbc prints. The margin at ss_bcs_hot is
+    0.05 dB; the stretch row nf_typical (4 dB at tt) stays missed by 0.02 dB.
+40. **testmode's transient with the core extracted took 30 minutes a corner at 12.5 ps**
+    (`signoff sim signoff/cinlna.toml testmode --corner tt --samples 0`: 29 min 54 s, rows met,
+    err_4g_db 0.35 dB), and 6.25 ps (item 37) would have taken ~45, past the bench's 40 minute
+    limit and beyond the CI budget over seven corners. Fix: the deck holds one tone's sequence;
+    testmode.sh runs it at 2.4 GHz (12.5 ps, 1/33 of the period) and at 4 GHz (6.25 ps) at once,
+    and joins the two tables on one time axis for tester.py.
