@@ -58,7 +58,7 @@ def lna_bias():
     s.mos('nmos', 'Mncr', 'vbn', 'vbnc', 'nr', 'vss', '0.9u', '0.13u', 1,
           'Mncr: replica of one Mnc finger; holds nr at n1 (~0.2 V).', 800, 0)
     s.mos('nmos', 'Mnr', 'nr', 'vbn', 'vss', 'vss', '0.9u', '0.13u', 1,
-          'Mnr: one 0.9 um finger of Mn (72): Mn = 1.8 mA, same Vds as Mn.', 800, 300)
+          'Mnr: one 0.9 um finger of Mn (100): Mn = 100 x its current, same Vds as Mn.', 800, 300)
     # vbnc: diode replica of one Mnc finger over Rn: n1 = I Rn = 0.2 V
     s.mos('pmos', 'P3', 'vbnc', 'vpm', 'vdd', 'vdd', '8u', '0.5u', 4, 'P3: 25 uA for vbnc.', 1200, -300)
     s.mos('nmos', 'Mnc2', 'vbnc', 'vbnc', 'sn', 'vss', '0.9u', '0.13u', 1,
