@@ -102,8 +102,11 @@ power-up, and the corner crossings (docs/corners.md).
     compresses more over its large P1-P2 step (~100-140 mV at dout), so the nominal test-mode
     error rose, at ss_cold from 0.003/0.26 dB to 0.20/0.39 dB (2.4/4 GHz) and at the crossing
     ff_wcs_hot from 0.016/0.27 to 0.67/0.53 dB (the ratio change alone gave 0.66/0.53 there;
-    Mf alone changed nothing). Still inside the 1.5 dB rows, and the sum of nominal error and
-    pair mismatch (0.67 + 0.60 dB) is now inside 1.5 dB where it was not (0.27 + 1.98 dB).
+    Mf alone changed nothing; all at 12.5 ps a step). With the 6.25 ps step of item 26 the
+    test-mode error is 0.15/0.24 dB at ss_cold, 0.11/0.23 dB at tt and 0.64/0.43 dB at
+    ff_wcs_hot, the worst crossing (docs/corners.md): inside the 1.5 dB rows, and the sum of
+    nominal error and pair mismatch (0.64 + 0.60 dB) is now inside 1.5 dB where it was not
+    (0.27 + 1.98 dB).
 25. **The output detector has no room left at 1.08 V, -40 C under mismatch** (detpair's third
     level, the -34 dBm tone 19 dB up as dout's detector sees it at ss_cold: readings down to
     1.1 mV in 30 samples, 0.086 V without mismatch, 0.237 V at tt). Cause: at 1.08 V the supply is shared by
