@@ -85,6 +85,7 @@ added to signoff/cinlna.toml, `signoff sim signoff/cinlna.toml ac --corner C --s
 C at rfin at 2.4 GHz rose from 909 to 921 fF at tt (ac, cin_2g4_ff). Stability, the same way
 (`signoff sim signoff/cinlna.toml stab --corner C --samples 0`): k_min 4.68 at tt and 4.27 at
 ff_cold with lna_cg extracted (4.41 and 4.03 on the schematic), delta_max 0.301 and 0.283
-(0.302 and 0.283). The noise bench does not run
-with the extraction yet (docs/failures.md, The drawn core, 6), so lna_cg's layout entry is not in
-cinlna.toml.
+(0.302 and 0.283). These figures are of lna_cg alone extracted, before lna_nc was drawn. The
+noise bench named devices then and could not run on an extraction (docs/failures.md, 29); it no
+longer does, and signoff/cinlna.toml now simulates both leaves' extraction in every row (the
+README's results table).

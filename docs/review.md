@@ -24,6 +24,26 @@ build/signoff/cinlna/spec/BENCH/CORNER.
 | F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the signoff run's wall time. At 4465980: 228 s on 8 cores, the test-mode transients included. |
 | F12 | choke's series resistance lifts rfin | closed | The vbcg replica has 80 x R_Ls (Rr1 ~ 880 ohm) under its source. ac prints M1's current and Rin: op_i_m1_ma 2.12 mA, rfin 23 mV, rin_4g_ohm 44.6 ohm at tt (38.4-52.8 ohm over the corners). |
 
+
+## The review of the first cut (R1-R6) and of the plan for the drawn core (G1-G5)
+
+Figures of the rows themselves (every corner, the 30 samples, the drawn core extracted) are in
+the README's results table, from the sign-off run it names; the lines below name the other runs.
+
+| R/G | finding (the failing case) | status | run and figures |
+|---|---|---|---|
+| R1 | Schematics that can't be read: every .sch was a grid of devices with a pin label on every pin and no wire; lna_nc and lna_bias came from a drafting script | closed for lna_cg and lna_nc; open for lna_bias, lna_det, lna_mux (signoff/pending) | xschem/lna_cg.sch (8 wires) and xschem/lna_nc.sch (50 wires) drawn by hand: stacks top to bottom, signal left to right, labels on ports and the probed inner nets only, a reason beside each size; pictures docs/lna_cg_sch.png, docs/lna_nc_sch.png (`make pictures`). Their netlists hold the same devices and sizes as before (sorted device lines compared; Cx now names its top plate, out, first). xschem/draft_cells.py writes lna_bias only. LVS of both against these netlists: match (`signoff run signoff/lna_cg.toml`, `signoff/lna_nc.toml`). |
+| R2 | No wire loads: schematics simulated with junction areas but no wiring | closed | One rule, 0.1 fF per um of route (docs/layout.md, "Wire loads of the schematic cells and the top level"), lengths from the floorplan sketch: spice/lna_wires.spice for the top-level nets (one instance in lna_top, droppable from an LVS netlist), Cw capacitors inside lna_bias, lna_det and lna_mux; none in the drawn cells, whose extraction takes over. Shift at tt on the schematic (`signoff sim ... ac`, `noise`): S11 -9.644 to -9.588 dB, gain 16.506 to 16.215 dB, NF 3.953 to 3.935 dB. |
+| R3 | Files that speak of the work, not the product (work-order numbers, a temporary folder's name, two docs folders) | closed | No file names a work order, a lead or a temporary folder; doc/ merged into docs/ (the case P1 below); each finding here states its failing case. |
+| R4 | Detector pair under mismatch never run; lna_det's m=8 and m=7 mirrors shared one mismatch draw | closed for the pair's conversion; the reading window under mismatch open (det_window_mismatch) | Mirrors drawn as fingers. detpair bench, 30 fixed-seed samples at ss_cold, project row detpair <= 1.2 dB: first 1.98 dB (4 samples over), then Mp2 returning 6/8 and Mf 60 um: 0.603 dB worst (docs/failures.md, 35; `signoff sim signoff/cinlna.toml detpair --corner ss_cold --samples 30`, schematic). The output detector's level at -34 dBm plus 19 dB reaches 1.1 mV in one sample at ss_cold (docs/failures.md, 36). |
+| R5 | No power-up shown: Mp is self-biased through Rf and nothing showed a cold start reaching the operating point | closed | powerup bench: vdd and iref ramp from 0 in 1 us; at 5 us Ls's, LL's and the supply's currents and xa, n1, p1 within 1 % of the same deck's .op (row powerup_op), det_en's edge brings vbd within 1 % in at most 300 ns (row powerup_vbd); every corner in the sign-off run, and the twelve crossings (docs/corners.md). |
+| R6 | Thin margins before extraction (S11 -8.67 dB at ff_cold, NF 4.94 dB at ff_hot_lo, C at rfin 0.91 pF) and no wiring budget | closed as a budget held and reported; gn, gp, gc, xa over their budgets | docs/layout.md: the budget per RF net, each MIM's bottom plate chosen and argued, the extracted wiring per net against it (rfin 29.1 + 30.0 fF in the two cells, d 24.8 against 20, xa 71.9 against 40, out 21.6 against 40), what each net's wiring costs in gain (out and gc ~0.025 dB/fF, xa 0.006), lna_cg.wiring_fF 62.7, lna_nc.wiring_fF 335.9, lna_core.wiring_fF 397.8 fF. The extraction costs ~2 dB of gain; NF at ss_bcs_hot then missed and was mended in lna_bias (docs/failures.md, 39). |
+| G1 | The model's 4 GHz gain could only echo its own fit | open | The model is not built (signoff/pending: model). |
+| G2 | The abutted core never checked whole | closed | layout/lna_core.py abuts the leaves by their outlines; `signoff run signoff/lna_core.toml`: SIGNOFF PASS, DRC clean across the shared edge, LVS against spice/lna_core.spice with the leaves' netlists, the row core_gain (gain at 4 GHz into the mixer load >= 10 dB: 17.32 / 15.54 / 18.71 dB at tt / ss_hot / ff_cold, `signoff sim signoff/lna_core.toml core_ac`), layout/rules.py clean; wiring 397.8 fF against the leaves' 398.6; area 13,656 um2. |
+| G3 | The cubic fitted below compression, against F7 | open | The model is not built; the schematic's own P1dB stays a project row (p1db_schematic). |
+| G4 | Extraction breaks schematic-only faults and device-named probes | closed | noise.sp names no device (the contributor shares are `make noise-shares`, schematic only); xa, n1, p1, gn, gp, gc labelled in lna_nc's layout and probed through the extraction; the circuit fault is planted in lna_bias, which stays schematic (tests/faults/bias_mn_replica_wide.patch, caught by the suppression row), the layout fault in lna_cg's layout script (tests/faults/cg_r1_via_missing.patch, caught by lvs). |
+| G5 | The cancellation row passes when nothing cancels | closed | feedcut injects an AC current between d and rfin and prints its suppression at out, feed against feed cut; project row suppression >= 3 dB over 2.4-5 GHz, argued from the noise budget (signoff/cinlna.toml). The noise-optimal sizing cancels only part of M1's noise (docs/failures.md, 23). With Mn's replica drawn three fingers wide the row reads 1.18 / 1.06 / 1.04 dB at tt / ss_hot / ss_bcs_hot (`signoff sim signoff/cinlna.toml feedcut`, the patch applied in a copy). |
+
 ## P1: the PMOS half of the aux pair at fast and hot
 
 Failing case: The aux pair's drain node sits at `xa = VDD - |Vgs,p|` (Rf makes Mp a
