@@ -20,6 +20,12 @@ for b in "${benches[@]}"; do
   signoff sim signoff/crossings.toml "$b" --corner "$corners" --samples 0 -j "$cores" \
     --out "build/signoff/crossings.$b" >"build/crossings.$b.log" 2>&1 || true
   echo "$c" >"build/signoff/crossings.$b/commit.txt"
+  # which netlists the run simulated: the drawn leaves' extraction once cinlna.toml lists a layout
+  if grep -q '^layout = "build/layout/' signoff/cinlna.toml; then
+    echo "lna_cg and lna_nc extracted" >"build/signoff/crossings.$b/netlist.txt"
+  else
+    echo "schematic netlists" >"build/signoff/crossings.$b/netlist.txt"
+  fi
   tail -n 4 "build/crossings.$b.log"
 done
 python3 python/cinlna/corners.py --config signoff/crossings.toml --corners "$corners" \

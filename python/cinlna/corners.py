@@ -75,7 +75,12 @@ def main(argv=None):
         if not os.path.isfile(cpath):
             sys.exit(f"corners.py: {cpath} is missing (runs are made by benches/crossings.sh)")
         with open(cpath) as f:
-            commits.append((bench, f.read().strip()))
+            commit = f.read().strip()
+        npath = os.path.join(d, "netlist.txt")
+        if not os.path.isfile(npath):
+            sys.exit(f"corners.py: {npath} is missing (runs are made by benches/crossings.sh)")
+        with open(npath) as f:
+            commits.append((bench, f"{commit} ({f.read().strip()})"))
         with open(path, newline="") as f:
             for rec in csv.DictReader(f):
                 values[(rec["row"], rec["where"])] = (float(rec["value"]), rec["netlist"])
@@ -96,8 +101,9 @@ def main(argv=None):
                "processes sf (slow NMOS, fast PMOS) and fs at -40 and 85 C with 1.08 and 1.32 V "
                "(typical resistors and capacitors), and the passives against the transistors: ss MOS "
                "with best-case (bcs) rppd and MIM at 1.08 V, ff MOS with worst-case (wcs) ones at "
-               "1.32 V, each at -40 and 85 C. Every figure is on the schematic netlists, with the "
-               "estimated wire loads (docs/layout.md). A cell reads figure, then 'met' or **MISSED** "
+               "1.32 V, each at -40 and 85 C. Each bench's netlists are named beside its commit above: "
+               "the schematics with the estimated wire loads (docs/layout.md), and lna_cg and lna_nc "
+               "extracted once they were drawn. A cell reads figure, then 'met' or **MISSED** "
                "against the row's limit. ss_bcs_hot, the crossing with the least NF margin, is also a "
                "project corner of signoff/cinlna.toml, so that every row is held there in CI.\n")
     if missing:

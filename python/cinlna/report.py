@@ -19,7 +19,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from cinlna.measure import TableError, noise_figure_db, read_table, s11_gain_db  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi", "ss_bcs_hot"]
 
 
 def commit(record=None):
@@ -106,7 +106,7 @@ def plots(runs, out):
 
     ac = read_table(one(runs, os.path.join("ac", "tt", "ac.dat")))
     s11_db, gain_db = s11_gain_db(ac)
-    fig, ax = _figure(plt, "cinlna-sg13 at tt: ac bench, schematic")
+    fig, ax = _figure(plt, "cinlna-sg13 at tt: ac bench, lna_cg and lna_nc extracted")
     ax.plot(ac.scale / 1e9, gain_db, label="gain, pad to mixer (dB)")
     ax.plot(ac.scale / 1e9, s11_db, label="S11 (dB)")
     ax.axvspan(2.4, 5.0, color="0.9")
@@ -114,7 +114,7 @@ def plots(runs, out):
     ax.axhline(-7, ls=":", c="C1")
     _save(fig, ax, os.path.join(out, "ac_tt.png"))
 
-    fig, ax = _figure(plt, "cinlna-sg13 at tt: noise and feedcut benches, schematic", "NF (dB)")
+    fig, ax = _figure(plt, "cinlna-sg13 at tt: noise and feedcut benches, core extracted", "NF (dB)")
     for bench, table, style, label in (("noise", "noise.dat", "-", "NF, aux feed in place"),
                                        ("feedcut", "feedcut_noise.dat", "--", "NF, aux feed cut (feedcut)")):
         nz = read_table(one(runs, os.path.join(bench, "tt", table)))
