@@ -78,11 +78,13 @@ run_deck tm_4g >"$dir/tm_4g.out" & p4g=$!
 ok=0; wait "$p2g4" || ok=1; wait "$p4g" || ok=1
 cat "$dir/tm_2g4.out" "$dir/tm_4g.out"
 (( ok == 0 )) || exit 1
-# One table on one time axis for the tester: the 2.4 GHz run up to 1.2 us, then the 4 GHz run
-# moved by 1.2 us (its readings at 1.5-2.4 us, as a tester taking the tones in turn sees them).
+# One table on one time axis for the tester: the 2.4 GHz run up to 1.225 us, then the 4 GHz run
+# moved by 1.2 us from its own 25 ns on (its readings at 1.5-2.4 us, as a tester taking the
+# tones in turn sees them). The joint lies 25 ns clear of the windows on either side: a joint
+# at 1.2 us put the 4 GHz run's first point into the last 2.4 GHz window.
 awk 'FNR == 1 { if (NR == 1) print; next }
-     NR == FNR { if ($1 < 1.2e-6) print; next }
-     { printf "%.12e %s\n", $1 + 1.2e-6, $2 }' "$dir/tm_2g4.dat" "$dir/tm_4g.dat" >"$dir/tm_tran.dat"
+     NR == FNR { if ($1 < 1.225e-6) print; next }
+     $1 >= 2.5e-8 { printf "%.12e %s\n", $1 + 1.2e-6, $2 }' "$dir/tm_2g4.dat" "$dir/tm_4g.dat" >"$dir/tm_tran.dat"
 python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
   --tags 2g4,4g --freqs 2.4e9,4e9 --levels -44,-34 \
   --reads-ns 300,600,900,1200,1500,1800,2100,2400 --window-ns 20

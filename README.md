@@ -23,16 +23,29 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
  lna_ctrl (SystemVerilog): test_en, sel[1:0] -> det_en, s[3:0]
 ```
 
-| cell | what | source |
-|---|---|---|
-| lna_cg | M1, R1, gate decoupling | xschem/lna_cg.sch |
-| lna_nc | aux pair Mn-Mnc-Mpc-Mp, combiner Mc, Cc_n Cc_p Cc_c Cx, Rf, RL | xschem/lna_nc.sch (written by xschem/draft_cells.py) |
-| lna_bias | replica bias from iref, detector bias gated by det_en | xschem/lna_bias.sch (written by xschem/draft_cells.py) |
-| lna_det | square-law envelope detector, used twice as the matched pair | xschem/lna_det.sch |
-| lna_mux | four transmission gates to the test pin | xschem/lna_mux.sch |
-| lna_core, lna_top | the levels above, hand-written SPICE | spice/ |
-| ind_q | inductor model, series R for Q 8 (Ls) or 6 (LL) at 3.5 GHz | spice/ind_q.spice |
-| lna_ctrl | test-mode decode | rtl/lna_ctrl.sv |
+| cell | what | source | drawn |
+|---|---|---|---|
+| lna_cg | M1, R1, gate decoupling Cg | xschem/lna_cg.sch | layout/lna_cg.py, 55.5 x 65.5 um |
+| lna_nc | aux pair Mn-Mnc-Mpc-Mp, combiner Mc, Cc_n Cc_p Cc_c Cx, Rf Rb_n Rb_c, RL | xschem/lna_nc.sch | layout/lna_nc.py, 132.6 x 72.6 um |
+| lna_bias | replica bias from iref, detector bias gated by det_en | xschem/lna_bias.sch (written by xschem/draft_cells.py) | schematic, estimated wire loads |
+| lna_det | square-law envelope detector, used twice as the matched pair | xschem/lna_det.sch | schematic, estimated wire loads |
+| lna_mux | four transmission gates to the test pin | xschem/lna_mux.sch | schematic, estimated wire loads |
+| lna_core | lna_cg and lna_nc abutted | spice/lna_core.spice | layout/lna_core.py, 188.1 x 72.6 um |
+| lna_top | the whole LNA; top-level wire loads in spice/lna_wires.spice | spice/lna_top.spice | not drawn |
+| ind_q | inductor model, series R for Q 8 (Ls) or 6 (LL) at 3.5 GHz, off the core | spice/ind_q.spice | model |
+| lna_ctrl | test-mode decode | rtl/lna_ctrl.sv | logic |
+
+![lna_cg](docs/lna_cg_sch.png)
+![lna_nc](docs/lna_nc_sch.png)
+
+## Layout
+
+The drawn core, lna_cg (west) and lna_nc (east) abutted: 188.1 x 72.6 um, 13,656 um2 (0.0137
+mm2), from `signoff run signoff/lna_core.toml` (lna_core.area_um2). Its MIMs (2.4, 2.3, 1.0, 1.0
+and 0.3 pF) take most of it. docs/layout.md holds the floorplan, the shared edge, where each
+MIM's bottom plate goes, and the extracted wiring per net against its budget.
+
+![the core as drawn](docs/lna_core_layout.png)
 
 ## Results
 
@@ -81,24 +94,38 @@ Other figures of the same run, read from its logs (bench, corner):
 
 ## Commands
 
-    make          # netlists, lna_ctrl, every bench at tt, results table and plots in docs/
-    make test     # known-answer tests, then `signoff run` at every corner with 30 mismatch samples
+    make              # netlists, layouts, lna_ctrl, every bench at tt, results table and plots in docs/
+    make test         # known-answer tests, layout/rules.py on the drawn cells, then `signoff run` of
+                      # lna_cg, lna_nc, lna_core and cinlna (every corner, 30 mismatch samples, faults)
+    make layout       # build/layout/lna_cg.gds, lna_nc.gds, lna_core.gds (never committed)
+    make rules        # the specification's latch-up and wide-line spacing rules on the three layouts
+    make pictures     # the schematics' and layouts' pictures in docs/
+    make noise-shares # the largest noise contributors at tt, on the schematic (they name devices)
+    bash benches/crossings.sh [CORES] [BENCH ...]   # the corner crossings, docs/corners.md
 
 `make test` is what CI (`.ci/run`) calls.
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command: `signoff run signoff/cinlna.toml` judges every row
-  of the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off;
-  `SIGNOFF OPEN` means that everything still failing is on the open list, `signoff/pending`.
-- ngspice 45 with the IHP SG13G2 models under `PDK_ROOT`, xschem, Icarus Verilog (lna_ctrl and its
+  of the specification at every corner on the extracted core; `signoff run signoff/lna_cg.toml`,
+  `lna_nc.toml` and `lna_core.toml` judge the drawn cells (DRC, LVS, extraction, one row each).
+  Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still
+  failing is on the open list, `signoff/pending`.
+- ngspice 45 with the IHP SG13G2 models under `PDK_ROOT`, xschem, KLayout with the kit's PCells
+  (the layout scripts), Magic and Netgen (through signoff), Icarus Verilog (lna_ctrl and its
   d_cosim in the test-mode bench), Verilator and Yosys (lna_ctrl's lint and synthesis), Python 3
-  with numpy, pytest and matplotlib (`.ci/run` installs the last two).
+  with numpy, pytest, matplotlib and klayout (`.ci/run` installs them), ImageMagick for the
+  pictures.
 
 ## Documents
 
-- `docs/review.md`: the design review's findings F1-F12, each with the run that shows it closed,
-  or open with the reason. the case P1 of the second reading is in the same file.
+- `docs/review.md`: every finding of the design reviews (F1-F12, P1, R1-R6, G1-G5), each with
+  the run that shows it closed, or open with the reason.
+- `docs/layout.md`: floorplan, the core's shared edge, MIM bottom plates, wire loads of the
+  schematic cells, the wiring budget and the extracted wiring against it.
+- `docs/corners.md`: the corner crossings, bench by crossing.
+- `docs/lna_cg.md`: lna_cg as drawn, its own figures.
 - `docs/failures.md`: each design failure met, with cause and fix.
 - `signoff/pending`: every row not met yet, with its best figure, and every part of the
   specification not built yet.

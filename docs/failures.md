@@ -232,3 +232,9 @@ power-up, and the corner crossings (docs/corners.md).
     limit and beyond the CI budget over seven corners. Fix: the deck holds one tone's sequence;
     testmode.sh runs it at 2.4 GHz (12.5 ps, 1/33 of the period) and at 4 GHz (6.25 ps) at once,
     and joins the two tables on one time axis for tester.py.
+41. **settle_uv 41.3 uV at tt after the tone split** (`signoff sim signoff/cinlna.toml testmode
+    --corner tt --samples 0`, core extracted: the 2.4 GHz dout reading at P2 moved by 41 uV
+    over its last window; both errors met, 0.16 / 0.24 dB). The two tables were joined at
+    1.2 us, the end of that reading's window, so the 4 GHz run's first point (its own t = 0)
+    fell inside it. Fix: the joint at 1.225 us, 25 ns clear of the windows on both sides; the
+    same tables joined so give settle_uv 0.069 uV (tester.py on that run's tables).
