@@ -49,46 +49,65 @@ MIM's bottom plate goes, and the extracted wiring per net against its budget.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 4465980, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 4f5001f, one column a corner (worst value there; mismatch rows: the range of their samples).
 
-| row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | netlist |
-|---|---|---|---|---|---|---|---|---|---|
-| s11 | ac.s11_max_db | dB | -9.6443 | -9.9894 | -10.2092 | -8.6718 | -9.5316 | -9.3297 | schematic |
-| gain | ac.gain_min_db | dB | 16.5056 | 16.0414 | 14.5501 | 17.9459 | 14.7295 | 16.3365 | schematic |
-| nf | noise.nf_max_db | dB | 3.953 | 3.3367 | 4.8039 | 3.157 | 4.9392 | 4.5773 | schematic |
-| mc_gain | ac.gain_4g_db | dB |  | 16.76 to 17.97 (30 samples) |  |  |  |  | schematic |
-| mc_nf | noise.nf_4g_db | dB |  | 2.824 to 3.085 (30 samples) |  |  |  |  | schematic |
-| power | power.power_mw | mW | 7.6993632 |  |  |  |  |  | schematic |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.0304 | 0.0103 | 0.0156 | 0.1172 | 0.0122 | 0.0111 | schematic |
-| testmode_4g | testmode.err_4g_db | dB | 0.2321 | 0.2504 | 0.2704 | 0.158 | 0.2346 | 0.2348 | schematic |
-| stability_k | stab.k_min |  | 4.41366 | 4.54769 | 5.01894 | 4.03146 | 4.84298 | 4.38273 | schematic |
-| stability_delta | stab.delta_max |  | 0.302143 | 0.314252 | 0.318587 | 0.283387 | 0.285376 | 0.28596 | schematic |
-| nf_typical | noise.nf_max_db | dB | 3.953 |  |  |  |  |  | schematic |
-| p1db_schematic | p1db.p1db_sch_dbm | dBm | -14.6981 | -16.8449 | -15.5481 | -14.5754 | -14.7201 | -14.4264 | schematic |
-| testmode_settle | testmode.settle_uv | uV | 0.0759 | 0.0555 | 0.6188 | 1.9177 | 1.4861 | 3.0437 | schematic |
-| cancellation | feedcut.nf_rise_min_db | dB | 3.2659 | 3.1168 | 3.8129 | 2.6945 | 3.6561 | 3.3663 | schematic |
-| ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  | configured |
-| ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  | configured |
+| row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
+|---|---|---|---|---|---|---|---|---|---|---|
+| s11 | ac.s11_max_db | dB | -9.4383 | -9.7014 | -9.6793 | -8.7572 | -9.3452 | -9.2391 | -9.8078 | core extracted |
+| gain | ac.gain_min_db | dB | 14.3931 | 13.941 | 12.3369 | 16.0988 | 12.9499 | 14.3632 | 11.729 | core extracted |
+| nf | noise.nf_max_db | dB | 4.0207 | 3.4108 | 4.9738 | 3.1864 | 4.9746 | 4.6101 | 5.4485 | core extracted |
+| mc_gain | ac.gain_4g_db | dB |  | 14.92 to 15.97 (30 samples) |  |  |  |  |  | core extracted |
+| mc_nf | noise.nf_4g_db | dB |  | 3.041 to 3.271 (30 samples) |  |  |  |  |  | core extracted |
+| power | power.power_mw | mW | 7.5118512 |  |  |  |  |  |  | core extracted |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.1597 | 0.1948 | 0.1993 | 0.1032 | 0.1505 | 0.1523 | 0.1492 | core extracted |
+| testmode_4g | testmode.err_4g_db | dB | 0.2355 | 0.2466 | 0.245 | 0.2126 | 0.2187 | 0.2241 | 0.2109 | core extracted |
+| stability_k | stab.k_min |  | 4.20947 | 4.19673 | 4.61089 | 3.9221 | 4.58356 | 4.25014 | 5.2024 | core extracted |
+| stability_delta | stab.delta_max |  | 0.318569 | 0.33753 | 0.355992 | 0.284432 | 0.314511 | 0.297825 | 0.334398 | core extracted |
+| nf_typical | noise.nf_max_db | dB | 4.0207 |  |  |  |  |  |  | core extracted |
+| p1db_schematic | p1db.p1db_sch_dbm | dBm | -12.6736 | -14.5387 | -13.4519 | -12.6235 | -13.312 | -12.6586 | -12.4664 | core extracted |
+| testmode_settle | testmode.settle_uv | uV | 0.0688 | 0.0645 | 0.0641 | 0.0725 | 0.0394 | 0.0596 | 0.0324 | core extracted |
+| cancellation | feedcut.nf_rise_min_db | dB | 2.8408 | 2.7948 | 3.4884 | 2.2791 | 3.2322 | 2.9091 | 3.4239 | core extracted |
+| suppression | feedcut.supp_min_db | dB | 4.1792 | 4.1604 | 4.0251 | 4.2957 | 4.1062 | 4.1546 | 3.9903 | core extracted |
+| ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | configured |
+| ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | configured |
+| powerup_op | powerup.powerup_dev_pct | % | 0.0013235452283 | 3.101617283e-05 | 0.001103684917 | 0.00047681096309 | 0.013056696621 | 0.010503093622 | 0.0011346463177 | core extracted |
+| powerup_vbd | powerup.vbd_settle_ns | ns | 21.051875274 | 29.047835691 | 28.153631973 | 16.030840955 | 18.401634092 | 17.323743014 | 23.265867025 | core extracted |
+| detpair | detpair.detpair_err_db | dB |  | 0.008807 to 0.6028 (30 samples) |  |  |  |  |  | core extracted |
 
 Rows are the specification's (signoff/cinlna.limits.toml) and the project's own
-(signoff/cinlna.toml: p1db_schematic, testmode_settle, cancellation, ctrl_*). Every figure is on the
-schematic netlists; the layout is not drawn yet. The model's rows (p1db, model_gain, p1db_stretch)
-have no bench yet and stand on the open list, signoff/pending. The run's verdict: SIGNOFF OPEN.
+(signoff/cinlna.toml: p1db_schematic, testmode_settle, cancellation, suppression, powerup_op,
+powerup_vbd, detpair, ctrl_*). Every transistor row ran with lna_cg and lna_nc simulated from
+their extraction (capacitance only; [[cell]] entries with their layouts in signoff/cinlna.toml);
+lna_bias, lna_det and lna_mux are schematics with estimated wire loads, the inductors ind_q
+models. (signoff's spec/values.csv writes "schematic" in its netlist column for every row; its
+run log names only lna_bias, lna_det and lna_mux as schematics: signoff/pending,
+signoff_netlist_label.) The same run: lna_cg, lna_nc and lna_core SIGNOFF PASS (DRC clean, LVS
+match, their rows rin, aux_gain, core_gain met, lna_cg's layout fault caught by lvs); cinlna's
+only failures were the model's two rows (not built) and a pending row for the stretch row
+nf_typical, which signoff refuses because a stretch row gates nothing: that row now stands in
+signoff/pending under a project key, so the verdict of the same figures is SIGNOFF OPEN. The
+circuit fault (Mn's replica in lna_bias) was caught by the suppression row. Wall time of the
+four sign-off runs: 3735 s on 8 cores (62 min 51 s for .ci/run), over the 25 minute target: the
+test-mode transients on the extracted core take ~55 CPU minutes a corner (docs/failures.md, 40).
 
-Other figures of the same run, read from its logs (bench, corner):
+The model's rows (p1db, model_gain, p1db_stretch) have no bench yet and stand on the open list.
+The stretch row nf_typical is missed by 0.02 dB (4.02 dB at tt; 3.95 dB on the schematic).
 
 | figure | value | bench, corner |
 |---|---|---|
-| supply current, test mode off | 6.42 mA (7.70 mW, over the 6 mW budget, inside the 10 mW row) | ac and power, tt |
-| M1 / combiner current | 2.12 / 1.34 mA (the aux pair and the bias take the other 2.95 mA) | ac op point, tt (op_i_m1_ma, op_i_mc_ma: the chokes' currents) |
-| C at rfin, Miller and pad included | 909 / 783 / 722 fF at 2.4 / 4 / 5 GHz | ac, tt |
-| Rin at 4 GHz | 44.6 ohm | ac, tt |
-| gain at 2.4 / 4 / 5 GHz | 19.19 / 17.60 / 16.51 dB | ac, tt |
-| NF with the aux feed cut, worst | 7.69 dB at tt (3.95 dB with it) | feedcut, tt |
-| test-mode gain against AC gain, 2.4 / 4 GHz | 19.22 against 19.19 dB / 17.37 against 17.60 dB | testmode, tt |
-| din difference, -44 to -34 dBm | 1.11 mV (2.4 GHz), 1.05 mV (4 GHz) | testmode, tt |
-| schematic input P1dB at 4 GHz | -14.7 dBm | p1db, tt |
-| sign-off run's wall time | 228 s on 8 cores | `make test` in .ci/run, fresh clone, all corners |
+| supply current, test mode off | 6.26 mA (7.51 mW, over the 6 mW budget, inside the 10 mW row) | ac and power, tt |
+| M1 / combiner current | 2.12 / 1.84 mA | ac op point, tt (op_i_m1_ma, op_i_mc_ma) |
+| C at rfin, Miller and pad included | 970 / 800 / 736 fF at 2.4 / 4 / 5 GHz | ac, tt (cin_*_ff) |
+| Rin at 4 GHz | 42.6 ohm | ac, tt |
+| gain at 2.4 / 4 GHz | 18.57 / 15.98 dB | testmode's ac deck, tt |
+| test-mode gain, 2.4 / 4 GHz | 18.41 / 15.75 dB | testmode, tt |
+| din difference, -44 to -34 dBm | 1.17 mV (2.4 GHz), 1.11 mV (4 GHz) | testmode, tt |
+| core area | 13,656 um2 | lna_core.area_um2 |
+| extracted wiring | lna_cg 62.7, lna_nc 335.9, lna_core 397.8 fF | the three analog runs (CELL.wiring_fF) |
+
+The figures in this second table come from `signoff sim` runs at the same design (commit
+4f5001f's circuit), tt: ac and testmode (`signoff sim signoff/cinlna.toml testmode --corner tt
+--samples 0`), and the analog configurations' runs.
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)
 
