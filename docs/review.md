@@ -7,7 +7,11 @@ review of the plan for the drawn core, the model and the logic). Each finding st
 case in its own words. Unless a line says otherwise, the figures come from
 `signoff run signoff/cinlna.toml` as `make test` ran it in `.ci/run` on a fresh clone at commit 4465980 (schematic netlists, six corners: the four
 locked ones and the project's ff_hot_lo and ff_hot_hi), read from the run's logs under
-build/signoff/cinlna/spec/BENCH/CORNER.
+build/signoff/cinlna/spec/BENCH/CORNER. Those F-row figures are the first cut's, on schematics; the same rows
+rerun with lna_cg and lna_nc extracted (`make test` in `.ci/run` on a fresh clone at 4f5001f) are in
+the README's results table: every specification row that has a bench is met at all seven corners
+and in the 30 samples, and `make test` took 3735 s of sign-off runs on 8 cores (F11: over the
+25 minute target, the test-mode transients on the extracted core; docs/failures.md, 40).
 
 | F | finding | status | run and figures |
 |---|---|---|---|
