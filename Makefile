@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: all netlist rtl schematics test clean noise-shares layout pictures rules
+.PHONY: all netlist rtl test clean noise-shares layout pictures rules
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
@@ -29,10 +29,6 @@ noise-shares: netlist
 	signoff sim signoff/schematic_only.toml noise_shares --corner tt --samples 0 --schematic
 	@grep -h 'noise shares at' build/signoff/schematic_only.sim.noise_shares/spec/noise_shares/tt/run.log \
 	  || { echo "noise-shares: no share line in the run's log"; exit 1; }
-
-# The schematic of lna_bias is written by its drafting script (the others are drawn by hand).
-schematics:
-	$(PY) xschem/draft_cells.py
 
 # Known-answer tests of the measurement code, then the sign-off run at every corner, with the
 # mismatch samples; its wall time is printed (design review F11).
@@ -67,6 +63,9 @@ clean:
 # zoom_full leaves the texts out when no X display is open), its styles inlined for ImageMagick.
 SCH_VIEW_lna_cg := 1000 660 -220 -600 1000 140
 SCH_VIEW_lna_nc := 1600 820 -620 -700 1480 200
+SCH_VIEW_lna_det := 1800 900 -340 -720 1700 860
+SCH_VIEW_lna_mux := 2000 1000 -300 -450 2500 930
+SCH_VIEW_lna_bias := 2400 900 -400 -780 4500 930
 docs/%_sch.png: xschem/%.sch xschem/svg_inline.py $(XSCHEMRC)
 	@mkdir -p build $(XHOME)/.xschem && rm -f build/$*_sch.svg
 	HOME=$(abspath $(XHOME)) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
@@ -101,6 +100,6 @@ rules: layout
 	  $(PY) layout/rules.py build/layout/$$c.gds || exit 1; done
 
 # The pictures in docs/: the drawn cells and the schematics drawn by hand.
-pictures: docs/lna_cg_layout.png docs/lna_nc_layout.png docs/lna_core_layout.png docs/lna_cg_sch.png docs/lna_nc_sch.png
+pictures: docs/lna_cg_layout.png docs/lna_nc_layout.png docs/lna_core_layout.png docs/lna_cg_sch.png docs/lna_nc_sch.png docs/lna_bias_sch.png docs/lna_det_sch.png docs/lna_mux_sch.png
 docs/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@

@@ -24,20 +24,15 @@ C {lab_pin.sym} 280 0 0 0 {name=l15 lab=s0}
 C {lab_pin.sym} 320 30 0 0 {name=l16 lab=tp}
 C {lab_pin.sym} 320 0 0 0 {name=l17 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=MP0 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 150 0 0 {name=l19 lab=tp}
 C {lab_pin.sym} 280 180 0 0 {name=l20 lab=sb0}
 C {lab_pin.sym} 320 210 0 0 {name=l21 lab=a0}
 C {lab_pin.sym} 320 180 0 0 {name=l22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=MIN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 350 0 0 {name=l24 lab=sb0}
 C {lab_pin.sym} 280 380 0 0 {name=l25 lab=s0}
-C {lab_pin.sym} 320 410 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 320 380 0 0 {name=l27 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=MIP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 490 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 280 520 0 0 {name=l30 lab=s0}
 C {lab_pin.sym} 320 550 0 0 {name=l31 lab=sb0}
-C {lab_pin.sym} 320 520 0 0 {name=l32 lab=vdd}
 T {TG nmos 100u = 20 x 5u, L 0.13u (min, least Ron). At ss_cold the TG
 peaks near 0.57 V, where both devices are in weak inversion and
 Ron ~ 1/W: 10u+10u gives 12.8 kOhm, 100u+100u 1.0 kOhm (half the 2 kOhm
@@ -60,20 +55,15 @@ C {lab_pin.sym} 840 0 0 0 {name=l39 lab=s1}
 C {lab_pin.sym} 880 30 0 0 {name=l40 lab=tp}
 C {lab_pin.sym} 880 0 0 0 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 180 0 0 {name=MP1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 150 0 0 {name=l43 lab=tp}
 C {lab_pin.sym} 840 180 0 0 {name=l44 lab=sb1}
 C {lab_pin.sym} 880 210 0 0 {name=l45 lab=a1}
 C {lab_pin.sym} 880 180 0 0 {name=l46 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 380 0 0 {name=MIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 350 0 0 {name=l48 lab=sb1}
 C {lab_pin.sym} 840 380 0 0 {name=l49 lab=s1}
-C {lab_pin.sym} 880 410 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 880 380 0 0 {name=l51 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 520 0 0 {name=MIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 490 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 840 520 0 0 {name=l54 lab=s1}
 C {lab_pin.sym} 880 550 0 0 {name=l55 lab=sb1}
-C {lab_pin.sym} 880 520 0 0 {name=l56 lab=vdd}
 T {TG 1 (a1 = det_out.dout): all four
 devices sized as TG 0, for the same reasons: the inputs share the
 0.2-0.9 V range and the same tester load.} 920 -60 0 0 0.3 0.3 {}
@@ -83,20 +73,15 @@ C {lab_pin.sym} 1400 0 0 0 {name=l60 lab=s2}
 C {lab_pin.sym} 1440 30 0 0 {name=l61 lab=tp}
 C {lab_pin.sym} 1440 0 0 0 {name=l62 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 180 0 0 {name=MP2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 150 0 0 {name=l64 lab=tp}
 C {lab_pin.sym} 1400 180 0 0 {name=l65 lab=sb2}
 C {lab_pin.sym} 1440 210 0 0 {name=l66 lab=a2}
 C {lab_pin.sym} 1440 180 0 0 {name=l67 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 380 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1440 350 0 0 {name=l69 lab=sb2}
 C {lab_pin.sym} 1400 380 0 0 {name=l70 lab=s2}
-C {lab_pin.sym} 1440 410 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1440 380 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 520 0 0 {name=MIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 490 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 1400 520 0 0 {name=l75 lab=s2}
 C {lab_pin.sym} 1440 550 0 0 {name=l76 lab=sb2}
-C {lab_pin.sym} 1440 520 0 0 {name=l77 lab=vdd}
 T {TG 2 (a2 = vbcg): all four
 devices sized as TG 0, for the same reasons: the inputs share the
 0.2-0.9 V range and the same tester load.} 1480 -60 0 0 0.3 0.3 {}
@@ -106,20 +91,15 @@ C {lab_pin.sym} 1960 0 0 0 {name=l81 lab=s3}
 C {lab_pin.sym} 2000 30 0 0 {name=l82 lab=tp}
 C {lab_pin.sym} 2000 0 0 0 {name=l83 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 180 0 0 {name=MP3 l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2000 150 0 0 {name=l85 lab=tp}
 C {lab_pin.sym} 1960 180 0 0 {name=l86 lab=sb3}
 C {lab_pin.sym} 2000 210 0 0 {name=l87 lab=a3}
 C {lab_pin.sym} 2000 180 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 380 0 0 {name=MIN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 350 0 0 {name=l90 lab=sb3}
 C {lab_pin.sym} 1960 380 0 0 {name=l91 lab=s3}
-C {lab_pin.sym} 2000 410 0 0 {name=l92 lab=vss}
 C {lab_pin.sym} 2000 380 0 0 {name=l93 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 520 0 0 {name=MIP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2000 490 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 1960 520 0 0 {name=l96 lab=s3}
 C {lab_pin.sym} 2000 550 0 0 {name=l97 lab=sb3}
-C {lab_pin.sym} 2000 520 0 0 {name=l98 lab=vdd}
 T {TG 3 (a3 = vbn): all four
 devices sized as TG 0, for the same reasons: the inputs share the
 0.2-0.9 V range and the same tester load.} 2040 -60 0 0 0.3 0.3 {}
@@ -132,49 +112,75 @@ C {lab_pin.sym} 0 830 0 0 {name=lw1b lab=vss}
 T {a0 20 um} -20 850 0 0 0.2 0.2 {}
 C {capa.sym} 160 800 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 160 770 0 0 {name=lw2a lab=a1}
-C {lab_pin.sym} 160 830 0 0 {name=lw2b lab=vss}
 T {a1 20 um} 140 850 0 0 0.2 0.2 {}
 C {capa.sym} 320 800 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 320 770 0 0 {name=lw3a lab=a2}
-C {lab_pin.sym} 320 830 0 0 {name=lw3b lab=vss}
 T {a2 20 um} 300 850 0 0 0.2 0.2 {}
 C {capa.sym} 480 800 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 480 770 0 0 {name=lw4a lab=a3}
-C {lab_pin.sym} 480 830 0 0 {name=lw4b lab=vss}
 T {a3 20 um} 460 850 0 0 0.2 0.2 {}
 C {capa.sym} 640 800 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 640 770 0 0 {name=lw5a lab=s0}
-C {lab_pin.sym} 640 830 0 0 {name=lw5b lab=vss}
 T {s0 20 um} 620 850 0 0 0.2 0.2 {}
 C {capa.sym} 800 800 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 800 770 0 0 {name=lw6a lab=s1}
-C {lab_pin.sym} 800 830 0 0 {name=lw6b lab=vss}
 T {s1 20 um} 780 850 0 0 0.2 0.2 {}
 C {capa.sym} 960 800 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 960 770 0 0 {name=lw7a lab=s2}
-C {lab_pin.sym} 960 830 0 0 {name=lw7b lab=vss}
 T {s2 20 um} 940 850 0 0 0.2 0.2 {}
 C {capa.sym} 1120 800 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1120 770 0 0 {name=lw8a lab=s3}
-C {lab_pin.sym} 1120 830 0 0 {name=lw8b lab=vss}
 T {s3 20 um} 1100 850 0 0 0.2 0.2 {}
 C {capa.sym} 1280 800 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1280 770 0 0 {name=lw9a lab=sb0}
-C {lab_pin.sym} 1280 830 0 0 {name=lw9b lab=vss}
 T {sb0 20 um} 1260 850 0 0 0.2 0.2 {}
 C {capa.sym} 1440 800 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1440 770 0 0 {name=lw10a lab=sb1}
-C {lab_pin.sym} 1440 830 0 0 {name=lw10b lab=vss}
 T {sb1 20 um} 1420 850 0 0 0.2 0.2 {}
 C {capa.sym} 1600 800 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 770 0 0 {name=lw11a lab=sb2}
-C {lab_pin.sym} 1600 830 0 0 {name=lw11b lab=vss}
 T {sb2 20 um} 1580 850 0 0 0.2 0.2 {}
 C {capa.sym} 1760 800 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1760 770 0 0 {name=lw12a lab=sb3}
-C {lab_pin.sym} 1760 830 0 0 {name=lw12b lab=vss}
 T {sb3 20 um} 1740 850 0 0 0.2 0.2 {}
 C {capa.sym} 1920 800 0 0 {name=Cw13 m=1 value=7f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1920 770 0 0 {name=lw13a lab=tp}
-C {lab_pin.sym} 1920 830 0 0 {name=lw13b lab=vss}
 T {tp 70 um} 1900 850 0 0 0.2 0.2 {}
+
+N 280 380 280 520 {lab=s0}
+N 320 30 320 150 {lab=tp}
+N 880 30 880 150 {lab=tp}
+N 1440 30 1440 150 {lab=tp}
+N 2000 30 2000 150 {lab=tp}
+N 0 830 160 830 {lab=vss}
+N 320 380 320 410 {lab=vss}
+N 160 830 320 830 {lab=vss}
+N 320 830 480 830 {lab=vss}
+N 480 830 640 830 {lab=vss}
+N 640 830 800 830 {lab=vss}
+N 880 380 880 410 {lab=vss}
+N 800 830 960 830 {lab=vss}
+N 960 830 1120 830 {lab=vss}
+N 1120 830 1280 830 {lab=vss}
+N 1440 380 1440 410 {lab=vss}
+N 1280 830 1440 830 {lab=vss}
+N 1440 830 1600 830 {lab=vss}
+N 1600 830 1760 830 {lab=vss}
+N 1760 830 1920 830 {lab=vss}
+N 2000 380 2000 410 {lab=vss}
+N 280 180 280 350 {lab=sb0}
+N 280 350 320 350 {lab=sb0}
+N 320 490 320 520 {lab=vdd}
+N 880 490 880 520 {lab=vdd}
+N 1440 490 1440 520 {lab=vdd}
+N 2000 490 2000 520 {lab=vdd}
+N 840 380 840 520 {lab=s1}
+N 840 180 840 350 {lab=sb1}
+N 840 350 880 350 {lab=sb1}
+N 1400 380 1400 520 {lab=s2}
+N 1400 180 1400 350 {lab=sb2}
+N 1400 350 1440 350 {lab=sb2}
+N 1440 550 1600 550 {lab=sb2}
+N 1600 550 1600 770 {lab=sb2}
+N 1960 380 1960 520 {lab=s3}
+N 1960 180 1960 350 {lab=sb3}
+N 1960 350 2000 350 {lab=sb3}

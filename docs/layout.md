@@ -26,7 +26,7 @@ architecture.md, Layout: "Wire loads"). lna_cg and lna_nc carry none: they are b
 their extraction takes over. The estimates below are ideal capacitors to vss, outside the LVS
 netlists: the top level's in their own subcircuit (spice/lna_wires.spice, instance xwires of
 lna_top, which an LVS netlist drops), each schematic cell's beside its devices (Cw1, Cw2, ... in
-xschem/lna_det.sch, xschem/lna_mux.sch, and lna_bias through xschem/draft_cells.py).
+xschem/lna_det.sch, xschem/lna_mux.sch, and xschem/lna_bias.sch).
 
 **The rule: 0.1 fF per um of route, every net.** A minimum-width (0.2 um) Metal2 or Metal3 route
 over field oxide, with both fringes and one neighbour. The kit's Magic extraction rules
