@@ -273,3 +273,49 @@ def test_non_monotonic_waveform_refused(tmp_path):
     lv, before, tau, seed = GOOD["4g"]
     make_run(tmp_path, {"2g4": GOOD["2g4"], "4g": ([lv[0], lv[1], lv[3], lv[2]], before, tau, seed)})
     assert_refused(run_testmode(tmp_path))
+
+
+# --- the tester's log: gain from a readings file (tester.py gain) ----------------------------
+
+def test_gain_from_readings_file_hand_values():
+    figs = figures(run_cli(TESTER, "gain", os.path.join(CASES, "readings_good.csv"), "--sense", "falling"))
+    assert figs["gain_2g4_db"] == pytest.approx(10 * math.log10(30), abs=1e-4)
+    assert figs["gain_4g_db"] == pytest.approx(10 * math.log10(20), abs=1e-4)
+    assert figs["din_diff_2g4_mv"] == pytest.approx(1.0, abs=1e-4)
+    # a 10 uV error on each din reading, opposite signs: 10/ln10 * 2e-5 / din difference
+    assert figs["gain_err_bound_2g4_db"] == pytest.approx(10 / math.log(10) * 2e-5 / 1e-3, abs=1e-4)
+    assert figs["gain_err_bound_4g_db"] == pytest.approx(10 / math.log(10) * 2e-5 / 2e-3, abs=1e-4)
+
+
+def test_gain_bound_is_what_an_error_does():
+    # move each din reading by 10 uV against the other: the gain moves by about the bound
+    rows = tester.read_readings(os.path.join(CASES, "readings_good.csv"))
+    din, dout = rows[2.4e9]
+    bad = {-44.0: din[-44.0] - 10e-6, -34.0: din[-34.0] + 10e-6}
+    moved = abs(tester.gain_db(bad, dout, "falling") - tester.gain_db(din, dout, "falling"))
+    bound = dict(((n, v) for n, v, _ in tester.gain_from_readings(os.path.join(CASES, "readings_good.csv"),
+                                                                   "falling")))["gain_err_bound_2g4_db"]
+    assert moved == pytest.approx(bound, rel=0.03)
+
+
+def test_gain_wrong_sense_refused():
+    assert_refused(run_cli(TESTER, "gain", os.path.join(CASES, "readings_good.csv"), "--sense", "rising"))
+
+
+@pytest.mark.parametrize("case", ["readings_missing_level.csv", "readings_garbled.csv",
+                                  "readings_nonmonotonic.csv", "readings_short_row.csv",
+                                  "readings_noheader.csv", "readings_twice.csv",
+                                  "readings_nan.csv", "empty.dat", "no_such_readings.csv"])
+def test_bad_readings_files_refused(case):
+    assert_refused(run_cli(TESTER, "gain", os.path.join(CASES, case), "--sense", "falling"))
+
+
+def test_testmode_writes_the_log_that_gain_reads(tmp_path):
+    # the bench's own readings, as the tester logs them, give the bench's gains back
+    make_run(tmp_path, GOOD)
+    figs = figures(run_testmode(tmp_path))
+    log = tmp_path / "tester_readings.csv"
+    assert log.is_file()
+    again = figures(run_cli(TESTER, "gain", log, "--sense", "rising"))
+    for tag in GOOD:
+        assert again[f"gain_{tag}_db"] == pytest.approx(figs[f"tm_gain_{tag}_db"], abs=2e-4)

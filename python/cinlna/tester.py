@@ -15,7 +15,16 @@ testmode reads a bench's run folder: tm_TAG.dat (wrdata: time, v(tp)) for each t
 table (--table) with the tones in turn and four read times for each, and tm_ac.dat (or
 --ac-table; frequency; complex v(rfin), v(out)). Reading k is the time-weighted mean of v(tp)
 over [Tk - W, Tk]; the settling figure is the largest |mean[Tk-W, Tk] - mean[Tk-2W, Tk-W]|
-over the four reads and the tones, in microvolts.
+over the four reads and the tones, in microvolts. It also writes the readings as a tester
+would log them (tester_readings.csv in the run folder), in the format that `gain` reads.
+
+gain reads a tester's log (CSV: freq_hz, level_dbm, din_v, dout_v; two levels a frequency;
+'#' starts a comment) and returns the gain at each frequency, with how far a reading error of
+--error-uv (default 10 uV) on either din reading moves it at worst:
+
+    dG = 10/ln10 * 2 e / (din(P2) - din(P1))   dB  (both din readings off by e, opposite signs)
+
+a din difference of ~1 mV makes 10 uV worth ~0.09 dB (dout's difference is ~30 times larger).
 """
 
 import argparse
@@ -64,6 +73,90 @@ def gain_db(din, dout, sense="rising"):
             raise ReadingError(f"{name} does not {word} from {lo:g} to {hi:g} dBm: "
                                f"{r[lo]:.9g} V then {r[hi]:.9g} V")
     return 10.0 * math.log10((dout[hi] - dout[lo]) / (din[hi] - din[lo]))
+
+
+READINGS_COLUMNS = ("freq_hz", "level_dbm", "din_v", "dout_v")
+
+
+def read_readings(path):
+    """A tester's log: {freq_hz: ({level: din}, {level: dout})}, refusing what it can't trust.
+
+    CSV with the header freq_hz,level_dbm,din_v,dout_v; blank lines and '#' comments skipped.
+    Every value must be a finite number, frequencies and levels positive and real, each
+    frequency read at exactly two different levels, no (frequency, level) twice.
+    """
+    if not os.path.isfile(path):
+        raise ReadingError(f"{path}: no such readings file")
+    rows, header = [], None
+    with open(path, encoding="utf-8", errors="replace") as f:
+        for n, line in enumerate(f, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            cells = [c.strip() for c in text.split(",")]
+            if header is None:
+                if tuple(cells) != READINGS_COLUMNS:
+                    raise ReadingError(f"{path}:{n}: header must be {','.join(READINGS_COLUMNS)}, "
+                                       f"got {text!r}")
+                header = cells
+                continue
+            if len(cells) != len(READINGS_COLUMNS):
+                raise ReadingError(f"{path}:{n}: {len(cells)} fields, need {len(READINGS_COLUMNS)}: {text!r}")
+            try:
+                vals = [float(c) for c in cells]
+            except ValueError:
+                raise ReadingError(f"{path}:{n}: not a number in {text!r}") from None
+            if not all(math.isfinite(v) for v in vals):
+                raise ReadingError(f"{path}:{n}: not a finite number in {text!r}")
+            if not vals[0] > 0:
+                raise ReadingError(f"{path}:{n}: frequency must be positive, got {cells[0]}")
+            rows.append((n, *vals))
+    if header is None:
+        raise ReadingError(f"{path}: no header line ({','.join(READINGS_COLUMNS)})")
+    if not rows:
+        raise ReadingError(f"{path}: no readings")
+    by_freq = {}
+    for n, freq, level, din, dout in rows:
+        din_r, dout_r = by_freq.setdefault(freq, ({}, {}))
+        if level in din_r:
+            raise ReadingError(f"{path}:{n}: {freq:g} Hz at {level:g} dBm is read twice")
+        din_r[level], dout_r[level] = din, dout
+    for freq, (din_r, _) in by_freq.items():
+        if len(din_r) != 2:
+            raise ReadingError(f"{path}: {freq:g} Hz has readings at {len(din_r)} level(s) "
+                               f"({', '.join(f'{x:g}' for x in sorted(din_r))} dBm); need two")
+    return by_freq
+
+
+def gain_from_readings(path, sense, error_uv=10.0):
+    """Figures (name, value, format) of a tester's log: gain and its reading-error bound a frequency."""
+    if not (math.isfinite(error_uv) and error_uv >= 0):
+        raise ReadingError(f"reading error must be a finite number >= 0, got {error_uv}")
+    figures = []
+    for freq, (din, dout) in sorted(read_readings(path).items()):
+        try:
+            g = gain_db(din, dout, sense)
+        except ReadingError as exc:
+            raise ReadingError(f"{path}: {freq:g} Hz: {exc}") from None
+        lo, hi = sorted(din)
+        ddin = abs(din[hi] - din[lo])
+        ghz = f"{freq / 1e9:g}"
+        tag = ghz.replace(".", "g") if "." in ghz else ghz + "g"   # 2.4e9: 2g4, 4e9: 4g
+        figures += [
+            (f"gain_{tag}_db", g, "%.4f"),
+            (f"din_diff_{tag}_mv", ddin * 1e3, "%.4f"),
+            (f"gain_err_bound_{tag}_db", 10.0 / math.log(10.0) * 2 * error_uv * 1e-6 / ddin, "%.4f"),
+        ]
+    return figures
+
+
+def write_readings(path, rows):
+    """Write a tester's log (rows of freq_hz, level_dbm, din_v, dout_v) that `gain` reads."""
+    with open(path, "w", encoding="utf-8") as f:
+        f.write("# the test mode's readings as a tester logs them; written by python/cinlna/tester.py\n")
+        f.write(",".join(READINGS_COLUMNS) + "\n")
+        for freq, level, din, dout in rows:
+            f.write(f"{freq:.6g},{level:g},{din:.9e},{dout:.9e}\n")
 
 
 def window_mean(t, v, t0, t1):
@@ -128,13 +221,14 @@ def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising"
     reads_s = [x * 1e-9 for x in reads_ns]
     window_s = window_ns * 1e-9
     lo, hi = sorted(levels)
-    figures, settle_all = [], []
+    figures, settle_all, log = [], [], []
     for k, (tag, freq) in enumerate(zip(tags, freqs)):
         name = table if table is not None else f"tm_{tag}.dat"
         mine = reads_s[4 * k:4 * k + 4] if len(reads_s) > 4 else reads_s
         r, settle = read_tp(os.path.join(directory, name), mine, window_s)
         din = {levels[0]: r[0], levels[1]: r[1]}
         dout = {levels[0]: r[2], levels[1]: r[3]}
+        log += [(freq, lv, din[lv], dout[lv]) for lv in levels]
         try:
             tm = gain_db(din, dout, sense)
         except ReadingError as exc:
@@ -152,6 +246,7 @@ def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising"
     for name, value, _ in figures:
         if not math.isfinite(value):
             raise ReadingError(f"{name} is not finite")
+    write_readings(os.path.join(directory, "tester_readings.csv"), log)
     return figures
 
 
@@ -195,12 +290,27 @@ def main(argv=None):
                     help="one transient table for all tones, read in turn (default: tm_TAG.dat each)")
     pt.add_argument("--sense", choices=sorted(SENSES), default="rising",
                     help="how a detector reading moves as the tone grows (lna_det: falling)")
+    pg = sub.add_parser("gain", help="gain at each frequency from a tester's readings file")
+    pg.add_argument("readings", help="CSV: freq_hz,level_dbm,din_v,dout_v (two levels a frequency)")
+    pg.add_argument("--sense", choices=sorted(SENSES), required=True,
+                    help="how a detector reading moves as the tone grows (lna_det: falling)")
+    pg.add_argument("--error-uv", type=float, default=10.0,
+                    help="reading error for the bound printed beside each gain (default 10 uV)")
     # `--levels -44,-34`: argparse takes a value starting with '-' for an option; join it.
     argv = list(sys.argv[1:] if argv is None else argv)
     for i in range(len(argv) - 2, -1, -1):
         if argv[i] in _LIST_OPTIONS and argv[i + 1].startswith("-"):
             argv[i:i + 2] = [f"{argv[i]}={argv[i + 1]}"]
     a = p.parse_args(argv)
+
+    if a.cmd == "gain":
+        try:
+            figs = gain_from_readings(a.readings, a.sense, a.error_uv)
+        except ReadingError as exc:
+            sys.stderr.write(f"tester.py gain: {exc}\n")
+            return 1
+        print("\n".join(f"{n} = {f % v}" for n, v, f in figs))
+        return 0
 
     directory = a.dir if a.dir is not None else os.environ.get("SIGNOFF_DIR")
     if not directory:
