@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+"""The datasheet's generated parts from one sign-off run: the table of rows and the main curves.
+
+Reads a run folder of signoff (spec/values.csv and the benches' tables under spec/BENCH/CORNER/),
+the rows' limits from signoff/cinlna.toml and the files it includes, and writes
+
+  - the rows' table between the markers '<!-- rows: generated -->' and '<!-- rows: end -->' of
+    the datasheet (docs/datasheet.md): limit, typical (tt), worst with its corner, what netlist
+    made the figure (model, extracted, schematic, logic), one line a row;
+  - the curves, as small PNGs beside it: gain and S11 against frequency at every corner
+    (ac.dat), NF against frequency (noise.dat), K against frequency (stab.dat), the input P1dB
+    at 4 GHz (the model's level sweep with the transistors' points: model_sweep.dat,
+    tr_sweep.dat) and the test pin through the reading sequence at tt (tm_2g4.dat).
+
+Nothing is computed here that a bench did not print or write, except the curves' conversions
+(S11, gain, NF, K) by the same functions the benches' post-processing uses (measure.py).
+A table or figure that is missing fails the run, naming what is missing.
+"""
+import argparse
+import csv
+import glob
+import os
+import sys
+import tomllib
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from cinlna.measure import (TableError, noise_figure_db, read_table, rollett,  # noqa: E402
+                            s11_gain_db)
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi", "ss_bcs_hot"]
+BEGIN, END = "<!-- rows: generated -->", "<!-- rows: end -->"
+
+# What netlist each bench's figures come from (signoff/cinlna.toml: lna_cg and lna_nc from their
+# layouts' extraction, capacitance only; lna_bias, lna_det and lna_mux schematic with estimated
+# wire loads). signoff's own netlist column says 'schematic' for all of them (signoff/pending,
+# signoff_netlist_label), so the mark is the project's, from the configuration.
+EXTRACTED = "extracted"
+MARKS = {"ac": EXTRACTED, "stab": EXTRACTED, "noise": EXTRACTED, "power": EXTRACTED,
+         "testmode": EXTRACTED, "feedcut": EXTRACTED, "p1db": EXTRACTED, "powerup": EXTRACTED, "detpair": EXTRACTED,
+         "ctrl": "logic", "flow": "logic"}
+FIGURE_MARKS = {"model.p1db_dbm": "model", "model.gain_err_4g_db": "model - extracted",
+                "model.p1db_diff_db": "model - extracted", "model.p1db_tr_dbm": EXTRACTED}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def rows_of(config, seen=None):
+    """Every [[spec]] row of the configuration, those of the files it includes first."""
+    seen = set() if seen is None else seen
+    if config in seen:
+        return []
+    seen.add(config)
+    with open(config, "rb") as fh:
+        conf = tomllib.load(fh)
+    inc = conf.get("include", [])
+    rows = []
+    for path in [inc] if isinstance(inc, str) else list(inc):
+        rows += rows_of(path, seen)
+    return rows + conf.get("spec", [])
+
+
+def values(run):
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing (is {run} a signoff run folder?)")
+    out = {}
+    with open(path, newline="") as fh:
+        for rec in csv.DictReader(fh):
+            try:
+                out.setdefault(rec["row"], []).append((rec["where"], float(rec["value"]), rec["unit"]))
+            except (KeyError, ValueError) as exc:
+                raise DatasheetError(f"{path}: unreadable line {rec}: {exc}") from None
+    return out
+
+
+def mark(figure):
+    if figure in FIGURE_MARKS:
+        return FIGURE_MARKS[figure]
+    bench = figure.split(".", 1)[0]
+    if bench not in MARKS:
+        raise DatasheetError(f"no netlist mark for the figure {figure}")
+    return MARKS[bench]
+
+
+def fmt(x):
+    return f"{x:.4g}" if abs(x) >= 1e-3 or x == 0 else f"{x:.3g}"
+
+
+def table_lines(rows, vals, run_name):
+    lines = [f"Figures of `{run_name}`. Limit: the row's bound (min or max); typical: tt; worst: the "
+             "value nearest the bound over every corner the row runs at (mismatch rows: over their "
+             "samples), with where it was found. Netlist: model (the Verilog-A model), extracted (lna_cg "
+             "and lna_nc from their layouts' extraction, capacitance only; lna_bias, lna_det, lna_mux "
+             "schematic with estimated wire loads), logic (lna_ctrl).", "",
+             "| row | figure | limit | typical (tt) | worst | where | netlist | met |",
+             "|---|---|---|---|---|---|---|---|"]
+    for spec in rows:
+        name, figure = spec["name"], spec["figure"]
+        got = vals.get(name)
+        if not got:
+            lines.append(f"| {name} | {figure} | {limit(spec)} | not run |  |  | {mark(figure)} | no |")
+            continue
+        sign = -1.0 if "min" in spec else 1.0     # worst: lowest for a min row, highest for a max row
+        where, worst, unit = max(got, key=lambda g: sign * g[1])
+        typ = [v for w, v, _ in got if w == "tt"]
+        ok = all(("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"])
+                 for _, v, _ in got)
+        met = "yes" if ok else ("no (stretch)" if spec.get("stretch") else "no")
+        u = f" {unit}" if unit else ""
+        lines.append(f"| {name} | {figure} | {limit(spec)} | {fmt(typ[0]) + u if typ else ''} | "
+                     f"{fmt(worst)}{u} | {where} | {mark(figure)} | {met} |")
+    return lines
+
+
+def limit(spec):
+    u = f" {spec['unit']}" if spec.get("unit") else ""
+    parts = ([f">= {spec['min']:g}{u}"] if "min" in spec else []) + \
+            ([f"<= {spec['max']:g}{u}"] if "max" in spec else [])
+    return " and ".join(parts) + (" (stretch)" if spec.get("stretch") else "")
+
+
+def table_at(run, bench, corner, name, scale="frequency"):
+    path = os.path.join(run, "spec", bench, corner, name)
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    return read_table(path, scale)
+
+
+def two_columns(path):
+    """A plain table of two numeric columns with a header line (the model bench's sweeps)."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, comments="#", skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise DatasheetError(f"{path}: {exc}") from None
+    if data.shape[0] < 2 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
+        raise DatasheetError(f"{path}: fewer than two finite rows of two columns")
+    return data[:, 0], data[:, 1]
+
+
+def plots(run, out, run_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    def figure(title, xlabel="frequency (GHz)", ylabel=None, band=True):
+        fig, ax = plt.subplots(figsize=(5.6, 3.5), dpi=100)
+        ax.set_xlabel(xlabel)
+        if ylabel:
+            ax.set_ylabel(ylabel)
+        ax.set_title(title, fontsize=9)
+        ax.grid(True, alpha=0.3)
+        if band:
+            ax.axvspan(2.4, 5.0, color="0.92")
+        return fig, ax
+
+    def save(fig, ax, name, legend=True):
+        if legend:
+            ax.legend(fontsize=6, ncol=2)
+        fig.tight_layout()
+        fig.savefig(os.path.join(out, name))
+        plt.close(fig)
+
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.6, 5.2), dpi=100, sharex=True)
+    for c in CORNERS:
+        ac = table_at(run, "ac", c, "ac.dat")
+        s11, gain = s11_gain_db(ac)
+        a1.plot(ac.scale / 1e9, gain, label=c)
+        a2.plot(ac.scale / 1e9, s11, label=c)
+    for ax, lim, lab in ((a1, 10, "gain, pad to mixer (dB)"), (a2, -7, "S11 (dB)")):
+        ax.axvspan(2.4, 5.0, color="0.92")
+        ax.axhline(lim, ls=":", c="k")
+        ax.set_ylabel(lab)
+        ax.grid(True, alpha=0.3)
+    a1.set_title(f"gain and S11, ac bench, every corner ({run_name})", fontsize=9)
+    a2.set_xlabel("frequency (GHz)")
+    a1.legend(fontsize=6, ncol=4)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ds_gain_s11.png"))
+    plt.close(fig)
+
+    fig, ax = figure("NF, noise bench, every corner", ylabel="NF (dB)", band=False)
+    for c in CORNERS:
+        nz = table_at(run, "noise", c, "noise.dat")
+        ax.plot(nz.scale / 1e9, noise_figure_db(nz.real("inoise_spectrum")), label=c)
+    ax.axhline(5.5, ls=":", c="k")
+    save(fig, ax, "ds_nf.png")
+
+    fig, ax = figure("Rollett K, stab bench, every corner", ylabel="K")
+    for c in CORNERS:
+        sp = table_at(run, "stab", c, "stab.dat")
+        k, _, _ = rollett(sp.complex("s_1_1"), sp.complex("s_2_1"), sp.complex("s_1_2"), sp.complex("s_2_2"))
+        ax.plot(sp.scale / 1e9, k, label=c)
+    ax.axhline(1, ls=":", c="k")
+    ax.set_yscale("log")
+    save(fig, ax, "ds_k.png")
+
+    fig, ax = figure("input P1dB at 4 GHz: model sweep (lines), transistors (points)",
+                     xlabel="available input power (dBm)", ylabel="gain (dB)", band=False)
+    for i, c in enumerate(CORNERS):
+        pm, gm = two_columns(os.path.join(run, "spec", "model", c, "model_sweep.dat"))
+        pt, gt = two_columns(os.path.join(run, "spec", "model", c, "tr_sweep.dat"))
+        ax.plot(pm, gm, c=f"C{i}", label=c)
+        ax.plot(pt, gt, "o", c=f"C{i}", ms=3)
+    save(fig, ax, "ds_p1db.png")
+
+    tm = table_at(run, "testmode", "tt", "tm_2g4.dat", scale="time")
+    fig, ax = figure("test pin tp through the reading sequence, 2.4 GHz, tt", xlabel="time (us)",
+                     ylabel="v(tp) (V)", band=False)
+    ax.plot(tm.scale * 1e6, tm.real("v(tp)"), lw=0.8, label="v(tp)")
+    for t_ns, what in ((300, "din P1"), (600, "din P2"), (900, "dout P1"), (1200, "dout P2")):
+        ax.axvspan((t_ns - 20) / 1e3, t_ns / 1e3, color="C1", alpha=0.4)
+        ax.annotate(what, (t_ns / 1e3, ax.get_ylim()[1]), fontsize=6, ha="right", va="top")
+    save(fig, ax, "ds_testmode.png", legend=False)
+
+
+def fill(datasheet, lines):
+    with open(datasheet) as fh:
+        text = fh.read()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise DatasheetError(f"{datasheet}: needs one '{BEGIN}' line and one '{END}' line after it")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    note = "<!-- generated by python/cinlna/datasheet.py from a sign-off run; do not edit by hand -->"
+    with open(datasheet, "w") as fh:
+        fh.write(head + BEGIN + "\n" + note + "\n" + "\n".join(lines) + "\n" + END + tail)
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="datasheet.py", description=__doc__.splitlines()[0])
+    p.add_argument("--run", required=True, help="signoff's run folder (build/signoff/cinlna)")
+    p.add_argument("--run-name", required=True, help="what made the run, for the table's header")
+    p.add_argument("--config", default="signoff/cinlna.toml")
+    p.add_argument("--datasheet", default="docs/datasheet.md")
+    p.add_argument("--out", default="docs", help="folder for the PNGs")
+    a = p.parse_args(argv)
+    try:
+        lines = table_lines(rows_of(a.config), values(a.run), a.run_name)
+        plots(a.run, a.out, a.run_name)
+        fill(a.datasheet, lines)
+    except (DatasheetError, TableError, OSError) as exc:
+        sys.stderr.write(f"datasheet.py: {exc}\n")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
