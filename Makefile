@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: all netlist rtl test clean noise-shares layout pictures rules
+.PHONY: all netlist rtl test clean noise-shares layout pictures rules datasheet
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
@@ -103,3 +103,11 @@ rules: layout
 pictures: docs/lna_cg_layout.png docs/lna_nc_layout.png docs/lna_core_layout.png docs/lna_cg_sch.png docs/lna_nc_sch.png docs/lna_bias_sch.png docs/lna_det_sch.png docs/lna_mux_sch.png
 docs/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
+# The datasheet's rows table and curves (docs/datasheet.md, docs/ds_*.png) from one sign-off run of
+# signoff/cinlna.toml: RUN is its folder (default build/signoff/cinlna, what `make test` leaves),
+# RUN_NAME what made it, for the table's header.
+RUN ?= build/signoff/cinlna
+RUN_NAME ?= signoff run signoff/cinlna.toml
+datasheet:
+	$(PY) python/cinlna/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)"
