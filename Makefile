@@ -64,7 +64,7 @@ clean:
 SCH_VIEW_lna_cg := 1000 660 -220 -600 1000 140
 SCH_VIEW_lna_nc := 1600 820 -620 -700 1480 200
 SCH_VIEW_lna_det := 1900 900 -420 -680 1720 340
-SCH_VIEW_lna_mux := 2000 1000 -300 -450 2500 930
+SCH_VIEW_lna_mux := 2600 940 -200 -800 3460 520
 SCH_VIEW_lna_bias := 3800 880 -420 -920 4940 320
 docs/%_sch.png: xschem/%.sch xschem/svg_inline.py $(XSCHEMRC)
 	@mkdir -p build $(XHOME)/.xschem && rm -f build/$*_sch.svg
