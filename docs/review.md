@@ -36,7 +36,7 @@ the README's results table, from the sign-off run it names; the lines below name
 
 | R/G | finding (the failing case) | status | run and figures |
 |---|---|---|---|
-| R1 | Schematics that can't be read: every .sch was a grid of devices with a pin label on every pin and no wire; lna_nc and lna_bias came from a drafting script | closed for lna_cg and lna_nc; lna_bias, lna_det, lna_mux wired, their tidying open (signoff/pending: schematics_tidy) | xschem/lna_cg.sch (8 wires) and xschem/lna_nc.sch (50 wires) drawn by hand: stacks top to bottom, signal left to right, labels on ports and the probed inner nets only, a reason beside each size; pictures docs/lna_cg_sch.png, docs/lna_nc_sch.png (`make pictures`). Their netlists hold the same devices and sizes as before (sorted device lines compared; Cx now names its top plate, out, first). lna_bias, lna_det and lna_mux: their pins joined by wires wherever a wire leaves the netlist unchanged (the netlists compared line by line), long nets by label; pictures docs/lna_bias_sch.png, lna_det_sch.png, lna_mux_sch.png; xschem/draft_cells.py removed, every .sch is its own source. LVS of both against these netlists: match (`signoff run signoff/lna_cg.toml`, `signoff/lna_nc.toml`). |
+| R1 | Schematics that can't be read: every .sch was a grid of devices with a pin label on every pin and no wire; lna_nc and lna_bias came from a drafting script | closed | xschem/lna_cg.sch (8 wires) and xschem/lna_nc.sch (50 wires) drawn by hand: stacks top to bottom, signal left to right, labels on ports and the probed inner nets only, a reason beside each size; pictures docs/lna_cg_sch.png, docs/lna_nc_sch.png (`make pictures`). Their netlists hold the same devices and sizes as before (sorted device lines compared; Cx now names its top plate, out, first). lna_bias, lna_det and lna_mux redrawn by hand the same way: lna_bias a PMOS mirror row over its replica stacks, each replica beside the output it makes, the NMOS mirror side by side, the det_en inverter by the vbd branch; lna_det the signal stack, its replica stack and the follower under one PMOS mirror, the cascodes facing; lna_mux four slices side by side, each a transmission gate with its inverter, tp along the bottom. Wire-load capacitors sit at the nets they load, each with its route length; labels name ports, vdd and vss where a wire would cross the drawing, and the inner nets (so their names stay). Their netlists (build/lna_bias.spice, lna_det.spice, lna_mux.spice) came out byte for byte the same as before the redraw, and `signoff sim signoff/cinlna.toml ac --corner tt --samples 0` printed the same figures to the last digit (s11_max_db -9.4383, gain_min_db 14.393); the circuit fault, regenerated against the new lna_bias.sch, still fails the suppression row (feedcut at tt: supp_min_db 1.1791 dB against 3). Pictures docs/lna_bias_sch.png, lna_det_sch.png, lna_mux_sch.png show each whole schematic; xschem/draft_cells.py removed, every .sch is its own source. LVS of both against these netlists: match (`signoff run signoff/lna_cg.toml`, `signoff/lna_nc.toml`). |
 | R2 | No wire loads: schematics simulated with junction areas but no wiring | closed | One rule, 0.1 fF per um of route (docs/layout.md, "Wire loads of the schematic cells and the top level"), lengths from the floorplan sketch: spice/lna_wires.spice for the top-level nets (one instance in lna_top, droppable from an LVS netlist), Cw capacitors inside lna_bias, lna_det and lna_mux; none in the drawn cells, whose extraction takes over. Shift at tt on the schematic (`signoff sim ... ac`, `noise`): S11 -9.644 to -9.588 dB, gain 16.506 to 16.215 dB, NF 3.953 to 3.935 dB. |
 | R3 | Files that speak of the work, not the product (work-order numbers, a temporary folder's name, two docs folders) | closed | No file names a work order, a lead or a temporary folder; doc/ merged into docs/ (the case P1 below); each finding here states its failing case. |
 | R4 | Detector pair under mismatch never run; lna_det's m=8 and m=7 mirrors shared one mismatch draw | closed for the pair's conversion; the reading window under mismatch open (det_window_mismatch) | Mirrors drawn as fingers. detpair bench, 30 fixed-seed samples at ss_cold, project row detpair <= 1.2 dB: first 1.98 dB (4 samples over), then Mp2 returning 6/8 and Mf 60 um: 0.603 dB worst (docs/failures.md, 35; `signoff sim signoff/cinlna.toml detpair --corner ss_cold --samples 30`, schematic). The output detector's level at -34 dBm plus 19 dB reaches 1.1 mV in one sample at ss_cold (docs/failures.md, 36). |
