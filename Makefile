@@ -12,7 +12,7 @@ XHOME   := build/xhome
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
-BENCHES := ac stab noise power feedcut p1db powerup testmode ctrl
+BENCHES := ac stab noise power feedcut model powerup testmode ctrl
 # The sign-off configurations `make test` runs: the drawn leaves, the core whole, the LNA.
 CONFIGS := lna_cg lna_nc lna_core cinlna
 

@@ -1,0 +1,82 @@
+#!/usr/bin/env bash
+# model: command bench of cinlna-sg13 (architecture.md, Model; design review F7, G1, G3).
+# At the corner signoff gives, on its netlists ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: lna_cg and lna_nc
+# extracted), in $SIGNOFF_DIR:
+#   1. the transistors, whole LNA (benches/model_lna.sp): the operating point (bias lines, port DC)
+#      and the pad-to-mixer gain, 1-8 GHz: the judged curve, never a fit input;
+#   2. the block benches at that operating point (benches/model_blocks.sp: lna_cg, lna_nc,
+#      lna_bias, lna_det, the mixer load; benches/model_noise.sp: input-referred noise at 50 and
+#      200 ohm), and the transistors' level sweep at 4 GHz (benches/model_sweep.sp), run at once;
+#   3. python/cinlna/fit.py: the stages from their block tables, the cubic from the sweep's
+#      compression; openvaf compiles model/lna_model.va into the run folder;
+#   4. the model in the LNA's surroundings (benches/model_va.sp): AC, .noise and the same sweep;
+#   5. fit.py compare: gain_err_4g_db, p1db_dbm, p1db_tr_dbm, p1db_diff_db, and the tables
+#      model_ac.dat, model_sweep.dat, tr_sweep.dat for the datasheet.
+# Exits non-zero on any failed simulation, a refused table, a fit above its bound, g3 <= 0 or a
+# sweep with no 1 dB point. ngspice logs go to the run folder, and to stdout when a run fails.
+# Time at one corner (tt, core extracted): about 4.5 CPU minutes, nearly all of it the transistors'
+# sweep (122 ns of transient at 5 ps, 3.6 min); the block benches ~20 s, the model's deck ~5 s.
+set -euo pipefail
+root=$(pwd)
+dir=${SIGNOFF_DIR:?model.sh runs under signoff (SIGNOFF_DIR is not set)}
+fit="python3 $root/python/cinlna/fit.py"
+
+write_deck() {   # write_deck NAME: benches/NAME.sp with the corner's header and netlists, into $dir
+  local name=$1
+  {
+    sed -n 1p "benches/$name.sp"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed -e 1d -e "s#^\.include staircase\.inc\$#.include $dir/staircase.inc#" \
+        -e "s#^\.include lna_card\.spice\$#.include $dir/lna_card.spice#" "benches/$name.sp"
+  } >"$dir/$name.sp"
+}
+run_deck() {     # run_deck NAME: ngspice -b in $dir; its log to stdout if it fails
+  local name=$1
+  if ! (cd "$dir" && ngspice -b "$name.sp" >"$name.log" 2>&1) \
+     || grep -qiE '^error|error:|fatal' "$dir/$name.log"; then
+    cat "$dir/$name.log"
+    echo "model.sh: ngspice failed on $name" >&2
+    return 1
+  fi
+}
+
+# 1. the whole LNA's operating point and gain
+write_deck model_lna
+run_deck model_lna
+params=$(awk '/^op_v[a-z]+ = / { sub(/^op_/, "", $1); printf "%s=%s ", $1, $3; n++ }
+              END { if (n != 10) exit 1 }' "$dir/model_lna.log") \
+  || { echo "model.sh: the operating point's ten op_ lines are not all in model_lna.log" >&2; exit 1; }
+
+# 2. block benches, noise, and the transistors' sweep (two processes at once)
+$fit staircase "$dir/staircase.inc"
+for deck in model_blocks model_noise model_sweep; do write_deck $deck; done
+sed -i "s/^\.param vrf=.*/.param $params/" "$dir/model_blocks.sp"
+grep -q "^\.param vrf=[-0-9.e+]* vd=" "$dir/model_blocks.sp" \
+  || { echo "model.sh: the block benches' bias line was not set" >&2; exit 1; }
+run_deck model_sweep >"$dir/model_sweep.out" 2>&1 & sweep_pid=$!
+ok=0
+run_deck model_blocks || ok=1
+run_deck model_noise || ok=1
+wait "$sweep_pid" || { cat "$dir/model_sweep.out"; ok=1; }
+(( ok == 0 )) || exit 1
+
+# 3. the fit
+cd "$dir"
+$fit stages --cg model_cg.dat --nc model_nc.dat --bias model_bias.dat --load model_load.dat \
+  --noise50 model_noise_50.dat --noise200 model_noise_200.dat --ysh model_ysh.dat --out model_fit.json
+$fit sweep model_tr_sweep.dat --out tr_sweep.dat --what "transistors (whole LNA, core extracted)"
+$fit cubic --fit model_fit.json --sweep tr_sweep.dat --card lna_card.spice
+openvaf "$root/model/lna_model.va" -o lna_model.osdi >openvaf.log 2>&1 \
+  || { cat openvaf.log; echo "model.sh: openvaf failed on model/lna_model.va" >&2; exit 1; }
+cd "$root"
+
+# 4. the model
+write_deck model_va
+run_deck model_va
+
+# 5. the figures
+cd "$dir"
+$fit sweep model_va_sweep.dat --out model_sweep.dat --what "model (Verilog-A, fitted at this corner)"
+$fit compare --fit model_fit.json --model-ac model_va_ac.dat --tr-ac model_lna_ac.dat \
+  --model-sweep model_sweep.dat --tr-sweep tr_sweep.dat --out model_ac.dat
