@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: all netlist rtl test clean noise-shares layout pictures rules
+.PHONY: all netlist rtl test clean noise-shares layout pictures rules model-records
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
@@ -29,6 +29,13 @@ noise-shares: netlist
 	signoff sim signoff/schematic_only.toml noise_shares --corner tt --samples 0 --schematic
 	@grep -h 'noise shares at' build/signoff/schematic_only.sim.noise_shares/spec/noise_shares/tt/run.log \
 	  || { echo "noise-shares: no share line in the run's log"; exit 1; }
+
+# The behavioural model beside the transistors in runs too long for CI (IIP3 from two tones, a
+# fine P1dB sweep, NF against frequency), at tt, figures and tables in build/model_records/
+# (benches/model_records.sh). Not part of `make test`.
+model-records: netlist layout
+	signoff sim signoff/cinlna.toml model --corner tt --samples 0
+	bash benches/model_records.sh
 
 # Known-answer tests of the measurement code, then the sign-off run at every corner, with the
 # mismatch samples; its wall time is printed (design review F11).

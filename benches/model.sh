@@ -10,8 +10,8 @@
 #   3. python/cinlna/fit.py: the stages from their block tables, the cubic from the sweep's
 #      compression; openvaf compiles model/lna_model.va into the run folder;
 #   4. the model in the LNA's surroundings (benches/model_va.sp): AC, .noise and the same sweep;
-#   5. fit.py compare: gain_err_4g_db, p1db_dbm, p1db_tr_dbm, p1db_diff_db, and the tables
-#      model_ac.dat, model_sweep.dat, tr_sweep.dat for the datasheet.
+#   5. fit.py compare: gain_err_4g_db, p1db_dbm, p1db_tr_dbm, p1db_diff_db, the NFs at 4 GHz, and
+#      the tables model_ac.dat, model_sweep.dat, tr_sweep.dat, model_nf.dat for the datasheet.
 # Exits non-zero on any failed simulation, a refused table, a fit above its bound, g3 <= 0 or a
 # sweep with no 1 dB point. ngspice logs go to the run folder, and to stdout when a run fails.
 # Time at one corner (tt, core extracted): about 4.5 CPU minutes, nearly all of it the transistors'
@@ -79,4 +79,5 @@ run_deck model_va
 cd "$dir"
 $fit sweep model_va_sweep.dat --out model_sweep.dat --what "model (Verilog-A, fitted at this corner)"
 $fit compare --fit model_fit.json --model-ac model_va_ac.dat --tr-ac model_lna_ac.dat \
-  --model-sweep model_sweep.dat --tr-sweep tr_sweep.dat --out model_ac.dat
+  --model-sweep model_sweep.dat --tr-sweep tr_sweep.dat --out model_ac.dat \
+  --model-noise model_va_noise.dat --tr-noise model_lna_noise.dat --nf-out model_nf.dat

@@ -5,10 +5,12 @@ cinlna-sg13 model, the transistors: operating point and pad-to-mixer gain, 1-8 G
 *   (benches/model_blocks.sp, benches/model_noise.sp) hold with ideal sources;
 * - the whole LNA's gain v(out)/v(rfin), written to model_lna_ac.dat: the judged figure the model's
 *   4 GHz gain is set against (gain_err_4g_db) and the transistors' curve of model_ac.dat. fit.py
-*   refuses this table as a fit input.
+*   refuses this table as a fit input;
+* - the transistors' NF, 2.4-5 GHz, as benches/noise.sp takes it (source noiseless; fit.py adds its
+*   4kT0Rs), set beside the model's in model_nf.dat.
 .include benches/dut.spice
 vs src 0 dc 0 ac 1
-rs src s1 50
+rs src s1 50 noisy=0
 cb s1 rfin 1
 * test mode off
 vden den 0 0
@@ -34,5 +36,8 @@ let op_vbd = v(xlna.vbd)
 print op_vrf op_vd op_vout op_vlx op_vbcg op_vbn op_vbnc op_vbpc op_vbc op_vbd
 ac lin 141 1e9 8e9
 wrdata model_lna_ac.dat v(rfin) v(out)
+noise v(out) vs lin 27 2.4e9 5e9 1
+setplot noise1
+wrdata model_lna_noise.dat inoise_spectrum
 .endc
 .end

@@ -238,3 +238,33 @@ power-up, and the corner crossings (docs/corners.md).
     1.2 us, the end of that reading's window, so the 4 GHz run's first point (its own t = 0)
     fell inside it. Fix: the joint at 1.225 us, 25 ns clear of the windows on both sides; the
     same tables joined so give settle_uv 0.069 uV (tester.py on that run's tables).
+42. **The model composed from lna_cg and lna_nc alone predicted 1.13 dB too much gain at 4 GHz**
+    (tt, core extracted: 17.11 dB against the transistors' 15.98; the model_gain row allows 1 dB).
+    Cause: the block benches held the gate lines vbcg, vbnc and vbpc with ideal sources, but in the
+    LNA they carry signal: AC-grounding vbcg, vbnc or vbpc in the whole LNA raises its 4 GHz gain by
+    0.25, 0.36 and 0.56 dB (the core on ideal bias: 17.43 dB). Fix: benches/model_blocks.sp takes
+    lna_cg and lna_nc with those lines as ports and lna_bias's admittance on them (with their wire
+    loads); fit.py closes the lines before it fits the stages. The model's 4 GHz gain then comes
+    within 0.008 dB of the transistors' at tt. The ~1.4 dB the LNA loses to its bias lines is a
+    design matter for lna_bias (decoupling of vbnc and vbpc, vbcg's source impedance), not mended here.
+43. **One pole and one zero missed the aux pair's transconductance by 8 % over 2-6 GHz** once the
+    cascode lines were closed (fit.py's bound: 5 % of the row's largest admittance). Cause: gma is
+    a high-pass through Cc_n, Cc_p (and Rb_n, Rf) followed by the pair's own pole, with the lines'
+    loading on top. Fix: the model's main paths take two real poles and a zero, (g + s c) /
+    ((1 + s t)(1 + s t2)), two internal nodes each; the fit picks the best of none, one or two
+    stable poles: 3.3 % at tt.
+44. **White vn and in missed the core's noise by 2.2 dB over 2.4-5 GHz** (two source resistances,
+    50 and 200 ohm). Cause: solved point by point, in^2 rises about as f^2 to f^3 over the band
+    (0.2e-22 to 1.7e-22 A^2/Hz at tt) while vn^2 stays within 15 %. Fix: the white sources are
+    fitted around the tone, 3.7-4.3 GHz (0.57 dB at tt); the model's NF against frequency is a
+    record beside the transistors' (make model-records), not a fit over the band.
+45. **A cubic fitted over 0.25-3 dB of compression put a soft limiter's 1 dB point 1.4-1.6 dB off**
+    (known-answer cases in tests/test_fit.py, tanh-like compression). Cause: a cubic's gain falls
+    faster than a soft limiter's; fitted over a wide window it splits the difference. Fix: the
+    window is 0.5-1.5 dB of compression (design review G3: around the 1 dB point), bound 0.3 dB.
+46. **The level sweep at a 10 ps step read P1dB 0.24 dB high at tt** (transistors -12.56 dBm at
+    10 ps, -12.80 at 5 ps; the model -12.17 at 10 ps against -12.56 at 5 ps and -12.57 at 2.5 ps).
+    Cause: gear's numerical damping at 25 points a period lowers the small-signal gain read by
+    0.12 dB, and less so where the solver takes shorter steps at the top levels. Fix: both sweeps
+    at 5 ps (50 points a period). The former p1db bench also stepped at 10 ps (its p1db_schematic
+    figures are not comparable with p1db_transistors to better than ~0.3 dB).
