@@ -59,7 +59,7 @@ from cinlna.measure import TableError, noise_figure_db, read_table  # noqa: E402
 
 F_TONE = 4e9
 RS = 50.0
-FIT_BAND = (2e9, 6e9)          # the band 2.4-5 GHz with margin on both sides
+FIT_BAND = (2.2e9, 5.5e9)      # the band 2.4-5 GHz with margin on both sides
 Y_BOUND = 0.05                 # stage fit: largest miss over the band / largest |y| in the row
 NOISE_BAND = (3.7e9, 4.3e9)    # noise fit: white vn and in around the tone
 NOISE_BOUND_DB = 1.0           # noise fit: largest miss of e^2, dB

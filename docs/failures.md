@@ -252,7 +252,9 @@ power-up, and the corner crossings (docs/corners.md).
     a high-pass through Cc_n, Cc_p (and Rb_n, Rf) followed by the pair's own pole, with the lines'
     loading on top. Fix: the model's main paths take two real poles and a zero, (g + s c) /
     ((1 + s t)(1 + s t2)), two internal nodes each; the fit picks the best of none, one or two
-    stable poles: 3.3 % at tt.
+    stable poles: 3.3 % at tt, but 4.7 % at ss_hot over 2-6 GHz, too close to the bound; the fit
+    band became 2.2-5.5 GHz (the 2.4-5 GHz band with margin): 3.6 % at ss_hot, the 4 GHz gain
+    within 0.002 dB of the transistors' there.
 44. **White vn and in missed the core's noise by 2.2 dB over 2.4-5 GHz** (two source resistances,
     50 and 200 ohm). Cause: solved point by point, in^2 rises about as f^2 to f^3 over the band
     (0.2e-22 to 1.7e-22 A^2/Hz at tt) while vn^2 stays within 15 %. Fix: the white sources are
