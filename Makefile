@@ -8,11 +8,11 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: all netlist rtl test clean noise-shares layout pictures rules
+.PHONY: all netlist rtl test clean noise-shares layout pictures rules flow gl-netlist
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
-BENCHES := ac stab noise power feedcut p1db powerup testmode ctrl
+BENCHES := ac stab noise power feedcut p1db powerup testmode ctrl ctrl_spice flow
 # The sign-off configurations `make test` runs: the drawn leaves, the core whole, the LNA.
 CONFIGS := lna_cg lna_nc lna_core cinlna
 
@@ -55,6 +55,16 @@ rtl: build/rtl/lna_ctrl.vvp
 build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s lna_ctrl -o $@ $<
+
+# lna_ctrl through the kit's stock OpenROAD flow (flow/run.sh, ORFS in build/flow): prints the
+# routing and DRC violations and the slack at the slow and fast corners, like the flow bench.
+flow:
+	bash flow/run.sh build/flow
+
+# The flow's final netlist, committed as flow/lna_ctrl.gl.v (a generated file: the ctrl bench
+# simulates it, the flow bench fails when a run of the flow gives another).
+gl-netlist: flow
+	cp build/flow/lna_ctrl.gl.v flow/lna_ctrl.gl.v
 
 clean:
 	rm -rf build

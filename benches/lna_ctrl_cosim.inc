@@ -1,20 +1,21 @@
 * lna_ctrl_cosim: lna_ctrl (rtl/lna_ctrl.sv) in a deck, through XSPICE d_cosim running Icarus.
 * Needs build/rtl/lna_ctrl.vvp (make rtl); signoff puts the project's root in for $ROOT.
-* Ports: test_en sel1 sel0 in, det_en s0 s1 s2 s3 out, all logic levels 0/vdd referred to vss.
+* Ports: rst_n csb sck sdi in, det_en s0 s1 s2 s3 out, all logic levels 0/vdd referred to vss.
 * Icarus gives d_cosim the module's ports in declaration order, vectors MSB first:
-* inputs [test_en sel[1] sel[0]], outputs [det_en s[3] s[2] s[1] s[0]].
+* inputs [rst_n csb sck sdi], outputs [det_en s[3] s[2] s[1] s[0]].
 * Inputs are read as fractions of the supply (threshold vdd/2 at every corner); outputs are
 * ideal 0/vdd sources with 20 ps edges, as stand-ins for lna_ctrl's logic cells.
 * Bridge and cosim delays are set (XSPICE's default is 1 ns). Use one instance a deck: the ivlng
 * interface runs a single Icarus simulation.
-.subckt lna_ctrl_cosim test_en sel1 sel0 det_en s0 s1 s2 s3 vdd vss
+.subckt lna_ctrl_cosim rst_n csb sck sdi det_en s0 s1 s2 s3 vdd vss
 * supply-relative input levels, 0..1
-bte te_r 0 v = v(test_en, vss) / max(v(vdd, vss), 0.1)
-bs1 s1_r 0 v = v(sel1, vss) / max(v(vdd, vss), 0.1)
-bs0 s0_r 0 v = v(sel0, vss) / max(v(vdd, vss), 0.1)
-aadc [te_r s1_r s0_r] [te_d sel1_d sel0_d] ctl_adc
+brs rst_r 0 v = v(rst_n, vss) / max(v(vdd, vss), 0.1)
+bcs csb_r 0 v = v(csb, vss) / max(v(vdd, vss), 0.1)
+bck sck_r 0 v = v(sck, vss) / max(v(vdd, vss), 0.1)
+bdi sdi_r 0 v = v(sdi, vss) / max(v(vdd, vss), 0.1)
+aadc [rst_r csb_r sck_r sdi_r] [rst_d csb_d sck_d sdi_d] ctl_adc
 .model ctl_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
-actl [te_d sel1_d sel0_d] [den_d s3_d s2_d s1_d s0_d] ctl_rtl
+actl [rst_d csb_d sck_d sdi_d] [den_d s3_d s2_d s1_d s0_d] ctl_rtl
 .model ctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"] delay=10p
 adac [den_d s3_d s2_d s1_d s0_d] [den_u s3_u s2_u s1_u s0_u] ctl_dac
 .model ctl_dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=20p t_fall=20p

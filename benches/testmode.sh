@@ -6,9 +6,15 @@
 # analysis can't share the transient's deck. Then the tester's procedure
 # (python/cinlna/tester.py). The ngspice logs go to stdout, where signoff looks for errors; any
 # failed step exits non-zero.
+# With TESTMODE_LOGIC=gl in the environment the transient's logic is instead the flow's netlist
+# in the kit's standard-cell transistors (flow/gl2spice.py on flow/lna_ctrl.gl.v), written
+# through the same frames with no bridge between it and lna_mux (its cost against d_cosim's:
+# docs/failures.md, 48); the sign-off run keeps d_cosim.
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?testmode.sh runs under signoff (SIGNOFF_DIR is not set)}
+logic=${TESTMODE_LOGIC:-cosim}
+[[ $logic == cosim || $logic == gl ]] || { echo "testmode.sh: TESTMODE_LOGIC is cosim or gl, not $logic" >&2; exit 1; }
 [[ -f $root/build/rtl/lna_ctrl.vvp ]] || { echo "testmode.sh: build/rtl/lna_ctrl.vvp is missing (make rtl)" >&2; exit 1; }
 # ngspice 45's d_cosim runs Icarus in a second thread, handed over by condition variables; now and
 # then both threads end up waiting on each other and ngspice sleeps for ever with no CPU time
@@ -40,6 +46,17 @@ run_watched() {   # run_watched DECK: ngspice -b DECK in $dir; 0 done, 3 hung, e
 cp "$root/build/rtl/lna_ctrl.vvp" "$dir/lna_ctrl.vvp"
 sed 's#\$ROOT/build/rtl/lna_ctrl\.vvp#lna_ctrl.vvp#g' benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
 grep -q 'sim_args=\["lna_ctrl.vvp"\]' "$dir/lna_ctrl_cosim.inc" || { echo "testmode.sh: the d_cosim path in benches/lna_ctrl_cosim.inc was not set" >&2; exit 1; }
+# The gate-level logic: the flow's netlist as the subcircuit lna_ctrl_gl, with the kit's cells.
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
+if [[ $logic == gl ]]; then
+  python3 flow/gl2spice.py flow/lna_ctrl.gl.v "$cells/spice/sg13g2_stdcell.spice" \
+    "$cells/verilog/sg13g2_stdcell.v" >"$dir/lna_ctrl_gl.spice"
+  logic_inc=".include $cells/spice/sg13g2_stdcell.spice\n.include $dir/lna_ctrl_gl.spice"
+  logic_cell=lna_ctrl_gl
+else
+  logic_inc=".include $dir/lna_ctrl_cosim.inc"
+  logic_cell=lna_ctrl_cosim
+fi
 # Three decks: the ac bench's (test mode off), then the test-mode transient once a tone, the two
 # tones at once (the 4 GHz run needs twice the time points: see testmode_tran.sp).
 write_deck() {   # write_deck SOURCE NAME [sed expressions...]
@@ -48,7 +65,8 @@ write_deck() {   # write_deck SOURCE NAME [sed expressions...]
     sed -n 1p "benches/$src.sp"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed -e 1d -e "s#^\.include benches/lna_ctrl_cosim\.inc#.include $dir/lna_ctrl_cosim.inc#" "$@" "benches/$src.sp"
+    sed -e 1d -e "s#^\.include benches/lna_ctrl_cosim\.inc#$logic_inc#" \
+      -e "s#^\(xctl .*\) lna_ctrl_cosim\$#\1 $logic_cell#" "$@" "benches/$src.sp"
   } >"$dir/$name.sp"
 }
 run_deck() {     # run_deck NAME: up to three attempts against a d_cosim hang; 0 done, else failed
@@ -70,7 +88,7 @@ write_deck ac ac
 run_deck ac || exit 1
 write_deck testmode_tran tm_2g4 -e 's/tm_tran\.dat/tm_2g4.dat/'
 write_deck testmode_tran tm_4g -e 's/^\.param ftone=2\.4e9$/.param ftone=4e9/' \
-  -e 's/^tran 12\.5p 1\.25u 0 12\.5p$/tran 6.25p 1.25u 0 6.25p/' -e 's/tm_tran\.dat/tm_4g.dat/'
+  -e 's/^tran 12\.5p 1\.43u 0 12\.5p$/tran 6.25p 1.43u 0 6.25p/' -e 's/tm_tran\.dat/tm_4g.dat/'
 grep -q '^\.param ftone=4e9$' "$dir/tm_4g.sp" && grep -q '^tran 6\.25p ' "$dir/tm_4g.sp" \
   || { echo "testmode.sh: the 4 GHz deck was not set from testmode_tran.sp" >&2; exit 1; }
 run_deck tm_2g4 >"$dir/tm_2g4.out" & p2g4=$!
@@ -78,13 +96,13 @@ run_deck tm_4g >"$dir/tm_4g.out" & p4g=$!
 ok=0; wait "$p2g4" || ok=1; wait "$p4g" || ok=1
 cat "$dir/tm_2g4.out" "$dir/tm_4g.out"
 (( ok == 0 )) || exit 1
-# One table on one time axis for the tester: the 2.4 GHz run up to 1.225 us, then the 4 GHz run
-# moved by 1.2 us from its own 25 ns on (its readings at 1.5-2.4 us, as a tester taking the
+# One table on one time axis for the tester: the 2.4 GHz run up to 1.405 us, then the 4 GHz run
+# moved by 1.2 us from its own 205 ns on (its readings at 1.68-2.58 us, as a tester taking the
 # tones in turn sees them). The joint lies 25 ns clear of the windows on either side: a joint
-# at 1.2 us put the 4 GHz run's first point into the last 2.4 GHz window.
+# at a window's end put the 4 GHz run's first point into the last 2.4 GHz window.
 awk 'FNR == 1 { if (NR == 1) print; next }
-     NR == FNR { if ($1 < 1.225e-6) print; next }
-     $1 >= 2.5e-8 { printf "%.12e %s\n", $1 + 1.2e-6, $2 }' "$dir/tm_2g4.dat" "$dir/tm_4g.dat" >"$dir/tm_tran.dat"
+     NR == FNR { if ($1 < 1.405e-6) print; next }
+     $1 >= 2.05e-7 { printf "%.12e %s\n", $1 + 1.2e-6, $2 }' "$dir/tm_2g4.dat" "$dir/tm_4g.dat" >"$dir/tm_tran.dat"
 python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
   --tags 2g4,4g --freqs 2.4e9,4e9 --levels -44,-34 \
-  --reads-ns 300,600,900,1200,1500,1800,2100,2400 --window-ns 20
+  --reads-ns 480,780,1080,1380,1680,1980,2280,2580 --window-ns 20

@@ -238,3 +238,40 @@ power-up, and the corner crossings (docs/corners.md).
     1.2 us, the end of that reading's window, so the 4 GHz run's first point (its own t = 0)
     fell inside it. Fix: the joint at 1.225 us, 25 ns clear of the windows on both sides; the
     same tables joined so give settle_uv 0.069 uV (tester.py on that run's tables).
+
+## The serial control port of lna_ctrl, its flow and its gate-level runs
+
+42. **Two gates of lna_mux closed at once in the gate-level run** (benches/ctrl.sh on the flow's
+    netlist, first cut of the port: 82 failures, s = 0011, 0101, 1111 for an instant at a
+    frame's csb edge; the RTL run clean). The applied register held test_en and sel, and s was
+    decoded from them after it: when sel changes, the decode passes through codes that neither
+    word selects, and in a zero-delay run the order in which flops and gates settle within one
+    time step shows them as such. Fix: the register holds det_en and s already decoded, so
+    lna_mux's controls come straight from flops (18 flops instead of 16); the bench judges the
+    outputs 1 ps after each change, once the time step has settled.
+43. **Icarus 13 refused the kit's cell models** (`iverilog` on sg13g2_stdcell.v: "sorry: ifnone
+    with an edge-sensitive path is not supported", 68 times). The specify blocks' delays are all
+    zero and Icarus ignores specify blocks without -gspecify. Fix: benches/ctrl.sh compiles a
+    copy without the 68 two-line `ifnone` paths and checks that it dropped exactly 68.
+44. **15 DRC violations on the flow's GDS** (ORFS `make drc`, the kit's sg13g2_minimal deck):
+    every one a global density rule (Activ, GatPoly, Metal1-5, TopMetal1-2 coverage of the
+    whole chip) on a 0.01 mm2 block that has no Activ or GatPoly fill. They are judged on the
+    chip after its fill. Fix: the flow bench's drc_violations runs the deck with its own switch
+    densityRules=false; the density count is printed beside it (drc_density_violations, 15).
+45. **Recovery slack -0.23 ns at the slow corner** (flow/run.sh, first SDC): rst_n was given an
+    input delay on csb's clock, 10 ns after its rising edge, which put its release on an sck
+    edge of the model's waveforms. Fix: rst_n is constrained as the asynchronous input it is,
+    a 10 ns bound from the port to every flop (set_max_delay -ignore_clock_latency) with no
+    removal check; slack then 8.00 ns (setup) and 0.32 / 0.13 ns (hold, slow / fast).
+46. **ctrl_spice read 12 failures on a correct netlist** (`signoff sim signoff/cinlna.toml
+    ctrl_spice --corner tt --samples 0`): the deck's `if $out eq 'det_en'` held for every
+    output, so s0..s3 were compared with det_en's column. Fix: the expected columns are named
+    after the outputs and picked by name. The same first run took 547 s of CPU at a 20 ps
+    step; the step is now at most 0.5 ns between the sources' corners (each a breakpoint) and sck
+    pulses only in frames: 139 s at tt for 860 transistors and 920 ns.
+47. **The first frame takes 160 ns** (8 bits at 50 MHz with 10 ns lead and lag), where the test
+    mode was switched on at 5 ns: written at once after reset, it would have left the first
+    reading 115 ns to settle instead of 295 (a mux change needs 250-330 ns at ss_cold, F8). Fix:
+    the test-mode transient writes the first frame from 25 to 185 ns and every later event keeps
+    its distance from it (tone steps, second frame, readings 180 ns later, 1.43 us a run): the
+    settling windows are unchanged, at 14 % more time points a run.
