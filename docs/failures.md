@@ -275,3 +275,15 @@ power-up, and the corner crossings (docs/corners.md).
     the test-mode transient writes the first frame from 25 to 185 ns and every later event keeps
     its distance from it (tone steps, second frame, readings 180 ns later, 1.43 us a run): the
     settling windows are unchanged, at 14 % more time points a run.
+48. **The test-mode transient with the gate-level logic costs 3.6 times the d_cosim run**
+    (ngspice by hand on one netlist: the testmode decks at 2.4 GHz, tt, core extracted, one
+    thread, the machine shared): the deck before the serial port 949 s of CPU (100,182 time
+    points, err_2g4_db 0.1597, settle 0.068 uV); written through the port with d_cosim 1198 s
+    (+26 %: 114,780 points for 180 ns more, item 47; err_2g4_db 0.1597, settle 0.070 uV); with
+    the flow's netlist in transistors (67 cells, 860 sg13_lv devices beside the LNA's) 4297 s
+    (114,795 points; err_2g4_db 0.1244, settle 0.081 uV). Every device is evaluated at every
+    time point, and the logic's 860 PSP devices outnumber the rest of the deck's; the 12.5 ps
+    step the tone needs holds for the idle logic too. Not mended: the sign-off run keeps d_cosim
+    (benches/testmode.sh; TESTMODE_LOGIC=gl runs the gate-level version), whose 4 GHz deck
+    would otherwise grow to several CPU hours a corner. The 0.035 dB between the two logics'
+    err_2g4_db is not explained yet.
