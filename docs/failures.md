@@ -270,3 +270,52 @@ power-up, and the corner crossings (docs/corners.md).
     0.12 dB, and less so where the solver takes shorter steps at the top levels. Fix: both sweeps
     at 5 ps (50 points a period). The former p1db bench also stepped at 10 ps (its p1db_schematic
     figures are not comparable with p1db_transistors to better than ~0.3 dB).
+
+## The serial control port of lna_ctrl, its flow and its gate-level runs
+
+47. **Two gates of lna_mux closed at once in the gate-level run** (benches/ctrl.sh on the flow's
+    netlist, first cut of the port: 82 failures, s = 0011, 0101, 1111 for an instant at a
+    frame's csb edge; the RTL run clean). The applied register held test_en and sel, and s was
+    decoded from them after it: when sel changes, the decode passes through codes that neither
+    word selects, and in a zero-delay run the order in which flops and gates settle within one
+    time step shows them as such. Fix: the register holds det_en and s already decoded, so
+    lna_mux's controls come straight from flops (18 flops instead of 16); the bench judges the
+    outputs 1 ps after each change, once the time step has settled.
+48. **Icarus 13 refused the kit's cell models** (`iverilog` on sg13g2_stdcell.v: "sorry: ifnone
+    with an edge-sensitive path is not supported", 68 times). The specify blocks' delays are all
+    zero and Icarus ignores specify blocks without -gspecify. Fix: benches/ctrl.sh compiles a
+    copy without the 68 two-line `ifnone` paths and checks that it dropped exactly 68.
+49. **15 DRC violations on the flow's GDS** (ORFS `make drc`, the kit's sg13g2_minimal deck):
+    every one a global density rule (Activ, GatPoly, Metal1-5, TopMetal1-2 coverage of the
+    whole chip) on a 0.01 mm2 block that has no Activ or GatPoly fill. They are judged on the
+    chip after its fill. Fix: the flow bench's drc_violations runs the deck with its own switch
+    densityRules=false; the density count is printed beside it (drc_density_violations, 15).
+50. **Recovery slack -0.23 ns at the slow corner** (flow/run.sh, first SDC): rst_n was given an
+    input delay on csb's clock, 10 ns after its rising edge, which put its release on an sck
+    edge of the model's waveforms. Fix: rst_n is constrained as the asynchronous input it is,
+    a 10 ns bound from the port to every flop (set_max_delay -ignore_clock_latency) with no
+    removal check; slack then 8.00 ns (setup) and 0.32 / 0.13 ns (hold, slow / fast).
+51. **ctrl_spice read 12 failures on a correct netlist** (`signoff sim signoff/cinlna.toml
+    ctrl_spice --corner tt --samples 0`): the deck's `if $out eq 'det_en'` held for every
+    output, so s0..s3 were compared with det_en's column. Fix: the expected columns are named
+    after the outputs and picked by name. The same first run took 547 s of CPU at a 20 ps
+    step; the step is now at most 0.5 ns between the sources' corners (each a breakpoint) and sck
+    pulses only in frames: 139 s at tt for 860 transistors and 920 ns.
+52. **The first frame takes 160 ns** (8 bits at 50 MHz with 10 ns lead and lag), where the test
+    mode was switched on at 5 ns: written at once after reset, it would have left the first
+    reading 115 ns to settle instead of 295 (a mux change needs 250-330 ns at ss_cold, F8). Fix:
+    the test-mode transient writes the first frame from 25 to 185 ns and every later event keeps
+    its distance from it (tone steps, second frame, readings 180 ns later, 1.43 us a run): the
+    settling windows are unchanged, at 14 % more time points a run.
+53. **The test-mode transient with the gate-level logic costs 3.6 times the d_cosim run**
+    (ngspice by hand on one netlist: the testmode decks at 2.4 GHz, tt, core extracted, one
+    thread, the machine shared): the deck before the serial port 949 s of CPU (100,182 time
+    points, err_2g4_db 0.1597, settle 0.068 uV); written through the port with d_cosim 1198 s
+    (+26 %: 114,780 points for 180 ns more, item 47; err_2g4_db 0.1597, settle 0.070 uV); with
+    the flow's netlist in transistors (67 cells, 860 sg13_lv devices beside the LNA's) 4297 s
+    (114,795 points; err_2g4_db 0.1244, settle 0.081 uV). Every device is evaluated at every
+    time point, and the logic's 860 PSP devices outnumber the rest of the deck's; the 12.5 ps
+    step the tone needs holds for the idle logic too. Not mended: the sign-off run keeps d_cosim
+    (benches/testmode.sh; TESTMODE_LOGIC=gl runs the gate-level version), whose 4 GHz deck
+    would otherwise grow to several CPU hours a corner. The 0.035 dB between the two logics'
+    err_2g4_db is not explained yet.
