@@ -56,12 +56,18 @@ build/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	  --tcl 'set undo_type memory' -o build $< >build/$*.xschem.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/$*.xschem.log; exit 1; }
 
-# lna_ctrl compiled for Icarus: the .vvp that benches load through XSPICE d_cosim (simulation="ivlng").
-rtl: build/rtl/lna_ctrl.vvp
+# lna_ctrl for the test-mode bench's XSPICE d_cosim (simulation="ivlng"): the flow's gate-level
+# netlist (flow/lna_ctrl.gl.v) with the kit's cell models, in the port order of
+# benches/lna_ctrl_cosim.v (the cells' own `timescale holds for the netlist compiled after them).
+rtl: build/rtl/lna_ctrl_gl.vvp
 
-build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
+build/rtl/sg13g2_stdcell_icarus.v: flow/icarus_cells.sh
 	@mkdir -p build/rtl
-	iverilog -g2012 -s lna_ctrl -o $@ $<
+	bash flow/icarus_cells.sh $@
+
+build/rtl/lna_ctrl_gl.vvp: flow/lna_ctrl.gl.v benches/lna_ctrl_cosim.v build/rtl/sg13g2_stdcell_icarus.v
+	iverilog -g2012 -s lna_ctrl_cosim -o $@ $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+	  build/rtl/sg13g2_stdcell_icarus.v flow/lna_ctrl.gl.v benches/lna_ctrl_cosim.v
 
 # lna_ctrl through the kit's stock OpenROAD flow (flow/run.sh, ORFS in build/flow): prints the
 # routing and DRC violations and the slack at the slow and fast corners, like the flow bench.

@@ -15,7 +15,7 @@ root=$(pwd)
 dir=${SIGNOFF_DIR:?testmode.sh runs under signoff (SIGNOFF_DIR is not set)}
 logic=${TESTMODE_LOGIC:-cosim}
 [[ $logic == cosim || $logic == gl ]] || { echo "testmode.sh: TESTMODE_LOGIC is cosim or gl, not $logic" >&2; exit 1; }
-[[ -f $root/build/rtl/lna_ctrl.vvp ]] || { echo "testmode.sh: build/rtl/lna_ctrl.vvp is missing (make rtl)" >&2; exit 1; }
+[[ -f $root/build/rtl/lna_ctrl_gl.vvp ]] || { echo "testmode.sh: build/rtl/lna_ctrl_gl.vvp is missing (make rtl)" >&2; exit 1; }
 # ngspice 45's d_cosim runs Icarus in a second thread, handed over by condition variables; now and
 # then both threads end up waiting on each other and ngspice sleeps for ever with no CPU time
 # (seen in 2 of ~20 test-mode runs; docs/failures.md). A run whose CPU time stands still for
@@ -43,8 +43,8 @@ run_watched() {   # run_watched DECK: ngspice -b DECK in $dir; 0 done, 3 hung, e
 # The d_cosim wrapper names the .vvp by $ROOT, which signoff puts in only for the decks it runs.
 # ngspice lower-cases the .model line, path included, so the .vvp is copied into the run folder
 # (where ngspice runs) and named there by a relative, lower-case name.
-cp "$root/build/rtl/lna_ctrl.vvp" "$dir/lna_ctrl.vvp"
-sed 's#\$ROOT/build/rtl/lna_ctrl\.vvp#lna_ctrl.vvp#g' benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
+cp "$root/build/rtl/lna_ctrl_gl.vvp" "$dir/lna_ctrl.vvp"
+sed 's#\$ROOT/build/rtl/lna_ctrl_gl\.vvp#lna_ctrl.vvp#g' benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
 grep -q 'sim_args=\["lna_ctrl.vvp"\]' "$dir/lna_ctrl_cosim.inc" || { echo "testmode.sh: the d_cosim path in benches/lna_ctrl_cosim.inc was not set" >&2; exit 1; }
 # The gate-level logic: the flow's netlist as the subcircuit lna_ctrl_gl, with the kit's cells.
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
