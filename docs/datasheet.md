@@ -106,7 +106,35 @@ prints this bound, gain_err_bound_*, for every frequency of a log). The tester's
 a resolution of a few microvolts and the same offset on both din readings (one range, one
 channel), which the order of step 3 gives.
 
-<!-- serial: port -->
+## Serial control port (lna_ctrl)
+
+Three wires and a reset, at vdd's CMOS levels (rtl/lna_ctrl.sv, its header):
+
+| pin | what |
+|---|---|
+| rst_n | asynchronous reset, active low: test mode off (det_en = 0, s = 0, tp high-impedance) |
+| csb | chip select, active low; a frame is the time csb is low; the word applies when csb rises |
+| sck | serial clock, 50 MHz at most; sdi is sampled on its rising edge |
+| sdi | data, changed on sck's falling edge |
+
+One 8-bit word, MSB first: b7..b3 reserved (write 0), b2 test_en, b1..b0 sel. A frame applies only
+when exactly 8 bits were sampled and the reserved bits are 0; any other frame changes nothing (sdi
+stuck at 1 never turns the test mode on). csb falls 10 ns or more before the first sampling edge
+and rises 10 ns or more after the last; rst_n is released while csb is high.
+
+| word | det_en | tp |
+|---|---|---|
+| 0x04 | 1 | din (input detector, s0) |
+| 0x05 | 1 | dout (output detector, s1) |
+| 0x06 | 1 | vbcg (bias monitor, s2) |
+| 0x07 | 1 | vbn (bias monitor, s3) |
+| 0x00 | 0 | high-impedance, detectors off |
+
+The logic is lna_ctrl through the kit's OpenROAD flow (flow/, 67 cells), timed at the slow and fast
+corners with a 5 % derate (rows flow_*). Its gate-level netlist is the one the test-mode bench
+writes frames to (through d_cosim, with the kit's cell models) and, in the cells' transistors, the
+one the ctrl_spice bench writes four frames to at every corner (row ctrl_spice).
+
 
 ## Records kept out of CI
 
