@@ -21,7 +21,7 @@ and in the 30 samples, and `make test` took 3735 s of sign-off runs on 8 cores (
 | F4 | combiner current and headroom | closed on the schematic | Mc at 1.34 mA (tt; ac and stab print op_i_mc_ma, the load choke's current). ac prints the op voltages at ss_cold: d 0.50 V, xa 0.38 V, out 0.71 V. The p1db bench gives the schematic's input P1dB at 4 GHz: -16.8 dBm at worst (ss_cold), -14.7 dBm at tt; project row p1db_schematic holds it to -22 dBm at every corner. The model's P1dB (F7) is not built. |
 | F5 | noise budget at 4 GHz only | closed for the rows | noise prints NF at 2.4, 4 and 5 GHz and the shares of the largest contributors (echo lines in its run.log). NF worst: 3.95 dB at tt (stretch 4 dB met), 4.80 dB at ss_hot, 4.94 dB at ff_hot_lo. Largest shares at 2.4 GHz, tt: Mp 0.22, R1 0.22, Mn 0.12, Mc 0.11, M1 0.11, Ls 0.10. feedcut: with the aux feed cut NF rises by 3.27 dB or more at tt over the band (row cancellation, at least 1 dB; 2.69 dB at worst, ff_cold). |
 | F6 | mux dead zone at 1.08 V, -40 C | closed on the schematic | lna_mux gates 100 um (Ron at most ~1.0 kohm at 0.57 V at ss_cold, from a standalone sweep made while sizing lna_mux; not a bench of the project). testmode at ss_cold: err_2g4_db 0.010, err_4g_db 0.250; readings at tp 0.14-0.27 V there. Mismatch of the detectors' offset is not run (signoff/pending: det_offset_mismatch). |
-| F7 | P1dB could pass on a model that never compresses | open | The model is not built (signoff/pending: model, cinlna:spec:p1db). The schematic's own P1dB, which the model bench must print beside the model's, is in place (p1db bench). |
+| F7 | P1dB could pass on a model that never compresses | closed | The model bench (benches/model.sh) sweeps the transistors at 4 GHz from -40 dBm in 17 levels, 1 dB apart near compression, to -8 dBm, and the model the same way; it exits non-zero when g3 <= 0 or a sweep finds no 1 dB point (the top of a sweep is never read as a P1dB), and prints p1db_tr_dbm beside p1db_dbm. `signoff sim signoff/cinlna.toml model` at all seven corners on the extracted core: model -12.26 to -14.23 dBm, transistors -12.37 to -14.27 dBm, g3 1.04-2.68 A/V^3 (> 0 at ff_cold too). The model fault (tests/faults/combiner_replica_wide.patch) is caught by that refusal at tt: no 1 dB point up to -8 dBm. |
 | F8 | test-mode readings carried residues | closed | Reading order din P1, din P2 (sel 0), then dout P1, dout P2 (sel 1), each after 300 ns; tester.py prints settle_uv, held to 5 uV by the project row testmode_settle: 3.04 uV at worst (ff_hot_hi). |
 | F9 | detector output impedance | closed | lna_det drives from ~0.6 kohm (follower); a test-mode transient of 2.45 us a corner takes ~4 min; the whole signoff run took 228 s on 8 cores (.ci/run at 4465980). |
 | F10 | fixed tester levels out of square law at ff_cold | closed on the schematic | -44/-34 dBm. testmode prints dout_gate_peak_mv: 42.8 mV at ff_cold against Md's effective overdrive 2 Id/gm of ~92 mV there (standalone run made while sizing lna_det; not a bench of the project): 0.47 of Vov (target 0.5). din difference at ss_hot: 1.04 mV (2.4 GHz), 1.02 mV (4 GHz), at least 1 mV as targeted; at ff_hot_lo/hi it is 0.71-0.79 mV, with the errors still 0.23-0.25 dB. |
@@ -42,9 +42,9 @@ the README's results table, from the sign-off run it names; the lines below name
 | R4 | Detector pair under mismatch never run; lna_det's m=8 and m=7 mirrors shared one mismatch draw | closed for the pair's conversion; the reading window under mismatch open (det_window_mismatch) | Mirrors drawn as fingers. detpair bench, 30 fixed-seed samples at ss_cold, project row detpair <= 1.2 dB: first 1.98 dB (4 samples over), then Mp2 returning 6/8 and Mf 60 um: 0.603 dB worst (docs/failures.md, 35; `signoff sim signoff/cinlna.toml detpair --corner ss_cold --samples 30`, schematic). The output detector's level at -34 dBm plus 19 dB reaches 1.1 mV in one sample at ss_cold (docs/failures.md, 36). |
 | R5 | No power-up shown: Mp is self-biased through Rf and nothing showed a cold start reaching the operating point | closed | powerup bench: vdd and iref ramp from 0 in 1 us; at 5 us Ls's, LL's and the supply's currents and xa, n1, p1 within 1 % of the same deck's .op (row powerup_op), det_en's edge brings vbd within 1 % in at most 300 ns (row powerup_vbd); every corner in the sign-off run, and the twelve crossings (docs/corners.md). |
 | R6 | Thin margins before extraction (S11 -8.67 dB at ff_cold, NF 4.94 dB at ff_hot_lo, C at rfin 0.91 pF) and no wiring budget | closed as a budget held and reported; gn, gp, gc, xa over their budgets | docs/layout.md: the budget per RF net, each MIM's bottom plate chosen and argued, the extracted wiring per net against it (rfin 29.1 + 30.0 fF in the two cells, d 24.8 against 20, xa 71.9 against 40, out 21.6 against 40), what each net's wiring costs in gain (out and gc ~0.025 dB/fF, xa 0.006), lna_cg.wiring_fF 62.7, lna_nc.wiring_fF 335.9, lna_core.wiring_fF 397.8 fF. The extraction costs ~2 dB of gain; NF at ss_bcs_hot then missed and was mended in lna_bias (docs/failures.md, 39). |
-| G1 | The model's 4 GHz gain could only echo its own fit | open | The model is not built (signoff/pending: model). |
+| G1 | The model's 4 GHz gain could only echo its own fit | closed | python/cinlna/fit.py fits each stage from its own block bench (benches/model_blocks.sp: lna_cg alone, lna_nc with rfin and d driven apart, lna_bias's admittance on the gate lines, the detectors' loads, the mixer load) and refuses a table holding v(rfin)/v(out) of the whole LNA (known-answer test); the whole LNA's AC gain is read only to judge gain_err_4g_db. A wrong gm1 or gmc in the composition moves gain_err_4g_db past 1 dB (tests/test_fit.py). Model against transistors at 4 GHz: 0.002-0.007 dB at all seven corners (`signoff sim ... model`). Composed first without the gate lines' signal, the model read 1.13 dB high (docs/failures.md, 42). |
 | G2 | The abutted core never checked whole | closed | layout/lna_core.py abuts the leaves by their outlines; `signoff run signoff/lna_core.toml`: SIGNOFF PASS, DRC clean across the shared edge, LVS against spice/lna_core.spice with the leaves' netlists, the row core_gain (gain at 4 GHz into the mixer load >= 10 dB: 17.32 / 15.54 / 18.71 dB at tt / ss_hot / ff_cold, `signoff sim signoff/lna_core.toml core_ac`), layout/rules.py clean; wiring 397.8 fF against the leaves' 398.6; area 13,656 um2. |
-| G3 | The cubic fitted below compression, against F7 | open | The model is not built; the schematic's own P1dB stays a project row (p1db_schematic). |
+| G3 | The cubic fitted below compression, against F7 | closed | g3 is fitted over the points compressed 0.5-1.5 dB (residual bound 0.3 dB; 0.02-0.04 dB seen); project row p1db_model_match holds |model - transistors| <= 1 dB at every corner: 0.045-0.164 dB (`signoff sim ... model`, seven corners). The transistors' own P1dB is the row p1db_transistors (was p1db_schematic, from the p1db bench, which the model bench replaces). |
 | G4 | Extraction breaks schematic-only faults and device-named probes | closed | noise.sp names no device (the contributor shares are `make noise-shares`, schematic only); xa, n1, p1, gn, gp, gc labelled in lna_nc's layout and probed through the extraction; the circuit fault is planted in lna_bias, which stays schematic (tests/faults/bias_mn_replica_wide.patch, caught by the suppression row), the layout fault in lna_cg's layout script (tests/faults/cg_r1_via_missing.patch, caught by lvs). |
 | G5 | The cancellation row passes when nothing cancels | closed | feedcut injects an AC current between d and rfin and prints its suppression at out, feed against feed cut; project row suppression >= 3 dB over 2.4-5 GHz, argued from the noise budget (signoff/cinlna.toml). The noise-optimal sizing cancels only part of M1's noise (docs/failures.md, 23). With Mn's replica drawn three fingers wide the row reads 1.18 / 1.06 / 1.04 dB at tt / ss_hot / ss_bcs_hot (`signoff sim signoff/cinlna.toml feedcut`, the patch applied in a copy). |
 
