@@ -8,7 +8,7 @@ T {lna_bias: replica bias of cinlna-sg13 (architecture.md, Cells and ports; F12)
 iref (50 uA from the bench) sets 25 uA in each replica branch (P2 and P4 scale theirs by finger count); each replica is one finger of the
 device it biases, so currents track iref and the finger ratio. vbd = 0 and its branch off when det_en = 0.} -320 -900 0 0 0.3 0.3 {}
 C {ipin.sym} 500 -360 1 0 {name=p1 lab=iref}
-C {opin.sym} 1800 -380 0 0 {name=p2 lab=vbcg}
+C {opin.sym} 1880 -380 0 0 {name=p2 lab=vbcg}
 C {opin.sym} 3200 -380 0 0 {name=p3 lab=vbn}
 C {opin.sym} 2560 -380 0 0 {name=p4 lab=vbnc}
 C {opin.sym} 220 -140 0 0 {name=p5 lab=vbpc}
@@ -62,7 +62,7 @@ share |Vgs,p|; Mp gets a fixed share at
 any supply).} 200 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -260 0 0 {name=Mpc2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Mpc2: one 2 um finger of Mpc
-(80 fingers at 22.5 uA each).} 200 -320 0 0 0.2 0.2 {}
+(112 fingers in lna_nc).} 200 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 40 0 1 {name=Ms2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Ms2: 25 uA sink for vbpc.} 80 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=P4 l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -96,11 +96,23 @@ draw nothing).} 4000 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -350 0 0 {name=Cdn model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -300 0 1 {name=l1 lab=vss}
 N 3000 -320 3000 -300 {lab=vss}
-T {Cd* 0.15 pF each (10 x 10 um): quiet bias nodes.} 2930 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2280 -350 0 0 {name=Cdnc model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {Cdn, Cdc 0.15 pF (10 x 10 um): vbn and vbc reach
+their gates through Rb_n, Rb_c (~10 kohm) in lna_nc;
+grounding either outright moves the 4 GHz gain
+by under 0.01 dB: more C buys nothing.} 2930 -260 0 0 0.2 0.2 {}
+T {Cdnc 1.95 pF (36 x 36 um, 1296 um2): Mnc's Cgs (from n1) and
+Cgd (from xa) drive vbnc, whose replica is 11.6 kohm. At 0.15 pF
+(440 ohm at 2.4 GHz) vbnc followed n1 at 81 % and Mnc barely
+cascoded; 34 ohm holds it to 22 % of n1: +0.3 dB at 4 GHz.} 2120 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2280 -350 0 0 {name=Cdnc model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2280 -300 0 1 {name=l2 lab=vss}
 N 2280 -320 2280 -300 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -120 -400 2 0 {name=Cdpc model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {Cdpc 4.06 pF (52 x 52 um, 2704 um2), to vdd:
+Mpc (112 x 2 um) couples p1 and xa onto vbpc,
+whose replica is 12.5 kohm; at 0.15 pF it
+followed p1 at 91 %. 16 ohm at 2.4 GHz holds
+it to 17 % of p1: +0.5 dB at 4 GHz.} 200 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -120 -400 2 0 {name=Cdpc model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3460 -350 0 0 {name=Cdc model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3460 -300 0 1 {name=l3 lab=vss}
 N 3460 -320 3460 -300 {lab=vss}
@@ -110,17 +122,23 @@ N 4580 -60 4580 -40 {lab=vss}
 T {Cdd 2 pF: holds vbd through
 level steps (lna_det).} 4600 -250 0 0 0.2 0.2 {}
 T {Wire loads Cw1-Cw15, estimated (docs/layout.md, "Wire loads of the schematic cells and the top level"): 0.1 fF per um of route, lengths in a cell of about
-90 x 40 um (six replica branches side by side under one PMOS mirror row, the decoupling MIMs beside them): iref and vpm run along the rows; each output
-from its replica to the cell edge. Each Cw sits at the net it loads, with its route length beside it. They stay until lna_bias is drawn.} -320 260 0 0 0.2 0.2 {}
+140 x 100 um (six replica branches side by side under one PMOS mirror row, Cdd and the small MIMs beside them, Cdcg, Cdnc and Cdpc in a row south of them):
+iref and vpm run along the rows; each output from its replica to the cell edge, vbcg, vbnc and vbpc by way of their large MIMs. Each Cw sits at the net it loads, with its route length beside it. They stay until lna_bias is drawn.} -320 260 0 0 0.2 0.2 {}
 C {capa.sym} 420 -170 0 0 {name=Cw1 m=1 value=6f footprint=1206 device="wire load"}
 C {lab_pin.sym} 420 -140 0 0 {name=l5 lab=vss}
 T {60 um} 435 -150 0 0 0.2 0.2 {}
 C {capa.sym} 1080 -170 0 0 {name=Cw2 m=1 value=9f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1080 -140 0 0 {name=l6 lab=vss}
 T {90 um} 1095 -150 0 0 0.2 0.2 {}
-C {capa.sym} 1680 -350 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 1680 -350 0 0 {name=Cw3 m=1 value=6f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1680 -320 0 0 {name=l7 lab=vss}
-T {20 um} 1695 -330 0 0 0.2 0.2 {}
+T {Cdcg 1.95 pF (36 x 36 um, 1296 um2): M1's Cgs puts rfin on vbcg.
+Cg (2.4 pF, in lna_cg) holds the line at 25 ohm at 2.4 GHz, Mr1 (5 kohm)
+not at all; with Cdcg 14 ohm: vbcg 4 % of rfin, not 7 %; +0.1 dB at 4 GHz.} 1560 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1780 -350 0 0 {name=Cdcg model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1780 -300 0 1 {name=l30 lab=vss}
+N 1780 -320 1780 -300 {lab=vss}
+T {60 um} 1695 -330 0 0 0.2 0.2 {}
 C {capa.sym} 1460 -70 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1460 -40 0 0 {name=l8 lab=vss}
 T {10 um} 1475 -50 0 0 0.2 0.2 {}
@@ -130,14 +148,14 @@ T {20 um} 3115 -330 0 0 0.2 0.2 {}
 C {capa.sym} 2580 -90 0 0 {name=Cw6 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2580 -60 0 0 {name=l10 lab=vss}
 T {10 um} 2595 -70 0 0 0.2 0.2 {}
-C {capa.sym} 2380 -350 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 2380 -350 0 0 {name=Cw7 m=1 value=6f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2380 -320 0 0 {name=l11 lab=vss}
-T {20 um} 2395 -330 0 0 0.2 0.2 {}
+T {60 um} 2395 -330 0 0 0.2 0.2 {}
 C {capa.sym} 2020 -70 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2020 -40 0 0 {name=l12 lab=vss}
 T {10 um} 2035 -50 0 0 0.2 0.2 {}
-C {capa.sym} -240 -110 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="wire load"}
-T {20 um} -225 -90 0 0 0.2 0.2 {}
+C {capa.sym} -240 -110 0 0 {name=Cw9 m=1 value=6f footprint=1206 device="wire load"}
+T {60 um} -225 -90 0 0 0.2 0.2 {}
 C {capa.sym} 100 -420 0 0 {name=Cw10 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 100 -390 0 0 {name=l13 lab=vss}
 T {10 um} 115 -400 0 0 0.2 0.2 {}
@@ -247,7 +265,8 @@ N 1500 -260 1480 -260 {lab=vbcg}
 N 1480 -260 1480 -310 {lab=vbcg}
 N 1480 -310 1540 -310 {lab=vbcg}
 N 1540 -380 1680 -380 {lab=vbcg}
-N 1680 -380 1800 -380 {lab=vbcg}
+N 1680 -380 1780 -380 {lab=vbcg}
+N 1780 -380 1880 -380 {lab=vbcg}
 N 1540 -260 1640 -260 {lab=vss}
 N 1540 -230 1540 -100 {lab=sr1}
 N 1540 -100 1540 10 {lab=sr1}

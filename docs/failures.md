@@ -270,3 +270,37 @@ power-up, and the corner crossings (docs/corners.md).
     0.12 dB, and less so where the solver takes shorter steps at the top levels. Fix: both sweeps
     at 5 ps (50 points a period). The former p1db bench also stepped at 10 ps (its p1db_schematic
     figures are not comparable with p1db_transistors to better than ~0.3 dB).
+47. **The bias lines carried signal: the cascodes' gates followed their sources** (item 42: with
+    the core extracted, AC-grounding vbcg, vbnc or vbpc raised the 4 GHz gain by 0.25, 0.36 and
+    0.56 dB at tt). Cause: lna_bias's replicas hold DC only: seen from a line, each is a diode's
+    1/gm plus its source resistor, 5.1 kohm on vbcg, 11.6 on vbnc, 12.5 on vbpc (tt, 1 MHz), so
+    at RF each line was held by its MIM alone: 0.15 pF on vbnc and vbpc, 440 ohm at 2.4 GHz. Mnc's
+    Cgs and Cgd (from n1 and xa) and Mpc's (from p1 and xa) drove them: at 2.4 GHz vbnc followed
+    n1 at 81 % and vbpc followed p1 at 91 %, so neither cascode held its source. vbcg, held by Cg
+    in lna_cg (2.4 pF, 25 ohm), carried 7 % of rfin through M1's Cgs. vbn and vbc reach their
+    gates through Rb_n and Rb_c (~10 kohm): grounding either outright moves the gain by under
+    0.01 dB, so they keep their 0.15 pF. Fix, in lna_bias: Cdnc 0.15 -> 1.95 pF (36 x 36 um),
+    Cdpc 0.15 -> 4.06 pF (52 x 52 um, to vdd), a new Cdcg 1.95 pF (36 x 36 um) on vbcg; 5,296 um2
+    of MIM in the three (5,096 um2 more than before), the cell's estimate 140 x 100 um. At 2.4 GHz
+    the lines then stand at 32, 16 and 14 ohm in the LNA (were 235, 184, 25): vbnc at 22 % of n1,
+    vbpc at 17 % of p1, vbcg at 4 % of rfin. The sizes come from a sweep of each line alone at
+    tt: +0.32 dB at 4 GHz for 2 pF on vbnc, +0.52 dB for 4 pF on vbpc, +0.11 dB for 2 pF on vbcg;
+    twice each would buy 0.02-0.04 dB more. The routes to the core (150 um) carry no R or L in the
+    estimated wire loads; 10 ohm in series with each MIM costs 0.09 dB at 4 GHz and 0.15 nH gains
+    0.02 dB, so the MIMs may sit in lna_bias rather than at the core. Runs (`signoff sim
+    signoff/cinlna.toml BENCH --corner C --samples 0`, core extracted), before -> after: gain at
+    4 GHz 15.98 -> 16.89 dB at tt, 13.21 -> 14.22 at ss_bcs_hot; gain_min 14.39 -> 15.17 (tt),
+    11.73 -> 12.60 (ss_bcs_hot); NF max 4.02 -> 3.90 dB at tt (the stretch row nf_typical met;
+    its open row left signoff/pending), 5.45 -> 5.29 at ss_bcs_hot (margin 0.21 dB, was 0.05);
+    S11 worst -8.76 -> -9.20 dB (now at ss_hot); K least 3.92 -> 5.97; suppression 4.18 / 3.99 -> 4.35 / 4.25 dB and cancellation
+    2.84 / 3.42 -> 2.99 / 3.63 dB (tt / ss_bcs_hot); powerup_op and powerup_vbd met at tt and
+    ss_cold (vbd 29.7 ns at ss_cold, was 29.0); power 7.51 mW at tt, unchanged. op_vbn, op_vbnc,
+    op_vbpc and op_vbc print the same at all seven corners, so signoff/core_corners.toml's bias
+    params stand. The gain's ripple over the band grows (tt: 4.6 dB, was 4.2). The model bench
+    (tt / ff_cold): P1dB of the transistors -12.80 / -12.60 -> -13.97 / -13.82 dBm, the model's
+    within 0.13 / 0.18 dB of it, its 4 GHz gain within 0.003 dB. The faults' patches were made
+    again against the new lna_bias.sch: Mn's replica wide still fails suppression at all seven
+    corners (0.82-1.27 dB); the combiner's replica wide at tt still reads no 1 dB point up to
+    -8 dBm, but by a thin margin (0.94 dB of compression at the sweep's top). The gain that the
+    test mode's levels were chosen from (design review F10) rises: at ff_cold, 2.4 GHz, det_out's
+    gate at P2 grows from 39.3 to 47.6 mV in a small-signal estimate (ac with det_en high).

@@ -84,14 +84,16 @@ into about 28 x 10 um, the PMOS mirror and Mt the widest rows):
 | s0 ... s3, sb0 ... sb3 | inverter to the gates of its transmission gate | 20 | 2 each |
 | tp | across the four gates | 70 | 7 |
 
-**lna_bias** (about 90 x 40 um: six replica branches side by side under one PMOS mirror row,
-the decoupling MIMs beside them):
+**lna_bias** (about 140 x 100 um: six replica branches side by side under one PMOS mirror row,
+Cdd and the small MIMs beside them, the bias lines' large MIMs Cdcg, Cdnc and Cdpc, 36, 36 and
+52 um square, in a row south of them; docs/failures.md, 47):
 
 | net | route | length (um) | C (fF) |
 |---|---|---|---|
 | iref | Mref to Ms1 and to Ms2 at the vbpc branch | 60 | 6 |
 | vpm | along the PMOS row, P1 to P5 and Mpm | 90 | 9 |
-| vbcg, vbn, vbnc, vbpc, vbc, vbd | replica to the cell edge and its decoupling | 20 | 2 each |
+| vbcg, vbnc, vbpc | replica to its large MIM and the cell edge | 60 | 6 each |
+| vbn, vbc, vbd | replica to the cell edge and its decoupling | 20 | 2 each |
 | sr1, nr, sn, sp, p5 | inside one branch | 10 | 1 each |
 | det_en | cell edge to the inverter | 10 | 1 |
 | den_b | inverter to Psw and Mpd | 30 | 3 |
