@@ -20,7 +20,7 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
   the core)      Rf: xa -> Mp gate (DC)                                RL in series with LL to vdd
  lna_det x2: din senses rfin, dout senses rfout --> lna_mux (a0 din, a1 dout, a2 vbcg, a3 vbn) --> tp
  lna_bias: iref (50 uA) -> vbcg vbn vbnc vbpc vbc, vbd (0 when det_en = 0)
- lna_ctrl (SystemVerilog): test_en, sel[1:0] -> det_en, s[3:0]
+ lna_ctrl (SystemVerilog): serial port rst_n, csb, sck, sdi -> det_en, s[3:0]
 ```
 
 | cell | what | source | drawn |
@@ -33,7 +33,8 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
 | lna_core | lna_cg and lna_nc abutted | spice/lna_core.spice | layout/lna_core.py, 188.1 x 72.6 um |
 | lna_top | the whole LNA; top-level wire loads in spice/lna_wires.spice | spice/lna_top.spice | not drawn |
 | ind_q | inductor model, series R for Q 8 (Ls) or 6 (LL) at 3.5 GHz, off the core | spice/ind_q.spice | model |
-| lna_ctrl | test-mode decode | rtl/lna_ctrl.sv | logic |
+| lna_ctrl | 3-wire serial control port (8-bit word, MSB first) and the test-mode decode | rtl/lna_ctrl.sv | OpenROAD flow (flow/), 67 cells; gate-level netlist flow/lna_ctrl.gl.v (generated, `make gl-netlist`) |
+| lna_model | behavioural model of the signal path: admittances, poles and zeros, cubic, input noise | model/lna_model.va | fitted per corner by python/cinlna/fit.py from block benches (benches/model.sh) |
 
 ![lna_cg](docs/lna_cg_sch.png)
 ![lna_nc](docs/lna_nc_sch.png)
@@ -116,11 +117,15 @@ The figures in this second table come from `signoff sim` runs at the same design
     make              # netlists, layouts, lna_ctrl, every bench at tt, results table and plots in docs/
     make test         # known-answer tests, layout/rules.py on the drawn cells, then `signoff run` of
                       # lna_cg, lna_nc, lna_core and cinlna (every corner, 30 mismatch samples, faults)
+    make datasheet    # docs/datasheet.md's rows table and docs/ds_*.png from a sign-off run (RUN=folder)
     make layout       # build/layout/lna_cg.gds, lna_nc.gds, lna_core.gds (never committed)
     make rules        # the specification's latch-up and wide-line spacing rules on the three layouts
     make pictures     # the schematics' and layouts' pictures in docs/
     make noise-shares # the largest noise contributors at tt, on the schematic (they name devices)
+    make model-records # records on the model too long for CI: IIP3, a fine P1dB sweep, NF against frequency
+    make flow         # lna_ctrl through the kit's OpenROAD flow (build/flow); make gl-netlist renews flow/lna_ctrl.gl.v
     bash benches/crossings.sh [CORES] [BENCH ...]   # the corner crossings, docs/corners.md
+    python3 python/cinlna/tester.py gain READINGS.csv --sense falling   # a tester's log to gain
 
 `make test` is what CI (`.ci/run`) calls.
 
@@ -132,13 +137,18 @@ The figures in this second table come from `signoff sim` runs at the same design
   Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still
   failing is on the open list, `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 models under `PDK_ROOT`, xschem, KLayout with the kit's PCells
-  (the layout scripts), Magic and Netgen (through signoff), Icarus Verilog (lna_ctrl and its
-  d_cosim in the test-mode bench), Verilator and Yosys (lna_ctrl's lint and synthesis), Python 3
+  (the layout scripts), Magic and Netgen (through signoff), Icarus Verilog (lna_ctrl's bench, RTL
+  and gate level, and its d_cosim in the test-mode bench), Verilator and Yosys (lna_ctrl's lint and
+  synthesis), OpenROAD-flow-scripts at $FLOW_HOME with the ihp-sg13g2 platform (the flow bench),
+  OpenVAF (the model bench compiles model/lna_model.va to OSDI for ngspice), Python 3
   with numpy, pytest, matplotlib and klayout (`.ci/run` installs them), ImageMagick for the
   pictures.
 
 ## Documents
 
+- `docs/datasheet.md`: the datasheet: pins, conditions, every row with its limit, typical and worst
+  figure marked model, extracted or logic with its run, the main curves, the serial port, the
+  production test procedure and the reading accuracy.
 - `docs/review.md`: every finding of the design reviews (F1-F12, P1, R1-R6, G1-G5), each with
   the run that shows it closed, or open with the reason.
 - `docs/layout.md`: floorplan, the core's shared edge, MIM bottom plates, wire loads of the
