@@ -63,7 +63,7 @@ clean:
 # zoom_full leaves the texts out when no X display is open), its styles inlined for ImageMagick.
 SCH_VIEW_lna_cg := 1000 660 -220 -600 1000 140
 SCH_VIEW_lna_nc := 1600 820 -620 -700 1480 200
-SCH_VIEW_lna_det := 1900 900 -420 -680 1720 340
+SCH_VIEW_lna_det := 2400 1200 -420 -800 2900 680
 SCH_VIEW_lna_mux := 2600 940 -200 -800 3460 520
 SCH_VIEW_lna_bias := 3800 880 -420 -920 4940 320
 docs/%_sch.png: xschem/%.sch xschem/svg_inline.py $(XSCHEMRC)

@@ -5,25 +5,30 @@ cinlna-sg13 detpair: the detector pair's conversion mismatch, both detectors fed
 * the pad's at -44 and -34 dBm available power, as the test-mode bench defines the levels (EMF
 * A = 2 sqrt(2 Rs P)). With equal inputs the tester's ratio (d2(P2) - d2(P1))/(d1(P2) - d1(P1)) is
 * 1 for a matched pair, so detpair_err_db = |10 log10 of that ratio| is the gain error that the
-* pair's conversion mismatch alone gives. Each level lasts 200 ns; a reading is the time mean of
-* dout over the level's last 20 ns (80 periods of 4 GHz, whole cycles). detpair_read_min_v and
+* pair's conversion mismatch alone gives. det_en rises at 5 ns, as the test mode's does: each
+* lna_det zeroes itself at the tone then present (-44 dBm) for ~100 ns and holds. The first level
+* lasts 300 ns, so that its reading lies ~170 ns past the hold at the slowest corner; the others
+* 200 ns. A reading is the time mean of dout over the level's last 20 ns (80 periods of 4 GHz,
+* whole cycles). detpair_read_min_v and
 * _max_v are the lowest and highest of the four readings, the window that lna_mux must pass
 * (design review F6); detpair_settle_uv is the largest change of a reading between its last two
 * 20 ns windows. A third level, 19 dB above P2 (the LNA's gain at 2.4 GHz at ss_cold, 19.07 dB in
 * the ac bench, so dout's detector's own tone at P2 there), gives detpair_low_v, the lower of the
-* two readings at it: the bottom of the test mode's window, where dout's reading sits. Top-level wire loads as
+* two readings at it: the bottom of the test mode's window, where dout's reading sits (the rows
+* detpair_low and detpair_high hold the window at ss_cold over the 30 samples). Top-level wire loads as
 * lna_top has them (spice/lna_wires.spice).
 .include spice/lna_wires.spice
 .param a1=3.9905e-3 a2=1.2619e-2 a3=1.1247e-1
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vden den 0 {vdd}
+* det_en from 0 to vdd at 5 ns (a logic edge)
+vden den 0 pwl(0 0 5n 0 5.1n {vdd})
 xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
-xd1 rf vbd d1 vdd 0 lna_det
-xd2 rf vbd d2 vdd 0 lna_det
+xd1 rf vbd den d1 vdd 0 lna_det
+xd2 rf vbd den d2 vdd 0 lna_det
 xw rf 0 0 vbcg vbn vbnc vbpc vbc vbd d1 d2 0 iref den 0 0 0 0 0 lna_wires
-* the tone: -44 dBm from 0 to 200 ns, -34 dBm from 200 to 400 ns, -15 dBm from 400 to 600 ns
-vam am 0 pwl(0 {a1} 200n {a1} 200.1n {a2} 400n {a2} 400.1n {a3})
+* the tone: -44 dBm from 0 to 300 ns, -34 dBm from 300 to 500 ns, -15 dBm from 500 to 700 ns
+vam am 0 pwl(0 {a1} 300n {a1} 300.1n {a2} 500n {a2} 500.1n {a3})
 brf n1 0 v = v(am)*sin(6.283185307179586*4e9*time)
 rs n1 rf 50
 * the matched pad's 50 ohm (the LNA's input resistance)
@@ -32,18 +37,18 @@ rterm rf 0 50
 set num_threads=1
 save d1 d2 rf
 * at most 1/20 of the 4 GHz period a step
-tran 12.5p 600n 0 12.5p
-meas tran d1_p1 avg v(d1) from=180n to=200n
-meas tran d2_p1 avg v(d2) from=180n to=200n
-meas tran d1_p2 avg v(d1) from=380n to=400n
-meas tran d2_p2 avg v(d2) from=380n to=400n
-meas tran d1_p1e avg v(d1) from=160n to=180n
-meas tran d2_p1e avg v(d2) from=160n to=180n
-meas tran d1_p2e avg v(d1) from=360n to=380n
-meas tran d2_p2e avg v(d2) from=360n to=380n
-meas tran rf_pp pp v(rf) from=380n to=400n
-meas tran d1_p3 avg v(d1) from=580n to=600n
-meas tran d2_p3 avg v(d2) from=580n to=600n
+tran 12.5p 700n 0 12.5p
+meas tran d1_p1 avg v(d1) from=280n to=300n
+meas tran d2_p1 avg v(d2) from=280n to=300n
+meas tran d1_p2 avg v(d1) from=480n to=500n
+meas tran d2_p2 avg v(d2) from=480n to=500n
+meas tran d1_p1e avg v(d1) from=260n to=280n
+meas tran d2_p1e avg v(d2) from=260n to=280n
+meas tran d1_p2e avg v(d1) from=460n to=480n
+meas tran d2_p2e avg v(d2) from=460n to=480n
+meas tran rf_pp pp v(rf) from=480n to=500n
+meas tran d1_p3 avg v(d1) from=680n to=700n
+meas tran d2_p3 avg v(d2) from=680n to=700n
 let delta1_mv = 1e3*(d1_p2 - d1_p1)
 let delta2_mv = 1e3*(d2_p2 - d2_p1)
 let detpair_err_db = abs(10*log10(delta2_mv/delta1_mv))

@@ -8,8 +8,8 @@ xls rfin vss ind_q l=4n q=8
 * LL 3 nH (Q 6, R 11 ohm): shunt peaking of RL against the ~0.3 pF at out.
 xll vdd lx ind_q l=3n q=6
 xbias iref vbcg vbn vbnc vbpc vbc vbd det_en vdd vss lna_bias
-xdin rfin vbd din vdd vss lna_det
-xdout rfout vbd dout vdd vss lna_det
+xdin rfin vbd det_en din vdd vss lna_det
+xdout rfout vbd det_en dout vdd vss lna_det
 xmux din dout vbcg vbn s0 s1 s2 s3 tp vdd vss lna_mux
 * estimated wire loads of the top-level routes (spice/lna_wires.spice): dropped from an LVS netlist
 xwires rfin rfout lx vbcg vbn vbnc vbpc vbc vbd din dout tp iref det_en s0 s1 s2 s3 vss lna_wires
