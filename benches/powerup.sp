@@ -5,8 +5,11 @@ cinlna-sg13 powerup: the LNA reaches its operating point from a cold start, and 
 * current, and the labelled inner nets xa, n1, p1 of lna_nc -- must lie within 1 % of the .op's;
 * powerup_dev_pct is the largest relative deviation of the six, in %. No device-named vector:
 * extraction renames devices. Then det_en rises (100 ps edge, as a logic output) at 5.2 us and
-* vbd must come within 1 % of its final value, which a second .op with det_en high gives;
-* vbd_settle_ns is the time from the edge to the last point outside that band. Both figures come
+* vbd must come within 1 % of its final value, the mean of vbd over the transient's last 200 ns
+* (1.1-1.3 us after the edge); vbd_settle_ns is the time from the edge to the last point outside
+* that band. (A second .op with det_en high has no defined answer since lna_det holds its zero on
+* a capacitor once det_en has risen: it failed and its silent transient fallback gave vbd = 0,
+* docs/failures.md.) Both figures come
 * from vector arithmetic over the whole waveform, never from a meas that could fail and keep an
 * old value (kit-and-tools.md).
 .include benches/dut.spice
@@ -33,13 +36,7 @@ let q_op[3] = v(xlna.xcore.xnc.xa)
 let q_op[4] = v(xlna.xcore.xnc.n1)
 let q_op[5] = v(xlna.xcore.xnc.p1)
 echo "op point: i(Ls) i(LL) i(vdd) xa n1 p1 = $&q_op"
-* 2. vbd's final value, det_en high
-alter vden dc = $vsupv
-op
-let vbd_fin = v(xlna.vbd)
-print vbd_fin
-alter vden dc = 0
-* 3. power-up: vdd and iref from 0 in 1 us
+* 2. power-up: vdd and iref from 0 in 1 us
 alter @vdd[pwl] = [ 0 0 1e-6 $vsupv ]
 alter @iref[pwl] = [ 0 0 1e-6 50e-6 ]
 tran 1n 6.5u
@@ -59,7 +56,10 @@ echo "deviation, %: $&dev"
 let powerup_dev_pct = vecmax(dev)
 print powerup_dev_pct
 * vbd: last time after the edge at which it lies outside 1 % of its final value
-let vbd_err = abs(v(xlna.vbd)/op2.vbd_fin - 1)
+let fin = time ge 6.3e-6
+let vbd_fin = mean(fin*v(xlna.vbd))/mean(fin)
+print vbd_fin
+let vbd_err = abs(v(xlna.vbd)/vbd_fin - 1)
 let after = time ge 5.2e-6
 let outside = after & (vbd_err gt 0.01)
 let t_last = vecmax(outside*time)

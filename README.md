@@ -28,7 +28,7 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
 | lna_cg | M1, R1, gate decoupling Cg | xschem/lna_cg.sch | layout/lna_cg.py, 55.5 x 65.5 um |
 | lna_nc | aux pair Mn-Mnc-Mpc-Mp, combiner Mc, Cc_n Cc_p Cc_c Cx, Rf Rb_n Rb_c, RL | xschem/lna_nc.sch | layout/lna_nc.py, 132.6 x 72.6 um |
 | lna_bias | replica bias from iref, detector bias gated by det_en | xschem/lna_bias.sch | schematic, estimated wire loads |
-| lna_det | square-law envelope detector, used twice as the matched pair | xschem/lna_det.sch | schematic, estimated wire loads |
+| lna_det | square-law envelope detector, zeroed when det_en rises, used twice as the matched pair | xschem/lna_det.sch | schematic, estimated wire loads |
 | lna_mux | four transmission gates to the test pin | xschem/lna_mux.sch | schematic, estimated wire loads |
 | lna_core | lna_cg and lna_nc abutted | spice/lna_core.spice | layout/lna_core.py, 188.1 x 72.6 um |
 | lna_top | the whole LNA; top-level wire loads in spice/lna_wires.spice | spice/lna_top.spice | not drawn |

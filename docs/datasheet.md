@@ -82,7 +82,9 @@ on tp (load 1 Mohm || 10 pF or lighter).
 1. Power up with vdd in range and iref = 50 uA; hold rst_n low for 100 ns or more, then high
    (test mode off, tp high-impedance, detectors unpowered).
 2. Write the test mode on with the mux on din (serial port, below). The detectors' bias settles
-   in under 300 ns (powerup bench, row powerup_vbd).
+   in under 300 ns (powerup bench, row powerup_vbd); each detector zeroes itself in the first
+   ~100 ns after det_en rises (at whatever tone is applied then) and holds that point while the
+   test mode stays on, so the readings below follow within 300 ns.
 3. For each tone, 2.4 GHz then 4 GHz: apply P1 = -44 dBm, wait 300 ns, read din (the mean of
    the last 20 ns or longer); apply P2 = -34 dBm, wait 300 ns, read din. Write the mux to dout;
    read dout at P1 and at P2 the same way (design review F8: both readings of one detector on

@@ -238,3 +238,45 @@ power-up, and the corner crossings (docs/corners.md).
     1.2 us, the end of that reading's window, so the 4 GHz run's first point (its own t = 0)
     fell inside it. Fix: the joint at 1.225 us, 25 ns clear of the windows on both sides; the
     same tables joined so give settle_uv 0.069 uV (tester.py on that run's tables).
+42. **The output detector's window under mismatch (item 36), mended by an auto-zeroed detector.**
+    lna_det now zeroes its quiescent point when det_en rises: for ~100 ns (68-106 ns over the
+    corners, an RC delay in the cell) a PMOS switch Msw joins x to h, the gate of a
+    differential pair (Ma at h, Mb at vref = 0.9 vdd from a divider) whose Mb current is
+    returned through a PMOS mirror (Mq1, Mq2) into Md's drain m; the loop brings x to vref
+    whatever Md's offset, then Msw opens and Ch holds h. The replica Mr, Mcb, Mp1 and Mp2 go.
+    detpair at ss_cold, 30 samples: lowest reading (detpair_low_v) 0.165-0.190 V (before
+    0.0011-0.148 V), readings at P1 and P2 0.379-0.406 V (before 0.100-0.370 V), pair
+    mismatch 0.004-0.221 dB (before 0.009-0.603 dB). Four failures on the way, each mended:
+    (1) the trim pair's drain on x: x saw Rl || ro(Ma) || ro(Mp2) = 65 kOhm, the conversion
+    fell 27 % (1.54 mV against 2.1 mV at ss_cold); fix: the trim fed into m, where Mc cascodes
+    it. (2) A thin-oxide pair at vref ~0.93 V left Mb 0.1-0.15 V of Vds under the mirror's
+    diode (q = vdd - Vsg ~0.58 V) and, worse, its gate leaked 46 pA at ff, 85 C, 1.32 V
+    (8.8 pA at tt): dout drifted 0.3 mV/us in the hold, against din's 1 mV difference read
+    300 ns apart. Fix: thick-oxide (hv) Ma, Mb, 40/0.5 um (Vgs 0.73 V at ss_cold, Ms keeps
+    ~0.2 V; no gate current). (3) A half-size dummy switch for charge cancellation, its gate at
+    0 V and 1.1 V across its thin oxide, leaked 4 pA into Ch; removed, Msw 0.3/0.13 um, Ch 1 pF:
+    dout drifts 7.8 uV/us at ff, 85 C, 1.32 V (0.01 dB on din's difference). (4) The
+    conversion came out ~10 % under the first cut's at tt and ss_hot (1.40 against 1.60 mV):
+    the trim tail shared Mt's footer, so dout's step moved the tail (-2 %); the cascode Mc
+    carried only ~1.5 uA, so m moved ~20 mV with the signal through Md's output conductance;
+    and the 32/1 um mirror's drain (~30 fF) held m still at RF, which cut Md's rectified
+    current by 11 % (16.1 against 18.1 nA at tt). Fix: a footer of its own for the tail, Mc's
+    gate at vc = 0.74 vdd (Md's Vds ~0.4 V), the mirror 4/1 um: 1.67 mV at tt, 2.39 at
+    ss_cold, 1.23 at ss_hot (first cut 1.60, ~2.1, 1.25). A level still present when det_en
+    rises is zeroed with the offset; the readings' differences keep it out of the gain.
+43. **Each lna_det drew ~19 nA with det_en low at tt, 0.86 uA at ff, 85 C, 1.32 V** (item of
+    signoff/pending det_off_leakage; Mt 40/0.5 um at Vgs = 0 gave 16 nA at tt, 0.66 uA hot,
+    Md and Mr ~0.1 uA each hot). Cause: the follower's sink and the square-law pair leak at
+    Vgs = 0 with Vds near vdd. Fix: Mt and the trim tail Ms each in series with an NMOS footer
+    gated by det_en; the divider opened by Mv at its top, so vref, vc and Mc's gate fall to 0
+    and Mc stacks with Md. detoff bench (one lna_det on its own supply): 1.1 nA at tt, 60 nA at
+    ff, 85 C, 1.32 V (Md with Mc 28 nA, Mt with Mf 15 nA, the delay inverters 15 nA); row
+    det_off at most 100 nA at every corner.
+44. **powerup_vbd read 1300 ns at tt after the auto-zeroed lna_det** (`signoff sim
+    signoff/cinlna.toml powerup --corner tt --samples 0`: vbd_fin -4.7e-8 V). Cause: the bench
+    took vbd's final value from a second .op with det_en high; with det_en high lna_det's
+    switch Msw is open and its hold node h has no DC path, so that operating point has no
+    defined answer: gmin and source stepping failed, and the silent transient fallback returned
+    vbd = 0 (a .nodeset on h did not help in the whole LNA). Fix: the final value is the mean
+    of vbd over the transient's last 200 ns, 1.1-1.3 us after det_en's edge. After: 21.8 ns at
+    tt, 28.9 ns at ss_cold (21.1 and 29.0 ns before); powerup_op 0.0013 % and 5.3e-5 %.

@@ -63,18 +63,26 @@ Lengths are rounded up to 10 um inside a cell and 50 um at the top level; a net'
 
 vdd and vss carry none: a supply grid with its decoupling, driven by ideal sources in the benches.
 
-**lna_det** (a cell of about 50 x 40 um: Cd 9.7 um square with its plate, Rl's 220 um folded
-into about 28 x 10 um, the PMOS mirror and Mt the widest rows):
+**lna_det** (a cell of about 70 x 50 um: Cd 9.7, Ch 27 and Cdl 25 um squares with their plates,
+Rl's 220 um, Rdl's 300 um and the divider's 440 um of rppd folded, Mt, Mf and the hv pair Ma-Mb
+the widest rows):
 
 | net | route | length (um) | C (fF) |
 |---|---|---|---|
 | rf | cell edge to Cd's top plate | 10 | 1 |
 | g | Cd to Md's gate and Rg's head | 10 | 1 |
-| vbd | Rg, Mr's and Mt's gates, across the cell | 50 | 5 |
-| m, r | Md to Mc, Mr to Mcb | 10 | 1 each |
-| y | the PMOS mirror's gates, Mcb, Mc's gate | 40 | 4 |
-| x | Mp2's drain, Rl, Mc's drain, Mf's gate | 40 | 4 |
+| m | Md to Mc and Mq2 | 10 | 1 |
+| q | Mq1 (diode) to Mq2's gate and Mb's drain | 20 | 2 |
+| s | the pair's sources to the tail Ms | 20 | 2 |
+| h | Msw to Ch, Ma's gate | 20 | 2 |
+| x | Rl, Mc's drain, Msw, Mf's gate | 40 | 4 |
 | dout | Mf, Mt, to the cell edge | 20 | 2 |
+| vc, vref | the divider to Mc's gate, to Mb's gate | 30 | 3 each |
+| dl | Rdl to Cdl and the first inverter | 10 | 1 |
+| azo | the second inverter to Msw's gate | 20 | 2 |
+| det_en | cell edge to the footers, the divider's switch and Rdl | 30 | 3 |
+
+vbd (Rg, Mt's and Ms's gates) carries the top-level line's load (lna_wires, 300 um).
 
 **lna_mux** (about 70 x 30 um: four gates side by side, each 20 fingers of 5 um in NMOS and PMOS):
 
