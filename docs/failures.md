@@ -263,7 +263,10 @@ power-up, and the corner crossings (docs/corners.md).
     current by 11 % (16.1 against 18.1 nA at tt). Fix: a footer of its own for the tail, Mc's
     gate at vc = 0.74 vdd (Md's Vds ~0.4 V), the mirror 4/1 um: 1.67 mV at tt, 2.39 at
     ss_cold, 1.23 at ss_hot (first cut 1.60, ~2.1, 1.25). A level still present when det_en
-    rises is zeroed with the offset; the readings' differences keep it out of the gain.
+    rises is zeroed with the offset; the readings' differences keep it out of the gain. The
+    test mode (core extracted): err_2g4_db / err_4g_db 0.269 / 0.210 dB at tt, 0.323 / 0.217 dB
+    at ss_cold (0.160 / 0.236 and 0.195 / 0.247 dB before), settle 0.073 and 0.457 uV: the
+    2.4 GHz error grew by ~0.1 dB, inside the 1.5 dB rows and the 0.5 dB budget at tt.
 43. **Each lna_det drew ~19 nA with det_en low at tt, 0.86 uA at ff, 85 C, 1.32 V** (item of
     signoff/pending det_off_leakage; Mt 40/0.5 um at Vgs = 0 gave 16 nA at tt, 0.66 uA hot,
     Md and Mr ~0.1 uA each hot). Cause: the follower's sink and the square-law pair leak at

@@ -39,7 +39,7 @@ the README's results table, from the sign-off run it names; the lines below name
 | R1 | Schematics that can't be read: every .sch was a grid of devices with a pin label on every pin and no wire; lna_nc and lna_bias came from a drafting script | closed | xschem/lna_cg.sch (8 wires) and xschem/lna_nc.sch (50 wires) drawn by hand: stacks top to bottom, signal left to right, labels on ports and the probed inner nets only, a reason beside each size; pictures docs/lna_cg_sch.png, docs/lna_nc_sch.png (`make pictures`). Their netlists hold the same devices and sizes as before (sorted device lines compared; Cx now names its top plate, out, first). lna_bias, lna_det and lna_mux redrawn by hand the same way: lna_bias a PMOS mirror row over its replica stacks, each replica beside the output it makes, the NMOS mirror side by side, the det_en inverter by the vbd branch; lna_det the signal stack, its replica stack and the follower under one PMOS mirror, the cascodes facing; lna_mux four slices side by side, each a transmission gate with its inverter, tp along the bottom. Wire-load capacitors sit at the nets they load, each with its route length; labels name ports, vdd and vss where a wire would cross the drawing, and the inner nets (so their names stay). Their netlists (build/lna_bias.spice, lna_det.spice, lna_mux.spice) came out byte for byte the same as before the redraw, and `signoff sim signoff/cinlna.toml ac --corner tt --samples 0` printed the same figures to the last digit (s11_max_db -9.4383, gain_min_db 14.393); the circuit fault, regenerated against the new lna_bias.sch, still fails the suppression row (feedcut at tt: supp_min_db 1.1791 dB against 3). Pictures docs/lna_bias_sch.png, lna_det_sch.png, lna_mux_sch.png show each whole schematic; xschem/draft_cells.py removed, every .sch is its own source. LVS of both against these netlists: match (`signoff run signoff/lna_cg.toml`, `signoff/lna_nc.toml`). |
 | R2 | No wire loads: schematics simulated with junction areas but no wiring | closed | One rule, 0.1 fF per um of route (docs/layout.md, "Wire loads of the schematic cells and the top level"), lengths from the floorplan sketch: spice/lna_wires.spice for the top-level nets (one instance in lna_top, droppable from an LVS netlist), Cw capacitors inside lna_bias, lna_det and lna_mux; none in the drawn cells, whose extraction takes over. Shift at tt on the schematic (`signoff sim ... ac`, `noise`): S11 -9.644 to -9.588 dB, gain 16.506 to 16.215 dB, NF 3.953 to 3.935 dB. |
 | R3 | Files that speak of the work, not the product (work-order numbers, a temporary folder's name, two docs folders) | closed | No file names a work order, a lead or a temporary folder; doc/ merged into docs/ (the case P1 below); each finding here states its failing case. |
-| R4 | Detector pair under mismatch never run; lna_det's m=8 and m=7 mirrors shared one mismatch draw | closed | Mirrors drawn as fingers; detpair bench, 30 fixed-seed samples at ss_cold, project row detpair <= 1.2 dB: first 1.98 dB (4 samples over), then Mp2 returning 6/8 and Mf 60 um: 0.603 dB worst (docs/failures.md, 35). The reading window then had no room for the Md-Mr offset (dout's detector at P2 down to 1.1 mV, items 36). lna_det now zeroes itself when det_en rises and holds (docs/failures.md, 42): `signoff sim signoff/cinlna.toml detpair --corner ss_cold --samples 30` (schematic): pair mismatch 0.004-0.221 dB, lowest reading (detpair_low_v) 0.165-0.190 V against the row detpair_low >= 0.145 V (Mt's Vdsat 0.105 V plus 40 mV), readings at P1 and P2 0.379-0.406 V against the row detpair_high <= 0.5 V (the mux's NMOS side, F6), settle <= 0.5 uV. detpair at tt / ff_cold: difference 1.61 / 2.26 mV, lowest reading 0.427 / 0.486 V. Off current (row det_off <= 100 nA, detoff bench): 0.015-60 nA over the seven corners, 1.1 nA at tt (19.6 nA and 0.86 uA at ff, 85 C, 1.32 V before; docs/failures.md, 43). |
+| R4 | Detector pair under mismatch never run; lna_det's m=8 and m=7 mirrors shared one mismatch draw | closed | Mirrors drawn as fingers; detpair bench, 30 fixed-seed samples at ss_cold, project row detpair <= 1.2 dB: first 1.98 dB (4 samples over), then Mp2 returning 6/8 and Mf 60 um: 0.603 dB worst (docs/failures.md, 35). The reading window then had no room for the Md-Mr offset (dout's detector at P2 down to 1.1 mV, items 36). lna_det now zeroes itself when det_en rises and holds (docs/failures.md, 42): `signoff sim signoff/cinlna.toml detpair --corner ss_cold --samples 30` (schematic): pair mismatch 0.004-0.221 dB, lowest reading (detpair_low_v) 0.165-0.190 V against the row detpair_low >= 0.145 V (Mt's Vdsat 0.105 V plus 40 mV), readings at P1 and P2 0.379-0.406 V against the row detpair_high <= 0.5 V (the mux's NMOS side, F6), settle <= 0.5 uV. detpair at tt / ff_cold: difference 1.61 / 2.26 mV, lowest reading 0.427 / 0.486 V. Off current (row det_off <= 100 nA, detoff bench): 0.015-60 nA over the seven corners, 1.1 nA at tt (19.6 nA and 0.86 uA at ff, 85 C, 1.32 V before; docs/failures.md, 43). testmode (core extracted) at tt: err_2g4_db 0.269, err_4g_db 0.210, settle 0.073 uV, din difference 1.46 / 1.25 mV; at ss_cold: 0.323, 0.217 dB, 0.457 uV, 2.18 / 1.94 mV. |
 | R5 | No power-up shown: Mp is self-biased through Rf and nothing showed a cold start reaching the operating point | closed | powerup bench: vdd and iref ramp from 0 in 1 us; at 5 us Ls's, LL's and the supply's currents and xa, n1, p1 within 1 % of the same deck's .op (row powerup_op), det_en's edge brings vbd within 1 % in at most 300 ns (row powerup_vbd); every corner in the sign-off run, and the twelve crossings (docs/corners.md). |
 | R6 | Thin margins before extraction (S11 -8.67 dB at ff_cold, NF 4.94 dB at ff_hot_lo, C at rfin 0.91 pF) and no wiring budget | closed as a budget held and reported; gn, gp, gc, xa over their budgets | docs/layout.md: the budget per RF net, each MIM's bottom plate chosen and argued, the extracted wiring per net against it (rfin 29.1 + 30.0 fF in the two cells, d 24.8 against 20, xa 71.9 against 40, out 21.6 against 40), what each net's wiring costs in gain (out and gc ~0.025 dB/fF, xa 0.006), lna_cg.wiring_fF 62.7, lna_nc.wiring_fF 335.9, lna_core.wiring_fF 397.8 fF. The extraction costs ~2 dB of gain; NF at ss_bcs_hot then missed and was mended in lna_bias (docs/failures.md, 39). |
 | G1 | The model's 4 GHz gain could only echo its own fit | open | The model is not built (signoff/pending: model). |
