@@ -101,11 +101,11 @@ vbs_pp kbspp 0 dc {vbpc} ac 1
 ibp vdd kbip 50u
 xbiasp kbip kbspg vbn kbspn kbspp vbc vbd 0 vdd 0 lna_bias
 xwbp 0 0 0 kbspg 0 kbspn kbspp 0 0 0 0 0 kbip 0 0 0 0 0 0 lna_wires
-* lna_det, test mode off, its rf at rfin's DC (din) and at out's DC (dout)
+* lna_det, test mode off (det_en = 0), its rf at rfin's DC (din) and at out's DC (dout)
 vdt_i dt_i 0 dc {vrf} ac 1
-xdti dt_i vbd dti_o vdd 0 lna_det
+xdti dt_i vbd 0 dti_o vdd 0 lna_det
 vdt_o dt_o 0 dc {vout} ac 1
-xdto dt_o vbd dto_o vdd 0 lna_det
+xdto dt_o vbd 0 dto_o vdd 0 lna_det
 * the mixer's input device
 vmx mx 0 dc {vout} ac 1
 xmx mx 0 mixer_load
