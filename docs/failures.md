@@ -303,4 +303,9 @@ power-up, and the corner crossings (docs/corners.md).
     corners (0.82-1.27 dB); the combiner's replica wide at tt still reads no 1 dB point up to
     -8 dBm, but by a thin margin (0.94 dB of compression at the sweep's top). The gain that the
     test mode's levels were chosen from (design review F10) rises: at ff_cold, 2.4 GHz, det_out's
-    gate at P2 grows from 39.3 to 47.6 mV in a small-signal estimate (ac with det_en high).
+    gate at P2 grows from 39.3 to 47.6 mV in a small-signal estimate (ac with det_en high). The
+    testmode bench at ff_cold (`signoff sim signoff/cinlna.toml testmode --corner ff_cold
+    --samples 0`): dout_gate_peak 47.5 mV at 2.4 GHz and 34.5 mV at 4 GHz, err_2g4_db 0.115 and
+    err_4g_db 0.232 dB (0.103 and 0.213 in the sign-off run at 4f5001f), settle_uv 0.087 uV. The
+    rows hold, but 47.5 mV is ~0.52 of Md's ~92 mV overdrive there, past F10's half: open for the
+    test mode's levels or the detector, not mended in lna_bias.
