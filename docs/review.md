@@ -20,11 +20,11 @@ and in the 30 samples, and `make test` took 3735 s of sign-off runs on 8 cores (
 | F3 | gain budget left out gds and ro1 | closed | gain_min_db 14.55 dB at worst (ss_hot) against the 10 dB row; mc_gain at ss_cold, 30 samples: 16.76 to 17.97 dB at 4 GHz (row 9.5 dB). R1 ~ 300 ohm, RL ~ 300 ohm, cascoded pair, Cc ~ 5x gate. |
 | F4 | combiner current and headroom | closed on the schematic | Mc at 1.34 mA (tt; ac and stab print op_i_mc_ma, the load choke's current). ac prints the op voltages at ss_cold: d 0.50 V, xa 0.38 V, out 0.71 V. The p1db bench gives the schematic's input P1dB at 4 GHz: -16.8 dBm at worst (ss_cold), -14.7 dBm at tt; project row p1db_schematic holds it to -22 dBm at every corner. The model's P1dB (F7) is not built. |
 | F5 | noise budget at 4 GHz only | closed for the rows | noise prints NF at 2.4, 4 and 5 GHz and the shares of the largest contributors (echo lines in its run.log). NF worst: 3.95 dB at tt (stretch 4 dB met), 4.80 dB at ss_hot, 4.94 dB at ff_hot_lo. Largest shares at 2.4 GHz, tt: Mp 0.22, R1 0.22, Mn 0.12, Mc 0.11, M1 0.11, Ls 0.10. feedcut: with the aux feed cut NF rises by 3.27 dB or more at tt over the band (row cancellation, at least 1 dB; 2.69 dB at worst, ff_cold). |
-| F6 | mux dead zone at 1.08 V, -40 C | closed on the schematic | lna_mux gates 100 um (Ron at most ~1.0 kohm at 0.57 V at ss_cold, from a standalone sweep made while sizing lna_mux; not a bench of the project). testmode at ss_cold: err_2g4_db 0.010, err_4g_db 0.250; readings at tp 0.14-0.27 V there. Mismatch of the detectors' offset is not run (signoff/pending: det_offset_mismatch). |
+| F6 | mux dead zone at 1.08 V, -40 C | closed on the schematic | lna_mux gates 100 um (Ron at most ~1.0 kohm at 0.57 V at ss_cold, from a standalone sweep made while sizing lna_mux; not a bench of the project). testmode at ss_cold: err_2g4_db 0.010, err_4g_db 0.250; readings at tp 0.14-0.27 V there. The detectors' offset under mismatch: lna_det zeroes its quiescent point when det_en rises (docs/failures.md, 55); detpair at ss_cold, 30 samples, holds every reading at P1 and P2 at 0.379-0.406 V, under the NMOS side's 0.57 V (row detpair_high <= 0.5 V), and the lowest reading at 0.165 V or more (row detpair_low). |
 | F7 | P1dB could pass on a model that never compresses | closed | The model bench (benches/model.sh) sweeps the transistors at 4 GHz from -40 dBm in 17 levels, 1 dB apart near compression, to -8 dBm, and the model the same way; it exits non-zero when g3 <= 0 or a sweep finds no 1 dB point (the top of a sweep is never read as a P1dB), and prints p1db_tr_dbm beside p1db_dbm. `signoff sim signoff/cinlna.toml model` at all seven corners on the extracted core: model -12.26 to -14.23 dBm, transistors -12.37 to -14.27 dBm, g3 1.04-2.68 A/V^3 (> 0 at ff_cold too). The model fault (tests/faults/combiner_replica_wide.patch) is caught by that refusal at tt: no 1 dB point up to -8 dBm. |
 | F8 | test-mode readings carried residues | closed | Reading order din P1, din P2 (sel 0), then dout P1, dout P2 (sel 1), each after 300 ns; tester.py prints settle_uv, held to 5 uV by the project row testmode_settle: 3.04 uV at worst (ff_hot_hi). |
 | F9 | detector output impedance | closed | lna_det drives from ~0.6 kohm (follower); a test-mode transient of 2.45 us a corner takes ~4 min; the whole signoff run took 228 s on 8 cores (.ci/run at 4465980). |
-| F10 | fixed tester levels out of square law at ff_cold | closed on the schematic | -44/-34 dBm. testmode prints dout_gate_peak_mv: 42.8 mV at ff_cold against Md's effective overdrive 2 Id/gm of ~92 mV there (standalone run made while sizing lna_det; not a bench of the project): 0.47 of Vov (target 0.5). din difference at ss_hot: 1.04 mV (2.4 GHz), 1.02 mV (4 GHz), at least 1 mV as targeted; at ff_hot_lo/hi it is 0.71-0.79 mV, with the errors still 0.23-0.25 dB. |
+| F10 | fixed tester levels out of square law at ff_cold | closed on the schematic; open again after the bias lines' decoupling | -44/-34 dBm. testmode prints dout_gate_peak_mv: 42.8 mV at ff_cold against Md's effective overdrive 2 Id/gm of ~92 mV there (standalone run made while sizing lna_det; not a bench of the project): 0.47 of Vov (target 0.5). din difference at ss_hot: 1.04 mV (2.4 GHz), 1.02 mV (4 GHz), at least 1 mV as targeted; at ff_hot_lo/hi it is 0.71-0.79 mV, with the errors still 0.23-0.25 dB. After lna_bias's gate lines were decoupled (+0.9 dB, docs/failures.md, 54) det_out's gate peak at ff_cold is 47.5 mV, ~0.52 of Vov (testmode at ff_cold with the detector before its auto-zero); the rows hold (err_2g4_db 0.115 dB); open in signoff/pending (f10_dout_drive). |
 | F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the signoff run's wall time. At 4465980: 228 s on 8 cores, the test-mode transients included. |
 | F12 | choke's series resistance lifts rfin | closed | The vbcg replica has 80 x R_Ls (Rr1 ~ 880 ohm) under its source. ac prints M1's current and Rin: op_i_m1_ma 2.12 mA, rfin 23 mV, rin_4g_ohm 44.6 ohm at tt (38.4-52.8 ohm over the corners). |
 
