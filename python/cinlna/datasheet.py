@@ -20,6 +20,7 @@ import argparse
 import csv
 import glob
 import os
+import re
 import sys
 import tomllib
 
@@ -39,8 +40,12 @@ BEGIN, END = "<!-- rows: generated -->", "<!-- rows: end -->"
 # signoff_netlist_label), so the mark is the project's, from the configuration.
 EXTRACTED = "extracted"
 MARKS = {"ac": EXTRACTED, "stab": EXTRACTED, "noise": EXTRACTED, "power": EXTRACTED,
-         "testmode": EXTRACTED, "feedcut": EXTRACTED, "p1db": EXTRACTED, "powerup": EXTRACTED, "detpair": EXTRACTED,
-         "ctrl": "logic", "flow": "logic"}
+         "testmode": EXTRACTED, "feedcut": EXTRACTED, "powerup": EXTRACTED,
+         # lna_bias and lna_det alone (detpair), lna_det alone (detoff): cells that stay schematics
+         "detpair": "schematic", "detoff": "schematic",
+         # lna_ctrl: its RTL and gate-level netlist (ctrl), the flow (flow), the flow's netlist in
+         # the kit's standard-cell transistors (ctrl_spice)
+         "ctrl": "logic", "flow": "logic", "ctrl_spice": "logic (cells' transistors)"}
 FIGURE_MARKS = {"model.p1db_dbm": "model", "model.gain_err_4g_db": "model - extracted",
                 "model.p1db_diff_db": "model - extracted", "model.p1db_tr_dbm": EXTRACTED}
 
@@ -214,10 +219,21 @@ def plots(run, out, run_name):
     fig, ax = figure("test pin tp through the reading sequence, 2.4 GHz, tt", xlabel="time (us)",
                      ylabel="v(tp) (V)", band=False)
     ax.plot(tm.scale * 1e6, tm.real("v(tp)"), lw=0.8, label="v(tp)")
-    for t_ns, what in ((300, "din P1"), (600, "din P2"), (900, "dout P1"), (1200, "dout P2")):
-        ax.axvspan((t_ns - 20) / 1e3, t_ns / 1e3, color="C1", alpha=0.4)
+    reads, window = reading_times()
+    for t_ns, what in zip(reads[:4], ("din P1", "din P2", "dout P1", "dout P2")):
+        ax.axvspan((t_ns - window) / 1e3, t_ns / 1e3, color="C1", alpha=0.4)
         ax.annotate(what, (t_ns / 1e3, ax.get_ylim()[1]), fontsize=6, ha="right", va="top")
     save(fig, ax, "ds_testmode.png", legend=False)
+
+
+def reading_times(bench="benches/testmode.sh"):
+    """The tester's read times (ns) and window (ns) as the testmode bench gives them to tester.py."""
+    with open(bench) as fh:
+        text = fh.read()
+    m = re.search(r"--reads-ns ([0-9,.]+) --window-ns ([0-9.]+)", text)
+    if not m:
+        raise DatasheetError(f"{bench}: no --reads-ns ... --window-ns ... for tester.py")
+    return [float(x) for x in m.group(1).split(",")], float(m.group(2))
 
 
 def fill(datasheet, lines):
