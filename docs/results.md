@@ -1,24 +1,42 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 4f5001f, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit edb91ed, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | ac.s11_max_db | dB | -9.4383 | -9.7014 | -9.6793 | -8.7572 | -9.3452 | -9.2391 | -9.8078 | schematic |
-| gain | ac.gain_min_db | dB | 14.3931 | 13.941 | 12.3369 | 16.0988 | 12.9499 | 14.3632 | 11.729 | schematic |
-| nf | noise.nf_max_db | dB | 4.0207 | 3.4108 | 4.9738 | 3.1864 | 4.9746 | 4.6101 | 5.4485 | schematic |
-| mc_gain | ac.gain_4g_db | dB |  | 14.92 to 15.97 (30 samples) |  |  |  |  |  | schematic |
-| mc_nf | noise.nf_4g_db | dB |  | 3.041 to 3.271 (30 samples) |  |  |  |  |  | schematic |
-| power | power.power_mw | mW | 7.5118512 |  |  |  |  |  |  | schematic |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.1597 | 0.1948 | 0.1993 | 0.1032 | 0.1505 | 0.1523 | 0.1492 | schematic |
-| testmode_4g | testmode.err_4g_db | dB | 0.2355 | 0.2466 | 0.245 | 0.2126 | 0.2187 | 0.2241 | 0.2109 | schematic |
-| stability_k | stab.k_min |  | 4.20947 | 4.19673 | 4.61089 | 3.9221 | 4.58356 | 4.25014 | 5.2024 | schematic |
-| stability_delta | stab.delta_max |  | 0.318569 | 0.33753 | 0.355992 | 0.284432 | 0.314511 | 0.297825 | 0.334398 | schematic |
-| nf_typical | noise.nf_max_db | dB | 4.0207 |  |  |  |  |  |  | schematic |
-| p1db_schematic | p1db.p1db_sch_dbm | dBm | -12.6736 | -14.5387 | -13.4519 | -12.6235 | -13.312 | -12.6586 | -12.4664 | schematic |
-| testmode_settle | testmode.settle_uv | uV | 0.0688 | 0.0645 | 0.0641 | 0.0725 | 0.0394 | 0.0596 | 0.0324 | schematic |
-| cancellation | feedcut.nf_rise_min_db | dB | 2.8408 | 2.7948 | 3.4884 | 2.2791 | 3.2322 | 2.9091 | 3.4239 | schematic |
-| suppression | feedcut.supp_min_db | dB | 4.1792 | 4.1604 | 4.0251 | 4.2957 | 4.1062 | 4.1546 | 3.9903 | schematic |
+| s11 | ac.s11_max_db | dB | -9.4366 | -9.4602 | -9.1978 | -9.35 | -9.3499 | -9.5192 | -9.5415 | schematic |
+| gain | ac.gain_min_db | dB | 15.1613 | 14.6887 | 13.0341 | 16.9723 | 13.7133 | 15.125 | 12.5917 | schematic |
+| nf | noise.nf_max_db | dB | 3.8991 | 3.3022 | 4.8421 | 3.095 | 4.8359 | 4.4954 | 5.2923 | schematic |
+| p1db | model.p1db_dbm | dBm | -13.8386 | -15.2709 | -14.3042 | -13.6203 | -14.2938 | -13.5745 | -12.9553 | schematic |
+| mc_gain | ac.gain_4g_db | dB |  | 15.72 to 16.91 (30 samples) |  |  |  |  |  | schematic |
+| mc_nf | noise.nf_4g_db | dB |  | 2.945 to 3.178 (30 samples) |  |  |  |  |  | schematic |
+| power | power.power_mw | mW | 7.5118092 |  |  |  |  |  |  | schematic |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.3249 | 0.4148 | 0.2249 | 0.5349 | 0.2221 | 0.2781 | 0.2 | schematic |
+| testmode_4g | testmode.err_4g_db | dB | 0.2294 | 0.2584 | 0.2122 | 0.3208 | 0.2066 | 0.2266 | 0.2092 | schematic |
+| stability_k | stab.k_min |  | 6.16523 | 5.96639 | 6.32274 | 6.09838 | 6.65344 | 6.23236 | 7.42496 | schematic |
+| stability_delta | stab.delta_max |  | 0.389302 | 0.406167 | 0.418779 | 0.36097 | 0.383579 | 0.368913 | 0.399203 | schematic |
+| model_gain | model.gain_err_4g_db | dB | 0.0019 | 0.0023 | 0.0013 | 0.0026 | 0.0004 | 0.0003 | 0.0019 | schematic |
+| nf_typical | noise.nf_max_db | dB | 3.8991 |  |  |  |  |  |  | schematic |
+| p1db_stretch | model.p1db_dbm | dBm | -13.8386 | -15.2709 | -14.3042 | -13.6203 | -14.2938 | -13.5745 | -12.9553 | schematic |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -13.9662 | -15.4511 | -14.497 | -13.8061 | -14.5968 | -13.9887 | -13.0913 | schematic |
+| p1db_model_match | model.p1db_diff_db | dB | 0.1276 | 0.1801 | 0.1928 | 0.1858 | 0.303 | 0.4142 | 0.136 | schematic |
+| testmode_settle | testmode.settle_uv | uV | 0.0972 | 0.107 | 0.1305 | 0.1045 | 1.5765 | 1.3413 | 0.0767 | schematic |
+| cancellation | feedcut.nf_rise_min_db | dB | 2.9927 | 2.9077 | 3.6688 | 2.404 | 3.3926 | 3.0542 | 3.6249 | schematic |
+| suppression | feedcut.supp_min_db | dB | 4.346 | 4.2362 | 4.1175 | 4.6322 | 4.46 | 4.4765 | 4.2503 | schematic |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | configured |
 | ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | configured |
-| powerup_op | powerup.powerup_dev_pct | % | 0.0013235452283 | 3.101617283e-05 | 0.001103684917 | 0.00047681096309 | 0.013056696621 | 0.010503093622 | 0.0011346463177 | schematic |
-| powerup_vbd | powerup.vbd_settle_ns | ns | 21.051875274 | 29.047835691 | 28.153631973 | 16.030840955 | 18.401634092 | 17.323743014 | 23.265867025 | schematic |
-| detpair | detpair.detpair_err_db | dB |  | 0.008807 to 0.6028 (30 samples) |  |  |  |  |  | schematic |
+| ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | configured |
+| ctrl_spice | ctrl_spice.spice_failures |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | configured |
+| flow_route | flow.route_violations |  | 0.0 |  |  |  |  |  |  | configured |
+| flow_drc | flow.drc_violations |  | 0.0 |  |  |  |  |  |  | configured |
+| flow_setup_slow | flow.setup_slack_slow_ns | ns | 8.0004 |  |  |  |  |  |  | configured |
+| flow_hold_slow | flow.hold_slack_slow_ns | ns | 0.3194 |  |  |  |  |  |  | configured |
+| flow_setup_fast | flow.setup_slack_fast_ns | ns | 8.0063 |  |  |  |  |  |  | configured |
+| flow_hold_fast | flow.hold_slack_fast_ns | ns | 0.1337 |  |  |  |  |  |  | configured |
+| flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | configured |
+| flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | configured |
+| flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | configured |
+| powerup_op | powerup.powerup_dev_pct | % | 0.0012924939471 | 5.2599860401e-05 | 0.0010307968203 | 0.00047587265706 | 0.015790216035 | 0.012334219805 | 0.0010626538832 | schematic |
+| powerup_vbd | powerup.vbd_settle_ns | ns | 22.104593718 | 29.479710807 | 28.213978812 | 16.551849979 | 19.365939684 | 17.535830291 | 24.064901184 | schematic |
+| detpair | detpair.detpair_err_db | dB |  | 0.0005452 to 0.2075 (30 samples) |  |  |  |  |  | schematic |
+| detpair_low | detpair.detpair_low_v | V |  | 0.168 to 0.1926 (30 samples) |  |  |  |  |  | schematic |
+| detpair_high | detpair.detpair_read_max_v | V |  | 0.3884 to 0.4049 (30 samples) |  |  |  |  |  | schematic |
+| det_off | detoff.det_off_na | nA | 1.116295 | 0.01478937 | 2.33571 | 0.4994285 | 56.68076 | 59.96923 | 2.335696 | schematic |
