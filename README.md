@@ -50,65 +50,72 @@ MIM's bottom plate goes, and the extracted wiring per net against its budget.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 4f5001f, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit edb91ed, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | ac.s11_max_db | dB | -9.4383 | -9.7014 | -9.6793 | -8.7572 | -9.3452 | -9.2391 | -9.8078 | core extracted |
-| gain | ac.gain_min_db | dB | 14.3931 | 13.941 | 12.3369 | 16.0988 | 12.9499 | 14.3632 | 11.729 | core extracted |
-| nf | noise.nf_max_db | dB | 4.0207 | 3.4108 | 4.9738 | 3.1864 | 4.9746 | 4.6101 | 5.4485 | core extracted |
-| mc_gain | ac.gain_4g_db | dB |  | 14.92 to 15.97 (30 samples) |  |  |  |  |  | core extracted |
-| mc_nf | noise.nf_4g_db | dB |  | 3.041 to 3.271 (30 samples) |  |  |  |  |  | core extracted |
-| power | power.power_mw | mW | 7.5118512 |  |  |  |  |  |  | core extracted |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.1597 | 0.1948 | 0.1993 | 0.1032 | 0.1505 | 0.1523 | 0.1492 | core extracted |
-| testmode_4g | testmode.err_4g_db | dB | 0.2355 | 0.2466 | 0.245 | 0.2126 | 0.2187 | 0.2241 | 0.2109 | core extracted |
-| stability_k | stab.k_min |  | 4.20947 | 4.19673 | 4.61089 | 3.9221 | 4.58356 | 4.25014 | 5.2024 | core extracted |
-| stability_delta | stab.delta_max |  | 0.318569 | 0.33753 | 0.355992 | 0.284432 | 0.314511 | 0.297825 | 0.334398 | core extracted |
-| nf_typical | noise.nf_max_db | dB | 4.0207 |  |  |  |  |  |  | core extracted |
-| p1db_schematic | p1db.p1db_sch_dbm | dBm | -12.6736 | -14.5387 | -13.4519 | -12.6235 | -13.312 | -12.6586 | -12.4664 | core extracted |
-| testmode_settle | testmode.settle_uv | uV | 0.0688 | 0.0645 | 0.0641 | 0.0725 | 0.0394 | 0.0596 | 0.0324 | core extracted |
-| cancellation | feedcut.nf_rise_min_db | dB | 2.8408 | 2.7948 | 3.4884 | 2.2791 | 3.2322 | 2.9091 | 3.4239 | core extracted |
-| suppression | feedcut.supp_min_db | dB | 4.1792 | 4.1604 | 4.0251 | 4.2957 | 4.1062 | 4.1546 | 3.9903 | core extracted |
-| ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | configured |
-| ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | configured |
-| powerup_op | powerup.powerup_dev_pct | % | 0.0013235452283 | 3.101617283e-05 | 0.001103684917 | 0.00047681096309 | 0.013056696621 | 0.010503093622 | 0.0011346463177 | core extracted |
-| powerup_vbd | powerup.vbd_settle_ns | ns | 21.051875274 | 29.047835691 | 28.153631973 | 16.030840955 | 18.401634092 | 17.323743014 | 23.265867025 | core extracted |
-| detpair | detpair.detpair_err_db | dB |  | 0.008807 to 0.6028 (30 samples) |  |  |  |  |  | core extracted |
+| s11 | ac.s11_max_db | dB | -9.4366 | -9.4602 | -9.1978 | -9.35 | -9.3499 | -9.5192 | -9.5415 | core extracted |
+| gain | ac.gain_min_db | dB | 15.1613 | 14.6887 | 13.0341 | 16.9723 | 13.7133 | 15.125 | 12.5917 | core extracted |
+| nf | noise.nf_max_db | dB | 3.8991 | 3.3022 | 4.8421 | 3.095 | 4.8359 | 4.4954 | 5.2923 | core extracted |
+| p1db | model.p1db_dbm | dBm | -13.8386 | -15.2709 | -14.3042 | -13.6203 | -14.2938 | -13.5745 | -12.9553 | model |
+| mc_gain | ac.gain_4g_db | dB |  | 15.72 to 16.91 (30 samples) |  |  |  |  |  | core extracted |
+| mc_nf | noise.nf_4g_db | dB |  | 2.945 to 3.178 (30 samples) |  |  |  |  |  | core extracted |
+| power | power.power_mw | mW | 7.5118092 |  |  |  |  |  |  | core extracted |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.3249 | 0.4148 | 0.2249 | 0.5349 | 0.2221 | 0.2781 | 0.2 | core extracted |
+| testmode_4g | testmode.err_4g_db | dB | 0.2294 | 0.2584 | 0.2122 | 0.3208 | 0.2066 | 0.2266 | 0.2092 | core extracted |
+| stability_k | stab.k_min |  | 6.16523 | 5.96639 | 6.32274 | 6.09838 | 6.65344 | 6.23236 | 7.42496 | core extracted |
+| stability_delta | stab.delta_max |  | 0.389302 | 0.406167 | 0.418779 | 0.36097 | 0.383579 | 0.368913 | 0.399203 | core extracted |
+| model_gain | model.gain_err_4g_db | dB | 0.0019 | 0.0023 | 0.0013 | 0.0026 | 0.0004 | 0.0003 | 0.0019 | model |
+| nf_typical | noise.nf_max_db | dB | 3.8991 |  |  |  |  |  |  | core extracted |
+| p1db_stretch | model.p1db_dbm | dBm | -13.8386 | -15.2709 | -14.3042 | -13.6203 | -14.2938 | -13.5745 | -12.9553 | model |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -13.9662 | -15.4511 | -14.497 | -13.8061 | -14.5968 | -13.9887 | -13.0913 | core extracted |
+| p1db_model_match | model.p1db_diff_db | dB | 0.1276 | 0.1801 | 0.1928 | 0.1858 | 0.303 | 0.4142 | 0.136 | model |
+| testmode_settle | testmode.settle_uv | uV | 0.0972 | 0.107 | 0.1305 | 0.1045 | 1.5765 | 1.3413 | 0.0767 | core extracted |
+| cancellation | feedcut.nf_rise_min_db | dB | 2.9927 | 2.9077 | 3.6688 | 2.404 | 3.3926 | 3.0542 | 3.6249 | core extracted |
+| suppression | feedcut.supp_min_db | dB | 4.346 | 4.2362 | 4.1175 | 4.6322 | 4.46 | 4.4765 | 4.2503 | core extracted |
+| ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | logic |
+| ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | logic |
+| ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | logic |
+| ctrl_spice | ctrl_spice.spice_failures |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | logic (cells' transistors) |
+| flow_route | flow.route_violations |  | 0.0 |  |  |  |  |  |  | logic |
+| flow_drc | flow.drc_violations |  | 0.0 |  |  |  |  |  |  | logic |
+| flow_setup_slow | flow.setup_slack_slow_ns | ns | 8.0004 |  |  |  |  |  |  | logic |
+| flow_hold_slow | flow.hold_slack_slow_ns | ns | 0.3194 |  |  |  |  |  |  | logic |
+| flow_setup_fast | flow.setup_slack_fast_ns | ns | 8.0063 |  |  |  |  |  |  | logic |
+| flow_hold_fast | flow.hold_slack_fast_ns | ns | 0.1337 |  |  |  |  |  |  | logic |
+| flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | logic |
+| flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | logic |
+| flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | logic |
+| powerup_op | powerup.powerup_dev_pct | % | 0.0012924939471 | 5.2599860401e-05 | 0.0010307968203 | 0.00047587265706 | 0.015790216035 | 0.012334219805 | 0.0010626538832 | core extracted |
+| powerup_vbd | powerup.vbd_settle_ns | ns | 22.104593718 | 29.479710807 | 28.213978812 | 16.551849979 | 19.365939684 | 17.535830291 | 24.064901184 | core extracted |
+| detpair | detpair.detpair_err_db | dB |  | 0.0005452 to 0.2075 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| detpair_low | detpair.detpair_low_v | V |  | 0.168 to 0.1926 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| detpair_high | detpair.detpair_read_max_v | V |  | 0.3884 to 0.4049 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| det_off | detoff.det_off_na | nA | 1.116295 | 0.01478937 | 2.33571 | 0.4994285 | 56.68076 | 59.96923 | 2.335696 | schematic (lna_det) |
 
-Rows are the specification's (signoff/cinlna.limits.toml) and the project's own
-(signoff/cinlna.toml: p1db_schematic, testmode_settle, cancellation, suppression, powerup_op,
-powerup_vbd, detpair, ctrl_*). Every transistor row ran with lna_cg and lna_nc simulated from
-their extraction (capacitance only; [[cell]] entries with their layouts in signoff/cinlna.toml);
-lna_bias, lna_det and lna_mux are schematics with estimated wire loads, the inductors ind_q
-models. (signoff's spec/values.csv writes "schematic" in its netlist column for every row; its
-run log names only lna_bias, lna_det and lna_mux as schematics: signoff/pending,
-signoff_netlist_label.) The same run: lna_cg, lna_nc and lna_core SIGNOFF PASS (DRC clean, LVS
-match, their rows rin, aux_gain, core_gain met, lna_cg's layout fault caught by lvs); cinlna's
-only failures were the model's two rows (not built) and a pending row for the stretch row
-nf_typical, which signoff refuses because a stretch row gates nothing: that row now stands in
-signoff/pending under a project key, so the verdict of the same figures is SIGNOFF OPEN. The
-circuit fault (Mn's replica in lna_bias) was caught by the suppression row. Wall time of the
-four sign-off runs: 3735 s on 8 cores (62 min 51 s for .ci/run), over the 25 minute target: the
-test-mode transients on the extracted core take ~55 CPU minutes a corner (docs/failures.md, 40).
+Rows are the specification's (signoff/cinlna.limits.toml) and the project's own (signoff/cinlna.toml).
+Netlist: core extracted = lna_cg and lna_nc from their layouts' extraction (capacitance only),
+lna_bias, lna_det, lna_mux schematics with estimated wire loads, the inductors ind_q models; model =
+the Verilog-A model fitted at the corner; logic = lna_ctrl (RTL, the flow's netlist, or that netlist in
+the kit's cell transistors). (signoff's own netlist column says "schematic" for every row:
+signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
+and worst figure from the same run.
 
-The model's rows (p1db, model_gain, p1db_stretch) have no bench yet and stand on the open list.
-The stretch row nf_typical is missed by 0.02 dB (4.02 dB at tt; 3.95 dB on the schematic).
+The same run (`.ci/run` on a fresh clone of edb91ed, empty HOME, 5603 s; signoff run wall time
+5556 s): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna: spec 36 of 36 rows met at every corner
+and mismatch sample; faults 2 of 3: the model fault (combiner_replica_wide) made p1db give no value
+(the model bench's refusal, design review F7) rather than fail with one, which signoff does not
+count: SIGNOFF FAIL there, now on signoff/pending (cinlna:faults:combiner_replica_wide).
 
-| figure | value | bench, corner |
+| figure (tt, same run) | value | bench |
 |---|---|---|
-| supply current, test mode off | 6.26 mA (7.51 mW, over the 6 mW budget, inside the 10 mW row) | ac and power, tt |
-| M1 / combiner current | 2.12 / 1.84 mA | ac op point, tt (op_i_m1_ma, op_i_mc_ma) |
-| C at rfin, Miller and pad included | 970 / 800 / 736 fF at 2.4 / 4 / 5 GHz | ac, tt (cin_*_ff) |
-| Rin at 4 GHz | 42.6 ohm | ac, tt |
-| gain at 2.4 / 4 GHz | 18.57 / 15.98 dB | testmode's ac deck, tt |
-| test-mode gain, 2.4 / 4 GHz | 18.41 / 15.75 dB | testmode, tt |
-| din difference, -44 to -34 dBm | 1.17 mV (2.4 GHz), 1.11 mV (4 GHz) | testmode, tt |
-| core area | 13,656 um2 | lna_core.area_um2 |
-| extracted wiring | lna_cg 62.7, lna_nc 335.9, lna_core 397.8 fF | the three analog runs (CELL.wiring_fF) |
-
-The figures in this second table come from `signoff sim` runs at the same design (commit
-4f5001f's circuit), tt: ac and testmode (`signoff sim signoff/cinlna.toml testmode --corner tt
---samples 0`), and the analog configurations' runs.
+| supply current, test mode off | 6.26 mA | ac op point |
+| M1 / combiner current | 2.12 / 1.84 mA | ac op point |
+| C at rfin, Miller and pad included | 841 / 759 / 725 fF at 2.4 / 4 / 5 GHz | ac |
+| Rin at 4 GHz | 48.9 ohm | ac |
+| gain at 2.4 / 4 GHz (AC) | 19.77 / 16.88 dB | testmode's ac deck |
+| test-mode gain, 2.4 / 4 GHz | 19.44 / 16.65 dB | testmode |
+| din difference, -44 to -34 dBm | 1.58 mV (2.4 GHz), 1.44 mV (4 GHz) | testmode |
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)
 
