@@ -2,23 +2,24 @@ cinlna-sg13 detpair: the detector pair's conversion mismatch, both detectors fed
 * Design review R4 (architecture.md, Test mode: k mismatch). Two lna_det cells, biased by lna_bias
 * with det_en high, take the same 4 GHz tone, each through its own input capacitor Cd, from one
 * node driven from 50 ohm and terminated in 50 ohm as the matched pad is: the node's amplitude is
-* the pad's at -44 and -34 dBm available power, as the test-mode bench defines the levels (EMF
+* the pad's at -45 and -35 dBm available power, as the test-mode bench defines the levels (EMF
 * A = 2 sqrt(2 Rs P)). With equal inputs the tester's ratio (d2(P2) - d2(P1))/(d1(P2) - d1(P1)) is
 * 1 for a matched pair, so detpair_err_db = |10 log10 of that ratio| is the gain error that the
 * pair's conversion mismatch alone gives. det_en rises at 5 ns, as the test mode's does: each
-* lna_det zeroes itself at the tone then present (-44 dBm) for ~100 ns and holds. The first level
+* lna_det zeroes itself at the tone then present (-45 dBm) for ~100 ns and holds. The first level
 * lasts 300 ns, so that its reading lies ~170 ns past the hold at the slowest corner; the others
 * 200 ns. A reading is the time mean of dout over the level's last 20 ns (80 periods of 4 GHz,
 * whole cycles). detpair_read_min_v and
 * _max_v are the lowest and highest of the four readings, the window that lna_mux must pass
 * (design review F6); detpair_settle_uv is the largest change of a reading between its last two
-* 20 ns windows. A third level, 19 dB above P2 (the LNA's gain at 2.4 GHz at ss_cold, 19.07 dB in
-* the ac bench, so dout's detector's own tone at P2 there), gives detpair_low_v, the lower of the
+* 20 ns windows. A third level, 20 dB above P2 (the LNA's gain at 2.4 GHz at ss_cold, 19.76 dB in
+* the testmode bench's ac deck of the sign-off run of edb91ed, so dout's detector's own tone at
+* P2 there), gives detpair_low_v, the lower of the
 * two readings at it: the bottom of the test mode's window, where dout's reading sits (the rows
 * detpair_low and detpair_high hold the window at ss_cold over the 30 samples). Top-level wire loads as
 * lna_top has them (spice/lna_wires.spice).
 .include spice/lna_wires.spice
-.param a1=3.9905e-3 a2=1.2619e-2 a3=1.1247e-1
+.param a1=3.5566e-3 a2=1.1247e-2 a3=1.1247e-1
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 * det_en from 0 to vdd at 5 ns (a logic edge)
@@ -27,7 +28,7 @@ xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
 xd1 rf vbd den d1 vdd 0 lna_det
 xd2 rf vbd den d2 vdd 0 lna_det
 xw rf 0 0 vbcg vbn vbnc vbpc vbc vbd d1 d2 0 iref den 0 0 0 0 0 lna_wires
-* the tone: -44 dBm from 0 to 300 ns, -34 dBm from 300 to 500 ns, -15 dBm from 500 to 700 ns
+* the tone: -45 dBm from 0 to 300 ns, -35 dBm from 300 to 500 ns, -15 dBm from 500 to 700 ns
 vam am 0 pwl(0 {a1} 300n {a1} 300.1n {a2} 500n {a2} 500.1n {a3})
 brf n1 0 v = v(am)*sin(6.283185307179586*4e9*time)
 rs n1 rf 50
@@ -69,7 +70,7 @@ let ds[1] = abs(d1_p2 - d1_p2e)
 let ds[2] = abs(d2_p1 - d2_p1e)
 let ds[3] = abs(d2_p2 - d2_p2e)
 let detpair_settle_uv = 1e6*vecmax(ds)
-* the node's amplitude at -34 dBm, against the pad's 6.3 mV
+* the node's amplitude at -35 dBm, against the pad's 5.6 mV
 let rf_peak_mv = 500*rf_pp
 print delta1_mv delta2_mv detpair_err_db detpair_read_min_v detpair_read_max_v detpair_low_v detpair_settle_uv rf_peak_mv
 .endc

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # testmode: command bench of cinlna-sg13 (architecture.md, Test mode; design review F8-F10).
-# Two plain decks at the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST): the ac bench's
+# Plain decks at the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST): the ac bench's
 # own deck (benches/ac.sp, test mode off) for the AC gain, and the transient through lna_ctrl's
 # d_cosim (benches/testmode_tran.sp); d_cosim runs one Icarus simulation a deck, so the AC
-# analysis can't share the transient's deck. Then the tester's procedure
-# (python/cinlna/tester.py). The ngspice logs go to stdout, where signoff looks for errors; any
-# failed step exits non-zero.
+# analysis can't share the transient's deck; and benches/mdvov.sp, Md's overdrive at the corner,
+# against which det_out's gate amplitude at P2 is printed as dout_drive (design review F10). Then
+# the tester's procedure (python/cinlna/tester.py). The ngspice logs go to stdout, where signoff
+# looks for errors; any failed step exits non-zero.
 # With TESTMODE_LOGIC=gl in the environment the transient's logic is instead the flow's netlist
 # in the kit's standard-cell transistors (flow/gl2spice.py on flow/lna_ctrl.gl.v), written
 # through the same frames with no bridge between it and lna_mux (its cost against d_cosim's:
@@ -86,6 +87,9 @@ run_deck() {     # run_deck NAME: up to three attempts against a d_cosim hang; 0
 }
 write_deck ac ac
 run_deck ac || exit 1
+# Md's overdrive at the corner (benches/mdvov.sp), F10's bound on det_out's gate amplitude
+write_deck mdvov mdvov
+run_deck mdvov || exit 1
 write_deck testmode_tran tm_2g4 -e 's/tm_tran\.dat/tm_2g4.dat/'
 write_deck testmode_tran tm_4g -e 's/^\.param ftone=2\.4e9$/.param ftone=4e9/' \
   -e 's/^tran 12\.5p 1\.43u 0 12\.5p$/tran 6.25p 1.43u 0 6.25p/' -e 's/tm_tran\.dat/tm_4g.dat/'
@@ -104,5 +108,10 @@ awk 'FNR == 1 { if (NR == 1) print; next }
      NR == FNR { if ($1 < 1.405e-6) print; next }
      $1 >= 2.05e-7 { printf "%.12e %s\n", $1 + 1.2e-6, $2 }' "$dir/tm_2g4.dat" "$dir/tm_4g.dat" >"$dir/tm_tran.dat"
 python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
-  --tags 2g4,4g --freqs 2.4e9,4e9 --levels -44,-34 \
+  --tags 2g4,4g --freqs 2.4e9,4e9 --levels -45,-35 \
   --reads-ns 480,780,1080,1380,1680,1980,2280,2580 --window-ns 20
+# F10: det_out's gate amplitude at P2, the larger of the two tones', over Md's overdrive
+awk '/^md_vov_mv = / { v = $3 } /^dout_gate_peak_mv = / { if ($3 + 0 > p) p = $3 + 0 }
+     END { if (v <= 0 || p <= 0) exit 1; printf "dout_drive = %.4f\n", p / v }' \
+  "$dir/mdvov.log" "$dir/tm_2g4.log" "$dir/tm_4g.log" \
+  || { echo "testmode.sh: md_vov_mv or dout_gate_peak_mv missing from the logs" >&2; exit 1; }

@@ -1,7 +1,8 @@
 cinlna-sg13 testmode, transient part: the production test of one tone through lna_ctrl, lna_mux and tp
 * Architecture, Test mode; design review F8, F9, F10. lna_ctrl (rtl/lna_ctrl.sv, run by Icarus
 * through d_cosim) is written through its serial port and drives lna_mux with det_en and s0..s3.
-* One tone, at -44 and -34 dBm available power. Reading order (F8): din at P1 and P2 on one mux
+* One tone, at -45 and -35 dBm available power (design review F10: set from the worst-corner
+* gain; benches/testmode.sh prints det_out's drive against Md's overdrive, row testmode_drive). Reading order (F8): din at P1 and P2 on one mux
 * setting (sel = 0), then dout at P1 and P2 (sel = 1). Each reading ends a 300 ns window: a mux
 * change settles in 250-330 ns at ss_cold into the tester's 1 Mohm || 10 pF, and dout's level
 * step in ~260 ns (lna_det drives from ~0.6 kohm). tester.py reads the last 20 ns of each window.
@@ -15,8 +16,8 @@ cinlna-sg13 testmode, transient part: the production test of one tone through ln
 * 4 GHz with the two lines marked "tone" set (ftone 4e9, a step of 6.25 ps).
 .include benches/dut.spice
 .include benches/lna_ctrl_cosim.inc
-* EMF amplitudes of -44 and -34 dBm into 50 ohm: A = 2 sqrt(2 Rs P)
-.param a1=3.9905e-3 a2=1.2619e-2
+* EMF amplitudes of -45 and -35 dBm into 50 ohm: A = 2 sqrt(2 Rs P)
+.param a1=3.5566e-3 a2=1.1247e-2
 * tone
 .param ftone=2.4e9
 vam am 0 pwl(0 {a1} 480n {a1} 480.1n {a2} 780n {a2} 780.1n {a1} 1080n {a1} 1080.1n {a2})

@@ -45,7 +45,6 @@ Commands (each prints `name = value` figures and exits non-zero on a refused tab
   iip3 TABLE...                 the records' two-tone transients (make model-records)
 """
 
-import argparse
 import json
 import math
 import os
@@ -55,7 +54,7 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from cinlna.measure import TableError, noise_figure_db, read_table  # noqa: E402
+from cinlna.measure import OneLineParser, TableError, noise_figure_db, read_table  # noqa: E402
 
 F_TONE = 4e9
 RS = 50.0
@@ -675,15 +674,9 @@ def cmd_compare(a):
     return 0
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        sys.stderr.write(f"{self.prog}: {message}\n")
-        sys.exit(2)
-
-
 def main(argv=None):
-    ap = _Parser(prog="fit.py", description="Fit of cinlna-sg13's behavioural model.")
-    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+    ap = OneLineParser(prog="fit.py", description="Fit of cinlna-sg13's behavioural model.")
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=OneLineParser)
     p = sub.add_parser("staircase")
     p.add_argument("out")
     p.add_argument("--fine", action="store_true", help="the records' fine staircase (FINE_LEVELS_DBM)")

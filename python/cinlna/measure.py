@@ -353,8 +353,8 @@ def format_figures(figures):
     return "\n".join(f"{name} = {fmt % value}" for name, value, fmt in figures)
 
 
-class _Parser(argparse.ArgumentParser):
-    """argparse with a one-line error on stderr."""
+class OneLineParser(argparse.ArgumentParser):
+    """argparse with a one-line error on stderr (measure.py, tester.py and fit.py use it)."""
 
     def error(self, message):
         sys.stderr.write(f"{self.prog}: {message}\n")
@@ -362,9 +362,9 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    p = _Parser(prog="measure.py",
+    p = OneLineParser(prog="measure.py",
                 description="Figures from the benches' wrdata tables (ngspice 45).")
-    sub = p.add_subparsers(dest="kind", required=True, parser_class=_Parser)
+    sub = p.add_subparsers(dest="kind", required=True, parser_class=OneLineParser)
     pa = sub.add_parser("ac", help="S11 and gain from v(rfin), v(out)")
     pa.add_argument("file")
     pa.add_argument("--emf", type=float, default=1.0, help="source EMF in V (default 1)")

@@ -37,7 +37,7 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from cinlna.measure import TableError, read_table, value_at  # noqa: E402
+from cinlna.measure import OneLineParser, TableError, read_table, value_at  # noqa: E402
 
 
 class ReadingError(ValueError):
@@ -264,23 +264,15 @@ def _words(text):
 _LIST_OPTIONS = ("--freqs", "--levels", "--reads-ns", "--window-ns")
 
 
-class _Parser(argparse.ArgumentParser):
-    """argparse with a one-line error on stderr."""
-
-    def error(self, message):
-        sys.stderr.write(f"{self.prog}: {message}\n")
-        sys.exit(2)
-
-
 def main(argv=None):
-    p = _Parser(prog="tester.py", description="The production tester's test-mode procedure.")
-    sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+    p = OneLineParser(prog="tester.py", description="The production tester's test-mode procedure.")
+    sub = p.add_subparsers(dest="cmd", required=True, parser_class=OneLineParser)
     pt = sub.add_parser("testmode", help="gain from two-level detector readings in a run folder")
     pt.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR)")
     pt.add_argument("--tags", type=_words, required=True, help="tone tags, e.g. 2g4,4g")
     pt.add_argument("--freqs", type=_floats, required=True, help="tone frequencies in Hz")
-    pt.add_argument("--levels", type=_floats, default=[-44.0, -34.0],
-                    help="available powers P1,P2 in dBm, in the order read (default -44,-34)")
+    pt.add_argument("--levels", type=_floats, default=[-45.0, -35.0],
+                    help="available powers P1,P2 in dBm, in the order read (default -45,-35)")
     pt.add_argument("--reads-ns", type=_floats, required=True,
                     help="read times T1..T4 in ns: din P1, din P2, dout P1, dout P2")
     pt.add_argument("--window-ns", type=float, required=True, help="averaging window in ns")
@@ -296,7 +288,7 @@ def main(argv=None):
                     help="how a detector reading moves as the tone grows (lna_det: falling)")
     pg.add_argument("--error-uv", type=float, default=10.0,
                     help="reading error for the bound printed beside each gain (default 10 uV)")
-    # `--levels -44,-34`: argparse takes a value starting with '-' for an option; join it.
+    # `--levels -45,-35`: argparse takes a value starting with '-' for an option; join it.
     argv = list(sys.argv[1:] if argv is None else argv)
     for i in range(len(argv) - 2, -1, -1):
         if argv[i] in _LIST_OPTIONS and argv[i + 1].startswith("-"):

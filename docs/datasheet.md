@@ -128,8 +128,8 @@ on tp (load 1 Mohm || 10 pF or lighter).
    in under 300 ns (powerup bench, row powerup_vbd); each detector zeroes itself in the first
    ~100 ns after det_en rises (at whatever tone is applied then) and holds that point while the
    test mode stays on, so the readings below follow within 300 ns.
-3. For each tone, 2.4 GHz then 4 GHz: apply P1 = -44 dBm, wait 300 ns, read din (the mean of
-   the last 20 ns or longer); apply P2 = -34 dBm, wait 300 ns, read din. Write the mux to dout;
+3. For each tone, 2.4 GHz then 4 GHz: apply P1 = -45 dBm, wait 300 ns, read din (the mean of
+   the last 20 ns or longer); apply P2 = -35 dBm, wait 300 ns, read din. Write the mux to dout;
    read dout at P1 and at P2 the same way (design review F8: both readings of one detector on
    one mux setting, so that the residue of the previous setting cancels in the difference).
 4. Bias monitors last: write the mux to vbcg, then vbn, and read each (bias screens).

@@ -403,3 +403,40 @@ power-up, and the corner crossings (docs/corners.md).
     vbd = 0 (a .nodeset on h did not help in the whole LNA). Fix: the final value is the mean
     of vbd over the transient's last 200 ns, 1.1-1.3 us after det_en's edge. After: 21.8 ns at
     tt, 28.9 ns at ss_cold (21.1 and 29.0 ns before); powerup_op 0.0013 % and 5.3e-5 %.
+58. **No one-line slip in lna_bias moves the model's P1dB past the p1db row's -22 dBm** (the model
+    fault, tests/faults/combiner_replica_wide.patch, is caught only by the model bench's F7
+    refusal, which signoff does not count: a run with no value is no catch). Each slip was planted
+    in a copy of the tree (xschem/lna_bias.sch, `make netlist`) and run with `signoff sim
+    signoff/cinlna.toml model --corner C --samples 0`, core extracted; figures: the model's P1dB /
+    the transistors' P1dB / the transistors' gain at 4 GHz, against -13.84 / -13.97 dBm /
+    16.88 dB at tt and -15.27 / -15.45 dBm / 16.54 dB at ss_cold unpatched (sign-off run of
+    edb91ed). The combiner's current up (P4 9, 10, 12 fingers for 6: -15.16 / -15.53, -15.22 /
+    -15.68, -13.53 / -13.95 dBm; at ss_cold with 10 fingers -16.88 / -17.18 dBm; Mcr 0.35 and
+    0.30 um for 0.5 um: -15.01 / -15.34, -15.23 / -15.68 dBm): out falls from 0.62 V to
+    0.39 V and its lower swing clips (0.07 V at -8 dBm), but the upper swing grows on, so the
+    fundamental compresses slowly; with 16 fingers Mc enters triode, the gain falls 4.7 dB and
+    there is no 1 dB point up to -8 dBm. M1's current up or down (P1 16, 24, 2 um for 8 um:
+    -12.54, -11.65, -12.27 dBm, at ss_cold with 2 um -14.05; Mr1 0.4, 0.3 um wide, 0.26 um long:
+    -13.65, -11.75, -13.30 dBm): the gain falls and the input P1dB rises, even where Rin doubles
+    (101 ohm against 47.7) and rfin's swing grows by 2.7 dB. The aux pair starved (P2 one finger for three):
+    -13.92 / -14.20 dBm. Earlier, on the same bench at tt: Mcr 0.25 um wide -13.9, 1 um long
+    -9.5, Rp x10 -10.9, Rn x10 -12.7, Rn /10 -12.3, Rr1 x5 -12.6 dBm. Cause: the 1 dB point is
+    set by the aux pair's input swing and out's headroom together, and every bias slip that
+    takes headroom also takes gain, which moves the input-referred point back up; the lowest
+    reached is -17.18 dBm (transistors, ss_cold), 4.8 dB short of the row. p1db_model_match
+    stayed at 0.46 dB or less and gain_err_4g_db at 0.06 dB or less in all of them: the model
+    follows every slip it can be fitted to, and refuses (F7) the ones it can't. Not mended:
+    the model fault stays a listed miss in signoff/pending (cinlna:faults:combiner_replica_wide).
+59. **The tester's levels drove the output detector to half of Md's overdrive, and past it at
+    ss_cold** (design review F10). The sign-off run of edb91ed (testmode bench, -44/-34 dBm)
+    gave det_out's gate amplitude at P2 47.8 mV at ff_cold and 47.5 mV at ss_cold; Md's
+    overdrive, 2 Id/gm of its geometry at the corner's vbd (an .op of lna_bias with det_en high,
+    now benches/mdvov.sp), is 95.5 mV at ff_cold and 87.2 mV at ss_cold: 0.500 and 0.545, where
+    the review asks for at most 0.5 (err_2g4_db 0.535 dB at ff_cold). Cause: the levels were
+    chosen from the gain before lna_bias's gate lines were decoupled (+0.9 dB, item 54), and
+    the review named ff_cold only, while Md's overdrive is lowest at ss_cold. Fix: both levels
+    1 dB lower, -45 and -35 dBm (din's difference falls by the same 1 dB: 1.079 and 1.012 mV at
+    ss_hot, at least 1 mV as the review asks), and the bench prints the ratio (dout_drive) at
+    every corner, rows testmode_drive and testmode_din_2g4/_4g. After (`signoff sim
+    signoff/cinlna.toml testmode --corner C --samples 0`): 0.446 at ff_cold, 0.486 at ss_cold,
+    0.289 at ss_hot; err_2g4_db 0.488 dB at ff_cold.
