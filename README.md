@@ -50,7 +50,7 @@ MIM's bottom plate goes, and the extracted wiring per net against its budget.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit edb91ed, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 65ba3f8, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -61,8 +61,8 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | mc_gain | ac.gain_4g_db | dB |  | 15.72 to 16.91 (30 samples) |  |  |  |  |  | core extracted |
 | mc_nf | noise.nf_4g_db | dB |  | 2.945 to 3.178 (30 samples) |  |  |  |  |  | core extracted |
 | power | power.power_mw | mW | 7.5118092 |  |  |  |  |  |  | core extracted |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.3249 | 0.4148 | 0.2249 | 0.5349 | 0.2221 | 0.2781 | 0.2 | core extracted |
-| testmode_4g | testmode.err_4g_db | dB | 0.2294 | 0.2584 | 0.2122 | 0.3208 | 0.2066 | 0.2266 | 0.2092 | core extracted |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.3034 | 0.3767 | 0.2188 | 0.488 | 0.2118 | 0.26 | 0.1948 | core extracted |
+| testmode_4g | testmode.err_4g_db | dB | 0.231 | 0.2542 | 0.2175 | 0.3093 | 0.2085 | 0.2261 | 0.2116 | core extracted |
 | stability_k | stab.k_min |  | 6.16523 | 5.96639 | 6.32274 | 6.09838 | 6.65344 | 6.23236 | 7.42496 | core extracted |
 | stability_delta | stab.delta_max |  | 0.389302 | 0.406167 | 0.418779 | 0.36097 | 0.383579 | 0.368913 | 0.399203 | core extracted |
 | model_gain | model.gain_err_4g_db | dB | 0.0019 | 0.0023 | 0.0013 | 0.0026 | 0.0004 | 0.0003 | 0.0019 | model |
@@ -70,7 +70,10 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | p1db_stretch | model.p1db_dbm | dBm | -13.8386 | -15.2709 | -14.3042 | -13.6203 | -14.2938 | -13.5745 | -12.9553 | model |
 | p1db_transistors | model.p1db_tr_dbm | dBm | -13.9662 | -15.4511 | -14.497 | -13.8061 | -14.5968 | -13.9887 | -13.0913 | core extracted |
 | p1db_model_match | model.p1db_diff_db | dB | 0.1276 | 0.1801 | 0.1928 | 0.1858 | 0.303 | 0.4142 | 0.136 | model |
-| testmode_settle | testmode.settle_uv | uV | 0.0972 | 0.107 | 0.1305 | 0.1045 | 1.5765 | 1.3413 | 0.0767 | core extracted |
+| testmode_settle | testmode.settle_uv | uV | 0.0973 | 0.1071 | 0.1305 | 0.1045 | 1.4413 | 1.2558 | 0.0767 | core extracted |
+| testmode_drive | testmode.dout_drive |  | 0.3635 | 0.4857 | 0.2894 | 0.4459 | 0.2467 | 0.269 | 0.2407 | core extracted |
+| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV |  |  | 1.0785 |  |  |  |  | core extracted |
+| testmode_din_4g | testmode.din_diff_4g_mv | mV |  |  | 1.0118 |  |  |  |  | core extracted |
 | cancellation | feedcut.nf_rise_min_db | dB | 2.9927 | 2.9077 | 3.6688 | 2.404 | 3.3926 | 3.0542 | 3.6249 | core extracted |
 | suppression | feedcut.supp_min_db | dB | 4.346 | 4.2362 | 4.1175 | 4.6322 | 4.46 | 4.4765 | 4.2503 | core extracted |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | logic |
@@ -88,9 +91,9 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | logic |
 | powerup_op | powerup.powerup_dev_pct | % | 0.0012924939471 | 5.2599860401e-05 | 0.0010307968203 | 0.00047587265706 | 0.015790216035 | 0.012334219805 | 0.0010626538832 | core extracted |
 | powerup_vbd | powerup.vbd_settle_ns | ns | 22.104593718 | 29.479710807 | 28.213978812 | 16.551849979 | 19.365939684 | 17.535830291 | 24.064901184 | core extracted |
-| detpair | detpair.detpair_err_db | dB |  | 0.0005452 to 0.2075 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| detpair | detpair.detpair_err_db | dB |  | 0.0002315 to 0.2078 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
 | detpair_low | detpair.detpair_low_v | V |  | 0.168 to 0.1926 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
-| detpair_high | detpair.detpair_read_max_v | V |  | 0.3884 to 0.4049 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| detpair_high | detpair.detpair_read_max_v | V |  | 0.3884 to 0.405 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
 | det_off | detoff.det_off_na | nA | 1.116295 | 0.01478937 | 2.33571 | 0.4994285 | 56.68076 | 59.96923 | 2.335696 | schematic (lna_det) |
 
 Rows are the specification's (signoff/cinlna.limits.toml) and the project's own (signoff/cinlna.toml).
@@ -101,11 +104,12 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of edb91ed, empty HOME, 5603 s; signoff run wall time
-5556 s): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna: spec 36 of 36 rows met at every corner
+The same run (`.ci/run` on a fresh clone of 65ba3f8, empty HOME, 5801 s; signoff run wall time
+5765 s): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna: spec 39 of 39 rows met at every corner
 and mismatch sample; faults 2 of 3: the model fault (combiner_replica_wide) made p1db give no value
-(the model bench's refusal, design review F7) rather than fail with one, which signoff does not
-count: SIGNOFF FAIL there, now on signoff/pending (cinlna:faults:combiner_replica_wide).
+at three corners (the model bench's refusal, design review F7) rather than fail with one, which
+signoff does not count: SIGNOFF OPEN, on signoff/pending (cinlna:faults:combiner_replica_wide;
+nineteen slips tried, none reaches the row: docs/failures.md, 58).
 
 | figure (tt, same run) | value | bench |
 |---|---|---|
@@ -114,8 +118,8 @@ count: SIGNOFF FAIL there, now on signoff/pending (cinlna:faults:combiner_replic
 | C at rfin, Miller and pad included | 841 / 759 / 725 fF at 2.4 / 4 / 5 GHz | ac |
 | Rin at 4 GHz | 48.9 ohm | ac |
 | gain at 2.4 / 4 GHz (AC) | 19.77 / 16.88 dB | testmode's ac deck |
-| test-mode gain, 2.4 / 4 GHz | 19.44 / 16.65 dB | testmode |
-| din difference, -44 to -34 dBm | 1.58 mV (2.4 GHz), 1.44 mV (4 GHz) | testmode |
+| test-mode gain, 2.4 / 4 GHz | 19.46 / 16.65 dB | testmode |
+| din difference, -45 to -35 dBm | 1.25 mV (2.4 GHz), 1.15 mV (4 GHz) | testmode |
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)
 
