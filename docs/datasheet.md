@@ -191,21 +191,21 @@ one the ctrl_spice bench writes four frames to at every corner (row ctrl_spice).
 
 `make model-records` (benches/model_records.sh) runs, at tt, what is too long for CI at every
 corner: IIP3 from two tones (4.0 and 4.1 GHz, -35 and -30 dBm each), a fine P1dB sweep 0.25 dB
-apart, and NF against frequency of the model beside the transistors'. Its last complete run was
-made on the model's own branch (commit 1692b1f), before the bias lines were decoupled in
-lna_bias (docs/failures.md, 54) and before the auto-zeroed lna_det; its figures are therefore
-those of the earlier circuit, which had ~0.9 dB less gain at 4 GHz:
+apart, and NF against frequency of the model beside the transistors'. Its run on the present
+circuit (commit ca77fa1, whose circuit and benches are those of 65ba3f8; 742 s on the idle
+machine; figures from build/model_records/figures.txt):
 
 | record (tt, core extracted) | model | transistors |
 |---|---|---|
-| IIP3, two tones at 4.0/4.1 GHz | -2.18 dBm | -2.00 dBm (IM3 slope 3.03) |
-| input P1dB at 4 GHz, 0.25 dB steps | -12.73 dBm | -12.78 dBm |
-| NF at 2.4 / 4 / 5 GHz | 4.61 / 3.69 / 3.48 dB | 3.98 / 3.71 / 4.02 dB |
+| IIP3, two tones at 4.0/4.1 GHz, from -35 / -30 dBm a tone | -3.56 / -3.71 dBm (IM3 slope 3.05) | -3.24 / -3.46 dBm (IM3 slope 3.08) |
+| input P1dB at 4 GHz, 0.25 dB steps | -13.82 dBm | -13.97 dBm |
+| NF at 2.4 / 4 / 5 GHz | 4.49 / 3.59 / 3.39 dB | 3.90 / 3.61 / 3.90 dB |
 
 Failures of the model recorded there: its noise is white (a series vn and a shunt in fitted at
 3.7-4.3 GHz), so its NF matches the transistors' at 4 GHz only and misses by up to 0.6 dB at the
-band edges (docs/failures.md, 44). A rerun on the present circuit was started in this revision
-and stopped unfinished; the model bench's own P1dB at tt on it is in the table above.
+band edges (docs/failures.md, 44). The earlier run on the model's own branch (commit 1692b1f,
+before the bias lines were decoupled and before the auto-zeroed lna_det, ~0.9 dB less gain at
+4 GHz) gave IIP3 -2.18 / -2.00 dBm and P1dB -12.73 / -12.78 dBm (model / transistors).
 
 ## What this datasheet does not cover
 
