@@ -2,10 +2,11 @@ cinlna-sg13 testmode, transient part: the production test of one tone through ln
 * Architecture, Test mode; design review F8, F9, F10. lna_ctrl (rtl/lna_ctrl.sv, run by Icarus
 * through d_cosim) is written through its serial port and drives lna_mux with det_en and s0..s3.
 * One tone, at -45 and -35 dBm available power (design review F10: set from the worst-corner
-* gain; benches/testmode.sh prints det_out's drive against Md's overdrive, row testmode_drive). Reading order (F8): din at P1 and P2 on one mux
-* setting (sel = 0), then dout at P1 and P2 (sel = 1). Each reading ends a 300 ns window: a mux
-* change settles in 250-330 ns at ss_cold into the tester's 1 Mohm || 10 pF, and dout's level
-* step in ~260 ns (lna_det drives from ~0.6 kohm). tester.py reads the last 20 ns of each window.
+* gain; benches/testmode.sh prints det_out's drive against Md's overdrive, row testmode_drive).
+* Reading order (F8): din at P1 and P2 on one mux setting (sel = 0), then dout at P1 and P2
+* (sel = 1). Each reading ends a 300 ns window: a mux change settles in 250-330 ns at ss_cold
+* into the tester's 1 Mohm || 10 pF, and dout's level step in ~260 ns (lna_det drives from
+* ~0.6 kohm). tester.py reads the last 20 ns of each window.
 * The tester first resets the port (rst_n low to 5 ns) and writes its first frame (test on,
 * sel 0: 00000100), which takes 160 ns at 50 MHz and applies at 185 ns; every later event keeps
 * its distance from that one, as in a run with the test mode switched on at 5 ns: the tone steps

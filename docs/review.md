@@ -21,7 +21,7 @@ and in the 30 samples, and `make test` took 3735 s of sign-off runs on 8 cores (
 | F4 | combiner current and headroom | closed on the schematic | Mc at 1.34 mA (tt; ac and stab print op_i_mc_ma, the load choke's current). ac prints the op voltages at ss_cold: d 0.50 V, xa 0.38 V, out 0.71 V. The p1db bench gives the schematic's input P1dB at 4 GHz: -16.8 dBm at worst (ss_cold), -14.7 dBm at tt; project row p1db_schematic holds it to -22 dBm at every corner. The model's P1dB (F7) is not built. |
 | F5 | noise budget at 4 GHz only | closed for the rows | noise prints NF at 2.4, 4 and 5 GHz and the shares of the largest contributors (echo lines in its run.log). NF worst: 3.95 dB at tt (stretch 4 dB met), 4.80 dB at ss_hot, 4.94 dB at ff_hot_lo. Largest shares at 2.4 GHz, tt: Mp 0.22, R1 0.22, Mn 0.12, Mc 0.11, M1 0.11, Ls 0.10. feedcut: with the aux feed cut NF rises by 3.27 dB or more at tt over the band (row cancellation, at least 1 dB; 2.69 dB at worst, ff_cold). |
 | F6 | mux dead zone at 1.08 V, -40 C | closed on the schematic | lna_mux gates 100 um (Ron at most ~1.0 kohm at 0.57 V at ss_cold, from a standalone sweep made while sizing lna_mux; not a bench of the project). testmode at ss_cold: err_2g4_db 0.010, err_4g_db 0.250; readings at tp 0.14-0.27 V there. The detectors' offset under mismatch: lna_det zeroes its quiescent point when det_en rises (docs/failures.md, 55); detpair at ss_cold, 30 samples, holds every reading at P1 and P2 at 0.379-0.406 V, under the NMOS side's 0.57 V (row detpair_high <= 0.5 V), and the lowest reading at 0.165 V or more (row detpair_low). |
-| F7 | P1dB could pass on a model that never compresses | closed | The model bench (benches/model.sh) sweeps the transistors at 4 GHz from -40 dBm in 17 levels, 1 dB apart near compression, to -8 dBm, and the model the same way; it exits non-zero when g3 <= 0 or a sweep finds no 1 dB point (the top of a sweep is never read as a P1dB), and prints p1db_tr_dbm beside p1db_dbm. `signoff sim signoff/cinlna.toml model` at all seven corners on the extracted core: model -12.26 to -14.23 dBm, transistors -12.37 to -14.27 dBm, g3 1.04-2.68 A/V^3 (> 0 at ff_cold too). The model fault (tests/faults/combiner_replica_wide.patch) is caught by that refusal at tt: no 1 dB point up to -8 dBm. |
+| F7 | P1dB could pass on a model that never compresses | closed | The model bench (benches/model.sh) sweeps the transistors at 4 GHz from -40 dBm in 17 levels, 1 dB apart near compression, to -8 dBm, and the model the same way; it exits non-zero when g3 <= 0 or a sweep finds no 1 dB point (the top of a sweep is never read as a P1dB), and prints p1db_tr_dbm beside p1db_dbm. `signoff sim signoff/cinlna.toml model` at all seven corners on the extracted core: model -12.26 to -14.23 dBm, transistors -12.37 to -14.27 dBm, g3 1.04-2.68 A/V^3 (> 0 at ff_cold too). The model fault (tests/faults/combiner_replica_wide.patch) meets that refusal at tt: no 1 dB point up to -8 dBm; signoff counts no value as no catch (sign-off run of 65ba3f8: faults 2 of 3, the model fault gave no value at 3 of 7 corners), and nineteen one-line slips in lna_bias run on the model bench reach -17.18 dBm at best against the -22 dBm row (docs/failures.md, 58): a listed miss in signoff/pending. |
 | F8 | test-mode readings carried residues | closed | Reading order din P1, din P2 (sel 0), then dout P1, dout P2 (sel 1), each after 300 ns; tester.py prints settle_uv, held to 5 uV by the project row testmode_settle: 3.04 uV at worst (ff_hot_hi). |
 | F9 | detector output impedance | closed | lna_det drives from ~0.6 kohm (follower); a test-mode transient of 2.45 us a corner takes ~4 min; the whole signoff run took 228 s on 8 cores (.ci/run at 4465980). |
 | F10 | fixed tester levels out of square law at ff_cold | closed | The levels are -45 and -35 dBm (were -44/-34, chosen before lna_bias's gate lines were decoupled, which raised the gain 0.9 dB; docs/failures.md, 54 and 59). The testmode bench now prints Md's overdrive at the corner (benches/mdvov.sp: 2 Id/gm of Md's geometry at the corner's vbd) and dout_drive, det_out's gate amplitude at P2 over it; project rows testmode_drive (<= 0.5, every corner) and testmode_din_2g4/_4g (>= 1 mV, ss_hot). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0` on the tree as committed: dout_drive 0.446 at ff_cold (42.6 mV against 95.5 mV), 0.486 at ss_cold (42.3 against 87.2 mV; 0.545 there at -44/-34, a corner the review did not name), 0.289 at ss_hot; din's difference at ss_hot 1.079 mV (2.4 GHz) and 1.012 mV (4 GHz); err_2g4_db 0.488 dB at ff_cold (0.535 at -44/-34). din's difference is lower at the hot corners the review did not name: 0.76-0.85 mV at ff_hot_lo, ff_hot_hi and ss_bcs_hot in the sign-off run of 65ba3f8 (0.96-1.07 mV at ff_hot_lo/hi at -44/-34 dBm, run of edb91ed), where 10 uV on a reading moves the gain ~0.11 dB; the test-mode errors there are 0.19-0.26 dB. The sign-off run of 65ba3f8 (README) holds testmode_drive at 0.241-0.486 over the seven corners. detpair at ss_cold, 30 samples, at the new levels: mismatch 0.0002-0.208 dB, lowest reading 0.168 V, highest 0.405 V. |
