@@ -1,5 +1,5 @@
 # cinlna-sg13: build and test entry points.
-#   make          netlists, logic, every bench at tt, results table and plots in docs/
+#   make          netlists, logic, every bench at tt, results table and plots in build/make/
 #   make test     known-answer tests, then the sign-off run at every corner with mismatch
 SHELL := /bin/bash
 CELLS   := lna_cg lna_nc lna_bias lna_det lna_mux
@@ -16,12 +16,16 @@ BENCHES := ac stab noise power feedcut model powerup testmode ctrl ctrl_spice fl
 # The sign-off configurations `make test` runs: the drawn leaves, the core whole, the LNA.
 CONFIGS := lna_cg lna_nc lna_core cinlna
 
-# Main job: netlists, logic, every bench at tt, then the results table and plots in docs/.
+# Main job: netlists, logic, every bench at tt, then the results table and plots of those runs in
+# build/make/ (results.md, ac_tt.png, nf_tt.png). The committed docs/results.md and docs/*_tt.png
+# hold the all-corner figures of a named sign-off run and are not written here (report.py refuses
+# a run that lacks corners as the source of docs/). Python: numpy and matplotlib (README, Tools).
+MAKE_OUT := build/make
 all: netlist rtl layout
-	@mkdir -p build && $(call record_commit,build/sim-commit.txt)
+	@mkdir -p $(MAKE_OUT) && $(call record_commit,$(MAKE_OUT)/sim-commit.txt)
 	@for b in $(BENCHES); do signoff sim signoff/cinlna.toml $$b --corner tt --samples 0 || exit 1; done
-	$(PY) python/cinlna/report.py --runs 'build/signoff/cinlna.sim.*' --out docs \
-	  --run-name 'make (signoff sim, tt)' --commit-file build/sim-commit.txt
+	$(PY) python/cinlna/report.py --runs $(BENCHES:%=build/signoff/cinlna.sim.%) --out $(MAKE_OUT) \
+	  --run-name 'make (signoff sim, tt)' --commit-file $(MAKE_OUT)/sim-commit.txt
 
 # The shares of the largest noise contributors at 2.4, 4 and 5 GHz, at tt, on the schematic
 # (device-named vectors, which the extraction renames: design review G4). Printed, not judged.
@@ -38,14 +42,22 @@ model-records: netlist layout
 	bash benches/model_records.sh
 
 # Known-answer tests of the measurement code, then the sign-off run at every corner, with the
-# mismatch samples; its wall time is printed (design review F11).
+# mismatch samples. Its wall time and CPU time (user + sys of every process it ran) are printed
+# (design review F11, T1), and each bench's CPU time per corner, sampled from /proc while the runs
+# go on (python/cinlna/cputime.py: signoff reports no run's CPU time), in build/cputime.md.
 test: netlist rtl layout
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	@mkdir -p build && $(call record_commit,build/run-commit.txt)
 	@start=$$(date +%s); rc=0; \
+	  $(PY) python/cinlna/cputime.py sample build/cputime.tsv & sampler=$$!; \
 	  for c in $(CONFIGS); do echo "== signoff run signoff/$$c.toml"; signoff run signoff/$$c.toml || rc=1; done; \
-	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s ($(CONFIGS))"; exit $$rc
+	  kill $$sampler; wait $$sampler || rc=1; \
+	  times >build/times.txt; cpu=$$(awk 'NR == 2 { n = split($$1 " " $$2, t, /[ ms]+/); s = 0; \
+	    for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.0f", s }' build/times.txt); \
+	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s, CPU time (user + sys): $$cpu s = $$(( cpu / 60 )) CPU-min ($(CONFIGS))"; \
+	  $(PY) python/cinlna/cputime.py table build/cputime.tsv --total-s $$cpu | tee build/cputime.md || rc=1; \
+	  exit $$rc
 
 netlist: $(NETLISTS)
 

@@ -14,19 +14,24 @@
 #      the tables model_ac.dat, model_sweep.dat, tr_sweep.dat, model_nf.dat for the datasheet.
 # Exits non-zero on any failed simulation, a refused table, a fit above its bound, g3 <= 0 or a
 # sweep with no 1 dB point. ngspice logs go to the run folder, and to stdout when a run fails.
-# Time at one corner (tt, core extracted): about 4.5 CPU minutes, nearly all of it the transistors'
-# sweep (122 ns of transient at 5 ps, 3.6 min); the block benches ~20 s, the model's deck ~5 s.
+# Time at one corner (tt, core extracted, duplicate fingers merged): 48 CPU-s in all
+# (`signoff sim signoff/cinlna.toml model --corner tt`), most of it the transistors' sweep (122 ns
+# of transient at 5 ps; 3.6 CPU-minutes before the merge).
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?model.sh runs under signoff (SIGNOFF_DIR is not set)}
 fit="python3 $root/python/cinlna/fit.py"
 
+# The corner's netlist with the extraction's duplicate fingers merged into one instance with m = N
+# (python/cinlna/merge.py; design review T1): the same figures at a fraction of the cost; a
+# mismatch sample's netlist is left as it is.
+python3 "$root/python/cinlna/merge.py" "$SIGNOFF_NETLIST" "$dir/cells_merged.spice" --header "$SIGNOFF_HEADER"
 write_deck() {   # write_deck NAME: benches/NAME.sp with the corner's header and netlists, into $dir
   local name=$1
   {
     sed -n 1p "benches/$name.sp"
     echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $dir/cells_merged.spice"
     sed -e 1d -e "s#^\.include staircase\.inc\$#.include $dir/staircase.inc#" \
         -e "s#^\.include lna_card\.spice\$#.include $dir/lna_card.spice#" "benches/$name.sp"
   } >"$dir/$name.sp"
@@ -48,18 +53,15 @@ params=$(awk '/^op_v[a-z]+ = / { sub(/^op_/, "", $1); printf "%s=%s ", $1, $3; n
               END { if (n != 10) exit 1 }' "$dir/model_lna.log") \
   || { echo "model.sh: the operating point's ten op_ lines are not all in model_lna.log" >&2; exit 1; }
 
-# 2. block benches, noise, and the transistors' sweep (two processes at once)
+# 2. block benches, noise, and the transistors' sweep (one process at a time)
 $fit staircase "$dir/staircase.inc"
 for deck in model_blocks model_noise model_sweep; do write_deck $deck; done
 sed -i "s/^\.param vrf=.*/.param $params/" "$dir/model_blocks.sp"
 grep -q "^\.param vrf=[-0-9.e+]* vd=" "$dir/model_blocks.sp" \
   || { echo "model.sh: the block benches' bias line was not set" >&2; exit 1; }
-run_deck model_sweep >"$dir/model_sweep.out" 2>&1 & sweep_pid=$!
-ok=0
-run_deck model_blocks || ok=1
-run_deck model_noise || ok=1
-wait "$sweep_pid" || { cat "$dir/model_sweep.out"; ok=1; }
-(( ok == 0 )) || exit 1
+run_deck model_sweep
+run_deck model_blocks
+run_deck model_noise
 
 # 3. the fit
 cd "$dir"

@@ -58,14 +58,18 @@ else
   logic_inc=".include $dir/lna_ctrl_cosim.inc"
   logic_cell=lna_ctrl_cosim
 fi
-# Three decks: the ac bench's (test mode off), then the test-mode transient once a tone, the two
-# tones at once (the 4 GHz run needs twice the time points: see testmode_tran.sp).
+# Every deck takes the corner's netlist with the extraction's duplicate fingers merged into one
+# instance with m = N (python/cinlna/merge.py; design review T1): the same figures at about a
+# ninth of the transient's cost. merge.py leaves a mismatch sample's netlist as it is.
+python3 python/cinlna/merge.py "$SIGNOFF_NETLIST" "$dir/cells_merged.spice" --header "$SIGNOFF_HEADER"
+# Decks: the ac bench's (test mode off), Md's overdrive, then the test-mode transient once a tone,
+# one ngspice process at a time (signoff gives a bench one core).
 write_deck() {   # write_deck SOURCE NAME [sed expressions...]
   local src=$1 name=$2; shift 2
   {
     sed -n 1p "benches/$src.sp"
     echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $dir/cells_merged.spice"
     sed -e 1d -e "s#^\.include benches/lna_ctrl_cosim\.inc#$logic_inc#" \
       -e "s#^\(xctl .*\) lna_ctrl_cosim\$#\1 $logic_cell#" "$@" "benches/$src.sp"
   } >"$dir/$name.sp"
@@ -95,11 +99,8 @@ write_deck testmode_tran tm_4g -e 's/^\.param ftone=2\.4e9$/.param ftone=4e9/' \
   -e 's/^tran 12\.5p 1\.43u 0 12\.5p$/tran 6.25p 1.43u 0 6.25p/' -e 's/tm_tran\.dat/tm_4g.dat/'
 grep -q '^\.param ftone=4e9$' "$dir/tm_4g.sp" && grep -q '^tran 6\.25p ' "$dir/tm_4g.sp" \
   || { echo "testmode.sh: the 4 GHz deck was not set from testmode_tran.sp" >&2; exit 1; }
-run_deck tm_2g4 >"$dir/tm_2g4.out" & p2g4=$!
-run_deck tm_4g >"$dir/tm_4g.out" & p4g=$!
-ok=0; wait "$p2g4" || ok=1; wait "$p4g" || ok=1
-cat "$dir/tm_2g4.out" "$dir/tm_4g.out"
-(( ok == 0 )) || exit 1
+run_deck tm_2g4 || exit 1
+run_deck tm_4g || exit 1
 # One table on one time axis for the tester: the 2.4 GHz run up to 1.405 us, then the 4 GHz run
 # moved by 1.2 us from its own 205 ns on (its readings at 1.68-2.58 us, as a tester taking the
 # tones in turn sees them). The joint lies 25 ns clear of the windows on either side: a joint
