@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_cg: common-gate input stage of cinlna-sg13 (architecture.md, Cells and ports).
+T {lna_cg: common-gate input stage of cinlna-sg13 (the architecture, Cells and ports).
 M1's source is the pad node rfin (DC to vss through the off-core choke Ls), gate at vbcg
 (AC ground through Cg), drain d into R1. Rin = 1/gm1' with R1 and ro1 sets the 50 ohm match.} -200 -580 0 0 0.3 0.3 {}
 N 320 -420 320 -330 {lab=vdd}
@@ -22,15 +22,22 @@ C {iopin.sym} 320 60 1 0 {name=p2 lab=rfin}
 C {iopin.sym} 140 60 1 0 {name=p5 lab=vss}
 C {lab_pin.sym} 380 -100 2 0 {name=l1 lab=vss}
 C {sg13g2_pr/rppd.sym} 320 -300 0 0 {name=R1 w=4e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R1 ~ 300 ohm (rppd 4 x 4.4 um): Rs/R1 noise term ~ 0.17, d ~ 0.6 V at tt,
->= 0.45 V at 1.08 V; 4 um wide for the 2 mA and low mismatch.
-R1 C_d ~ 300 ohm x 60 fF keeps the node-d pole above 8 GHz.} 360 -360 0 0 0.2 0.2 {}
+T {R1 303 ohm (rppd 4 x 4.4 um): d 0.557 V at tt with M1's 2.12 mA; 0.466 V at ss_hot,
+the lowest of the 1.08 V corners. Rs/R1 noise term 0.17; 4 um wide for the 2 mA and low
+mismatch. Node d's pole with the core drawn: A1 = v(d)/v(rfin) 3.96 at -23 deg at 2.4 GHz,
+3.48 at -32 deg at 4 GHz (a pole near 6 GHz, below the 8 GHz aimed at: C_d is M1's drain,
+d's wiring and Mc's gate through Cc_c; design review T5).} 360 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M1 l=0.13u w=64u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1: 2.1 mA at tt = 80 fingers x ~26 uA (the vbcg replica in lna_bias carries 25 uA,
-one 0.8 um finger of the same shape).
-gm1 ~ 18 mS + gmb; with R1 and ro1, Rin ~ 46 ohm (ac: rin_4g_ohm). W is kept to 64 um:
-its Cgs (~0.15 pF) is part of the 0.8 pF budget at rfin (F1).} 420 -80 0 0 0.2 0.2 {}
+T {M1: 2.12 mA at tt = 80 fingers x 26.6 uA (set by the vbcg replica in lna_bias,
+one 0.8 um finger of the same shape). Vgs 0.675 V (vbcg 0.698 V, rfin 23 mV),
+Vds 0.534 V against Vdsat 0.221 V; gm1 17.8 mS + gmb 2.3 mS, gds 1.1 mS: with R1,
+Rin 48.9 ohm at 4 GHz (ac: rin_4g_ohm). W is kept to 64 um: its Cgs (~0.15 pF)
+is part of the 0.8 pF budget at rfin (design review F1).} 420 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 140 -40 0 0 {name=Cg model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {Figures at tt: the operating point of the ac bench (signoff sim ac, tt, core
+extracted, at commit 9c2e592): d, rfin and the currents from its run.log; M1's
+Vgs, Vds, Vdsat and gm (fingers summed) and A1 from the same deck's .op and .ac.
+d at 1.08 V: the same bench at ss_cold, ss_hot, ff_hot_lo and ss_bcs_hot.} 480 -480 0 0 0.2 0.2 {}
 T {Cg = 2.4 pF (40 x 40 um MIM): holds M1's gate
 at AC ground; |Z| < 28 ohm at 2.4 GHz,
 small beside 1/gm1 (F: >= 2 pF).} -200 -10 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ L 4 -640 -900 1320 -900 {}
 L 4 1320 -900 1320 280 {}
 L 4 1320 280 -640 280 {}
 L 4 -640 280 -640 -900 {}
-T {lna_nc: noise-cancelling stages of cinlna-sg13 (architecture.md, Block diagram; Cells and ports).
+T {lna_nc: noise-cancelling stages of cinlna-sg13 (the architecture, Block diagram; Cells and ports).
 Aux: cascoded current-reuse pair Mp-Mpc-Mnc-Mn, driven from rfin through Cc_p and Cc_n; its drains meet
 at xa, AC-tied to out by Cx (xa has no other DC path, so Ip = In). Combiner: Mc (CS) driven from d through
 Cc_c. Load: RL in series with the off-core LL (port lx) to vdd. Cancellation: gma*Rs = gmc*R1.
@@ -80,21 +80,23 @@ C {lab_wire.sym} -250 -520 0 0 {name=l4 lab=gp}
 C {lab_wire.sym} -290 20 0 0 {name=l5 lab=gn}
 C {lab_wire.sym} 580 -100 0 0 {name=l6 lab=gc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=Mp l=0.13u w=224u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Mp: 2.7 mA at tt (the NMOS sets it), |Vgs| ~ 0.63 V,
-gmp ~ 23 mS. 112 fingers of 2 um at L min: half of
-gma ~ 45 mS with Mn; sized up from 80 um when the aux
-pair dominated NF (docs/failures.md).} 80 -600 0 0 0.2 0.2 {}
+T {Mp: 2.08 mA at tt (the pair's one current; Mn sets it),
+|Vgs| 0.591 V (vdd - xa), |Vds| 0.241 V against Vdsat 0.202 V,
+gmp 20.2 mS: gma = gmn + gmp = 39.2 mS. 112 fingers of 2 um,
+minimum length; sized up from 80 um when the aux pair dominated
+NF (docs/failures.md, 2).} 80 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=Mpc l=0.13u w=224u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Mpc: cascode, keeps xa off Mp's drain (F1: no Miller
-on rfin). Same fingers as Mp; vbpc holds p1 ~ 0.2-0.25 V
-below vdd (replica in lna_bias), so Mp has that and Mpc
-the rest of |Vgs,p| at any supply.} 80 -440 0 0 0.2 0.2 {}
+on rfin). Same fingers as Mp; vbpc (0.342 V) holds p1 at
+0.959 V, 0.241 V below vdd (replica in lna_bias), so Mp has
+that and Mpc the rest of |Vgs,p| (|Vds| 0.351 V).} 80 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=Mnc l=0.13u w=90u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mnc: cascode of Mn; vbnc holds n1 ~ 0.2 V
-(replica in lna_bias). Same fingers as Mn.} 80 -200 0 0 0.2 0.2 {}
+T {Mnc: cascode of Mn; vbnc (0.880 V) holds n1 at 0.216 V
+(replica in lna_bias); Vds 0.393 V. Same fingers as Mn.} 80 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=Mn l=0.13u w=90u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mn: 2.7 mA = 100 fingers x ~27 uA (its 0.9 um
-replica carries 25 uA); gmn ~ 22 mS.} 80 -30 0 0 0.2 0.2 {}
+T {Mn: 2.08 mA = 100 fingers x 20.8 uA (set by its 0.9 um
+replica in lna_bias); Vgs 0.655 V (vbn), Vds 0.216 V (n1)
+against Vdsat 0.211 V (design review T6); gmn 19.0 mS.} 80 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -370 -520 3 0 {name=Ccp model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X}
 T {Cc_p 2.3 pF: ~5x Mp's gate (~0.45 pF).} -440 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -160 -460 2 0 {name=Rf w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=20.7k}
@@ -111,16 +113,23 @@ C {sg13g2_pr/cap_cmim.sym} 630 -250 1 0 {name=Cx model=cap_cmim w=26e-6 l=26e-6 
 T {Cx 1.0 pF: ties xa to out above 1 GHz,
 blocks DC (out != xa). Top plate on out.} 480 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -400 0 0 {name=RL w=4e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=303}
-T {RL ~ 300 ohm (4 x 4.4 um): out ~ 0.78 V at tt
-with 1.3 mA; sets the gain (16.5-19 dB) with
-LL (3 nH, off core) peaking C_out.} 840 -460 0 0 0.2 0.2 {}
+T {Figures at tt: the operating point of the ac bench (signoff sim ac,
+tt, core extracted, at commit 9c2e592): out, xa, the bias lines and
+Mc's current from its run.log; n1, p1, the pair's current and each
+device's Vgs, Vds, Vdsat and gm (fingers summed) from the same
+deck's .op.} 860 -690 0 0 0.2 0.2 {}
+T {RL 303 ohm (4 x 4.4 um): out 0.623 V at tt with
+Mc's 1.84 mA through RL and LL's 11 ohm; sets the
+gain (15.2-19.8 dB over 2.4-5 GHz at tt) with
+LL (3 nH, off core) peaking C_out.} 840 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -100 0 0 {name=Mc l=0.13u w=24u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mc: 1.3 mA = 48 fingers x ~27 uA (its 0.5 um
-replica carries 25 uA; F4: 1.2 mA, overdrive
-~ 0.2 V). gmc ~ 9 mS: gmc R1 ~ 2.7 against
-gma Rs ~ 2.2; NF is least near here (noise
-bench, tt: 3.95 dB at 48 fingers, 4.09 at 36,
-4.23 at 30), the residue of M1 at the band edges.} 880 -190 0 0 0.2 0.2 {}
+T {Mc: 1.84 mA = 48 fingers x 38 uA (set by its
+0.5 um replica in lna_bias, raised 50 % for NF at
+ss_bcs_hot: docs/failures.md, 39); Vgs 0.794 V
+(vbc), Vds 0.623 V (out) against Vdsat 0.289 V.
+gmc 10.7 mS: gmc R1 = 3.2 against gma Rs = 2.0
+(DC gm; at 4 GHz Cc_n, Cc_p and A1's lag move
+both: design review T5).} 880 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 -100 3 0 {name=Ccc model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 680 -70 2 0 {name=Rbc w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=10.4k}
 T {Cc_c 0.29 pF: ~4x Mc's gate (70 fF); small,

@@ -5,6 +5,9 @@ Reads every spec/values.csv under the --runs folders (what `signoff run` and `si
 corner, value, unit, netlist) and the tt tables of the ac, noise and testmode benches, and
 writes OUT/results.md (one line a row, one column a corner, headed by the run and commit) and
 OUT/ac_tt.png, OUT/nf_tt.png. Nothing is computed here that a bench did not print or write.
+
+`make` writes its tt-only report into build/make/. docs/ holds the committed all-corner figures of
+a named sign-off run (README, Results): a run that lacks a corner is refused as their source.
 """
 import argparse
 import csv
@@ -20,6 +23,8 @@ if __package__ in (None, ""):
 from cinlna.measure import TableError, noise_figure_db, read_table, s11_gain_db  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi", "ss_bcs_hot"]
+# The committed report's folder, relative to the repository's root.
+DOCS = "docs"
 
 
 def commit(record=None):
@@ -42,11 +47,15 @@ def commit(record=None):
 
 
 def folders(runs):
-    """The run folders that the patterns name (signoff's --out folders)."""
-    found = sorted({f for pattern in runs for f in glob.glob(pattern) if os.path.isdir(f)})
-    if not found:
-        raise SystemExit(f"report.py: no run folder matches {' '.join(runs)}")
-    return found
+    """The run folders that the patterns name (signoff's --out folders); each pattern must name one
+    or more, so that a bench whose run is missing is not silently left out."""
+    found = set()
+    for pattern in runs:
+        match = {f for f in glob.glob(pattern) if os.path.isdir(f)}
+        if not match:
+            raise SystemExit(f"report.py: no run folder matches {pattern}")
+        found |= match
+    return sorted(found)
 
 
 def values(runs):
@@ -133,6 +142,14 @@ def main(argv=None):
     p.add_argument("--commit-file", help="file holding the commit that the runs were made at")
     a = p.parse_args(argv)
     vals = values(a.runs)
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    if os.path.realpath(a.out) == os.path.realpath(os.path.join(root, DOCS)):
+        missing = [c for c in CORNERS if not any(w == c or w.startswith(c + " sample ") for _, w in vals)]
+        if missing:
+            sys.stderr.write(f"report.py: the runs hold no figure at {', '.join(missing)}; {DOCS}/ "
+                             "keeps the all-corner figures of a sign-off run (a partial run's "
+                             "report goes to build/, as `make` writes it)\n")
+            return 1
     rows = []
     fig = row_figures()
     for row in dict.fromkeys(r for r, _ in vals):

@@ -125,7 +125,8 @@ nineteen slips tried, none reaches the row: docs/failures.md, 58).
 
 ## Commands
 
-    make              # netlists, layouts, lna_ctrl, every bench at tt, results table and plots in docs/
+    make              # netlists, layouts, lna_ctrl, every bench at tt (signoff sim), their results
+                      # table and plots in build/make/ (docs/ keeps the sign-off run's figures)
     make test         # known-answer tests, layout/rules.py on the drawn cells, then `signoff run` of
                       # lna_cg, lna_nc, lna_core and cinlna (every corner, 30 mismatch samples, faults)
     make datasheet    # docs/datasheet.md's rows table and docs/ds_*.png from a sign-off run (RUN=folder)
@@ -151,16 +152,22 @@ nineteen slips tried, none reaches the row: docs/failures.md, 58).
   (the layout scripts), Magic and Netgen (through signoff), Icarus Verilog (lna_ctrl's bench, RTL
   and gate level, and its d_cosim in the test-mode bench), Verilator and Yosys (lna_ctrl's lint and
   synthesis), OpenROAD-flow-scripts at $FLOW_HOME with the ihp-sg13g2 platform (the flow bench),
-  OpenVAF (the model bench compiles model/lna_model.va to OSDI for ngspice), Python 3
-  with numpy, pytest, matplotlib and klayout (`.ci/run` installs them), ImageMagick for the
-  pictures.
+  OpenVAF (the model bench compiles model/lna_model.va to OSDI for ngspice), ImageMagick's
+  `convert` for the pictures (`make pictures`).
+- Python 3.11 or later (report.py, datasheet.py and corners.py read TOML with the standard
+  tomllib) and these packages:
+  numpy and matplotlib for `make` (the benches' measurement, fit and tester scripts in
+  python/cinlna import numpy; report.py and datasheet.py plot with matplotlib); pytest and the
+  klayout package as well for `make test` (the known-answer tests in tests/, layout/rules.py).
+  Install them with `python3 -m pip install numpy matplotlib pytest klayout`, as `.ci/run` does.
+  The layout scripts themselves run inside the KLayout application (`klayout -zz`).
 
 ## Documents
 
 - `docs/datasheet.md`: the datasheet: pins, conditions, every row with its limit, typical and worst
   figure marked model, extracted or logic with its run, the main curves, the serial port, the
   production test procedure and the reading accuracy.
-- `docs/review.md`: every finding of the design reviews (F1-F12, P1, R1-R6, G1-G5), each with
+- `docs/review.md`: the findings of the design reviews (F1-F12, P1, R1-R6, G1-G5, T1-T13), each with
   the run that shows it closed, or open with the reason.
 - `docs/layout.md`: floorplan, the core's shared edge, MIM bottom plates, wire loads of the
   schematic cells, the wiring budget and the extracted wiring against it.
@@ -169,3 +176,8 @@ nineteen slips tried, none reaches the row: docs/failures.md, 58).
 - `docs/failures.md`: each design failure met, with cause and fix.
 - `signoff/pending`: every row not met yet, with its best figure, and every part of the
   specification not built yet.
+
+The README and the docs cite the project's design documents, which are kept outside this
+repository, by title and section: the specification (its rows and limits are the locked file
+signoff/cinlna.limits.toml), the architecture, the design review (its findings by letter and
+number, F1 to T13; docs/review.md gives what answers each) and the kit and tool notes.
