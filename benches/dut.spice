@@ -1,4 +1,4 @@
-* dut.spice: the device under test as every bench of cinlna-sg13 sees it (architecture.md,
+* dut.spice: the device under test as every bench of cinlna-sg13 sees it (the architecture,
 * Cells and ports): lna_top from {vdd}, iref = 50 uA drawn from vdd, 100 fF of pad and ESD at
 * rfin, the mixer_load at the output, the tester's 1 Mohm || 10 pF at tp. The bench drives rfin
 * from 50 ohm and sets det_en and s0..s3 (nodes den, sel0..sel3).

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# model: command bench of cinlna-sg13 (architecture.md, Model; design review F7, G1, G3).
+# model: command bench of cinlna-sg13 (the architecture, Model; design review F7, G1, G3).
 # At the corner signoff gives, on its netlists ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: lna_cg and lna_nc
 # extracted), in $SIGNOFF_DIR:
 #   1. the transistors, whole LNA (benches/model_lna.sp): the operating point (bias lines, port DC)

@@ -4,7 +4,7 @@ cinlna-sg13 model, block benches: lna_cg, lna_nc, lna_bias, lna_det and the mixe
 * (benches/model_lna.sp, op_*), set by model.sh as the .params below. Each block's ports are held
 * by ideal sources at those levels; one copy of the block a driven port (ac 1 on that port, 0 on
 * the others), so a copy's port currents are one column of the block's short-circuit admittance
-* matrix, y_ij = current into port i per volt on port j (architecture.md, Model; design review G1:
+* matrix, y_ij = current into port i per volt on port j (the architecture, Model; design review G1:
 * the stages are fitted from these, never from the whole LNA's response). Port letters:
 * r rfin, d d, o out, l lx, g vbcg, n vbnc, p vbpc.
 *   lna_cg    ports r d g: Rin, A1, the node-d pole, and M1's gate line

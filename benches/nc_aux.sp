@@ -5,7 +5,7 @@ cinlna-sg13 nc_aux: lna_nc's aux-path gain, rfin to out with d held, at 4 GHz
 * LL (ind_q 3 nH, Q 6) from vdd to lx; the mixer load at out. Bias voltages are the whole LNA's at
 * the same corner (corner params vbn vbnc vbpc vbc vd vrf in signoff/lna_nc.toml).
 * A copy with out AC-shorted (1 F to a 0 V sense source) gives the aux transconductance through the
-* coupling caps, gma_4g_ms = |i_out| / |v(rfin)|; Av_aux = Z_L gma (architecture.md, Block diagram).
+* coupling caps, gma_4g_ms = |i_out| / |v(rfin)|; Av_aux = Z_L gma (the architecture, Block diagram).
 * Figures: aux_gain_4g_db = 20 log10 |v(out)/v(rfin)| at 4 GHz, gma_4g_ms; op_xa, op_out at DC.
 .include spice/ind_q.spice
 .include benches/mixer_load.spice

@@ -1,5 +1,5 @@
 cinlna-sg13 power: supply power at test mode off, reference current included, from a transient
-* kit-and-tools.md: a failed operating point silently turns into a transient one, so the idle
+* The kit and tool notes: a failed operating point silently turns into a transient one, so the idle
 * current is read from a transient after settling, not from .op. iref is drawn from vdd (dut.spice).
 .include benches/dut.spice
 * the source as in the other benches: 50 ohm behind a DC block

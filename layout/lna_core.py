@@ -1,4 +1,4 @@
-# lna_core: the drawn core of cinlna-sg13, lna_cg and lna_nc abutted (architecture.md, Layout;
+# lna_core: the drawn core of cinlna-sg13, lna_cg and lna_nc abutted (the architecture, Layout;
 # design review G2). lna_cg sits west, lna_nc east; their outlines (prBoundary 189/4) share one
 # edge, at which rfin, d, vdd and vss meet on the layers and y spans that docs/layout.md fixes
 # ("The shared edge of the core"). Nothing is drawn here but the two placements, the core's

@@ -3,7 +3,7 @@
 #   klayout -zz -r layout/lna_nc.py        (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)
 # writes build/layout/lna_nc.gds. Coordinates in um; the outline's lower-left corner is (0, 0).
 #
-# Floorplan (docs/layout.md, "lna_nc as drawn"; architecture.md, Layout):
+# Floorplan (docs/layout.md, "lna_nc as drawn"; the architecture, Layout):
 #   west edge, shared with lna_cg: vss M2 y 0-3, rfin TM1 y 8-14, d M3 y 20-22, vdd M2 y 26-29.
 #   west: the combiner block. Mc by the vss rail, RL beside it, Cc_c over them where d enters,
 #     Cx beside Cc_c; out is one bus and one via stack up to Cx's top plate.

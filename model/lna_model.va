@@ -1,4 +1,4 @@
-// lna_model: behavioural model of cinlna-sg13's signal path (architecture.md, Block diagram, Model).
+// lna_model: behavioural model of cinlna-sg13's signal path (the architecture, Block diagram, Model).
 //
 // It stands in for the drawn core (lna_cg, lna_nc) with its bias and the detectors' load, between
 // the pad node rfin, the output out and lx, the foot of the load choke. What lies around the core

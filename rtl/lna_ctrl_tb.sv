@@ -1,7 +1,7 @@
 // lna_ctrl_tb: self-checking bench of lna_ctrl through its serial port, run on the RTL and on the
 // flow's gate-level netlist (benches/ctrl.sh) with the same vectors.
 //
-// Reference model: the port as its datasheet describes it (rtl/lna_ctrl.sv header; architecture.md,
+// Reference model: the port as its datasheet describes it (rtl/lna_ctrl.sv header; the architecture,
 // Logic), written at the level of frames, not of the RTL's registers: the bits sampled on rising
 // sck while csb is low are collected; when csb rises outside reset, a frame of exactly 8 bits whose
 // first five are 0 sets test_en and sel from its last three, and any other frame is dropped;

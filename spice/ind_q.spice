@@ -1,4 +1,4 @@
-* ind_q: lumped inductor model of cinlna-sg13 (architecture.md, Cells and ports).
+* ind_q: lumped inductor model of cinlna-sg13 (the architecture, Cells and ports).
 * L in series with R = 2*pi*f0*l/q: the given Q at f0 (3.5 GHz), a Q that grows with frequency
 * above it, as a spiral's does below its peak. Input choke Ls: q = 8; load LL: q = 6.
 * The resistor makes thermal noise (.noise counts the choke's loss, F5).

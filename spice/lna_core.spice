@@ -1,4 +1,4 @@
-* lna_core: the drawn core of cinlna-sg13, lna_cg and lna_nc abutted (architecture.md, Cells and
+* lna_core: the drawn core of cinlna-sg13, lna_cg and lna_nc abutted (the architecture, Cells and
 * ports). Transistors, rppd and cap_cmim only, no ideal element: the level that is laid out and
 * compared in LVS. The chokes stay outside (ind_q in lna_top).
 .subckt lna_core rfin d out lx vbcg vbn vbnc vbpc vbc vdd vss

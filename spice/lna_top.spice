@@ -1,4 +1,4 @@
-* lna_top: cinlna-sg13, the whole LNA (architecture.md, Block diagram, Cells and ports).
+* lna_top: cinlna-sg13, the whole LNA (the architecture, Block diagram, Cells and ports).
 * rfin: the pad (50 ohm source and 100 fF of pad and ESD are the bench's); rfout: to the mixer.
 * tp: the test pin (lna_mux); iref: 50 uA from the bench; det_en, s0..s3: from lna_ctrl.
 .subckt lna_top rfin rfout tp iref det_en s0 s1 s2 s3 vdd vss

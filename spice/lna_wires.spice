@@ -1,5 +1,5 @@
 * lna_wires: estimated wire loads of cinlna-sg13's top-level nets, the routes between blocks that
-* no drawn cell holds (architecture.md, Layout: "Wire loads"; docs/layout.md, "Wire loads of the
+* no drawn cell holds (the architecture, Layout: "Wire loads"; docs/layout.md, "Wire loads of the
 * schematic cells and the top level"). One rule for every route: 0.1 fF per um (minimum-width
 * Metal2-3 over substrate, both fringes and one neighbour, rounded up); lengths are route lengths
 * along the floorplan sketch of docs/layout.md, rounded up to 50 um. One capacitor to vss a net.

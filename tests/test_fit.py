@@ -1,4 +1,4 @@
-"""Known-answer tests of fit.py (the behavioural model's fit, architecture.md, Model; design
+"""Known-answer tests of fit.py (the behavioural model's fit, the architecture, Model; design
 review F7, G1, G3), on block tables and sweeps the tests write themselves from a known model."""
 import json
 import math

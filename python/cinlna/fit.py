@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Fit of cinlna-sg13's behavioural model (model/lna_model.va) from its block benches.
 
-architecture.md, Model; design review F7, G1, G3. The model is composed of its stages, each
+the architecture, Model; design review F7, G1, G3. The model is composed of its stages, each
 fitted from its own block bench at the corner (benches/model_blocks.sp, benches/model_noise.sp);
 the whole LNA's response is never a fit input, so the model's 4 GHz gain is a prediction of the
 composed stages and a wrong stage shows in gain_err_4g_db. The only whole-LNA table read for a

@@ -1,6 +1,6 @@
 # cinlna-sg13: layout plan, floorplan and wiring budget
 
-What the drawn core must hold before it is drawn (architecture.md, Layout), the floorplan from
+What the drawn core must hold before it is drawn (the architecture, Layout), the floorplan from
 which the wire loads of the schematic cells and the top-level nets are estimated, and the edge at
 which lna_cg and lna_nc abut.
 
@@ -22,7 +22,7 @@ Lengths are route lengths along this sketch, rounded up to 50 um.
 ## Wire loads of the schematic cells and the top level
 
 Until a cell is drawn, its schematic is simulated with estimated wire loads (specification;
-architecture.md, Layout: "Wire loads"). lna_cg and lna_nc carry none: they are being drawn, and
+the architecture, Layout: "Wire loads"). lna_cg and lna_nc carry none: they are being drawn, and
 their extraction takes over. The estimates below are ideal capacitors to vss, outside the LVS
 netlists: the top level's in their own subcircuit (spice/lna_wires.spice, instance xwires of
 lna_top, which an LVS netlist drops), each schematic cell's beside its devices (Cw1, Cw2, ... in
@@ -129,7 +129,7 @@ touch when the cells abut (layout/lna_core.py places them so):
 ## Which node takes each MIM's bottom plate
 
 cap_cmim's bottom plate (Metal5, 0.6 um wider than the MIM all round) carries about 0.025 fF/um2
-to the substrate (kit-and-tools.md, Layout); the top plate (TopMetal1) almost none.
+to the substrate (the kit and tool notes, Layout); the top plate (TopMetal1) almost none.
 
 | MIM | size | bottom plate on | about | why |
 |---|---|---|---|---|

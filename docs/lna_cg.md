@@ -1,6 +1,6 @@
 # lna_cg: the common-gate input stage, drawn
 
-The west cell of the core (architecture.md, Cells and ports; docs/layout.md). Each figure below
+The west cell of the core (the architecture, Cells and ports; docs/layout.md). Each figure below
 says whether it is on the schematic or on the extraction, and the command that made it.
 
 ## Circuit
