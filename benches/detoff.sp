@@ -3,7 +3,7 @@ cinlna-sg13 detoff: what one lna_det draws with the test mode off (det_en = 0)
 * biased by lna_bias with det_en low (vbd held at 0 there), on a supply of its own (vddd, at vdd),
 * so that its current is read alone: the leakage of its off devices, which grows most at the hot
 * and fast corners. The current is read from a transient after settling, not from .op (a failed
-* operating point silently turns into a transient one: kit-and-tools.md). det_off_na is the
+* operating point silently turns into a transient one: the kit and tool notes). det_off_na is the
 * mean current drawn from vddd over 1.5-2 us, in nA; the row det_off bounds it at every corner.
 * rf is held at 0 through the matched pad's 50 ohm, as with no tone.
 vdd vdd 0 {vdd}

@@ -1,15 +1,14 @@
 cinlna-sg13 detpair: the detector pair's conversion mismatch, both detectors fed the same tone
-* Design review R4 (architecture.md, Test mode: k mismatch). Two lna_det cells, biased by lna_bias
+* Design review R4 (the architecture, Test mode: k mismatch). Two lna_det cells, biased by lna_bias
 * with det_en high, take the same 4 GHz tone, each through its own input capacitor Cd, from one
 * node driven from 50 ohm and terminated in 50 ohm as the matched pad is: the node's amplitude is
-* the pad's at -45 and -35 dBm available power, as the test-mode bench defines the levels (EMF
-* A = 2 sqrt(2 Rs P)). With equal inputs the tester's ratio (d2(P2) - d2(P1))/(d1(P2) - d1(P1)) is
+* the pad's at the tester's levels P1 and P2 (benches/tester_levels.inc: EMF A = 2 sqrt(2 Rs P)). With equal inputs the tester's ratio (d2(P2) - d2(P1))/(d1(P2) - d1(P1)) is
 * 1 for a matched pair, so detpair_err_db = |10 log10 of that ratio| is the gain error that the
-* pair's conversion mismatch alone gives. det_en rises at 5 ns, as the test mode's does: each
-* lna_det zeroes itself at the tone then present (-45 dBm) for ~100 ns and holds. The first level
-* lasts 300 ns, so that its reading lies ~170 ns past the hold at the slowest corner; the others
-* 200 ns. A reading is the time mean of dout over the level's last 20 ns (80 periods of 4 GHz,
-* whole cycles). detpair_read_min_v and
+* pair's conversion mismatch alone gives. det_en rises at 5 ns with no tone, as in the datasheet's
+* procedure: each lna_det zeroes itself (the zero ends 250-400 ns after det_en) and holds. The tone
+* comes at 505 ns, P1 then P2 then the third level, 100 ns each (the readings settle to 0.1 uV in
+* 80 ns). A reading is the time mean of dout
+* over the level's last 20 ns (80 periods of 4 GHz, whole cycles). detpair_read_min_v and
 * _max_v are the lowest and highest of the four readings, the window that lna_mux must pass
 * (design review F6); detpair_settle_uv is the largest change of a reading between its last two
 * 20 ns windows. A third level, 20 dB above P2 (the LNA's gain at 2.4 GHz at ss_cold, 19.76 dB in
@@ -19,7 +18,8 @@ cinlna-sg13 detpair: the detector pair's conversion mismatch, both detectors fed
 * detpair_low and detpair_high hold the window at ss_cold over the 30 samples). Top-level wire loads as
 * lna_top has them (spice/lna_wires.spice).
 .include spice/lna_wires.spice
-.param a1=3.5566e-3 a2=1.1247e-2 a3=1.1247e-1
+.include benches/tester_levels.inc
+.param a3={10*a2}
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 * det_en from 0 to vdd at 5 ns (a logic edge)
@@ -28,28 +28,30 @@ xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
 xd1 rf vbd den d1 vdd 0 lna_det
 xd2 rf vbd den d2 vdd 0 lna_det
 xw rf 0 0 vbcg vbn vbnc vbpc vbc vbd d1 d2 0 iref den 0 0 0 0 0 lna_wires
-* the tone: -45 dBm from 0 to 300 ns, -35 dBm from 300 to 500 ns, -15 dBm from 500 to 700 ns
-vam am 0 pwl(0 {a1} 300n {a1} 300.1n {a2} 500n {a2} 500.1n {a3})
+* no tone to 505 ns, then P1 to 605 ns, P2 to 705 ns, P2 + 20 dB to 805 ns
+vam am 0 pwl(0 0 505n 0 505.1n {a1} 605n {a1} 605.1n {a2} 705n {a2} 705.1n {a3})
 brf n1 0 v = v(am)*sin(6.283185307179586*4e9*time)
 rs n1 rf 50
 * the matched pad's 50 ohm (the LNA's input resistance)
 rterm rf 0 50
+* the step follows the signal (trtol = 1, as in the test-mode transient): long steps through the
+* zero, ~10 ps under the tone
+.option trtol=1
 .control
 set num_threads=1
 save d1 d2 rf
-* at most 1/20 of the 4 GHz period a step
-tran 12.5p 700n 0 12.5p
-meas tran d1_p1 avg v(d1) from=280n to=300n
-meas tran d2_p1 avg v(d2) from=280n to=300n
-meas tran d1_p2 avg v(d1) from=480n to=500n
-meas tran d2_p2 avg v(d2) from=480n to=500n
-meas tran d1_p1e avg v(d1) from=260n to=280n
-meas tran d2_p1e avg v(d2) from=260n to=280n
-meas tran d1_p2e avg v(d1) from=460n to=480n
-meas tran d2_p2e avg v(d2) from=460n to=480n
-meas tran rf_pp pp v(rf) from=480n to=500n
-meas tran d1_p3 avg v(d1) from=680n to=700n
-meas tran d2_p3 avg v(d2) from=680n to=700n
+tran 12.5p 805n 0 1n
+meas tran d1_p1 avg v(d1) from=585n to=605n
+meas tran d2_p1 avg v(d2) from=585n to=605n
+meas tran d1_p2 avg v(d1) from=685n to=705n
+meas tran d2_p2 avg v(d2) from=685n to=705n
+meas tran d1_p1e avg v(d1) from=565n to=585n
+meas tran d2_p1e avg v(d2) from=565n to=585n
+meas tran d1_p2e avg v(d1) from=665n to=685n
+meas tran d2_p2e avg v(d2) from=665n to=685n
+meas tran rf_pp pp v(rf) from=685n to=705n
+meas tran d1_p3 avg v(d1) from=785n to=805n
+meas tran d2_p3 avg v(d2) from=785n to=805n
 let delta1_mv = 1e3*(d1_p2 - d1_p1)
 let delta2_mv = 1e3*(d2_p2 - d2_p1)
 let detpair_err_db = abs(10*log10(delta2_mv/delta1_mv))

@@ -1,18 +1,21 @@
 cinlna-sg13 testmode, Md's overdrive: the bound of design review F10 at the corner
-* Design review F10: det_out's gate amplitude at P2 is to stay at most half of the overdrive of
-* lna_det's square-law device Md. Md (8/0.5 um) takes its gate from vbd through Rg and has its
+* Design review F10, V5: det_out's gate amplitude at P2 is to stay at most 0.4 of the overdrive of
+* lna_det's square-law device Md. Md takes its gate from vbd through Rg and has its
 * source at vss; the cascode Mc holds its drain at ~0.4 V (xschem/lna_det.sch). lna_bias, as the
 * LNA has it (iref = 50 uA, det_en high), gives vbd at the corner; a device of Md's geometry at
 * that gate voltage and a drain at 0.4 V gives Id, and gm from +-1 mV on the gate: the overdrive
-* is the effective 2 Id/gm. The whole LNA's .op can't stand in: with det_en high lna_det's hold
-* node h has no DC path (docs/failures.md, 57). Run by benches/testmode.sh beside the transient.
+* is the effective 2 Id/gm. Md's model and geometry are not restated here: benches/testmode.sh
+* copies them from lna_det's Md in the corner's netlist into the line marked MD_FROM_NETLIST. The
+* whole LNA's .op can't stand in: with det_en high lna_det's held nodes h and hr have no DC path
+* (docs/failures.md, 57). Run by benches/testmode.sh beside the transient.
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vden den 0 {vdd}
 xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
 vg g 0 0
 vdm m 0 0.4
-xmd m g 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
+* Md as the corner's netlist has it: benches/testmode.sh writes its device and geometry here
+xmd m g 0 0 MD_FROM_NETLIST
 .control
 set num_threads=1
 op

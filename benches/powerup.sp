@@ -11,7 +11,7 @@ cinlna-sg13 powerup: the LNA reaches its operating point from a cold start, and 
 * a capacitor once det_en has risen: it failed and its silent transient fallback gave vbd = 0,
 * docs/failures.md.) Both figures come
 * from vector arithmetic over the whole waveform, never from a meas that could fail and keep an
-* old value (kit-and-tools.md).
+* old value (the kit and tool notes).
 .include benches/dut.spice
 * the source as in the other benches: 50 ohm behind a DC block
 rs s1 0 50

@@ -1,12 +1,14 @@
 #!/usr/bin/env bash
-# testmode: command bench of cinlna-sg13 (architecture.md, Test mode; design review F8-F10).
-# Plain decks at the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST): the ac bench's
-# own deck (benches/ac.sp, test mode off) for the AC gain, and the transient through lna_ctrl's
-# d_cosim (benches/testmode_tran.sp); d_cosim runs one Icarus simulation a deck, so the AC
-# analysis can't share the transient's deck; and benches/mdvov.sp, Md's overdrive at the corner,
-# against which det_out's gate amplitude at P2 is printed as dout_drive (design review F10). Then
-# the tester's procedure (python/cinlna/tester.py). The ngspice logs go to stdout, where signoff
-# looks for errors; any failed step exits non-zero.
+# testmode: command bench of cinlna-sg13 (the architecture, Test mode; design review F8-F10, T2-T4).
+# Plain decks at the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, merged): the ac
+# bench's own deck (benches/ac.sp, test mode off) for the AC gain; benches/mdvov.sp, Md's overdrive
+# at the corner with Md's line copied from the netlist, against which det_out's gate amplitude at P2
+# is printed as dout_drive (design review F10, V5); the datasheet's test procedure through lna_ctrl's
+# d_cosim (benches/testmode_tran.sp: one det_en edge, both tones in turn; d_cosim runs one Icarus
+# simulation a deck, so the AC analysis can't share it); then the hold over the tester's timeline
+# (benches/hold.sp, three short runs) and the tester's procedure (python/cinlna/tester.py) on the
+# readings with each one's drift added. The ngspice logs go to stdout, where signoff looks for
+# errors; any failed step exits non-zero.
 # With TESTMODE_LOGIC=gl in the environment the transient's logic is instead the flow's netlist
 # in the kit's standard-cell transistors (flow/gl2spice.py on flow/lna_ctrl.gl.v), written
 # through the same frames with no bridge between it and lna_mux (its cost against d_cosim's:
@@ -62,8 +64,9 @@ fi
 # instance with m = N (python/cinlna/merge.py; design review T1): the same figures at about a
 # ninth of the transient's cost. merge.py leaves a mismatch sample's netlist as it is.
 python3 python/cinlna/merge.py "$SIGNOFF_NETLIST" "$dir/cells_merged.spice" --header "$SIGNOFF_HEADER"
-# Decks: the ac bench's (test mode off), Md's overdrive, then the test-mode transient once a tone,
-# one ngspice process at a time (signoff gives a bench one core).
+# Decks: the ac bench's (test mode off), Md's overdrive, the test-mode transient (the datasheet's
+# procedure, both tones in turn), then the hold over the tester's timeline, one ngspice process at
+# a time (signoff gives a bench one core).
 write_deck() {   # write_deck SOURCE NAME [sed expressions...]
   local src=$1 name=$2; shift 2
   {
@@ -87,32 +90,59 @@ run_deck() {     # run_deck NAME: up to three attempts against a d_cosim hang; 0
     echo "testmode.sh: ngspice failed on $deck (exit $rc)" >&2
     return 1
   fi
-  sed 's/^\(dout_gate_peak\)_mv/\1_'"${deck#tm_}"'_mv/' "$dir/$deck.log"
+  cat "$dir/$deck.log"
 }
 write_deck ac ac
 run_deck ac || exit 1
-# Md's overdrive at the corner (benches/mdvov.sp), F10's bound on det_out's gate amplitude
-write_deck mdvov mdvov
+# Md's overdrive at the corner (benches/mdvov.sp), F10's bound on det_out's gate amplitude; Md's
+# device line is lna_det's own, copied from the corner's netlist.
+md=$(awk 'tolower($1) == ".subckt" && $2 == "lna_det" { f = 1; next }
+          f && tolower($1) == ".ends" { exit }
+          f && tolower($1) == "xmd" { $1 = $2 = $3 = $4 = $5 = ""; sub(/^ +/, ""); print; exit }' "$dir/cells_merged.spice")
+[[ $md == sg13_* ]] || { echo "testmode.sh: lna_det's Md not found in $dir/cells_merged.spice" >&2; exit 1; }
+write_deck mdvov mdvov -e "s#MD_FROM_NETLIST#$md#"
+! grep -q MD_FROM_NETLIST "$dir/mdvov.sp" || { echo "testmode.sh: Md's line was not written into mdvov.sp" >&2; exit 1; }
 run_deck mdvov || exit 1
-write_deck testmode_tran tm_2g4 -e 's/tm_tran\.dat/tm_2g4.dat/'
-write_deck testmode_tran tm_4g -e 's/^\.param ftone=2\.4e9$/.param ftone=4e9/' \
-  -e 's/^tran 12\.5p 1\.43u 0 12\.5p$/tran 6.25p 1.43u 0 6.25p/' -e 's/tm_tran\.dat/tm_4g.dat/'
-grep -q '^\.param ftone=4e9$' "$dir/tm_4g.sp" && grep -q '^tran 6\.25p ' "$dir/tm_4g.sp" \
-  || { echo "testmode.sh: the 4 GHz deck was not set from testmode_tran.sp" >&2; exit 1; }
-run_deck tm_2g4 || exit 1
-run_deck tm_4g || exit 1
-# One table on one time axis for the tester: the 2.4 GHz run up to 1.405 us, then the 4 GHz run
-# moved by 1.2 us from its own 205 ns on (its readings at 1.68-2.58 us, as a tester taking the
-# tones in turn sees them). The joint lies 25 ns clear of the windows on either side: a joint
-# at a window's end put the 4 GHz run's first point into the last 2.4 GHz window.
-awk 'FNR == 1 { if (NR == 1) print; next }
-     NR == FNR { if ($1 < 1.405e-6) print; next }
-     $1 >= 2.05e-7 { printf "%.12e %s\n", $1 + 1.2e-6, $2 }' "$dir/tm_2g4.dat" "$dir/tm_4g.dat" >"$dir/tm_tran.dat"
+# The datasheet's procedure on one time axis, both tones (benches/testmode_tran.sp), then the
+# tester's arithmetic on its eight readings, written as the tester logs them (tester_readings.csv).
+write_deck testmode_tran tm_tran
+run_deck tm_tran || exit 1
 python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
-  --tags 2g4,4g --freqs 2.4e9,4e9 --levels -45,-35 \
-  --reads-ns 480,780,1080,1380,1680,1980,2280,2580 --window-ns 20
-# F10: det_out's gate amplitude at P2, the larger of the two tones', over Md's overdrive
-awk '/^md_vov_mv = / { v = $3 } /^dout_gate_peak_mv = / { if ($3 + 0 > p) p = $3 + 0 }
+  --tags 2g4,4g --freqs 2.4e9,4e9 --reads-ns 1485,1785,2085,2385,2685,2985,3285,3585 --window-ns 20 >"$dir/tester_transient.txt" \
+  || { cat "$dir/tester_transient.txt"; exit 1; }
+# The hold over the tester's whole timeline (benches/hold.sp, design review T2): lna_det with x, h
+# and hr as ports (lna_det_x), a CAL run for the reading's change per ampere drawn from x, then the
+# eight 1 ms windows with the tone's rectified current drawn from each x, once with the held nodes
+# free and once pinned at their 19 us values; each reading's drift (free less pinned) is added to
+# the transient's readings, so err_2g4_db and err_4g_db are the errors on the tester's timeline and
+# drift_2g4_db, drift_4g_db the drift's share of them.
+awk 'tolower($1) == ".subckt" && $2 == "lna_det" { f = 1; $2 = "lna_det_x"; print $0 " x h hr"; next }
+     f { print } f && tolower($1) == ".ends" { exit }' "$dir/cells_merged.spice" >"$dir/lna_det_x.spice"
+grep -qi '^\.ends' "$dir/lna_det_x.spice" || { echo "testmode.sh: lna_det not found for lna_det_x" >&2; exit 1; }
+write_hold() {   # write_hold NAME RUN IIN IOUT TPIN TPIN1 PINS: marks on the deck's lines, not its comments
+  write_deck hold "$1" -e "s#^\.include spice/lna_wires\.spice#.include spice/lna_wires.spice\n.include $dir/lna_det_x.spice#" \
+    -e "/^\*/!s#HOLD_RUN#$2#" -e "/^\*/!s#HOLD_IIN#$3#" -e "/^\*/!s#HOLD_IOUT#$4#" \
+    -e "/^\*/!s#HOLD_TPIN1#$6#" -e "/^\*/!s#HOLD_TPIN#$5#" -e "/^\*/!s#HOLD_PINS#$7#"
+  ! grep -v '^\*' "$dir/$1.sp" | grep -q 'HOLD_' || { echo "testmode.sh: $1.sp still holds a HOLD_ mark" >&2; exit 1; }
+}
+open_pins="p_hin=0 p_hrin=0 p_hout=0 p_hrout=0"
+write_hold hold_cal 1 "pwl(0 0 2u 0 2.001u 20n)" "pwl(0 0 2u 0 2.001u 20n)" 1 1.000001 "$open_pins"
+run_deck hold_cal || exit 1
+steps=$(python3 python/cinlna/hold.py steps "$dir/tester_readings.csv" "$dir/hold_cal.log") || exit 1
+iin=$(sed -n 's/^HOLD_IIN //p' <<<"$steps"); iout=$(sed -n 's/^HOLD_IOUT //p' <<<"$steps")
+[[ -n $iin && -n $iout ]] || { echo "testmode.sh: hold.py steps gave no currents" >&2; exit 1; }
+write_hold hold_free 0 "$iin" "$iout" 1 1.000001 "$open_pins"
+run_deck hold_free || exit 1
+pins=$(python3 python/cinlna/hold.py pins "$dir/hold_free.log") || exit 1
+write_hold hold_pinned 0 "$iin" "$iout" 19e-6 19.001e-6 "$pins"
+run_deck hold_pinned || exit 1
+python3 python/cinlna/hold.py drift "$dir/tester_readings.csv" "$dir/hold_free.log" "$dir/hold_pinned.log" \
+  "$dir/hold_drift.csv" || exit 1
+mv "$dir/tester_readings.csv" "$dir/tester_readings_transient.csv"
+python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
+  --tags 2g4,4g --freqs 2.4e9,4e9 --reads-ns 1485,1785,2085,2385,2685,2985,3285,3585 --window-ns 20 --drift hold_drift.csv || exit 1
+# F10, V5: det_out's gate amplitude at P2, the larger of the two tones', over Md's overdrive
+awk '/^md_vov_mv = / { v = $3 } /^dout_gate_peak_(2g4|4g)_mv = / { if ($3 + 0 > p) p = $3 + 0 }
      END { if (v <= 0 || p <= 0) exit 1; printf "dout_drive = %.4f\n", p / v }' \
-  "$dir/mdvov.log" "$dir/tm_2g4.log" "$dir/tm_4g.log" \
-  || { echo "testmode.sh: md_vov_mv or dout_gate_peak_mv missing from the logs" >&2; exit 1; }
+  "$dir/mdvov.log" "$dir/tm_tran.log" \
+  || { echo "testmode.sh: md_vov_mv or dout_gate_peak_*_mv missing from the logs" >&2; exit 1; }

@@ -319,3 +319,95 @@ def test_testmode_writes_the_log_that_gain_reads(tmp_path):
     again = figures(run_cli(TESTER, "gain", log, "--sense", "rising"))
     for tag in GOOD:
         assert again[f"gain_{tag}_db"] == pytest.approx(figs[f"tm_gain_{tag}_db"], abs=2e-4)
+
+
+# --- the tester's levels in one place, and the held zero's drift ---------------------------
+
+def test_levels_come_from_the_levels_file(tmp_path):
+    # The project's file gives -45 and -35 dBm (benches/tester_levels.inc); another file with
+    # other levels gives those, and the decks' amplitudes follow the same .param line.
+    assert tester.tester_levels() == [-45.0, -35.0]
+    f = tmp_path / "levels.inc"
+    f.write_text("* levels\n.param p1_dbm=-47.5 p2_dbm=-36\n")
+    assert tester.tester_levels(str(f)) == [-47.5, -36.0]
+    for bad in (".param p1_dbm=-45\n", ".param p1_dbm=-35 p2_dbm=-45\n", "* no param\n"):
+        f.write_text(bad)
+        with pytest.raises(tester.ReadingError):
+            tester.tester_levels(str(f))
+    with pytest.raises(tester.ReadingError):
+        tester.tester_levels(str(tmp_path / "missing.inc"))
+
+
+def test_testmode_default_levels_are_the_files(tmp_path):
+    # Without --levels the procedure reads the levels file: -45/-35 dBm, the same figures as
+    # with those levels given.
+    make_run(tmp_path, {"2g4": GOOD["2g4"]})
+    given = figures(run_testmode(tmp_path, levels="-45,-35", tags="2g4", freqs="2.4e9"))
+    proc = run_cli(TESTER, "testmode", "--dir", tmp_path, "--tags", "2g4", "--freqs", "2.4e9",
+                   "--reads-ns", ",".join(f"{x:g}" for x in READS_NS), "--window-ns", f"{W_NS:g}")
+    assert figures(proc) == given
+
+
+def write_drift(path, rows):
+    with open(path, "w") as fh:
+        fh.write("freq_hz,level_dbm,din_drift_v,dout_drift_v\n")
+        for r in rows:
+            fh.write(",".join(f"{x:g}" for x in r) + "\n")
+
+
+def test_drift_is_added_to_the_readings(tmp_path):
+    # Drifts of +10 uV on din at P2 and -200 uV on dout at P2 (levels -44/-34): by hand the
+    # gain is 10 log10((dout2 - 200u - dout1) / (din2 + 10u - din1)), and drift_2g4_db is how
+    # far that is from the gain without drift.
+    answers = make_run(tmp_path, {"2g4": GOOD["2g4"]})
+    r = answers["2g4"][0]
+    write_drift(tmp_path / "drift.csv", [(2.4e9, -44, 0, 0), (2.4e9, -34, 10e-6, -200e-6)])
+    proc = run_cli(TESTER, "testmode", "--dir", tmp_path, "--tags", "2g4", "--freqs", "2.4e9",
+                   "--levels", "-44,-34", "--reads-ns", ",".join(f"{x:g}" for x in READS_NS),
+                   "--window-ns", f"{W_NS:g}", "--drift", "drift.csv")
+    fig = figures(proc)
+    g0 = 10 * math.log10((r[3] - r[2]) / (r[1] - r[0]))
+    g1 = 10 * math.log10((r[3] - 200e-6 - r[2]) / (r[1] + 10e-6 - r[0]))
+    assert fig["tm_gain_2g4_db"] == pytest.approx(g1, abs=2e-4)
+    assert fig["drift_2g4_db"] == pytest.approx(abs(g1 - g0), abs=2e-4)
+    assert fig["err_2g4_db"] == pytest.approx(abs(g1 - ac_gain_db(FREQS["2g4"])), abs=3e-4)
+    # A drift file without the tone, or with a garbled value, is refused.
+    write_drift(tmp_path / "drift.csv", [(4e9, -44, 0, 0), (4e9, -34, 0, 0)])
+    assert_refused(run_cli(TESTER, "testmode", "--dir", tmp_path, "--tags", "2g4", "--freqs", "2.4e9",
+                           "--levels", "-44,-34", "--reads-ns", ",".join(f"{x:g}" for x in READS_NS),
+                           "--window-ns", f"{W_NS:g}", "--drift", "drift.csv"))
+    (tmp_path / "drift.csv").write_text("freq_hz,level_dbm,din_drift_v,dout_drift_v\n2.4e9,-44,x,0\n")
+    assert_refused(run_cli(TESTER, "testmode", "--dir", tmp_path, "--tags", "2g4", "--freqs", "2.4e9",
+                           "--levels", "-44,-34", "--reads-ns", ",".join(f"{x:g}" for x in READS_NS),
+                           "--window-ns", f"{W_NS:g}", "--drift", "drift.csv"))
+
+
+def test_hold_steps_follow_the_square_law():
+    # Levels 10 dB apart: a difference d splits into d/9 at P1 and 10 d/9 at P2 (from no tone).
+    from cinlna import hold
+    readings = {2.4e9: ({-45.0: 0.6000, -35.0: 0.5991}, {-45.0: 0.600, -35.0: 0.573})}
+    s = hold.level_steps(readings, [-45.0, -35.0])[2.4e9]
+    assert s[-45.0][0] == pytest.approx(-0.9e-3 / 9, rel=1e-12)
+    assert s[-35.0][0] == pytest.approx(-0.9e-3 * 10 / 9, rel=1e-12)
+    assert s[-35.0][1] - s[-45.0][1] == pytest.approx(-0.027, rel=1e-12)
+    # The eight windows in the tester's order, and a PWL that holds each current for 1 ms.
+    w = hold.windows([2.4e9, 4e9], [-45.0, -35.0])
+    assert [x[2] for x in w] == ["din", "din", "dout", "dout"] * 2
+    assert [x[1] for x in w] == [-45.0, -35.0] * 4
+    p = hold.pwl([1e-9, 2e-9])
+    vals = [float(x) for x in p[4:-1].split()]
+    assert vals[-2:] == [pytest.approx(hold.T0 + 2 * hold.WINDOW), 0.0]
+    assert vals[5] == pytest.approx(1e-9) and vals[9] == pytest.approx(2e-9)
+
+
+def test_hold_log_values_missing_refused(tmp_path):
+    from cinlna import hold
+    log = tmp_path / "run.log"
+    log.write_text("k_in_v_per_a = -9.1e4\nk_out_v_per_a = nan\n")
+    with pytest.raises(tester.ReadingError):
+        hold.read_log(str(log), ["k_in_v_per_a", "k_out_v_per_a"])
+    log.write_text("k_in_v_per_a = -9.1e4\n")
+    with pytest.raises(tester.ReadingError):
+        hold.read_log(str(log), ["k_in_v_per_a", "k_out_v_per_a"])
+    log.write_text("k_in_v_per_a = -9.1e4\nk_out_v_per_a = -9.2e4\n")
+    assert hold.read_log(str(log), ["k_in_v_per_a", "k_out_v_per_a"])["k_out_v_per_a"] == -9.2e4

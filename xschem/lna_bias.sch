@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_bias: replica bias of cinlna-sg13 (architecture.md, Cells and ports; F12).
+T {lna_bias: replica bias of cinlna-sg13 (the architecture, Cells and ports; F12).
 iref (50 uA from the bench) sets 25 uA in each replica branch (P2 and P4 scale theirs by finger count); each replica is one finger of the
 device it biases, so currents track iref and the finger ratio. vbd = 0 and its branch off when det_en = 0.} -320 -900 0 0 0.3 0.3 {}
 C {ipin.sym} 500 -360 1 0 {name=p1 lab=iref}

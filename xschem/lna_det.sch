@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {lna_det: square-law envelope detector, auto-zeroed; one cell used twice (rfin and rfout). det_en = 0: off (vbd = 0, every branch open).
-Md rectifies the tone; its quiescent current is cancelled at x by a trim current that a loop sets when det_en rises and then holds:
-for ~100 ns Msw closes the loop x -> h -> Ma/Mb -> Mq1/Mq2 -> m -> Mc -> x, which brings x to vref whatever Md's offset;
-then Msw opens, Ch holds h, and dout falls by k*I''*a^2/4 * Rl * 0.9 with tone amplitude a from the level present at that time.} -360 -760 0 0 0.3 0.3 {}
+Md rectifies the tone; its quiescent current is cancelled at x by a trim current that a loop sets when det_en rises, at no tone, and then holds:
+for 250-400 ns Msw and Mswr close the loop x -> h -> Ma/Mb -> Mq1/Mq2 -> m -> Mc -> x (Mb's gate hr on vref), which brings x to vref whatever Md's offset;
+then both open on one edge, Ch holds h and Chr holds hr, and dout falls by k*I''*a^2/4 * Rl * 0.9 with the tone's amplitude a.} -360 -760 0 0 0.3 0.3 {}
 C {ipin.sym} -360 40 0 0 {name=p1 lab=rf}
 C {ipin.sym} -360 180 0 0 {name=p2 lab=vbd}
 C {ipin.sym} -360 340 0 0 {name=p6 lab=det_en}
@@ -18,6 +18,7 @@ N -360 -520 420 -520 {lab=vdd}
 N 420 -520 1320 -520 {lab=vdd}
 N 1320 -520 1920 -520 {lab=vdd}
 N 1920 -520 2080 -520 {lab=vdd}
+N 2080 -520 2600 -520 {lab=vdd}
 N -360 420 -200 420 {lab=vss}
 N -200 420 420 420 {lab=vss}
 N 420 420 1060 420 {lab=vss}
@@ -34,8 +35,8 @@ C {sg13g2_pr/rppd.sym} 200 150 2 0 {name=Rg model=rppd w=0.5e-6 l=50e-6 m=1 b=0 
 T {Rg ~ 26 kOhm: omega*Rg*(Cd+Cg) > 50 at 2.4 GHz
 (no loss of k); Rg*C = 4 ns settles the gate} -340 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Md l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Md 8/0.5 um at 12 uA (0.75 uA/sq, set by vbd):
-Vov_eff = 2Id/gm ~ 85 mV at ff_cold,
+T {Md 8/0.5 um at 14.7 uA at tt (set by vbd):
+Vov_eff = 2Id/gm 113 mV at tt, 87 at ss_cold, 95 at ff_cold (mdvov),
 square law within 0.2 dB} 180 230 0 0 0.2 0.2 {}
 N -360 40 -200 40 {lab=rf}
 N -200 40 40 40 {lab=rf}
@@ -73,7 +74,7 @@ C {capa.sym} 520 -10 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load
 C {lab_pin.sym} 520 20 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {10 um} 535 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 -400 0 0 {name=Rl model=rppd w=0.5e-6 l=220e-6 m=1 b=0 body=vss spiceprefix=X value=112k}
-T {Rl ~ 112 kOhm: din2-din1 > 1 mV at ss_hot;
+T {Rl ~ 112 kOhm: din2-din1 0.66-1.85 mV over the corners (testmode);
 x sits ~0.15 V under vdd (the loop sets it),
 so no PMOS load eats headroom; tau(x) ~ 6 ns} -340 -450 0 0 0.2 0.2 {}
 N 420 -520 420 -430 {lab=vdd}
@@ -105,7 +106,7 @@ current into m (the trim); small, so m keeps
 Md's conversion as the cascode had it} 560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 100 0 0 {name=Mb l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 100 0 1 {name=Ma l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 100 0 0 {name=l13 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 740 100 0 0 {name=l13 sig_type=std_logic lab=hr}
 C {lab_pin.sym} 800 100 0 1 {name=l14 sig_type=std_logic lab=vss}
 N 780 100 800 100 {lab=vss}
 C {lab_pin.sym} 920 100 0 0 {name=l15 sig_type=std_logic lab=vss}
@@ -122,10 +123,10 @@ C {lab_pin.sym} 1000 220 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {20 um} 1015 210 0 0 0.2 0.2 {}
 N 940 160 1000 160 {lab=s}
 T {Ma, Mb thick-oxide (hv) pair, 8 fingers of 5/0.5 um: compares
-h (x as held) with vref; hv because a thin-oxide gate leaks
+h (x as held) with hr (vref as held); hv because a thin-oxide gate leaks
 ~45 pA at 85 C, which drifted dout 0.3 mV/us in the hold;
 wide so Vgs ~0.73 V at ss_cold leaves Ms ~0.2 V} 300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=Ms l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=Ms l=0.5u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 860 160 860 190 {lab=s}
 C {lab_pin.sym} 820 220 0 0 {name=l19 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} 900 220 0 1 {name=l20 sig_type=std_logic lab=vss}
@@ -136,14 +137,14 @@ C {lab_wire.sym} 860 265 0 1 {name=l21 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 820 310 0 0 {name=l22 sig_type=std_logic lab=det_en}
 N 860 340 860 420 {lab=vss}
 N 860 310 860 340 {lab=vss}
-T {Ms tail, 2x Md (16/0.5 um, ~18-24 uA from vbd):
-twice the trim the loop needs (Md's current less
-Rl's ~1.5 uA), so the pair stays in its range
-under Md's offset; Mss opens it when det_en = 0} 800 450 0 0 0.2 0.2 {}
+T {Ms tail 22/0.5 um (2.75x Md, ~40 uA from vbd at tt):
+the pair balances (h = hr within 2-15 mV over the
+corners) at the trim the loop needs, so h and hr sit
+where the switches leak alike; Mss opens it when det_en = 0} 800 450 0 0 0.2 0.2 {}
 N 980 100 1060 100 {lab=h}
 N 1060 100 1060 150 {lab=h}
 C {lab_wire.sym} 1060 60 0 1 {name=l23 sig_type=std_logic lab=h}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -20 0 0 {name=Msw l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -20 0 0 {name=Msw l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1060 10 1060 60 {lab=h}
 N 1060 60 1060 100 {lab=h}
 C {lab_pin.sym} 1000 -20 0 0 {name=l24 sig_type=std_logic lab=azo}
@@ -156,11 +157,12 @@ C {capa.sym} 1140 130 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire loa
 C {lab_pin.sym} 1140 160 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {20 um} 1155 150 0 0 0.2 0.2 {}
 N 1060 100 1140 100 {lab=h}
-T {Msw 0.3/0.13 um: closes x to h while azo is low
-(det_en low and ~100 ns after it rises); small for
-little charge and leakage into Ch in the hold.
-Ch 26x26 um (1 pF): dout drifts < 10 uV/us at
-ff 85 C (Msw's leakage; hold 2.4 us or more)} 620 -500 0 0 0.2 0.2 {}
+T {Msw thick-oxide PMOS 0.5/0.45 um: closes x to h while azo is low
+(det_en low and 250-400 ns after it rises). A thin-oxide switch leaked
+~0.5 pA at ff 85 C, 5 mV across it (dout +1.06 mV in 200 us); this one
+leaks ~15 fA, and its twin Mswr leaks alike into hr. Ch 26x26 um (1 pF).
+No tone, ff_hot_hi: dout +0.007 uV/us; under dout's step the testmode
+bench's hold part reads 2-5 mV over 8 ms at ff, 85 C (failures 64)} 620 -500 0 0 0.2 0.2 {}
 N 420 -300 1060 -300 {lab=x}
 N 1060 -300 1240 -300 {lab=x}
 N 1240 -300 1240 -150 {lab=x}
@@ -200,16 +202,11 @@ Mt alone leaked 16 nA at tt, 0.66 uA at ff 85 C} 1250 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -420 0 0 {name=Mv l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2080 -520 2080 -450 {lab=vdd}
 N 2080 -420 2080 -450 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 2080 -330 0 0 {name=Rv1 model=rppd w=0.5e-6 l=44e-6 m=1 b=0 body=vss spiceprefix=X value=22k}
-C {sg13g2_pr/rppd.sym} 2080 -220 0 0 {name=Rv2 model=rppd w=0.5e-6 l=70e-6 m=1 b=0 body=vss spiceprefix=X value=35k}
+C {sg13g2_pr/rppd.sym} 2080 -330 0 0 {name=Rv1 model=rppd w=0.5e-6 l=114e-6 m=1 b=0 body=vss spiceprefix=X value=57k}
 C {sg13g2_pr/rppd.sym} 2080 -90 0 0 {name=Rv3 model=rppd w=0.5e-6 l=326e-6 m=1 b=0 body=vss spiceprefix=X value=166k}
 N 2080 -390 2080 -360 {lab=vt}
 C {lab_wire.sym} 2080 -375 0 1 {name=l34 sig_type=std_logic lab=vt}
-N 2080 -300 2080 -275 {lab=vref}
-N 2080 -275 2080 -250 {lab=vref}
-C {lab_pin.sym} 2140 -275 0 1 {name=l35 sig_type=std_logic lab=vref}
-N 2080 -275 2140 -275 {lab=vref}
-N 2080 -190 2080 -150 {lab=vc}
+N 2080 -300 2080 -150 {lab=vc}
 N 2080 -150 2080 -120 {lab=vc}
 C {lab_pin.sym} 2200 -150 0 1 {name=l36 sig_type=std_logic lab=vc}
 N 2080 -150 2200 -150 {lab=vc}
@@ -221,15 +218,9 @@ C {capa.sym} 2260 -120 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="wire lo
 C {lab_pin.sym} 2260 -90 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {30 um} 2275 -100 0 0 0.2 0.2 {}
 N 2200 -150 2260 -150 {lab=vc}
-C {capa.sym} 2260 -245 0 0 {name=Cw10 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2260 -215 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {30 um} 2275 -225 0 0 0.2 0.2 {}
-N 2140 -275 2260 -275 {lab=vref}
-T {Rv1-Rv3 (rppd, 440 um, ~4.8 uA in test mode): vref = 0.9 vdd
-(x: dout ~0.4 V at ss_cold, above Mt's Vdsat by the step
-at P2 and ~80 mV, below the mux's 0.57 V); vc = 0.74 vdd.
+T {Rv1, Rv3 (rppd, 440 um, ~4.8 uA in test mode): vc = 0.74 vdd.
 Cc 54 fF keeps Mc's gate quiet. Mv opens the divider,
-so vref, vc and Mc's gate fall to 0 when det_en = 0} 2300 -480 0 0 0.2 0.2 {}
+so vc and Mc's gate fall to 0 when det_en = 0} 2300 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -420 0 0 {name=Menp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -330 0 0 {name=Menn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1920 -520 1920 -450 {lab=vdd}
@@ -249,8 +240,8 @@ N 1860 -375 1840 -375 {lab=det_en}
 N 1920 -300 1920 -280 {lab=vss}
 N 1920 -330 1920 -300 {lab=vss}
 C {lab_pin.sym} 1920 -280 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1500 130 0 0 {name=Rdl model=rppd w=0.5e-6 l=300e-6 m=1 b=0 body=vss spiceprefix=X value=153k}
-C {sg13g2_pr/cap_cmim.sym} 1500 250 0 0 {name=Cdl model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1500 130 0 0 {name=Rdl model=rppd w=0.5e-6 l=600e-6 m=1 b=0 body=vss spiceprefix=X value=306k}
+C {sg13g2_pr/cap_cmim.sym} 1500 250 0 0 {name=Cdl model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 N -360 340 -200 340 {lab=det_en}
 C {lab_pin.sym} -200 340 0 1 {name=l43 sig_type=std_logic lab=det_en}
 C {lab_pin.sym} 1500 80 0 0 {name=l44 sig_type=std_logic lab=det_en}
@@ -295,9 +286,9 @@ C {capa.sym} 1540 250 0 0 {name=Cw11 m=1 value=1f footprint=1206 device="wire lo
 C {lab_pin.sym} 1540 280 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {10 um} 1555 270 0 0 0.2 0.2 {}
 N 1500 220 1540 220 {lab=dl}
-T {Rdl 153 kOhm, Cdl 24x24 um (0.86 pF): azo rises ~100 ns
-after det_en (68-106 ns over the corners), after vbd
-(< 30 ns) and the loop (~10 ns) settle; Mi1 long (L 0.5)
+T {Rdl 306 kOhm, Cdl 34x34 um (1.7 pF): azo rises 250-400 ns
+after det_en over the corners, after vbd (< 30 ns), hr's step
+from vdd to vref and the loop settle; Mi1 long (L 0.5)
 for the slow edge, Mi2 squares it} 1650 450 0 0 0.2 0.2 {}
 C {capa.sym} 1900 210 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1900 240 0 0 {name=l51 sig_type=std_logic lab=vss}
@@ -307,6 +298,60 @@ C {capa.sym} -260 370 0 0 {name=Cw13 m=1 value=3f footprint=1206 device="wire lo
 C {lab_pin.sym} -260 400 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {30 um} -245 390 0 0 0.2 0.2 {}
 N -200 340 -260 340 {lab=det_en}
-T {Wire loads Cw1-Cw13, estimated (docs/layout.md, "Wire loads of the schematic cells and the top level"): 0.1 fF per um of route,
-lengths in a cell of about 70 x 50 um (Cd, Ch and Cdl the largest squares, Rl, Rdl and the divider folded, Mt, Mf and the hv pair the widest rows).
+T {Wire loads Cw1-Cw14, estimated (docs/layout.md, "Wire loads of the schematic cells and the top level"): 0.1 fF per um of route,
+lengths in a cell of about 80 x 60 um (Cd, Ch, Chr and Cdl the largest squares, Rl, Rdl and the divider folded, Mt, Mf and the hv pair the widest rows).
 Each Cw sits at the net it loads, with its route length beside it. They stay until lna_det is drawn; its extraction then takes over.} -360 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 -400 0 0 {name=Rr1 model=rppd w=0.5e-6 l=44e-6 m=1 b=0 body=vss spiceprefix=X value=22k}
+C {sg13g2_pr/rppd.sym} 2600 -300 0 0 {name=Rr2 model=rppd w=0.5e-6 l=396e-6 m=1 b=0 body=vss spiceprefix=X value=201k}
+N 2600 -520 2600 -430 {lab=vdd}
+N 2600 -370 2600 -350 {lab=vref}
+N 2600 -350 2600 -330 {lab=vref}
+N 2600 -350 2700 -350 {lab=vref}
+C {lab_pin.sym} 2760 -350 0 1 {name=l53 sig_type=std_logic lab=vref}
+N 2700 -350 2760 -350 {lab=vref}
+C {capa.sym} 2700 -320 0 0 {name=Cw10 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 -290 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {30 um} 2715 -300 0 0 0.2 0.2 {}
+N 2600 -270 2600 -255 {lab=nb}
+C {lab_wire.sym} 2600 -262 0 1 {name=l54 sig_type=std_logic lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -225 0 0 {name=Mvn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2560 -225 0 0 {name=l55 sig_type=std_logic lab=det_en}
+N 2600 -225 2620 -225 {lab=vss}
+N 2620 -225 2620 -195 {lab=vss}
+N 2600 -195 2620 -195 {lab=vss}
+C {lab_pin.sym} 2600 -180 0 0 {name=l56 sig_type=std_logic lab=vss}
+N 2600 -195 2600 -180 {lab=vss}
+T {Rr1, Rr2 (rppd, 440 um, ~5.4 uA in test mode): vref = 0.9 vdd,
+the level the zero brings x to (dout ~0.42 V at ss_cold, above Mt's
+Vdsat by the step at P2 and ~80 mV, below the mux's 0.57 V).
+Mvn opens the chain at its foot: with det_en = 0 vref sits at vdd,
+where hr waits, so hr moves only ~0.1 V when the zero starts} 2300 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -40 0 0 {name=Mswr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -40 0 0 {name=l57 sig_type=std_logic lab=azo}
+C {lab_pin.sym} 2420 -100 0 0 {name=l58 sig_type=std_logic lab=vref}
+N 2420 -100 2420 -70 {lab=vref}
+C {lab_pin.sym} 2460 -40 0 1 {name=l59 sig_type=std_logic lab=vdd}
+N 2420 -40 2460 -40 {lab=vdd}
+N 2420 -10 2420 40 {lab=hr}
+C {lab_wire.sym} 2420 20 0 1 {name=l60 sig_type=std_logic lab=hr}
+C {sg13g2_pr/cap_cmim.sym} 2420 70 0 0 {name=Chr model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2420 100 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {capa.sym} 2520 70 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2520 100 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {20 um} 2535 90 0 0 0.2 0.2 {}
+N 2420 40 2520 40 {lab=hr}
+T {Mswr, Chr: Msw's and Ch's twin on vref's side. Both switches open
+on the same edge, so their charge and their leakage (to the nwell,
+linear in its distance from vdd, ~15 fA each at ff 85 C) move h and hr
+alike, which the pair rejects; only their difference reaches x} 2300 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -100 0 0 {name=Mqp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 -100 0 0 {name=l63 sig_type=std_logic lab=det_en}
+C {lab_pin.sym} 1000 -150 0 0 {name=l64 sig_type=std_logic lab=vdd}
+N 1000 -150 1000 -130 {lab=vdd}
+C {lab_pin.sym} 1040 -100 0 1 {name=l65 sig_type=std_logic lab=vdd}
+N 1000 -100 1040 -100 {lab=vdd}
+N 1000 -70 1000 -40 {lab=q}
+N 860 -40 1000 -40 {lab=q}
+T {Mqp 0.3/0.13 um: holds q at vdd when det_en = 0,
+so the trim branch (Mq1, Mb, Ma, Ms) has a
+defined operating point with every device off} 880 -250 0 0 0.2 0.2 {}

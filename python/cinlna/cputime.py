@@ -107,7 +107,11 @@ def bench_of(folder):
     if not rel:
         return None
     cfg = rel[0]
-    prefix = f"fault {rel[rel.index('faults') + 1]}: " if "faults" in rel[:-1] else ""
+    prefix = ""
+    if "faults" in rel[:-1]:
+        fault = rel[rel.index("faults") + 1]
+        # signoff reruns the faults' rows on the design as it is first (folder clean-spec)
+        prefix = "faults' clean rerun: " if fault == "clean-spec" else f"fault {fault}: "
     if "spec" in rel:
         i = rel.index("spec")
         bench = rel[i + 1] if i + 1 < len(rel) else "(spec)"

@@ -10,7 +10,7 @@ the rows' limits from signoff/cinlna.toml and the files it includes, and writes
   - the curves, as small PNGs beside it: gain and S11 against frequency at every corner
     (ac.dat), NF against frequency (noise.dat), K against frequency (stab.dat), the input P1dB
     at 4 GHz (the model's level sweep with the transistors' points: model_sweep.dat,
-    tr_sweep.dat) and the test pin through the reading sequence at tt (tm_2g4.dat).
+    tr_sweep.dat) and the test pin through the test procedure at tt (tm_tran.dat).
 
 Nothing is computed here that a bench did not print or write, except the curves' conversions
 (S11, gain, NF, K) by the same functions the benches' post-processing uses (measure.py).
@@ -215,12 +215,12 @@ def plots(run, out, run_name):
         ax.plot(pt, gt, "o", c=f"C{i}", ms=3)
     save(fig, ax, "ds_p1db.png")
 
-    tm = table_at(run, "testmode", "tt", "tm_2g4.dat", scale="time")
-    fig, ax = figure("test pin tp through the reading sequence, 2.4 GHz, tt", xlabel="time (us)",
+    tm = table_at(run, "testmode", "tt", "tm_tran.dat", scale="time")
+    fig, ax = figure("test pin tp through the test procedure, tt", xlabel="time (us)",
                      ylabel="v(tp) (V)", band=False)
     ax.plot(tm.scale * 1e6, tm.real("v(tp)"), lw=0.8, label="v(tp)")
     reads, window = reading_times()
-    for t_ns, what in zip(reads[:4], ("din P1", "din P2", "dout P1", "dout P2")):
+    for t_ns, what in zip(reads, ("din P1", "din P2", "dout P1", "dout P2") * 2):
         ax.axvspan((t_ns - window) / 1e3, t_ns / 1e3, color="C1", alpha=0.4)
         ax.annotate(what, (t_ns / 1e3, ax.get_ylim()[1]), fontsize=6, ha="right", va="top")
     save(fig, ax, "ds_testmode.png", legend=False)

@@ -76,12 +76,37 @@ def gain_db(din, dout, sense="rising"):
 
 
 READINGS_COLUMNS = ("freq_hz", "level_dbm", "din_v", "dout_v")
+DRIFT_COLUMNS = ("freq_hz", "level_dbm", "din_drift_v", "dout_drift_v")
+LEVELS_FILE = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                           "benches", "tester_levels.inc")
 
 
-def read_readings(path):
+def tester_levels(path=LEVELS_FILE):
+    """The tester's two levels (dBm), P1 then P2, from the one file that sets them.
+
+    benches/tester_levels.inc holds `.param p1_dbm=... p2_dbm=...`; every deck that drives the
+    test mode includes it, and this is the default of --levels.
+    """
+    if not os.path.isfile(path):
+        raise ReadingError(f"{path}: no such levels file")
+    with open(path, encoding="utf-8") as f:
+        text = f.read()
+    vals = {}
+    for name in ("p1_dbm", "p2_dbm"):
+        m = re.search(r"^\.param\b.*\b" + name + r"\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not m:
+            raise ReadingError(f"{path}: no {name} on a .param line")
+        vals[name] = float(m.group(1))
+    if not (math.isfinite(vals["p1_dbm"]) and math.isfinite(vals["p2_dbm"]) and vals["p1_dbm"] < vals["p2_dbm"]):
+        raise ReadingError(f"{path}: need finite levels with P1 < P2, got {vals}")
+    return [vals["p1_dbm"], vals["p2_dbm"]]
+
+
+def read_readings(path, columns=READINGS_COLUMNS):
     """A tester's log: {freq_hz: ({level: din}, {level: dout})}, refusing what it can't trust.
 
-    CSV with the header freq_hz,level_dbm,din_v,dout_v; blank lines and '#' comments skipped.
+    CSV with the header freq_hz,level_dbm,din_v,dout_v (or `columns`, e.g. DRIFT_COLUMNS);
+    blank lines and '#' comments skipped.
     Every value must be a finite number, frequencies and levels positive and real, each
     frequency read at exactly two different levels, no (frequency, level) twice.
     """
@@ -95,13 +120,13 @@ def read_readings(path):
                 continue
             cells = [c.strip() for c in text.split(",")]
             if header is None:
-                if tuple(cells) != READINGS_COLUMNS:
-                    raise ReadingError(f"{path}:{n}: header must be {','.join(READINGS_COLUMNS)}, "
+                if tuple(cells) != tuple(columns):
+                    raise ReadingError(f"{path}:{n}: header must be {','.join(columns)}, "
                                        f"got {text!r}")
                 header = cells
                 continue
-            if len(cells) != len(READINGS_COLUMNS):
-                raise ReadingError(f"{path}:{n}: {len(cells)} fields, need {len(READINGS_COLUMNS)}: {text!r}")
+            if len(cells) != len(columns):
+                raise ReadingError(f"{path}:{n}: {len(cells)} fields, need {len(columns)}: {text!r}")
             try:
                 vals = [float(c) for c in cells]
             except ValueError:
@@ -112,7 +137,7 @@ def read_readings(path):
                 raise ReadingError(f"{path}:{n}: frequency must be positive, got {cells[0]}")
             rows.append((n, *vals))
     if header is None:
-        raise ReadingError(f"{path}: no header line ({','.join(READINGS_COLUMNS)})")
+        raise ReadingError(f"{path}: no header line ({','.join(columns)})")
     if not rows:
         raise ReadingError(f"{path}: no readings")
     by_freq = {}
@@ -190,8 +215,13 @@ def read_tp(path, reads_s, window_s):
 
 
 def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising", table=None,
-             ac_table="tm_ac.dat"):
-    """Figures of the test mode as (name, value, format) rows."""
+             ac_table="tm_ac.dat", drift=None):
+    """Figures of the test mode as (name, value, format) rows.
+
+    drift: a CSV (DRIFT_COLUMNS) of each reading's drift over the tester's timeline (the hold
+    part of the bench); added to the transient's readings, so that err_TAG_db is the error on
+    that timeline, and drift_TAG_db is how far the drift alone moves the gain.
+    """
     if len(tags) != len(freqs) or not tags:
         raise ReadingError(f"{len(tags)} tags for {len(freqs)} frequencies")
     for tag in tags:
@@ -218,6 +248,7 @@ def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising"
     if not np.all(np.isfinite(ac_db)):
         raise TableError(f"{ac.path}: AC gain is not finite (v(rfin) = 0?)")
 
+    drifts = read_readings(drift, DRIFT_COLUMNS) if drift is not None else None
     reads_s = [x * 1e-9 for x in reads_ns]
     window_s = window_ns * 1e-9
     lo, hi = sorted(levels)
@@ -233,8 +264,21 @@ def testmode(directory, tags, freqs, levels, reads_ns, window_ns, sense="rising"
             tm = gain_db(din, dout, sense)
         except ReadingError as exc:
             raise ReadingError(f"{name} ({tag}): {exc}") from None
+        extra = []
+        if drifts is not None:
+            if freq not in drifts or set(drifts[freq][0]) != set(levels):
+                raise ReadingError(f"{drift}: no drift for {freq:g} Hz at {levels} dBm")
+            d_in, d_out = drifts[freq]
+            din = {lv: din[lv] + d_in[lv] for lv in levels}
+            dout = {lv: dout[lv] + d_out[lv] for lv in levels}
+            tm0 = tm
+            try:
+                tm = gain_db(din, dout, sense)
+            except ReadingError as exc:
+                raise ReadingError(f"{name} ({tag}) with the drift of {drift}: {exc}") from None
+            extra = [(f"drift_{tag}_db", abs(tm - tm0), "%.4f")]
         ac_gain = value_at(ac, ac_db, freq)
-        figures += [
+        figures += extra + [
             (f"tm_gain_{tag}_db", tm, "%.4f"),
             (f"ac_gain_{tag}_db", ac_gain, "%.4f"),
             (f"err_{tag}_db", abs(tm - ac_gain), "%.4f"),
@@ -271,8 +315,9 @@ def main(argv=None):
     pt.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR)")
     pt.add_argument("--tags", type=_words, required=True, help="tone tags, e.g. 2g4,4g")
     pt.add_argument("--freqs", type=_floats, required=True, help="tone frequencies in Hz")
-    pt.add_argument("--levels", type=_floats, default=[-45.0, -35.0],
-                    help="available powers P1,P2 in dBm, in the order read (default -45,-35)")
+    pt.add_argument("--levels", type=_floats, default=None,
+                    help="available powers P1,P2 in dBm, in the order read "
+                         "(default: benches/tester_levels.inc's p1_dbm, p2_dbm)")
     pt.add_argument("--reads-ns", type=_floats, required=True,
                     help="read times T1..T4 in ns: din P1, din P2, dout P1, dout P2")
     pt.add_argument("--window-ns", type=float, required=True, help="averaging window in ns")
@@ -280,6 +325,9 @@ def main(argv=None):
                     help="the AC table (frequency; complex v(rfin), v(out)) in DIR (default tm_ac.dat)")
     pt.add_argument("--table", default=None,
                     help="one transient table for all tones, read in turn (default: tm_TAG.dat each)")
+    pt.add_argument("--drift", default=None,
+                    help="CSV in DIR of each reading's drift over the tester's timeline "
+                         "(freq_hz,level_dbm,din_drift_v,dout_drift_v), added to the readings")
     pt.add_argument("--sense", choices=sorted(SENSES), default="rising",
                     help="how a detector reading moves as the tone grows (lna_det: falling)")
     pg = sub.add_parser("gain", help="gain at each frequency from a tester's readings file")
@@ -309,8 +357,10 @@ def main(argv=None):
         sys.stderr.write("tester.py testmode: no --dir and SIGNOFF_DIR is not set\n")
         return 1
     try:
-        figs = testmode(directory, a.tags, a.freqs, a.levels, a.reads_ns, a.window_ns, a.sense, a.table,
-                        a.ac_table)
+        levels = a.levels if a.levels is not None else tester_levels()
+        drift = os.path.join(directory, a.drift) if a.drift is not None else None
+        figs = testmode(directory, a.tags, a.freqs, levels, a.reads_ns, a.window_ns, a.sense, a.table,
+                        a.ac_table, drift)
     except (TableError, ReadingError) as exc:
         sys.stderr.write(f"tester.py testmode: {exc}\n")
         return 1

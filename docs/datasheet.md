@@ -31,17 +31,17 @@ Every figure below is marked with the netlist that made it:
 
 The input device M1's channel noise gives opposite-sign voltages at rfin and d; the aux pair
 (from rfin) and the combiner Mc (from d) sum their currents in RL + LL so that it cancels when
-gma Rs = gmc R1 (architecture.md, Block diagram).
+gma Rs = gmc R1 (the architecture, Block diagram).
 
 ## Pins
 
 | pin | direction | level | what |
 |---|---|---|---|
 | vdd, vss | supply | 1.08-1.32 V | one supply; vss is the substrate |
-| rfin | in | DC ~20 mV (Ls to vss) | the 50 ohm pad; Ls (4 nH, off the core) returns M1's current |
-| rfout | out | DC ~0.6 V | to the mixer's input device (AC coupled there) |
+| rfin | in | DC 23 mV at tt (Ls to vss) | the 50 ohm pad; Ls (4 nH, off the core) returns M1's current |
+| rfout | out | DC 0.623 V at tt, 0.541 V at ss_hot, the lowest (Operating point) | to the mixer's input device (AC coupled there) |
 | iref | in | 50 uA into the pin, from vdd | the bias reference |
-| tp | out | 0-vdd, high-Z when the test mode is off | the test pin: one of din, dout, vbcg, vbn |
+| tp | out | 0-vdd, high-Z when the test mode is off | the test pin: one of din, dout, vbcg, vbn; its readings and source resistance: Test pin |
 | rst_n | in | CMOS, active low | asynchronous reset of lna_ctrl: test mode off |
 | csb, sck, sdi | in | CMOS | lna_ctrl's serial control port (below) |
 
@@ -54,7 +54,41 @@ gma Rs = gmc R1 (architecture.md, Block diagram).
 | reference current iref | 50 uA |
 | source | 50 ohm, 2.4 to 5 GHz |
 | load | the mixer's input device: sg13_lv_nmos 16 x 0.13 um through 2 pF (benches/mixer_load.spice) |
+| input choke Ls | 4 nH from rfin to vss, off the core; simulated with Q 8 at 3.5 GHz (a series R, spice/ind_q.spice); it carries M1's DC |
+| load inductor LL | 3 nH from vdd to RL (node lx), off the core; simulated with Q 6 at 3.5 GHz; it carries Mc's DC |
 | corners judged | tt (1.2 V, 27 C); ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) with slow/fast passives; project corners ff_hot_lo (ff, 1.08 V, 85 C), ff_hot_hi (ff, 1.32 V, 85 C), ss_bcs_hot (ss MOS, fast passives, 1.08 V, 85 C); 30 mismatch samples at ss_cold |
+
+## Operating point
+
+The DC figures an integrator checks, test mode off, from the ac bench's operating point
+(`signoff sim signoff/cinlna.toml ac --corner C --samples 0`, core extracted, at commit 9c2e592).
+The supply current includes iref's 50 uA, which the benches draw from vdd.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|
+| supply current (mA) | 6.26 | 5.18 | 5.44 | 7.14 | 6.30 | 7.29 | 5.52 |
+| M1, through Ls (mA) | 2.12 | 1.76 | 1.84 | 2.43 | 2.12 | 2.49 | 1.87 |
+| Mc, through LL (mA) | 1.84 | 1.49 | 1.56 | 2.14 | 1.85 | 2.18 | 1.61 |
+| rfin DC (mV) | 23.4 | 19.3 | 20.2 | 26.7 | 23.3 | 27.3 | 20.6 |
+| rfout DC (V) | 0.623 | 0.574 | 0.541 | 0.712 | 0.550 | 0.694 | 0.617 |
+
+## Test pin
+
+tp with the test mode on, no tone, into the tester's 1 Mohm || 10 pF: the reading before any
+tone and the pin's source resistance (the fall of v(tp) under a 5 uA load, the 1 Mohm taken
+out), from benches/tp_zout.sp (`signoff sim signoff/cinlna.toml tp_zout --corner C --samples 0`;
+lna_bias, lna_det and lna_mux from their schematics, the signal core left out: the mux reads only
+the detectors and two bias lines that feed gates; circuit of commit 9c2e592). The bias monitors
+read 0.5-0.7 % low through their 5-7 kohm into the 1 Mohm.
+
+| setting | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|---|
+| din or dout | source resistance (kohm) | 0.42 | 0.45 | 0.52 | 0.34 | 0.47 | 0.39 | 0.52 |
+| din or dout | reading, no tone (V) | 0.571 | 0.395 | 0.453 | 0.678 | 0.552 | 0.746 | 0.455 |
+| vbcg | source resistance (kohm) | 5.11 | 5.32 | 5.63 | 4.59 | 5.18 | 4.94 | 5.55 |
+| vbcg | reading (V) | 0.694 | 0.757 | 0.715 | 0.679 | 0.610 | 0.627 | 0.711 |
+| vbn | source resistance (kohm) | 5.79 | 6.05 | 6.56 | 5.12 | 6.18 | 5.74 | 6.74 |
+| vbn | reading (V) | 0.651 | 0.721 | 0.675 | 0.632 | 0.568 | 0.577 | 0.679 |
 
 ## Figures
 
@@ -123,20 +157,25 @@ lna_bias, lna_det and lna_mux are not drawn yet; the inductors and the pad stay 
 ## Test procedure (production tester)
 
 The tester needs a CW source into the pad (50 ohm, available power set in dBm) and a DC voltmeter
-on tp (load 1 Mohm || 10 pF or lighter).
+on tp (load 1 Mohm || 10 pF or lighter). Its levels are P1 = -45 dBm and P2 = -35 dBm
+(benches/tester_levels.inc, the one place every test-mode deck and python/cinlna/tester.py read
+them from). Timeline: each DC reading may take up to 1 ms, a tone's four readings lie within 5 ms,
+and the whole of steps 2-4 within 12 ms.
 
 1. Power up with vdd in range and iref = 50 uA; hold rst_n low for 100 ns or more, then high
    (test mode off, tp high-impedance, detectors unpowered).
-2. Write the test mode on with the mux on din (serial port, below). The detectors' bias settles
-   in under 300 ns (powerup bench, row powerup_vbd); each detector zeroes itself in the first
-   ~100 ns after det_en rises (at whatever tone is applied then) and holds that point while the
-   test mode stays on, so the readings below follow within 300 ns.
-3. For each tone, 2.4 GHz then 4 GHz: apply P1 = -45 dBm, wait 300 ns, read din (the mean of
-   the last 20 ns or longer); apply P2 = -35 dBm, wait 300 ns, read din. Write the mux to dout;
-   read dout at P1 and at P2 the same way (design review F8: both readings of one detector on
-   one mux setting, so that the residue of the previous setting cancels in the difference).
-4. Bias monitors last: write the mux to vbcg, then vbn, and read each (bias screens).
-5. Write the test mode off (or pull rst_n low).
+2. With the RF source off, write the test mode on with the mux on din (word 0x04). det_en rises;
+   the detectors' bias settles in under 300 ns (powerup bench, row powerup_vbd), and each
+   detector zeroes itself at no tone in the 250-400 ns after det_en rises, then holds that zero
+   on two matched capacitors while the test mode stays on. Wait 1 us or more.
+3. For each tone, 2.4 GHz then 4 GHz, the mux on din (write 0x04 before the second tone): apply
+   P1, wait 300 ns or more, read din; apply P2, wait, read din. Write the mux to dout (0x05);
+   apply P1, wait, read dout; apply P2, wait, read dout (design review F8: both readings of one
+   detector on one mux setting, so that the residue of the previous setting cancels in the
+   difference). Each reading is the mean of tp over its window (20 ns or longer).
+4. Bias monitors last: turn the tone off, write the mux to vbcg (0x06), then vbn (0x07), and read
+   each (bias screens).
+5. Write the test mode off (0x00) or pull rst_n low.
 6. Gain at each tone: G = 10 log10[(dout(P2) - dout(P1)) / (din(P2) - din(P1))] dB. lna_det's
    reading falls as the tone grows: both differences are negative, and a reading pair that does
    not fall is refused. `python3 python/cinlna/tester.py gain READINGS.csv --sense falling` does
@@ -144,18 +183,31 @@ on tp (load 1 Mohm || 10 pF or lighter).
    frequency) and refuses a missing, garbled or non-monotonic reading with a message and a
    non-zero exit.
 
+The testmode bench simulates steps 1-5 as written, one det_en edge, both tones in turn, with each
+wait shortened to 300 ns (benches/testmode_tran.sp), and carries each detector's held zero over the
+eight readings at 1 ms each (benches/hold.sp: lna_bias and the two detectors with the tone's
+rectified current drawn from each detector's load node); each reading's drift over that timeline
+is added to the simulated reading, so rows testmode_2g4 and testmode_4g are the errors on the
+tester's timeline and rows testmode_drift_2g4/_4g the drift's share of them.
+
 Settle times are for the tester's 10 pF: each detector drives the mux from about 2 kohm or less
 (design review F9) and a reading settles to 5 uV within the 300 ns window (row testmode_settle).
 
-**Reading accuracy.** din's difference is only about 1 mV: at -45/-35 dBm 1.25 and 1.15 mV at
-tt (2.4 and 4 GHz), 1.08 and 1.01 mV at ss_hot (rows testmode_din_2g4/_4g), and lowest at the hot
-fast and bcs corners, 0.76-0.85 mV (testmode bench, the sign-off run named above); dout's is
-about 30 times larger. An error e on each din reading, of opposite signs, moves the gain
-by 10/ln10 x 2e / (din difference): 10 uV moves it by 0.087 dB at a 1 mV difference, 0.11 dB at
-0.76 mV (tester.py
+**Reading accuracy.** din's difference is only about 1 mV: at -45/-35 dBm 1.21 and 1.13 mV at tt
+(2.4 and 4 GHz), 1.85 and 1.73 mV at ss_cold, and lowest at the hot corners: 1.02/0.95 at ss_hot,
+0.79/0.76 at ss_bcs_hot, 0.77/0.70 at ff_hot_hi, 0.71/0.66 mV at ff_hot_lo (rows
+testmode_din_2g4/_4g, 1 mV: not met at those four, signoff/pending); dout's is 30-110 times
+larger. An error e on each din reading, of opposite signs, moves the gain by 10/ln10 x 2e / (din
+difference): 10 uV moves it by 0.087 dB at a 1 mV difference, 0.13 dB at 0.66 mV (tester.py
 prints this bound, gain_err_bound_*, for every frequency of a log). The tester's voltmeter needs
 a resolution of a few microvolts and the same offset on both din readings (one range, one
-channel), which the order of step 3 gives.
+channel), which the order of step 3 gives. The held zero's drift over the eight 1 ms readings
+moves the gain by 0.00-0.10 dB at tt and the cold and slow corners and by up to 0.52 dB at
+ff_hot_lo (0.24 dB at ff_hot_hi) (rows testmode_drift_2g4/_4g; the budget's 0.1 dB is not met
+there, signoff/pending); the error on the tester's timeline, drift included, is 0.02-0.44 dB
+over the seven corners (rows testmode_2g4/_4g, at most 1.5 dB). Figures: `signoff sim
+signoff/cinlna.toml testmode --corner C --samples 0` at each corner, circuit of this datasheet's
+lna_det (docs/failures.md, 64).
 
 ## Serial control port (lna_ctrl)
 

@@ -440,3 +440,135 @@ power-up, and the corner crossings (docs/corners.md).
     every corner, rows testmode_drive and testmode_din_2g4/_4g. After (`signoff sim
     signoff/cinlna.toml testmode --corner C --samples 0`): 0.446 at ff_cold, 0.486 at ss_cold,
     0.289 at ss_hot; err_2g4_db 0.488 dB at ff_cold.
+60. **The notes beside lna_nc's and lna_cg's devices described an older operating point**
+    (design review T10): Mn/Mp 2.7 mA, Mc 1.3 mA, out ~0.78 V, where `signoff sim
+    signoff/cinlna.toml ac --corner tt --samples 0` (core extracted, 9c2e592) gives the aux pair
+    2.08 mA, Mc 1.84 mA, out 0.623 V; R1's note put node d's pole above 8 GHz, where the
+    extracted core's A1 lags 32 deg at 4 GHz (a pole near 6 GHz). Cause: the notes were written
+    at the first sizing on the schematic and not rewritten when the bias moved (item 39) or when
+    the core was drawn and extracted. Fix: every note rewritten from that run's operating point
+    (the devices' figures from the same deck's .op, the extracted fingers summed), and each
+    schematic names the run and commit; node d's pole itself stays with design review T5.
+61. **A wrong describing-function factor in the model's cubic passes every bound of the fit**
+    (design review T11): fit_cubic checks its cubic with the factor it fitted with, so 3/4
+    written as 1/2 leaves the residual at 0.035 dB (tt) while g3 comes out 1.5 times too large
+    (3388 against 2259 mA/V^3) and the model's P1dB 1.64 dB below the transistors'. Cause: a
+    fit's own residual cannot see a slip common to the fit and its check. Fix: none in fit.py
+    (the factor is 3/4); the slip is planted as a fault (tests/faults/model_cubic_factor.patch),
+    which the project row p1db_model_match, the model against the transistors, catches with a
+    value: 1.64 dB at tt and 1.34 dB at ff_hot_hi, where the unpatched model sits furthest above
+    the transistors (0.41 dB in the sign-off run of 65ba3f8).
+62. **`make` wrote its tt-only results over the committed all-corner figures** (design review
+    T12): the `all` target ran report.py with --out docs, replacing docs/results.md,
+    docs/ac_tt.png and docs/nf_tt.png of the named sign-off run. Fix: `make` writes to
+    build/make/; report.py refuses a run that lacks a corner as the source of docs/, and a
+    --runs folder that is missing instead of leaving that bench out.
+63. **A transient of the whole LNA to read the test pin's source resistance ran ~26 ms a time
+    point** (no tone, det_en rising at 10 ns: 4341 points in the first 60 ns, 112 CPU-s; a 900 ns
+    run, core extracted or on its schematic, was stopped after 8-10 CPU-minutes inside its first
+    transient of four; not traced further).
+    The figure was needed because the datasheet's "about 2 kohm or less" came from no run. Fix:
+    benches/tp_zout.sp holds lna_bias, the two lna_det and lna_mux alone (the core feeds the mux
+    nothing at DC: vbcg and vbn reach only gates), 6 s a corner: din and dout 0.34-0.52 kohm,
+    vbcg 4.6-5.6 kohm, vbn 5.1-6.7 kohm over the seven corners (circuit of 9c2e592).
+64. **The detector's held zero drifted: +1.06 mV in 200 us at ff_hot_hi** (design review T2;
+    lna_bias with one lna_det and the wire loads, no tone, det_en rising at 5 ns; rerun on the
+    schematic of 9c2e592: dout +50 uV by 10 us, +800 uV by 200 us). Cause: the thin-oxide switch
+    Msw (0.3/0.13 um) opened with ~5 mV across it (its charge moved h by ~0.5 mV, and the loop's
+    gain of ~9 from h to x moved x the other way), and at ff, 85 C, 1.32 V it leaks ~0.11 pA per mV
+    across it plus ~0.2 pA to its well: h fell ~0.5 uV/us, x rose nine times that. A tone moves x
+    too (dout's detector by 30-110 mV at P2), so the hold would re-zero with a time constant of
+    ~1 ms, the length of one tester's reading. Runs on lna_bias and one lna_det (ngspice, the
+    corner's models, 2 ms with no tone; dout's drift from 10 us to 2 ms, ff_hot_hi): (1) a
+    thick-oxide PMOS switch (sg13_hv_pmos 1/0.45 um): -0.19 uV/us, 30 times less; it leaks 9-20 fA
+    (0.3 um wide) where the thin one leaks 0.2-8 pA, but its 0.96 V of gate drive at ss_cold
+    leaves it ~100 kohm. (2) Its twin Mswr sampling vref onto a second 1 pF (hr, Mb's gate), so
+    both held nodes take the same charge and the same leakage, which the pair rejects: at ss_cold
+    the zero failed (x at 0.1 V after 880 ns), because hr had to charge from 0 V (vref off with
+    det_en low) through a switch with 0.96 V on its gate (0.35 V/us). Fix: vref from a divider of
+    its own opened at its foot (Mvn), so vref and hr wait at vdd and move ~0.1 V. (3) Bodies on
+    x and vref (no body effect): -0.025 to -0.08 uV/us, the channel leaking ~10 fA per mV across
+    it; bodies back on vdd. (4) The switches' leakage to the well is linear in vdd - v (0.26 fA
+    per mV for 2 um at ff_hot_hi), and h and hr sat 31 mV apart (the pair held off balance by
+    Rl's ~1.4 uA): 13 fA of difference, -0.11 uV/us with 2/0.45 um switches, -0.031 uV/us with
+    0.5/0.45 um. Fix: the trim tail Ms 22/0.5 um (was 16/0.5), which balances the pair at the
+    trim the loop needs (h - hr -2 mV at ff_hot_hi, -5.3 mV at tt, -14 mV at ss_cold):
+    +0.007 uV/us (Ms 20 um: -0.019). The zero takes 250-400 ns after det_en (Rdl 306 kohm, Cdl
+    1.7 pF; the thick-oxide switches settle slower). The testmode bench now carries the hold over
+    the tester's eight 1 ms readings (benches/hold.sp, the tone's rectified current drawn from
+    each detector's x, the held nodes free against pinned) and adds each reading's drift to the
+    transient's readings: rows testmode_drift_2g4/_4g, and the rows testmode_2g4/_4g are the
+    errors on that timeline. With the header's tolerances the held nodes walked ~3 uV/ms where
+    nothing leaks (ss_cold, ff_cold: drift_4g_db 0.079 and 0.122 dB); with reltol 1e-6, abstol
+    1e-15 in the hold decks ss_cold reads 0.012/0.000 dB. Result (`signoff sim
+    signoff/cinlna.toml testmode --corner C --samples 0`, drift_2g4_db / drift_4g_db, error on
+    the timeline err_2g4_db / err_4g_db): tt 0.032/0.104, 0.144/0.264; ss_cold 0.012/0.000,
+    0.297/0.242; ss_hot 0.030/0.033, 0.090/0.187; ff_cold 0.032/0.083, 0.443/0.204; ff_hot_lo
+    0.521/0.394, 0.391/0.167; ff_hot_hi 0.236/0.130, 0.022/0.112; ss_bcs_hot 0.064/0.014,
+    0.094/0.232 dB. Every error is inside the specification's 1.5 dB on the tester's timeline, but
+    the drift's 0.1 dB of the budget is not held at ff_hot_lo, ff_hot_hi and (4 GHz, 0.104) tt:
+    open. At ff_hot_lo and ff_hot_hi dout's detector, its x 47-70 mV down under the tone, drifts
+    2-5 mV over its readings (the switch's channel with the tone's step across it; 0.114 V of
+    reverse gate drive at 1.08 V), and din's difference moves by 50-105 uV. At tt, where the
+    switch leaks 0.04 fA, h and hr still move ~1 uV/ms in the bench: the models' smallest
+    currents or the integration's floor, which bounds what the bench resolves (~0.1 dB at 1 mV).
+    Next: a longer switch (the channel leakage), a lower gain from h to x, or a held node that the
+    tone does not reach (sampling ahead of the load).
+65. **The operating point needed the transient fallback in most mismatch samples at ss_cold**
+    (signoff's notes on the ac, noise, feedcut and detpair runs; `signoff sim signoff/cinlna.toml
+    ac --corner ss_cold --samples 2`, circuit of 9c2e592: sample 1 failed dynamic and true gmin
+    stepping and source stepping, and took ngspice's transient operating point). Cause: with
+    det_en low every device of lna_det's trim branch is off (Mq1's diode with no current, Mb and Ma
+    with their gates at vdd, the tail Ms and its footer Mss), so q, s and fs sit where picoamp
+    leakages balance, and m between Md, Mc and Mq2, all off. A 1 Gohm resistor to vss on any one of
+    m, q, s, fs or h let gmin stepping finish in samples 1, 3, 7 and 8; on ft, nb or lna_bias's p5
+    it did not. Tried: Mmd (0.3/0.13 um, m to vss while det_en is low): det_off 121.6 nA at
+    ff_hot_hi (row 100 nA; Mc then leaks with its whole Vds); removed. Fix: Mqp (0.3/0.13 um PMOS,
+    q to vdd while det_en is low): every trim device is off with defined terminals, det_off
+    61.9 nA at ff_hot_hi (62.4 without it), and gmin stepping converges where the fallback was
+    taken (samples 1, 3, 7 and 8). `signoff sim signoff/cinlna.toml ac --corner ss_cold --samples
+    30` and detpair's 30 samples: no transient fallback in any run; every one still starts with
+    dynamic gmin stepping, which the LNA needs without the detectors too (their instances removed
+    from sample 1's deck): not converged directly yet. The held nodes h and hr float by design while det_en is high: no bench
+    takes an operating point there (powerup and mdvov avoid it, docs/failures.md, 57).
+66. **The procedure simulated was not the one written** (design review T3: the datasheet switched
+    the test mode on once, then applied P1; the bench applied P1 before det_en rose, so each
+    detector zeroed with the tone on, and gave the 4 GHz tone a deck and a det_en edge of its own,
+    spliced onto the 2.4 GHz run). Fix: one deck (benches/testmode_tran.sp) runs the datasheet's
+    steps 1-5 as written: the word 0x04 at 185 ns with no tone, the zero, P1 at 2.4 GHz 1 us after
+    the word, both tones in turn on the one det_en edge, the mux words 0x05, 0x04, 0x05 between the
+    readings, the monitors 0x06 and 0x07, and 0x00. Its cost: a fixed bound of 6.25 ps a step
+    through the ~1.2 us of no tone would cost as much as the tones, so the step follows the signal
+    (trtol 1). At ss_cold that let the 2.4 GHz dout readings (a 160 mV step) wander 15-26 uV from
+    one 20 ns window to the next (testmode_settle 20.0 uV against 5) and read 0.7-3.3 mV high
+    (dout's difference 161.4 against 164.0 mV): same deck cut at 2.39 us, ss_cold, trtol 0.5:
+    4.3 uV, 222 CPU-s; trtol 1 with reltol 3e-5: 0.1 uV, 251 CPU-s. The deck takes the latter. At
+    tt and 4 GHz, 300 ns of the old deck: a fixed 6.25 ps bound 134 CPU-s, trtol 1 94 CPU-s, the
+    readings equal to 0.4 uV. The bench (`/usr/bin/time signoff sim signoff/cinlna.toml testmode
+    --corner C --samples 0`, merged core): 532-674 CPU-s a corner (tt 674, ss_cold 580, ff_hot_hi
+    576, ff_cold 571, ss_hot 554, ff_hot_lo 547, ss_bcs_hot 532), of which ~35 s the hold decks:
+    over its 6-minute share (signoff/pending, testmode_bench_cpu). testmode_settle 0.19-3.2 uV.
+67. **din's difference is under 1 mV at the hot corners, and det_out's drive over 0.4 at the cold
+    ones** (design review T4, V5; rows testmode_din_2g4/_4g now at every corner; figures of the
+    testmode bench at each corner: docs/datasheet.md, Test procedure). Cause: the detectors'
+    conversion spreads 2.6 times over the corners (din's difference at the pad's 4 GHz amplitude,
+    detpair deck at the corner, circuit as built: 1.74 mV at ss_cold, 1.16 at tt, 0.85 at ss_hot,
+    0.82 at ff_hot_hi, 0.76 at ff_hot_lo, 0.68 at ss_bcs_hot), with mobility and rppd's corner,
+    while dout's reading at P2 at ss_cold, G^2 times din's step with the gain at its highest,
+    must stay above Mt's Vdsat plus 40 mV (row detpair_low, 0.145 V). Attempts, each on the
+    detpair deck with lna_det changed (ss_bcs_hot's din, ss_cold's lowest and highest reading;
+    as built 0.676 mV, 0.217 V, 0.423 V): (1) Rl 160 kohm (x1.43): 0.886 mV, 0.139 V, the window
+    lost; (2) (1) with vref at 0.93 vdd: 0.806 mV (Mc's current falls to ~0.5 uA and m follows
+    the tone), 0.176 V, 0.451 V; (3) (1) with Mf 120/0.13 um (its Vgs ~30 mV lower): 0.889 mV,
+    0.158 V, 0.440 V, 13 mV above the row where 30 mismatch samples spread detpair_low over 25 mV.
+    None reaches 1 mV at the pad's amplitude (the testmode bench's din runs ~1.2 times that).
+    For the drive (design review V5, at most 0.4): Md's current doubled (lna_bias's Mdr 16 um for
+    32) raises Md's overdrive (benches/mdvov.sp's arithmetic) from 87.2 to 108.4 mV at ss_cold and
+    95.5 to 118.9 mV at ff_cold (drive ~0.39 and ~0.36) and din by 14-18 %, but doubles Mt's
+    current: with Mf 120 um and Mt 80/0.5 um (Vdsat kept) the window holds (0.166 V) and din
+    reaches 0.795 mV at ss_bcs_hot, 0.840 at ff_hot_lo, 0.937 at ff_hot_hi, while the trim pair
+    leaves its balance (h - hr -28 mV at ff_hot_hi) and the hold drifts -0.037 uV/us again (item
+    64). Not adopted: each needs the hold retuned and every corner rerun. Listed in
+    signoff/pending (the din rows where they miss, and the drive's 0.4); what is left is a
+    detector whose conversion tracks the corners less (a load that follows Md's K), or a window
+    that does not sit under the follower's Vgs.

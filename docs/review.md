@@ -2,8 +2,9 @@
 
 One line for each finding of the design reviews, with the run that shows it closed, or "open"
 with the reason: F1-F12 (the review of the architecture, held on the plan before any circuit),
-P1 (a case of the plan's second reading), R1-R6 (the review of the first cut) and G1-G5 (the
-review of the plan for the drawn core, the model and the logic). Each finding states its failing
+P1 (a case of the plan's second reading), R1-R6 (the review of the first cut), G1-G5 (the
+review of the plan for the drawn core, the model and the logic) and T1-T13 (the review of the
+built specification, every row met on the extracted core). Each finding states its failing
 case in its own words. Unless a line says otherwise, the figures come from
 `signoff run signoff/cinlna.toml` as `make test` ran it in `.ci/run` on a fresh clone at commit 4465980 (schematic netlists, six corners: the four
 locked ones and the project's ff_hot_lo and ff_hot_hi), read from the run's logs under
@@ -25,7 +26,7 @@ and in the 30 samples, and `make test` took 3735 s of sign-off runs on 8 cores (
 | F8 | test-mode readings carried residues | closed | Reading order din P1, din P2 (sel 0), then dout P1, dout P2 (sel 1), each after 300 ns; tester.py prints settle_uv, held to 5 uV by the project row testmode_settle: 3.04 uV at worst (ff_hot_hi). |
 | F9 | detector output impedance | closed | lna_det drives from ~0.6 kohm (follower); a test-mode transient of 2.45 us a corner takes ~4 min; the whole signoff run took 228 s on 8 cores (.ci/run at 4465980). |
 | F10 | fixed tester levels out of square law at ff_cold | closed | The levels are -45 and -35 dBm (were -44/-34, chosen before lna_bias's gate lines were decoupled, which raised the gain 0.9 dB; docs/failures.md, 54 and 59). The testmode bench now prints Md's overdrive at the corner (benches/mdvov.sp: 2 Id/gm of Md's geometry at the corner's vbd) and dout_drive, det_out's gate amplitude at P2 over it; project rows testmode_drive (<= 0.5, every corner) and testmode_din_2g4/_4g (>= 1 mV, ss_hot). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0` on the tree as committed: dout_drive 0.446 at ff_cold (42.6 mV against 95.5 mV), 0.486 at ss_cold (42.3 against 87.2 mV; 0.545 there at -44/-34, a corner the review did not name), 0.289 at ss_hot; din's difference at ss_hot 1.079 mV (2.4 GHz) and 1.012 mV (4 GHz); err_2g4_db 0.488 dB at ff_cold (0.535 at -44/-34). din's difference is lower at the hot corners the review did not name: 0.76-0.85 mV at ff_hot_lo, ff_hot_hi and ss_bcs_hot in the sign-off run of 65ba3f8 (0.96-1.07 mV at ff_hot_lo/hi at -44/-34 dBm, run of edb91ed), where 10 uV on a reading moves the gain ~0.11 dB; the test-mode errors there are 0.19-0.26 dB. The sign-off run of 65ba3f8 (README) holds testmode_drive at 0.241-0.486 over the seven corners. detpair at ss_cold, 30 samples, at the new levels: mismatch 0.0002-0.208 dB, lowest reading 0.168 V, highest 0.405 V. |
-| F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the signoff run's wall time. At 4465980: 228 s on 8 cores, the test-mode transients included. |
+| F11 | compute budget unstated | closed for the fix; the whole run's time open under T1 | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the sign-off run's wall time (and, from a515432, its CPU time and each bench's per corner). The last whole run, the sign-off run of 65ba3f8 (`.ci/run` on a fresh clone, README): 5765 s of `signoff run` on 8 cores (5801 s for `.ci/run` in all), inside CI's 120 minutes; its test-mode decks then took ~18 and ~36 CPU-minutes a corner, run at once, over the review's 15 minutes a corner. With the extraction's duplicate fingers merged (a515432) the test-mode bench takes 663 CPU-s at tt (`signoff sim signoff/cinlna.toml testmode --corner tt --samples 0`, signoff/cinlna.toml). The whole run after the merge, against design review T1's 200 CPU-minutes, is the next sign-off run's figure. |
 | F12 | choke's series resistance lifts rfin | closed | The vbcg replica has 80 x R_Ls (Rr1 ~ 880 ohm) under its source. ac prints M1's current and Rin: op_i_m1_ma 2.12 mA, rfin 23 mV, rin_4g_ohm 44.6 ohm at tt (38.4-52.8 ohm over the corners). |
 
 
@@ -47,6 +48,20 @@ the README's results table, from the sign-off run it names; the lines below name
 | G3 | The cubic fitted below compression, against F7 | closed | g3 is fitted over the points compressed 0.5-1.5 dB (residual bound 0.3 dB; 0.02-0.04 dB seen); project row p1db_model_match holds |model - transistors| <= 1 dB at every corner: 0.045-0.164 dB (`signoff sim ... model`, seven corners). The transistors' own P1dB is the row p1db_transistors (was p1db_schematic, from the p1db bench, which the model bench replaces). |
 | G4 | Extraction breaks schematic-only faults and device-named probes | closed | noise.sp names no device (the contributor shares are `make noise-shares`, schematic only); xa, n1, p1, gn, gp, gc labelled in lna_nc's layout and probed through the extraction; the circuit fault is planted in lna_bias, which stays schematic (tests/faults/bias_mn_replica_wide.patch, caught by the suppression row), the layout fault in lna_cg's layout script (tests/faults/cg_r1_via_missing.patch, caught by lvs). |
 | G5 | The cancellation row passes when nothing cancels | closed | feedcut injects an AC current between d and rfin and prints its suppression at out, feed against feed cut; project row suppression >= 3 dB over 2.4-5 GHz, argued from the noise budget (signoff/cinlna.toml). The noise-optimal sizing cancels only part of M1's noise (docs/failures.md, 23). With Mn's replica drawn three fingers wide the row reads 1.18 / 1.06 / 1.04 dB at tt / ss_hot / ss_bcs_hot (`signoff sim signoff/cinlna.toml feedcut`, the patch applied in a copy). |
+
+## The review of the built specification (T1-T13)
+
+Findings of the review held with every acceptance row met on the extracted core. A finding
+without a line here is still being answered.
+
+| T | finding (the failing case) | status | run and figures |
+|---|---|---|---|
+| T10 | The argued sizes describe an older circuit: lna_nc.sch's notes said Mn/Mp 2.7 mA, Mc 1.3 mA, out ~0.78 V, where the ac bench gives Mc 1.84 mA and out 0.623 V at tt | closed | The notes beside Mp, Mpc, Mnc, Mn, Mc and RL (xschem/lna_nc.sch) and beside M1 and R1 (xschem/lna_cg.sch) rewritten from the operating point of `signoff sim signoff/cinlna.toml ac --corner tt --samples 0`, core extracted, at 9c2e592, which a note in each schematic names: out 0.623 V, xa 0.609 V, d 0.557 V, rfin 23 mV, M1 2.12 mA, Mc 1.84 mA, supply 6.26 mA, vbn 0.655 V, vbnc 0.880 V, vbpc 0.342 V, vbc 0.794 V from its run.log; from the same deck's .op, the extracted fingers summed: the aux pair 2.08 mA, gmn 19.0 mS, gmp 20.2 mS, gmc 10.7 mS, gm1 17.8 mS, n1 0.216 V, p1 0.959 V, Mn's Vds 0.216 V against Vdsat 0.211 V (T6), and A1 = v(d)/v(rfin) 3.48 at -32 deg at 4 GHz (node d's pole near 6 GHz, T5); d at the 1.08 V corners 0.466-0.564 V (the same bench at ss_cold, ss_hot, ff_hot_lo, ss_bcs_hot). Text only: `make netlist` writes the same lna_cg and lna_nc netlists as before, line for line; pictures redrawn (`make docs/lna_cg_sch.png docs/lna_nc_sch.png`). The docs restated: F11 above; the datasheet's pins, operating point and test pin (T12). |
+| T11 | A model fault that fails with a value exists: fit_cubic's describing-function factor 3/4 written as 1/2 keeps the fit self-consistent and moves the model's P1dB 1.64 dB from the transistors' at tt (row 1 dB) | closed | tests/faults/model_cubic_factor.patch plants it (the factor 1/2 in the fit and in its check); signoff/cinlna.toml lists it as a fault with fails = "spec:p1db_model_match", so the sign-off run reruns that row at every corner with the patch in a copy. Planted in a clone of 9c2e592 and run with `signoff sim signoff/cinlna.toml model --corner C --samples 0`: at tt the cubic's residual is 0.035 dB with and without the patch, g3 3388 against 2259 mA/V^3, the model's P1dB -15.60 dBm against the transistors' -13.97 dBm: p1db_diff_db 1.64 dB, the row fails with a value; at ff_hot_hi, where the unpatched model sits furthest above the transistors (0.41 dB), 1.34 dB (-15.33 against -13.99 dBm). The combiner fault stays a listed miss (signoff/pending, docs/failures.md 58). |
+| T12 | `make` overwrites the committed results: it rewrote docs/results.md and the tt plots from a tt-only run, and needs Python packages that only .ci/run installs | closed | The Makefile's `all` target writes report.py's table and plots to build/make/, from the folders of the benches it ran (not every `signoff sim` folder); report.py refuses a run that lacks a corner as the source of docs/ (report.py given the ac bench's run at tt with `--out docs`: refused with the missing corners named, nothing written). The README names the packages `make` needs (numpy, matplotlib) and `make test` adds (pytest, klayout), with the install command. README and datasheet cite the specification, the architecture and the design review by title and section, no path outside the repository; the datasheet gives the inductors, the operating point at every corner (ac bench) and the test pin's readings and source resistance at every corner (tp_zout bench, benches/tp_zout.sp). |
+| T2 | The detector's held zero drifts: +59 uV by 10 us, +1.06 mV by 200 us at ff_hot_hi with no tone, against din differences of 0.76-1.25 mV; a tester reads for ~1 ms | open | lna_det: thick-oxide switch Msw and its twin Mswr holding vref on hr (the pair rejects their common leakage), vref waiting at vdd, Ms 22 um for the pair's balance, Mqp for the operating point (docs/failures.md, 64, 65). The testmode bench carries the hold over the eight 1 ms readings (benches/hold.sp) and adds each reading's drift: errors on that timeline 0.02-0.44 dB at the seven corners (1.5 dB); drift's share 0.00-0.10 dB at tt, ss_cold, ss_hot, ff_cold, ss_bcs_hot, 0.52/0.39 dB at ff_hot_lo and 0.24/0.13 dB at ff_hot_hi (budget 0.1 dB: signoff/pending). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0` |
+| T3 | The procedure written is not the one simulated: the benches applied P1 before det_en rose and gave the 4 GHz tone its own det_en edge | closed | One deck, benches/testmode_tran.sp, runs the datasheet's steps 1-5 as written: test mode on at no tone, both tones in turn on one det_en edge, the mux words between readings, the monitors, test off; detpair zeroes at no tone too; levels in one file, benches/tester_levels.inc (docs/failures.md, 66) |
+| T4 | The din-difference rows hide their worst corner | open | testmode_din_2g4/_4g at every corner with the 1 mV limit: met at tt, ss_cold, ff_cold (and 2.4 GHz at ss_hot, 1.02 mV); missed at ss_hot (4 GHz, 0.95), ss_bcs_hot (0.79/0.76), ff_hot_hi (0.77/0.70), ff_hot_lo (0.71/0.66 mV). Three attempts on the conversion (Rl, vref, Mf) and one on the drive (Md's current) recorded in docs/failures.md, 67; listed in signoff/pending; drive 0.24-0.49 against 0.4 (V5) not met at ss_cold and ff_cold |
 
 ## P1: the PMOS half of the aux pair at fast and hot
 
