@@ -55,8 +55,10 @@ test: netlist rtl layout
 	  kill $$sampler; wait $$sampler || rc=1; \
 	  times >build/times.txt; cpu=$$(awk 'NR == 2 { n = split($$1 " " $$2, t, /[ ms]+/); s = 0; \
 	    for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.0f", s }' build/times.txt); \
-	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s, CPU time (user + sys): $$cpu s = $$(( cpu / 60 )) CPU-min ($(CONFIGS))"; \
-	  $(PY) python/cinlna/cputime.py table build/cputime.tsv --total-s $$cpu | tee build/cputime.md || rc=1; \
+	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s, CPU time (user + sys): $$cpu s = $$(( cpu / 60 )) CPU-min ($(CONFIGS))" \
+	    | tee build/cputime.md; echo >>build/cputime.md; \
+	  $(PY) python/cinlna/cputime.py table build/cputime.tsv --total-s $$cpu >build/cputime.tab || rc=1; \
+	  cat build/cputime.tab; cat build/cputime.tab >>build/cputime.md; \
 	  exit $$rc
 
 netlist: $(NETLISTS)

@@ -15,6 +15,7 @@ gives both, the difference as "not attributed".
     cputime.py table TSV [--total-s S]                      markdown: CPU-s per bench and corner
 """
 import os
+import re
 import signal
 import sys
 import time
@@ -140,11 +141,15 @@ def table(tsv, total_s):
                 unattributed += cpu
                 continue
             cfg, bench, corner = where
+            # a mismatch sample's folder is CORNER_sample_N: the samples are summed under one label
+            m = re.match(r"^(.+)_sample_\d+$", corner)
+            if m:
+                corner = f"{m.group(1)} samples"
             per[(cfg, bench)][corner] += cpu
             runs[(cfg, bench)].add(cols[2])
     if not per:
         raise ValueError(f"{tsv}: no process of a sign-off run")
-    lines = ["| configuration | bench | run folders | CPU-s in all | CPU-s per corner |",
+    lines = ["| configuration | bench | run folders | CPU-s in all | CPU-s per corner (mismatch samples summed) |",
              "|---|---|---|---|---|"]
     attributed = 0.0
     for key, corners in sorted(per.items(), key=lambda kv: -sum(kv[1].values())):

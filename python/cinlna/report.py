@@ -140,6 +140,10 @@ def main(argv=None):
     p.add_argument("--out", required=True)
     p.add_argument("--run-name", default="signoff", help="what made the figures, for the header")
     p.add_argument("--commit-file", help="file holding the commit that the runs were made at")
+    p.add_argument("--time", nargs="+", default=[],
+                   help="the same run's time records, appended as they are: build/cputime.md (make "
+                        "test: the sign-off run's wall and CPU time, each bench's CPU time per corner) "
+                        "and build/ci-time.txt (.ci/run: the whole run's)")
     a = p.parse_args(argv)
     vals = values(a.runs)
     root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -170,6 +174,22 @@ def main(argv=None):
             "(worst value there; mismatch rows: the range of their samples).", "",
             "| row | bench.figure | unit | " + " | ".join(CORNERS) + " | netlist |",
             "|---|---|---|" + "---|" * len(CORNERS) + "---|", *rows, ""]
+    if a.time:
+        text += ["## Time of the same run", "",
+                 "CPU time is user + sys. Each bench's CPU time per corner is sampled from /proc while "
+                 "the run goes on (python/cinlna/cputime.py; each process's figure is short by less "
+                 "than the 0.25 s between samples); the totals are the shell's own.", ""]
+        for path in a.time:
+            try:
+                with open(path) as fh:
+                    body = fh.read().strip()
+            except OSError as exc:
+                sys.stderr.write(f"report.py: {exc}\n")
+                return 1
+            if not body:
+                sys.stderr.write(f"report.py: {path} is empty\n")
+                return 1
+            text += [body, ""]
     os.makedirs(a.out, exist_ok=True)
     with open(os.path.join(a.out, "results.md"), "w") as fh:
         fh.write("\n".join(text))

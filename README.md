@@ -50,32 +50,34 @@ MIM's bottom plate goes, and the extracted wiring per net against its budget.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 65ba3f8, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 34633f2, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
 | s11 | ac.s11_max_db | dB | -9.4366 | -9.4602 | -9.1978 | -9.35 | -9.3499 | -9.5192 | -9.5415 | core extracted |
 | gain | ac.gain_min_db | dB | 15.1613 | 14.6887 | 13.0341 | 16.9723 | 13.7133 | 15.125 | 12.5917 | core extracted |
 | nf | noise.nf_max_db | dB | 3.8991 | 3.3022 | 4.8421 | 3.095 | 4.8359 | 4.4954 | 5.2923 | core extracted |
-| p1db | model.p1db_dbm | dBm | -13.8386 | -15.2709 | -14.3042 | -13.6203 | -14.2938 | -13.5745 | -12.9553 | model |
-| mc_gain | ac.gain_4g_db | dB |  | 15.72 to 16.91 (30 samples) |  |  |  |  |  | core extracted |
-| mc_nf | noise.nf_4g_db | dB |  | 2.945 to 3.178 (30 samples) |  |  |  |  |  | core extracted |
+| p1db | model.p1db_dbm | dBm | -13.8386 | -15.2705 | -14.3042 | -13.6205 | -14.2939 | -13.5741 | -12.9553 | model |
+| mc_gain | ac.gain_4g_db | dB |  | 15.72 to 16.85 (30 samples) |  |  |  |  |  | core extracted |
+| mc_nf | noise.nf_4g_db | dB |  | 2.955 to 3.178 (30 samples) |  |  |  |  |  | core extracted |
 | power | power.power_mw | mW | 7.5118092 |  |  |  |  |  |  | core extracted |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.3034 | 0.3767 | 0.2188 | 0.488 | 0.2118 | 0.26 | 0.1948 | core extracted |
-| testmode_4g | testmode.err_4g_db | dB | 0.231 | 0.2542 | 0.2175 | 0.3093 | 0.2085 | 0.2261 | 0.2116 | core extracted |
-| stability_k | stab.k_min |  | 6.16523 | 5.96639 | 6.32274 | 6.09838 | 6.65344 | 6.23236 | 7.42496 | core extracted |
-| stability_delta | stab.delta_max |  | 0.389302 | 0.406167 | 0.418779 | 0.36097 | 0.383579 | 0.368913 | 0.399203 | core extracted |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.1441 | 0.2967 | 0.09 | 0.4427 | 0.391 | 0.022 | 0.0938 | core extracted |
+| testmode_4g | testmode.err_4g_db | dB | 0.2641 | 0.2424 | 0.1874 | 0.2042 | 0.1667 | 0.1124 | 0.2315 | core extracted |
+| stability_k | stab.k_min |  | 6.16524 | 5.9664 | 6.32274 | 6.09839 | 6.65345 | 6.23237 | 7.42496 | core extracted |
+| stability_delta | stab.delta_max |  | 0.389302 | 0.406168 | 0.418779 | 0.36097 | 0.383579 | 0.368914 | 0.399204 | core extracted |
 | model_gain | model.gain_err_4g_db | dB | 0.0019 | 0.0023 | 0.0013 | 0.0026 | 0.0004 | 0.0003 | 0.0019 | model |
 | nf_typical | noise.nf_max_db | dB | 3.8991 |  |  |  |  |  |  | core extracted |
-| p1db_stretch | model.p1db_dbm | dBm | -13.8386 | -15.2709 | -14.3042 | -13.6203 | -14.2938 | -13.5745 | -12.9553 | model |
-| p1db_transistors | model.p1db_tr_dbm | dBm | -13.9662 | -15.4511 | -14.497 | -13.8061 | -14.5968 | -13.9887 | -13.0913 | core extracted |
-| p1db_model_match | model.p1db_diff_db | dB | 0.1276 | 0.1801 | 0.1928 | 0.1858 | 0.303 | 0.4142 | 0.136 | model |
-| testmode_settle | testmode.settle_uv | uV | 0.0973 | 0.1071 | 0.1305 | 0.1045 | 1.4413 | 1.2558 | 0.0767 | core extracted |
-| testmode_drive | testmode.dout_drive |  | 0.3635 | 0.4857 | 0.2894 | 0.4459 | 0.2467 | 0.269 | 0.2407 | core extracted |
-| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV |  |  | 1.0785 |  |  |  |  | core extracted |
-| testmode_din_4g | testmode.din_diff_4g_mv | mV |  |  | 1.0118 |  |  |  |  | core extracted |
-| cancellation | feedcut.nf_rise_min_db | dB | 2.9927 | 2.9077 | 3.6688 | 2.404 | 3.3926 | 3.0542 | 3.6249 | core extracted |
-| suppression | feedcut.supp_min_db | dB | 4.346 | 4.2362 | 4.1175 | 4.6322 | 4.46 | 4.4765 | 4.2503 | core extracted |
+| p1db_stretch | model.p1db_dbm | dBm | -13.8386 | -15.2705 | -14.3042 | -13.6205 | -14.2939 | -13.5741 | -12.9553 | model |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -13.9662 | -15.4508 | -14.4972 | -13.8064 | -14.5972 | -13.9887 | -13.0913 | core extracted |
+| p1db_model_match | model.p1db_diff_db | dB | 0.1276 | 0.1803 | 0.193 | 0.1859 | 0.3033 | 0.4146 | 0.1359 | model |
+| testmode_settle | testmode.settle_uv | uV | 0.2294 | 0.9827 | 0.1884 | 3.2165 | 0.9849 | 0.4928 | 1.4332 | core extracted |
+| testmode_drive | testmode.dout_drive |  | 0.3649 | 0.4871 | 0.2904 | 0.4473 | 0.2475 | 0.2699 | 0.2414 | core extracted |
+| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.2064 | 1.8543 | 1.0213 | 1.5006 | 0.7078 | 0.7725 | 0.7878 | core extracted |
+| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1264 | 1.7253 | 0.947 | 1.3036 | 0.6614 | 0.7048 | 0.7557 | core extracted |
+| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0324 | 0.0124 | 0.0301 | 0.0321 | 0.5208 | 0.236 | 0.0642 | hold part: schematic (lna_bias, lna_det) |
+| testmode_drift_4g | testmode.drift_4g_db | dB | 0.1041 | 0.0002 | 0.0328 | 0.0834 | 0.3938 | 0.1299 | 0.0137 | hold part: schematic (lna_bias, lna_det) |
+| cancellation | feedcut.nf_rise_min_db | dB | 2.9927 | 2.9424 | 3.6688 | 2.404 | 3.3926 | 3.0542 | 3.6249 | core extracted |
+| suppression | feedcut.supp_min_db | dB | 4.346 | 4.2316 | 4.1175 | 4.6322 | 4.46 | 4.4765 | 4.2503 | core extracted |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | logic |
 | ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | logic |
 | ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | logic |
@@ -89,12 +91,12 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | logic |
-| powerup_op | powerup.powerup_dev_pct | % | 0.0012924939471 | 5.2599860401e-05 | 0.0010307968203 | 0.00047587265706 | 0.015790216035 | 0.012334219805 | 0.0010626538832 | core extracted |
-| powerup_vbd | powerup.vbd_settle_ns | ns | 22.104593718 | 29.479710807 | 28.213978812 | 16.551849979 | 19.365939684 | 17.535830291 | 24.064901184 | core extracted |
-| detpair | detpair.detpair_err_db | dB |  | 0.0002315 to 0.2078 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
-| detpair_low | detpair.detpair_low_v | V |  | 0.168 to 0.1926 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
-| detpair_high | detpair.detpair_read_max_v | V |  | 0.3884 to 0.405 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
-| det_off | detoff.det_off_na | nA | 1.116295 | 0.01478937 | 2.33571 | 0.4994285 | 56.68076 | 59.96923 | 2.335696 | schematic (lna_det) |
+| powerup_op | powerup.powerup_dev_pct | % | 0.001291867145 | 4.337964532e-05 | 0.0010286876067 | 0.00047585615623 | 0.015844092407 | 0.012335125124 | 0.001060876 | core extracted |
+| powerup_vbd | powerup.vbd_settle_ns | ns | 21.202980799 | 28.718375558 | 28.102763737 | 16.099916844 | 18.150052172 | 16.756824183 | 23.344483698 | core extracted |
+| detpair | detpair.detpair_err_db | dB |  | 0.009015 to 0.1993 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| detpair_low | detpair.detpair_low_v | V |  | 0.2009 to 0.2258 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| detpair_high | detpair.detpair_read_max_v | V |  | 0.4158 to 0.4331 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| det_off | detoff.det_off_na | nA | 1.144546 | 0.01487986 | 2.366805 | 0.5103742 | 58.39482 | 61.94353 | 2.366783 | schematic (lna_det) |
 
 Rows are the specification's (signoff/cinlna.limits.toml) and the project's own (signoff/cinlna.toml).
 Netlist: core extracted = lna_cg and lna_nc from their layouts' extraction (capacitance only),
@@ -104,12 +106,18 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of 65ba3f8, empty HOME, 5801 s; signoff run wall time
-5765 s): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna: spec 39 of 39 rows met at every corner
-and mismatch sample; faults 2 of 3: the model fault (combiner_replica_wide) made p1db give no value
-at three corners (the model bench's refusal, design review F7) rather than fail with one, which
-signoff does not count: SIGNOFF OPEN, on signoff/pending (cinlna:faults:combiner_replica_wide;
-nineteen slips tried, none reaches the row: docs/failures.md, 58).
+The same run (`.ci/run` on a fresh clone of 34633f2, empty HOME, 8 cores: 1404 s of wall time,
+153 CPU-minutes in all against a budget of 200; each bench's CPU time per corner in
+docs/results.md): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna SIGNOFF OPEN, every failure on
+signoff/pending. Spec: 37 of 41 rows met at every corner and mismatch sample, every row of the
+specification among them (the test-mode rows on the tester's timeline: errors 0.02-0.44 dB against
+1.5 dB); missed, the project's own rows testmode_din_2g4/_4g (din's difference 0.66-0.95 mV
+against 1 mV at ss_hot (4 GHz), ss_bcs_hot, ff_hot_hi, ff_hot_lo) and testmode_drift_2g4/_4g (the
+held zero's drift 0.13-0.52 dB against the 0.1 dB budget at ff_hot_lo, ff_hot_hi and, at 4 GHz,
+0.104 dB at tt) (docs/failures.md, 64 and 67). Faults 3 of 4 caught: the circuit fault (Mn's
+replica, suppression), the logic fault (ctrl_failures) and the model fault of the fit (the cubic's
+factor, p1db_model_match 1.34-1.64 dB); the combiner fault gives no value at three corners, which
+signoff does not count (signoff/pending; docs/failures.md, 58).
 
 | figure (tt, same run) | value | bench |
 |---|---|---|
@@ -118,8 +126,8 @@ nineteen slips tried, none reaches the row: docs/failures.md, 58).
 | C at rfin, Miller and pad included | 841 / 759 / 725 fF at 2.4 / 4 / 5 GHz | ac |
 | Rin at 4 GHz | 48.9 ohm | ac |
 | gain at 2.4 / 4 GHz (AC) | 19.77 / 16.88 dB | testmode's ac deck |
-| test-mode gain, 2.4 / 4 GHz | 19.46 / 16.65 dB | testmode |
-| din difference, -45 to -35 dBm | 1.25 mV (2.4 GHz), 1.15 mV (4 GHz) | testmode |
+| test-mode gain, 2.4 / 4 GHz, on the tester's timeline | 19.62 / 16.62 dB | testmode |
+| din difference, -45 to -35 dBm | 1.21 mV (2.4 GHz), 1.13 mV (4 GHz) | testmode |
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)
 

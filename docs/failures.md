@@ -547,7 +547,8 @@ power-up, and the corner crossings (docs/corners.md).
     readings equal to 0.4 uV. The bench (`/usr/bin/time signoff sim signoff/cinlna.toml testmode
     --corner C --samples 0`, merged core): 532-674 CPU-s a corner (tt 674, ss_cold 580, ff_hot_hi
     576, ff_cold 571, ss_hot 554, ff_hot_lo 547, ss_bcs_hot 532), of which ~35 s the hold decks:
-    over its 6-minute share (signoff/pending, testmode_bench_cpu). testmode_settle 0.19-3.2 uV.
+    the largest bench of the sign-off run (docs/results.md gives the run's CPU time by bench and
+    corner). testmode_settle 0.19-3.2 uV.
 67. **din's difference is under 1 mV at the hot corners, and det_out's drive over 0.4 at the cold
     ones** (design review T4, V5; rows testmode_din_2g4/_4g now at every corner; figures of the
     testmode bench at each corner: docs/datasheet.md, Test procedure). Cause: the detectors'
@@ -572,3 +573,9 @@ power-up, and the corner crossings (docs/corners.md).
     signoff/pending (the din rows where they miss, and the drive's 0.4); what is left is a
     detector whose conversion tracks the corners less (a load that follows Md's K), or a window
     that does not sit under the follower's Vgs.
+68. **tp_zout read 0.99 and 1.07 kohm at ss_cold and ss_hot after the held zero was reworked**
+    (`signoff sim signoff/cinlna.toml tp_zout --corner C --samples 0`, circuit of 34633f2; 0.43 kohm
+    at tt). Cause: the bench's 5 uA step came at 400 ns, 390 ns after det_en, and lna_det's zero now
+    ends 250-400 ns after det_en (item 64), so at the slow corners the step fell inside the zero and
+    the loop still moved dout. Fix: the step at 1 us, the windows at 980-1000 and 1180-1200 ns:
+    0.46 and 0.54 kohm at ss_cold and ss_hot, 0.34-0.54 kohm over the seven corners.
