@@ -107,9 +107,13 @@ run_deck mdvov || exit 1
 # tester's arithmetic on its eight readings, written as the tester logs them (tester_readings.csv).
 write_deck testmode_tran tm_tran
 run_deck tm_tran || exit 1
-python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
-  --tags 2g4,4g --freqs 2.4e9,4e9 --reads-ns 1485,1785,2085,2385,2685,2985,3285,3585 --window-ns 20 >"$dir/tester_transient.txt" \
-  || { cat "$dir/tester_transient.txt"; exit 1; }
+# The tester's arithmetic on the eight readings (python/cinlna/datasheet.py reads the read times
+# and the window from this line); run twice: on the transient alone, then with the hold's drift.
+tester() {
+  python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
+    --tags 2g4,4g --freqs 2.4e9,4e9 --reads-ns 1485,1785,2085,2385,2685,2985,3285,3585 --window-ns 20 "$@"
+}
+tester >"$dir/tester_transient.txt" || { cat "$dir/tester_transient.txt"; exit 1; }
 # The hold over the tester's whole timeline (benches/hold.sp, design review T2): lna_det with x, h
 # and hr as ports (lna_det_x), a CAL run for the reading's change per ampere drawn from x, then the
 # eight 1 ms windows with the tone's rectified current drawn from each x, once with the held nodes
@@ -139,8 +143,7 @@ run_deck hold_pinned || exit 1
 python3 python/cinlna/hold.py drift "$dir/tester_readings.csv" "$dir/hold_free.log" "$dir/hold_pinned.log" \
   "$dir/hold_drift.csv" || exit 1
 mv "$dir/tester_readings.csv" "$dir/tester_readings_transient.csv"
-python3 python/cinlna/tester.py testmode --dir "$dir" --table tm_tran.dat --ac-table ac.dat --sense falling \
-  --tags 2g4,4g --freqs 2.4e9,4e9 --reads-ns 1485,1785,2085,2385,2685,2985,3285,3585 --window-ns 20 --drift hold_drift.csv || exit 1
+tester --drift hold_drift.csv || exit 1
 # F10, V5: det_out's gate amplitude at P2, the larger of the two tones', over Md's overdrive
 awk '/^md_vov_mv = / { v = $3 } /^dout_gate_peak_(2g4|4g)_mv = / { if ($3 + 0 > p) p = $3 + 0 }
      END { if (v <= 0 || p <= 0) exit 1; printf "dout_drive = %.4f\n", p / v }' \
