@@ -50,7 +50,7 @@ MIM's bottom plate goes, and the extracted wiring per net against its budget.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 45fe622, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 33da31c, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -106,8 +106,8 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of 45fe622, empty HOME, 8 cores: 1399 s of wall time,
-155 CPU-minutes in all against a budget of 200; each bench's CPU time per corner in
+The same run (`.ci/run` on a fresh clone of 33da31c, empty HOME, 8 cores: 1431 s of wall time,
+158 CPU-minutes in all against a budget of 200; each bench's CPU time per corner in
 docs/results.md): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna SIGNOFF OPEN, every failure on
 signoff/pending. Spec: 37 of 41 rows met at every corner and mismatch sample, every row of the
 specification among them (the test-mode rows on the tester's timeline: errors 0.02-0.44 dB against

@@ -1,4 +1,4 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 45fe622, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 33da31c, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -50,43 +50,43 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 
 CPU time is user + sys. Each bench's CPU time per corner is sampled from /proc while the run goes on (python/cinlna/cputime.py; each process's figure is short by less than the 0.25 s between samples); the totals are the shell's own.
 
-signoff run wall time: 1307 s, CPU time (user + sys): 9125 s = 152 CPU-min (lna_cg lna_nc lna_core cinlna)
+signoff run wall time: 1334 s, CPU time (user + sys): 9298 s = 154 CPU-min (lna_cg lna_nc lna_core cinlna)
 
 | configuration | bench | run folders | CPU-s in all | CPU-s per corner (mismatch samples summed) |
 |---|---|---|---|---|
-| cinlna | testmode | 7 | 4718 | ff_cold 690, ff_hot_hi 708, ff_hot_lo 627, ss_bcs_hot 629, ss_cold 685, ss_hot 660, tt 719 |
-| cinlna | ctrl_spice | 7 | 1434 | ff_cold 145, ff_hot_hi 145, ff_hot_lo 131, ss_bcs_hot 157, ss_cold 538, ss_hot 145, tt 174 |
-| cinlna | detpair | 30 | 689 | ss_cold samples 689 |
-| cinlna | powerup | 7 | 459 | ff_cold 60, ff_hot_hi 73, ff_hot_lo 73, ss_bcs_hot 70, ss_cold 65, ss_hot 60, tt 59 |
-| cinlna | model | 7 | 357 | ff_cold 55, ff_hot_hi 51, ff_hot_lo 53, ss_bcs_hot 50, ss_cold 49, ss_hot 49, tt 48 |
-| cinlna | fault model_cubic_factor: model | 7 | 307 | ff_cold 42, ff_hot_hi 41, ff_hot_lo 41, ss_bcs_hot 42, ss_cold 47, ss_hot 44, tt 49 |
-| cinlna | fault combiner_replica_wide: model | 7 | 302 | ff_cold 41, ff_hot_hi 40, ff_hot_lo 39, ss_bcs_hot 40, ss_cold 50, ss_hot 42, tt 50 |
-| cinlna | ac | 37 | 136 | ff_cold 7, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 5, ss_cold samples 108, ss_hot 2, tt 5 |
-| cinlna | noise | 37 | 104 | ff_cold 4, ff_hot_hi 3, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 3, ss_cold samples 83, ss_hot 2, tt 4 |
-| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 99 | ff_cold 17, ff_hot_hi 15, ff_hot_lo 6, ss_bcs_hot 13, ss_cold 16, ss_hot 16, tt 16 |
-| cinlna | feedcut | 7 | 87 | ff_cold 20, ff_hot_hi 14, ff_hot_lo 8, ss_bcs_hot 7, ss_cold 14, ss_hot 8, tt 16 |
-| cinlna | flow | 1 | 82 | tt 82 |
-| cinlna | stab | 7 | 25 | ff_cold 4, ff_hot_hi 5, ff_hot_lo 2, ss_bcs_hot 3, ss_cold 3, ss_hot 2, tt 6 |
-| lna_nc | nc_aux | 3 | 18 | ff_cold 6, ss_hot 4, tt 8 |
-| cinlna | power | 1 | 18 | tt 18 |
-| lna_nc | drc | 1 | 17 | - 17 |
-| lna_core | drc | 1 | 17 | - 17 |
-| lna_cg | drc | 1 | 15 | - 15 |
-| lna_core | core_ac | 3 | 10 | ff_cold 4, ss_hot 3, tt 3 |
-| cinlna | detoff | 7 | 9 | ff_cold 2, ff_hot_hi 1, ff_hot_lo 2, ss_bcs_hot 1, ss_cold 1, ss_hot 1, tt 1 |
-| lna_cg | cg_rin | 3 | 2 | ff_cold 0, ss_hot 0, tt 1 |
-| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
+| cinlna | testmode | 7 | 4583 | ff_cold 680, ff_hot_hi 692, ff_hot_lo 602, ss_bcs_hot 594, ss_cold 692, ss_hot 639, tt 684 |
+| cinlna | ctrl_spice | 7 | 1621 | ff_cold 186, ff_hot_hi 186, ff_hot_lo 166, ss_bcs_hot 183, ss_cold 570, ss_hot 176, tt 153 |
+| cinlna | detpair | 30 | 655 | ss_cold samples 655 |
+| cinlna | powerup | 7 | 521 | ff_cold 76, ff_hot_hi 63, ff_hot_lo 68, ss_bcs_hot 78, ss_cold 83, ss_hot 76, tt 77 |
+| cinlna | model | 7 | 364 | ff_cold 50, ff_hot_hi 50, ff_hot_lo 52, ss_bcs_hot 50, ss_cold 61, ss_hot 51, tt 50 |
+| cinlna | fault model_cubic_factor: model | 7 | 343 | ff_cold 49, ff_hot_hi 54, ff_hot_lo 53, ss_bcs_hot 49, ss_cold 46, ss_hot 47, tt 46 |
+| cinlna | fault combiner_replica_wide: model | 7 | 335 | ff_cold 45, ff_hot_hi 57, ff_hot_lo 53, ss_bcs_hot 45, ss_cold 46, ss_hot 46, tt 43 |
+| cinlna | ac | 37 | 141 | ff_cold 4, ff_hot_hi 4, ff_hot_lo 2, ss_bcs_hot 3, ss_cold 5, ss_cold samples 116, ss_hot 2, tt 4 |
+| cinlna | noise | 37 | 111 | ff_cold 4, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 2, ss_cold samples 91, ss_hot 2, tt 3 |
+| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 97 | ff_cold 15, ff_hot_hi 16, ff_hot_lo 8, ss_bcs_hot 16, ss_cold 13, ss_hot 15, tt 14 |
+| cinlna | flow | 1 | 95 | tt 95 |
+| cinlna | feedcut | 7 | 75 | ff_cold 16, ff_hot_hi 10, ff_hot_lo 6, ss_bcs_hot 6, ss_cold 11, ss_hot 9, tt 17 |
+| cinlna | stab | 7 | 23 | ff_cold 5, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 3, ss_hot 2, tt 5 |
+| lna_cg | drc | 1 | 19 | - 19 |
+| lna_nc | drc | 1 | 19 | - 19 |
+| lna_nc | nc_aux | 3 | 18 | ff_cold 7, ss_hot 4, tt 6 |
+| lna_core | drc | 1 | 18 | - 18 |
+| cinlna | power | 1 | 16 | tt 16 |
+| lna_core | core_ac | 3 | 11 | ff_cold 4, ss_hot 3, tt 4 |
+| cinlna | detoff | 7 | 10 | ff_cold 2, ff_hot_hi 1, ff_hot_lo 1, ss_bcs_hot 2, ss_cold 2, ss_hot 2, tt 1 |
+| lna_cg | cg_rin | 3 | 2 | ff_cold 1, ss_hot 0, tt 0 |
+| lna_nc | cells | 1 | 1 | - 1 |
 | cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
 | cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
-| lna_core | cells | 1 | 1 | - 1 |
-| lna_nc | cells | 1 | 1 | - 1 |
 | cinlna | cells | 2 | 1 | - 1 |
-| lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
+| lna_core | cells | 1 | 1 | - 1 |
+| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
 | lna_cg | cells | 1 | 0 | - 0 |
-| cinlna | ctrl | 1 | 0 | tt 0 |
+| lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
 | cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
+| cinlna | ctrl | 1 | 0 | tt 0 |
 
-Attributed to sign-off runs: 8909 CPU-s (148.5 CPU-min); other processes sampled: 118 CPU-s.
-The run's own total (the shell's children): 9125 CPU-s (152.1 CPU-min); not attributed to a bench: 216 CPU-s.
+Attributed to sign-off runs: 9080 CPU-s (151.3 CPU-min); other processes sampled: 136 CPU-s.
+The run's own total (the shell's children): 9298 CPU-s (155.0 CPU-min); not attributed to a bench: 218 CPU-s.
 
-CI: wall time 1399 s; CPU time (user + sys) 9312 s = 155 CPU-min (budget 200)
+CI: wall time 1431 s; CPU time (user + sys) 9484 s = 158 CPU-min (budget 200)

@@ -24,9 +24,9 @@ and in the 30 samples, and `make test` took 3735 s of sign-off runs on 8 cores (
 | F6 | mux dead zone at 1.08 V, -40 C | closed on the schematic | lna_mux gates 100 um (Ron at most ~1.0 kohm at 0.57 V at ss_cold, from a standalone sweep made while sizing lna_mux; not a bench of the project). testmode at ss_cold: err_2g4_db 0.010, err_4g_db 0.250; readings at tp 0.14-0.27 V there. The detectors' offset under mismatch: lna_det zeroes its quiescent point when det_en rises (docs/failures.md, 55); detpair at ss_cold, 30 samples, holds every reading at P1 and P2 at 0.379-0.406 V, under the NMOS side's 0.57 V (row detpair_high <= 0.5 V), and the lowest reading at 0.165 V or more (row detpair_low). |
 | F7 | P1dB could pass on a model that never compresses | closed | The model bench (benches/model.sh) sweeps the transistors at 4 GHz from -40 dBm in 17 levels, 1 dB apart near compression, to -8 dBm, and the model the same way; it exits non-zero when g3 <= 0 or a sweep finds no 1 dB point (the top of a sweep is never read as a P1dB), and prints p1db_tr_dbm beside p1db_dbm. `signoff sim signoff/cinlna.toml model` at all seven corners on the extracted core: model -12.26 to -14.23 dBm, transistors -12.37 to -14.27 dBm, g3 1.04-2.68 A/V^3 (> 0 at ff_cold too). The model fault (tests/faults/combiner_replica_wide.patch) meets that refusal at tt: no 1 dB point up to -8 dBm; signoff counts no value as no catch (sign-off run of 65ba3f8: faults 2 of 3, the model fault gave no value at 3 of 7 corners), and nineteen one-line slips in lna_bias run on the model bench reach -17.18 dBm at best against the -22 dBm row (docs/failures.md, 58): a listed miss in signoff/pending. |
 | F8 | test-mode readings carried residues | closed | Reading order din P1, din P2 (sel 0), then dout P1, dout P2 (sel 1), each after 300 ns; tester.py prints settle_uv, held to 5 uV by the project row testmode_settle: 3.04 uV at worst (ff_hot_hi). |
-| F9 | detector output impedance | closed | lna_det drives tp from 0.34-0.54 kohm over the seven corners (benches/tp_zout.sp, `signoff sim signoff/cinlna.toml tp_zout --corner C --samples 0`, circuit of 34633f2; docs/datasheet.md, Test pin), so a reading settles within its 300 ns window (row testmode_settle, 0.19-3.2 uV in the sign-off run of 45fe622). The test-mode bench, one deck for both tones on the tester's procedure plus the hold part, takes 627-719 CPU-s a corner in the sign-off run of 45fe622 (docs/results.md; T1). |
+| F9 | detector output impedance | closed | lna_det drives tp from 0.34-0.54 kohm over the seven corners (benches/tp_zout.sp, `signoff sim signoff/cinlna.toml tp_zout --corner C --samples 0`, circuit of 34633f2; docs/datasheet.md, Test pin), so a reading settles within its 300 ns window (row testmode_settle, 0.19-3.2 uV in the sign-off run of 33da31c). The test-mode bench, one deck for both tones on the tester's procedure plus the hold part, takes 594-692 CPU-s a corner in the sign-off run of 33da31c (docs/results.md; T1). |
 | F10 | fixed tester levels out of square law at ff_cold | closed | The levels are -45 and -35 dBm (were -44/-34, chosen before lna_bias's gate lines were decoupled, which raised the gain 0.9 dB; docs/failures.md, 54 and 59). The testmode bench now prints Md's overdrive at the corner (benches/mdvov.sp: 2 Id/gm of Md's geometry at the corner's vbd) and dout_drive, det_out's gate amplitude at P2 over it; project rows testmode_drive (<= 0.5, every corner) and testmode_din_2g4/_4g (>= 1 mV, ss_hot). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0` on the tree as committed: dout_drive 0.446 at ff_cold (42.6 mV against 95.5 mV), 0.486 at ss_cold (42.3 against 87.2 mV; 0.545 there at -44/-34, a corner the review did not name), 0.289 at ss_hot; din's difference at ss_hot 1.079 mV (2.4 GHz) and 1.012 mV (4 GHz); err_2g4_db 0.488 dB at ff_cold (0.535 at -44/-34). din's difference is lower at the hot corners the review did not name: 0.76-0.85 mV at ff_hot_lo, ff_hot_hi and ss_bcs_hot in the sign-off run of 65ba3f8 (0.96-1.07 mV at ff_hot_lo/hi at -44/-34 dBm, run of edb91ed), where 10 uV on a reading moves the gain ~0.11 dB; the test-mode errors there are 0.19-0.26 dB. The sign-off run of 65ba3f8 (README) holds testmode_drive at 0.241-0.486 over the seven corners. detpair at ss_cold, 30 samples, at the new levels: mismatch 0.0002-0.208 dB, lowest reading 0.168 V, highest 0.405 V. |
-| F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the sign-off run's wall time (and, from a515432, its CPU time and each bench's per corner). The last whole run, the sign-off run of 65ba3f8 (`.ci/run` on a fresh clone, README): 5765 s of `signoff run` on 8 cores (5801 s for `.ci/run` in all), inside CI's 120 minutes; its test-mode decks then took ~18 and ~36 CPU-minutes a corner, run at once, over the review's 15 minutes a corner. With the extraction's duplicate fingers merged (a515432) the test-mode bench takes 663 CPU-s at tt (`signoff sim signoff/cinlna.toml testmode --corner tt --samples 0`, signoff/cinlna.toml). The whole run after the merge and the new test-mode procedure, `.ci/run` on a fresh clone of 45fe622 (8 cores, empty HOME): 1399 s of wall time and 155 CPU-minutes in all, against design review T1's 200 CPU-minutes and 40 minutes; each bench's CPU time per corner in docs/results.md (T1). |
+| F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the sign-off run's wall time (and, from a515432, its CPU time and each bench's per corner). The last whole run, the sign-off run of 65ba3f8 (`.ci/run` on a fresh clone, README): 5765 s of `signoff run` on 8 cores (5801 s for `.ci/run` in all), inside CI's 120 minutes; its test-mode decks then took ~18 and ~36 CPU-minutes a corner, run at once, over the review's 15 minutes a corner. With the extraction's duplicate fingers merged (a515432) the test-mode bench takes 663 CPU-s at tt (`signoff sim signoff/cinlna.toml testmode --corner tt --samples 0`, signoff/cinlna.toml). The whole run after the merge and the new test-mode procedure, `.ci/run` on a fresh clone of 33da31c (8 cores, empty HOME): 1431 s of wall time and 158 CPU-minutes in all, against design review T1's 200 CPU-minutes and 40 minutes; each bench's CPU time per corner in docs/results.md (T1). |
 | F12 | choke's series resistance lifts rfin | closed | The vbcg replica has 80 x R_Ls (Rr1 ~ 880 ohm) under its source. ac prints M1's current and Rin: op_i_m1_ma 2.12 mA, rfin 23 mV, rin_4g_ohm 44.6 ohm at tt (38.4-52.8 ohm over the corners). |
 
 
@@ -56,12 +56,12 @@ without a line here is still being answered.
 
 | T | finding (the failing case) | status | run and figures |
 |---|---|---|---|
-| T1 | The sign-off run spends most of CI's time on duplicate fingers: lna_nc's extraction has 482 MOS instances of which 28 are distinct; the sign-off run took 672 CPU-minutes, 96 minutes on 8 cores | closed | python/cinlna/merge.py merges MOS instances that are the same to the letter after their name (nodes in order, model, parameters) into one with m = N inside each subcircuit, and copies a mismatch sample's netlist unchanged (its header loads a *_mismatch library); the testmode and model benches write every deck through it and run one ngspice process at a time. Known-answer tests (tests/test_merge.py): the whole LNA at tt, core extracted (614 MOS instances to 84), AC 1-8 GHz within 3.5e-8 dB and a 20 ns transient at 4 GHz on the same 3208 time points within 1 nV, merged against as extracted; a finger with drain and source swapped, another bulk, larger junctions, another width or model is never merged; a mismatch header is never merged. Same figures: the model bench at tt gave p1db -13.8386 dBm, p1db_tr -13.9662 dBm, gain_err 0.0019 dB, and the test mode of the time (before the procedure changed, T3) err 0.3034 / 0.231 dB, each equal to the sign-off run of 65ba3f8; CPU at tt 663 s for testmode (about 54 minutes before) and 48 s for model (about 4.5 minutes) (`/usr/bin/time signoff sim signoff/cinlna.toml BENCH --corner tt --samples 0`). `.ci/run` on a fresh clone of 45fe622 with an empty HOME, 8 cores: 1399 s of wall time, 9312 CPU-s = 155 CPU-minutes in all (budget 200; 1404 s and 153 CPU-minutes for 34633f2, the same circuit and benches); each bench's CPU time per corner in docs/results.md. What does not come down further: testmode, 10-12 CPU-minutes a corner (627-719 CPU-s, half of the run: 3.6 us of GHz tones at 1/40 of a period or finer, with lna_ctrl through d_cosim; the logic in its cells' transistors would cost 14 times as much, signoff/pending testmode_logic_cells); ctrl_spice, 131-538 CPU-s a corner (860 transistors of the logic over 920 ns); and plain-deck transients (powerup 59-73 CPU-s a corner), which can't merge, as signoff inserts their netlist unchanged (design review V4). |
+| T1 | The sign-off run spends most of CI's time on duplicate fingers: lna_nc's extraction has 482 MOS instances of which 28 are distinct; the sign-off run took 672 CPU-minutes, 96 minutes on 8 cores | closed | python/cinlna/merge.py merges MOS instances that are the same to the letter after their name (nodes in order, model, parameters) into one with m = N inside each subcircuit, and copies a mismatch sample's netlist unchanged (its header loads a *_mismatch library); the testmode and model benches write every deck through it and run one ngspice process at a time. Known-answer tests (tests/test_merge.py): the whole LNA at tt, core extracted (614 MOS instances to 84), AC 1-8 GHz within 3.5e-8 dB and a 20 ns transient at 4 GHz on the same 3208 time points within 1 nV, merged against as extracted; a finger with drain and source swapped, another bulk, larger junctions, another width or model is never merged; a mismatch header is never merged. Same figures: the model bench at tt gave p1db -13.8386 dBm, p1db_tr -13.9662 dBm, gain_err 0.0019 dB, and the test mode of the time (before the procedure changed, T3) err 0.3034 / 0.231 dB, each equal to the sign-off run of 65ba3f8; CPU at tt 663 s for testmode (about 54 minutes before) and 48 s for model (about 4.5 minutes) (`/usr/bin/time signoff sim signoff/cinlna.toml BENCH --corner tt --samples 0`). `.ci/run` on a fresh clone of 33da31c with an empty HOME, 8 cores: 1431 s of wall time, 9484 CPU-s = 158 CPU-minutes in all (budget 200; 1404 s and 153 CPU-minutes for 34633f2, 1399 s and 155 for 45fe622, the same circuit and benches); each bench's CPU time per corner in docs/results.md. What does not come down further: testmode, 10-12 CPU-minutes a corner (594-692 CPU-s, half of the run: 3.6 us of GHz tones at 1/40 of a period or finer, with lna_ctrl through d_cosim; the logic in its cells' transistors would cost 14 times as much, signoff/pending testmode_logic_cells); ctrl_spice, 153-570 CPU-s a corner (860 transistors of the logic over 920 ns); and plain-deck transients (powerup 63-83 CPU-s a corner), which can't merge, as signoff inserts their netlist unchanged (design review V4). |
 | T2 | The detector's held zero drifts: +59 uV by 10 us, +1.06 mV by 200 us at ff_hot_hi with no tone, against din differences of 0.76-1.25 mV; a tester reads for ~1 ms | open | lna_det: thick-oxide switch Msw and its twin Mswr holding vref on hr (the pair rejects their common leakage), vref waiting at vdd, Ms 22 um for the pair's balance, Mqp for the operating point (docs/failures.md, 64, 65). The testmode bench carries the hold over the eight 1 ms readings (benches/hold.sp) and adds each reading's drift: errors on that timeline 0.02-0.44 dB at the seven corners (1.5 dB); drift's share 0.00-0.10 dB at tt, ss_cold, ss_hot, ff_cold, ss_bcs_hot, 0.52/0.39 dB at ff_hot_lo and 0.24/0.13 dB at ff_hot_hi (budget 0.1 dB: signoff/pending). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0` |
 | T3 | The procedure written is not the one simulated: the benches applied P1 before det_en rose and gave the 4 GHz tone its own det_en edge | closed | One deck, benches/testmode_tran.sp, runs the datasheet's steps 1-5 as written: test mode on at no tone, both tones in turn on one det_en edge, the mux words between readings, the monitors, test off; detpair zeroes at no tone too; levels in one file, benches/tester_levels.inc (docs/failures.md, 66) |
 | T4 | The din-difference rows hide their worst corner | open | testmode_din_2g4/_4g at every corner with the 1 mV limit: met at tt, ss_cold, ff_cold (and 2.4 GHz at ss_hot, 1.02 mV); missed at ss_hot (4 GHz, 0.95), ss_bcs_hot (0.79/0.76), ff_hot_hi (0.77/0.70), ff_hot_lo (0.71/0.66 mV). Three attempts on the conversion (Rl, vref, Mf) and one on the drive (Md's current) recorded in docs/failures.md, 67; listed in signoff/pending; drive 0.24-0.49 against 0.4 (V5) not met at ss_cold and ff_cold |
 | T10 | The argued sizes describe an older circuit: lna_nc.sch's notes said Mn/Mp 2.7 mA, Mc 1.3 mA, out ~0.78 V, where the ac bench gives Mc 1.84 mA and out 0.623 V at tt | closed | The notes beside Mp, Mpc, Mnc, Mn, Mc and RL (xschem/lna_nc.sch) and beside M1 and R1 (xschem/lna_cg.sch) rewritten from the operating point of `signoff sim signoff/cinlna.toml ac --corner tt --samples 0`, core extracted, at 9c2e592, which a note in each schematic names: out 0.623 V, xa 0.609 V, d 0.557 V, rfin 23 mV, M1 2.12 mA, Mc 1.84 mA, supply 6.26 mA, vbn 0.655 V, vbnc 0.880 V, vbpc 0.342 V, vbc 0.794 V from its run.log; from the same deck's .op, the extracted fingers summed: the aux pair 2.08 mA, gmn 19.0 mS, gmp 20.2 mS, gmc 10.7 mS, gm1 17.8 mS, n1 0.216 V, p1 0.959 V, Mn's Vds 0.216 V against Vdsat 0.211 V (T6), and A1 = v(d)/v(rfin) 3.48 at -32 deg at 4 GHz (node d's pole near 6 GHz, T5); d at the 1.08 V corners 0.466-0.564 V (the same bench at ss_cold, ss_hot, ff_hot_lo, ss_bcs_hot). Text only: `make netlist` writes the same lna_cg and lna_nc netlists as before, line for line; pictures redrawn (`make docs/lna_cg_sch.png docs/lna_nc_sch.png`). The docs restated: F11 above; the datasheet's pins, operating point and test pin (T12). |
-| T11 | A model fault that fails with a value exists: fit_cubic's describing-function factor 3/4 written as 1/2 keeps the fit self-consistent and moves the model's P1dB 1.64 dB from the transistors' at tt (row 1 dB) | closed | tests/faults/model_cubic_factor.patch plants it (the factor 1/2 in the fit and in its check); signoff/cinlna.toml lists it as a fault with fails = "spec:p1db_model_match", so the sign-off run reruns that row at every corner with the patch in a copy. Planted in a clone of 9c2e592 and run with `signoff sim signoff/cinlna.toml model --corner C --samples 0`: at tt the cubic's residual is 0.035 dB with and without the patch, g3 3388 against 2259 mA/V^3, the model's P1dB -15.60 dBm against the transistors' -13.97 dBm: p1db_diff_db 1.64 dB, the row fails with a value; at ff_hot_hi, where the unpatched model sits furthest above the transistors (0.41 dB), 1.34 dB (-15.33 against -13.99 dBm). In the sign-off runs of 34633f2 and 45fe622 (`.ci/run` on a fresh clone) signoff counts it caught (faults 3 of 4, the fourth the combiner fault): p1db_diff_db 1.34-1.64 dB at the seven corners with the patch (ff_hot_hi 1.34, ff_hot_lo 1.43, ss_hot 1.53, ss_cold 1.54, ff_cold 1.57, tt 1.64, ss_bcs_hot 1.64). The combiner fault stays a listed miss (signoff/pending, docs/failures.md 58). |
+| T11 | A model fault that fails with a value exists: fit_cubic's describing-function factor 3/4 written as 1/2 keeps the fit self-consistent and moves the model's P1dB 1.64 dB from the transistors' at tt (row 1 dB) | closed | tests/faults/model_cubic_factor.patch plants it (the factor 1/2 in the fit and in its check); signoff/cinlna.toml lists it as a fault with fails = "spec:p1db_model_match", so the sign-off run reruns that row at every corner with the patch in a copy. Planted in a clone of 9c2e592 and run with `signoff sim signoff/cinlna.toml model --corner C --samples 0`: at tt the cubic's residual is 0.035 dB with and without the patch, g3 3388 against 2259 mA/V^3, the model's P1dB -15.60 dBm against the transistors' -13.97 dBm: p1db_diff_db 1.64 dB, the row fails with a value; at ff_hot_hi, where the unpatched model sits furthest above the transistors (0.41 dB), 1.34 dB (-15.33 against -13.99 dBm). In the sign-off runs of 34633f2, 45fe622 and 33da31c (`.ci/run` on a fresh clone) signoff counts it caught (faults 3 of 4, the fourth the combiner fault): p1db_diff_db 1.34-1.64 dB at the seven corners with the patch (ff_hot_hi 1.34, ff_hot_lo 1.43, ss_hot 1.53, ss_cold 1.54, ff_cold 1.57, tt 1.64, ss_bcs_hot 1.64). The combiner fault stays a listed miss (signoff/pending, docs/failures.md 58). |
 | T12 | `make` overwrites the committed results: it rewrote docs/results.md and the tt plots from a tt-only run, and needs Python packages that only .ci/run installs | closed | The Makefile's `all` target writes report.py's table and plots to build/make/, from the folders of the benches it ran (not every `signoff sim` folder); report.py refuses a run that lacks a corner as the source of docs/ (report.py given the ac bench's run at tt with `--out docs`: refused with the missing corners named, nothing written). The README names the packages `make` needs (numpy, matplotlib) and `make test` adds (pytest, klayout), with the install command. README and datasheet cite the specification, the architecture and the design review by title and section, no path outside the repository; the datasheet gives the inductors, the operating point at every corner (ac bench) and the test pin's readings and source resistance at every corner (tp_zout bench, benches/tp_zout.sp). |
 
 ## P1: the PMOS half of the aux pair at fast and hot
