@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: all netlist rtl test clean noise-shares layout pictures rules datasheet model-records flow gl-netlist
+.PHONY: density all netlist rtl test clean noise-shares layout pictures rules datasheet model-records flow gl-netlist
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
@@ -53,6 +53,7 @@ test: netlist rtl layout
 	  $(PY) python/cinlna/cputime.py sample build/cputime.tsv & sampler=$$!; \
 	  for c in $(CONFIGS); do echo "== signoff run signoff/$$c.toml"; signoff run signoff/$$c.toml || rc=1; done; \
 	  kill $$sampler; wait $$sampler || rc=1; \
+	  $(MAKE) --no-print-directory density || rc=1; \
 	  times >build/times.txt; cpu=$$(awk 'NR == 2 { n = split($$1 " " $$2, t, /[ ms]+/); s = 0; \
 	    for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.0f", s }' build/times.txt); \
 	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s, CPU time (user + sys): $$cpu s = $$(( cpu / 60 )) CPU-min ($(CONFIGS))" \
@@ -135,6 +136,15 @@ build/lna_core.spice: spice/lna_core.spice build/lna_cg.spice build/lna_nc.spice
 rules: layout
 	@for c in lna_cg lna_nc lna_core; do echo "== layout/rules.py build/layout/$$c.gds"; \
 	  $(PY) layout/rules.py build/layout/$$c.gds || exit 1; done
+
+# The kit's current densities (design review T7) on each drawn leaf: its route list (written by
+# its layout script) against the op currents of the sign-off run's ac bench, the largest over its
+# corners and samples (build/signoff/cinlna/spec/ac, left by `signoff run signoff/cinlna.toml`;
+# AC_RUN names another). The core adds no route of its own: the leaves' lists cover it.
+AC_RUN ?= build/signoff/cinlna/spec/ac
+density: layout
+	@for c in lna_cg lna_nc; do echo "== layout/rules.py build/layout/$$c.gds, current density from $(AC_RUN)"; \
+	  $(PY) layout/rules.py build/layout/$$c.gds --routes build/layout/$$c.routes.json --currents $(AC_RUN) || exit 1; done
 
 # The pictures in docs/: the drawn cells and the schematics drawn by hand.
 pictures: docs/lna_cg_layout.png docs/lna_nc_layout.png docs/lna_core_layout.png docs/lna_cg_sch.png docs/lna_nc_sch.png docs/lna_bias_sch.png docs/lna_det_sch.png docs/lna_mux_sch.png

@@ -7,6 +7,30 @@ vs src 0 dc 0 ac 1
 rs src s1 50
 * DC block: the source carries no DC, so the operating point is stab's (F2)
 cb s1 rfin 1
+* Sense copies for the saturation margins: one finger of each signal-path device (its finger
+* width and length), every terminal held by a VCVS at the voltage of the net that the device's
+* own terminal sits on (ports and the layout's labelled inner nets xa, n1, p1, gn, gp, gc), so
+* each copy is biased as the device and loads nothing (PSP's PMOS reports vds and vdss positive).
+.subckt sense_n d g s b w=1u
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+eb bb 0 b 0 1
+xm dd gg ss bb sg13_lv_nmos w={w} l=0.13u ng=1 m=1
+.ends sense_n
+.subckt sense_p d g s b w=1u
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+eb bb 0 b 0 1
+xm dd gg ss bb sg13_lv_pmos w={w} l=0.13u ng=1 m=1
+.ends sense_p
+xsm1 xlna.xcore.d xlna.vbcg rfin 0 sense_n w=0.8u
+xsmn xlna.xcore.xnc.n1 xlna.xcore.xnc.gn 0 0 sense_n w=0.9u
+xsmnc xlna.xcore.xnc.xa xlna.vbnc xlna.xcore.xnc.n1 0 sense_n w=0.9u
+xsmp xlna.xcore.xnc.p1 xlna.xcore.xnc.gp vdd vdd sense_p w=2u
+xsmpc xlna.xcore.xnc.xa xlna.vbpc xlna.xcore.xnc.p1 vdd sense_p w=2u
+xsmc out xlna.xcore.xnc.gc 0 0 sense_n w=0.5u
 * test mode off
 vden den 0 0
 vs0 sel0 0 0
@@ -19,7 +43,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let op_rfin = v(rfin)
-let op_d = v(xlna.d)
+let op_d = v(xlna.xcore.d)
 let op_xa = v(xlna.xcore.xnc.xa)
 let op_out = v(out)
 let op_i_m1_ma = 1e3*i(l.xlna.xls.l1)
@@ -33,6 +57,18 @@ let op_vbnc = v(xlna.vbnc)
 let op_vbpc = v(xlna.vbpc)
 let op_vbc = v(xlna.vbc)
 print op_vbn op_vbnc op_vbpc op_vbc
+* Saturation margins, Vds - Vdsat of every signal-path device (design review T6; the
+* architecture, Budgets: >= 50 mV at every corner). Read from the sense copies below, one finger
+* each, whose terminals copy the labelled nets' voltages, so this works on the extraction too.
+let vsat_m1_mv = 1e3*(@n.xsm1.xm.nsg13_lv_nmos[vds] - @n.xsm1.xm.nsg13_lv_nmos[vdss])
+let vsat_mn_mv = 1e3*(@n.xsmn.xm.nsg13_lv_nmos[vds] - @n.xsmn.xm.nsg13_lv_nmos[vdss])
+let vsat_mnc_mv = 1e3*(@n.xsmnc.xm.nsg13_lv_nmos[vds] - @n.xsmnc.xm.nsg13_lv_nmos[vdss])
+let vsat_mp_mv = 1e3*(@n.xsmp.xm.nsg13_lv_pmos[vds] - @n.xsmp.xm.nsg13_lv_pmos[vdss])
+let vsat_mpc_mv = 1e3*(@n.xsmpc.xm.nsg13_lv_pmos[vds] - @n.xsmpc.xm.nsg13_lv_pmos[vdss])
+let vsat_mc_mv = 1e3*(@n.xsmc.xm.nsg13_lv_nmos[vds] - @n.xsmc.xm.nsg13_lv_nmos[vdss])
+print vsat_m1_mv vsat_mn_mv vsat_mnc_mv vsat_mp_mv vsat_mpc_mv vsat_mc_mv
+let vsat_min_mv = min(vsat_m1_mv, min(vsat_mn_mv, min(vsat_mnc_mv, min(vsat_mp_mv, min(vsat_mpc_mv, vsat_mc_mv)))))
+print vsat_min_mv
 ac lin 141 1e9 8e9
 wrdata ac.dat v(rfin) v(out)
 * Admittance the LNA adds at the pad, the choke taken out (F1, F12): pad, M1, aux gates through

@@ -20,7 +20,7 @@ vs1 sel1 0 0
 vs2 sel2 0 0
 vs3 sel3 0 0
 * the injections, off until the last analysis
-ii xlna.d rfin dc 0 ac 0
+ii xlna.xcore.d rfin dc 0 ac 0
 iic dc rfc dc 0 ac 0
 * the cut copy
 ibc vdd ibc 50u
@@ -29,7 +29,7 @@ vhold hold 0 0
 xcgc rfc dc vbcgc vdd 0 lna_cg
 xncc hold dc outc lxc vbnc_ vbncc vbpcc vbcc vdd 0 lna_nc
 xlsc rfc 0 ind_q l=4n q=8
-xllc vdd lxc ind_q l=3n q=6
+xllc vdd lxc ind_q l=5n q=6
 xbiasc ibc vbcgc vbnc_ vbncc vbpcc vbcc vbdc 0 vdd 0 lna_bias
 xdinc rfc vbdc 0 dinc vdd 0 lna_det
 xdoutc outc vbdc 0 doutc vdd 0 lna_det

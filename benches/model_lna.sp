@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let op_vrf = v(rfin)
-let op_vd = v(xlna.d)
+let op_vd = v(xlna.xcore.d)
 let op_vout = v(out)
 let op_vlx = v(xlna.lx)
 let op_vbcg = v(xlna.vbcg)

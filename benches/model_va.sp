@@ -3,7 +3,7 @@ cinlna-sg13 model: the Verilog-A model (model/lna_model.va) in the LNA's surroun
 * parameters (lna_card.spice) and openvaf has compiled model/lna_model.va into the run folder.
 * Around the model, real elements as benches/dut.spice and spice/lna_top.spice have them: the
 * 50 ohm source (noiseless; measure.py's NF adds its 4kT0Rs), the 100 fF pad, Ls (ind_q 4 nH,
-* Q 8) from rfin to vss, LL (ind_q 3 nH, Q 6) from vdd to lx, the wire loads of rfin, out and lx
+* Q 8) from rfin to vss, LL (ind_q 5 nH, Q 6) from vdd to lx, the wire loads of rfin, out and lx
 * (spice/lna_wires.spice, its other nets tied to vss) and the mixer load. The model stands for the
 * drawn core, its bias and the detectors' load.
 * Analyses: AC 1-8 GHz (model_va_ac.dat), the staircase of benches/model_sweep.sp at 4 GHz
@@ -21,7 +21,7 @@ rs n1 s1 50 noisy=0
 cb s1 rfin 1n
 cpad rfin 0 100f
 xls rfin 0 ind_q l=4n q=8
-xll vdd lx ind_q l=3n q=6
+xll vdd lx ind_q l=5n q=6
 xwires rfin out lx 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lna_wires
 nlna rfin out lx 0 lna_fit
 xmix out 0 mixer_load

@@ -13,7 +13,7 @@ rs n1 s1 50 noisy=0
 cb s1 rfin 1n
 cpad rfin 0 100f
 xls rfin 0 ind_q l=4n q=8
-xll vdd lx ind_q l=3n q=6
+xll vdd lx ind_q l=5n q=6
 xwires rfin out lx 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lna_wires
 nlna rfin out lx 0 lna_fit
 xmix out 0 mixer_load

@@ -2,7 +2,7 @@ cinlna-sg13 nc_aux: lna_nc's aux-path gain, rfin to out with d held, at 4 GHz
 * The block alone (signoff/lna_nc.toml): rfin driven from 50 ohm through a DC block, held at the
 * LNA's DC by Ls (ind_q 4 nH, Q 8) over a source at that DC; 100 fF of pad; d held at its DC and
 * AC-grounded by an ideal source, so Mc adds nothing and out carries the aux pair's current alone;
-* LL (ind_q 3 nH, Q 6) from vdd to lx; the mixer load at out. Bias voltages are the whole LNA's at
+* LL (ind_q 5 nH, Q 6) from vdd to lx; the mixer load at out. Bias voltages are the whole LNA's at
 * the same corner (corner params vbn vbnc vbpc vbc vd vrf in signoff/lna_nc.toml).
 * A copy with out AC-shorted (1 F to a 0 V sense source) gives the aux transconductance through the
 * coupling caps, gma_4g_ms = |i_out| / |v(rfin)|; Av_aux = Z_L gma (the architecture, Block diagram).
@@ -22,7 +22,7 @@ rs src s1 50
 cb s1 rfin 1
 xls rfin lsb ind_q l=4n q=8
 cpad rfin 0 100f
-xll vdd lx ind_q l=3n q=6
+xll vdd lx ind_q l=5n q=6
 xnc rfin d out lx vbn vbnc vbpc vbc vdd 0 lna_nc
 xmix out 0 mixer_load
 * the same with out AC-shorted: its current is the aux pair's
@@ -31,7 +31,7 @@ rs2 src2 s2 50
 cb2 s2 rfin2 1
 xls2 rfin2 lsb ind_q l=4n q=8
 cpad2 rfin2 0 100f
-xll2 vdd lx2 ind_q l=3n q=6
+xll2 vdd lx2 ind_q l=5n q=6
 xnc2 rfin2 d out2 lx2 vbn vbnc vbpc vbc vdd 0 lna_nc
 csh out2 osh 1
 vsh osh 0 0

@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let op_rfin = v(rfin)
-let op_d = v(xlna.d)
+let op_d = v(xlna.xcore.d)
 let op_xa = v(xlna.xcore.xnc.xa)
 let op_out = v(out)
 let op_i_m1_ma = 1e3*i(l.xlna.xls.l1)

@@ -8,7 +8,7 @@
 #           -rd nc=build/layout/lna_nc.gds -rd out=build/layout/lna_core.gds
 import pya
 
-PORTS = ["rfin", "d", "out", "lx", "vbcg", "vbn", "vbnc", "vbpc", "vbc", "vdd", "vss"]
+PORTS = ["rfin", "out", "lx", "vbcg", "vbn", "vbnc", "vbpc", "vbc", "vdd", "vss"]
 BOUNDARY = (189, 4)
 
 ly = pya.Layout()

@@ -2,11 +2,13 @@
 * rfin: the pad (50 ohm source and 100 fF of pad and ESD are the bench's); rfout: to the mixer.
 * tp: the test pin (lna_mux); iref: 50 uA from the bench; det_en, s0..s3: from lna_ctrl.
 .subckt lna_top rfin rfout tp iref det_en s0 s1 s2 s3 vdd vss
-xcore rfin d rfout lx vbcg vbn vbnc vbpc vbc vdd vss lna_core
+xcore rfin rfout lx vbcg vbn vbnc vbpc vbc vdd vss lna_core
 * Ls 4 nH (Q 8, R 11 ohm): resonates the ~0.5 pF at rfin near 3.5 GHz, DC path of M1's current.
 xls rfin vss ind_q l=4n q=8
-* LL 3 nH (Q 6, R 11 ohm): shunt peaking of RL against the ~0.3 pF at out.
-xll vdd lx ind_q l=3n q=6
+* LL 5 nH (Q 6, R 18 ohm): with RL (~130 ohm) a low-Q load tuned by the ~0.35 pF at out (Cx in
+* series with xa's drain capacitance is most of it) into the band, so the gain holds to 5 GHz
+* (docs/failures.md, 69).
+xll vdd lx ind_q l=5n q=6
 xbias iref vbcg vbn vbnc vbpc vbc vbd det_en vdd vss lna_bias
 xdin rfin vbd det_en din vdd vss lna_det
 xdout rfout vbd det_en dout vdd vss lna_det

@@ -36,30 +36,32 @@ C {sg13g2_pr/rppd.sym} 1540 40 0 0 {name=Rr1 w=0.5e-6 l=1.6e-6 model=rppd body=v
 T {Rr1 ~ 0.95 kohm, about 80 x R_Ls (11 ohm):
 the replica sees about the 22 mV that
 the choke lifts rfin by (F12).} 1700 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -560 0 0 {name=P2 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {P2: 3 fingers, 18.75 uA into the Mn replica:
-the aux pair at 100 x 18.75 uA ~ 1.9 mA; more
-starves xa of headroom at 1.08 V, 85 C
-(docs/failures.md, 39).} 2680 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -260 0 0 {name=Mncr l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mncr: replica of one Mnc finger;
-holds nr at n1 (~0.2 V).} 2680 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 40 0 1 {name=Mnr l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mnr: one 0.9 um finger of Mn (100):
-Mn = 100 x its current, same Vds as Mn.} 2720 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -560 0 0 {name=P2 l=0.5u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P2: 7 fingers, 43.75 uA into the two-finger
+Mn replica (21.9 uA a finger): the aux pair at
+100 x 21.9 uA, 2.19 mA nominal (7/6 of the
+earlier 3 fingers: aux gm for the cancellation
+at the smaller Mc; docs/failures.md, 69).} 2680 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -260 0 0 {name=Mncr l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mncr: two Mnc fingers (P2's 43.75 uA);
+holds nr at n1.} 2680 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 40 0 1 {name=Mnr l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mnr: two 0.9 um fingers of Mn (100):
+Mn = 50 x its current, same Vds as Mn.} 2720 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -560 0 0 {name=P3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {P3: 25 uA for vbnc.} 2120 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -260 0 0 {name=Mnc2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Mnc2: Vgs of one Mnc finger
 at its current.} 2120 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 40 0 0 {name=Rn w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=7.76k}
-T {Rn ~ 8 kohm: 25 uA x 8 k
-= 0.2 V = n1, Mn Vds.} 2250 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -560 0 0 {name=Rp w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=9.79k}
-T {Rp ~ 10 kohm: p1 ~ vdd - 0.2-0.25 V,
-Mp Vsd (docs/review.md, P1: Mp and Mpc
-share |Vgs,p|; Mp gets a fixed share at
-any supply).} 200 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 40 0 0 {name=Rn w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=12.9k}
+T {Rn ~ 13 kohm: vbnc 1.00 V at tt, n1 as
+high as Mnc's margin allows: Mn 88, Mnc 78 mV
+over Vdsat at tt (ac bench, schematic run).} 2250 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -560 0 0 {name=Rp w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=14.4k}
+T {Rp ~ 14 kohm: vbpc 0.25 V at tt; Mp 97,
+Mpc 86 mV over Vdsat at tt (Mp and Mpc
+share |Vgs,p|, docs/review.md, P1; the split
+across corners: docs/failures.md, 69).} 200 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -260 0 0 {name=Mpc2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Mpc2: one 2 um finger of Mpc
 (112 fingers in lna_nc).} 200 -320 0 0 0.2 0.2 {}
@@ -67,12 +69,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 40 40 0 1 {name=Ms2 l=0.5u w=4u ng=2 m=1 model=sg
 T {Ms2: 25 uA sink for vbpc.} 80 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=P4 l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {P4: 6 fingers, 37.5 uA into the Mc replica:
-Mc at 48 x 37.5 uA ~ 1.8 mA, the gain and the
-RL and Mc noise terms of the drawn core
-(docs/failures.md, 39).} 3320 -500 0 0 0.2 0.2 {}
+Mc at 26 fingers, 1.14 mA at tt (the ratio
+gmc R1 = gma Rs that cancels M1's noise;
+docs/failures.md, 69).} 3320 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -260 0 0 {name=Mcr l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mcr: one 0.5 um finger of Mc (48):
-Mc = 48 x its current.} 3320 -200 0 0 0.2 0.2 {}
+T {Mcr: one 0.5 um finger of Mc (26):
+Mc = 26 x its current.} 3320 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3920 -560 0 0 {name=Minvp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Minvp, Minvn: den_b = not det_en;
 small, static.} 3960 -500 0 0 0.2 0.2 {}

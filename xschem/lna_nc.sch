@@ -12,7 +12,7 @@ T {lna_nc: noise-cancelling stages of cinlna-sg13 (the architecture, Block diagr
 Aux: cascoded current-reuse pair Mp-Mpc-Mnc-Mn, driven from rfin through Cc_p and Cc_n; its drains meet
 at xa, AC-tied to out by Cx (xa has no other DC path, so Ip = In). Combiner: Mc (CS) driven from d through
 Cc_c. Load: RL in series with the off-core LL (port lx) to vdd. Cancellation: gma*Rs = gmc*R1.
-MIM pins: top plate first (TopMetal1); the bottom plates (Metal5) sit on gp, gn, gc and xa (docs/layout.md).} -560 -860 0 0 0.3 0.3 {}
+MIM pins: top plate first (TopMetal1); the bottom plates (Metal5) sit on gp, gn, d and xa (docs/layout.md).} -560 -860 0 0 0.3 0.3 {}
 N -60 -620 20 -620 {lab=vdd}
 N 20 -620 60 -620 {lab=vdd}
 N 20 -550 20 -620 {lab=vdd}
@@ -80,23 +80,25 @@ C {lab_wire.sym} -250 -520 0 0 {name=l4 lab=gp}
 C {lab_wire.sym} -290 20 0 0 {name=l5 lab=gn}
 C {lab_wire.sym} 580 -100 0 0 {name=l6 lab=gc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=Mp l=0.13u w=224u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Mp: 2.08 mA at tt (the pair's one current; Mn sets it),
-|Vgs| 0.591 V (vdd - xa), |Vds| 0.241 V against Vdsat 0.202 V,
-gmp 20.2 mS: gma = gmn + gmp = 39.2 mS. 112 fingers of 2 um,
-minimum length; sized up from 80 um when the aux pair dominated
-NF (docs/failures.md, 2).} 80 -610 0 0 0.2 0.2 {}
+T {Mp: the pair's one current (Mn sets it; about 2.1 mA at tt:
+supply 5.87 mA less M1's 2.07, Mc's 1.14 and lna_bias's),
+|Vgs| = vdd - xa = 0.601 V, 97 mV over Vdsat. gma = 27.4 mS
+at 4 GHz (model bench's block fit). 112 fingers of 2 um,
+minimum length (docs/failures.md, 2).} 80 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=Mpc l=0.13u w=224u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Mpc: cascode, keeps xa off Mp's drain (F1: no Miller
-on rfin). Same fingers as Mp; vbpc (0.342 V) holds p1 at
-0.959 V, 0.241 V below vdd (replica in lna_bias), so Mp has
-that and Mpc the rest of |Vgs,p| (|Vds| 0.351 V).} 80 -440 0 0 0.2 0.2 {}
+on rfin). Same fingers as Mp; vbpc (0.248 V, replica in
+lna_bias) splits |Vgs,p| between Mp and Mpc: 86 mV over
+Vdsat at tt, -50 mV at ff_hot_hi, where xa is 0.81 V
+(design review T6; docs/failures.md, 70).} 80 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=Mnc l=0.13u w=90u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mnc: cascode of Mn; vbnc (0.880 V) holds n1 at 0.216 V
-(replica in lna_bias); Vds 0.393 V. Same fingers as Mn.} 80 -200 0 0 0.2 0.2 {}
+T {Mnc: cascode of Mn; vbnc (1.003 V, replica in lna_bias)
+sets n1: 78 mV over Vdsat at tt, -17 mV at ss_cold where xa
+is 0.39 V (T6). Same fingers as Mn.} 80 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=Mn l=0.13u w=90u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mn: 2.08 mA = 100 fingers x 20.8 uA (set by its 0.9 um
-replica in lna_bias); Vgs 0.655 V (vbn), Vds 0.216 V (n1)
-against Vdsat 0.211 V (design review T6); gmn 19.0 mS.} 80 -30 0 0 0.2 0.2 {}
+T {Mn: 100 fingers x 21.9 uA nominal (its two-finger
+replica in lna_bias); Vgs 0.662 V (vbn), 88 mV over Vdsat
+at tt, -7 mV at ss_bcs_hot (design review T6).} 80 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -370 -520 3 0 {name=Ccp model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X}
 T {Cc_p 2.3 pF: ~5x Mp's gate (~0.45 pF).} -440 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -160 -460 2 0 {name=Rf w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=20.7k}
@@ -110,27 +112,30 @@ C {sg13g2_pr/rppd.sym} -240 50 2 0 {name=Rbn w=0.5e-6 l=20e-6 model=rppd body=vs
 T {Rb_n ~ 10 kohm: bias feed,
 >> 1/(w Cc_n) at 2.4 GHz.} -210 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 630 -250 1 0 {name=Cx model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-T {Cx 1.0 pF: ties xa to out above 1 GHz,
-blocks DC (out != xa). Top plate on out.} 480 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -400 0 0 {name=RL w=4e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=303}
-T {Figures at tt: the operating point of the ac bench (signoff sim ac,
-tt, core extracted, at commit 9c2e592): out, xa, the bias lines and
-Mc's current from its run.log; n1, p1, the pair's current and each
-device's Vgs, Vds, Vdsat and gm (fingers summed) from the same
-deck's .op.} 860 -690 0 0 0.2 0.2 {}
-T {RL 303 ohm (4 x 4.4 um): out 0.623 V at tt with
-Mc's 1.84 mA through RL and LL's 11 ohm; sets the
-gain (15.2-19.8 dB over 2.4-5 GHz at tt) with
-LL (3 nH, off core) peaking C_out.} 840 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -100 0 0 {name=Mc l=0.13u w=24u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mc: 1.84 mA = 48 fingers x 38 uA (set by its
-0.5 um replica in lna_bias, raised 50 % for NF at
-ss_bcs_hot: docs/failures.md, 39); Vgs 0.794 V
-(vbc), Vds 0.623 V (out) against Vdsat 0.289 V.
-gmc 10.7 mS: gmc R1 = 3.2 against gma Rs = 2.0
-(DC gm; at 4 GHz Cc_n, Cc_p and A1's lag move
-both: design review T5).} 880 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 -100 3 0 {name=Ccc model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {Cx 1.0 pF: ties xa to out above 1 GHz, blocks DC
+(out != xa). Top plate on out. In series with xa's
+drain capacitance it is most of out's ~0.35 pF, which
+LL tunes (docs/failures.md, 69).} 480 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -400 0 0 {name=RL w=4e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=133}
+T {Figures at tt, core drawn and extracted: the ac
+bench's op prints (signoff sim signoff/cinlna.toml ac
+--samples 0): out, xa, the bias lines, the currents and the
+sense copies' Vds - Vdsat at every corner; gma, gmc and RL
+from the model bench's block fit at tt.} 860 -690 0 0 0.2 0.2 {}
+T {RL 134 ohm (4 x 1.8 um; model bench): out 1.03 V at
+tt with Mc's 1.14 mA; with LL (5 nH, off core) a low-Q
+load tuned by out's ~0.35 pF: gain 16.7-18.3 dB over
+2.4-5 GHz at tt (docs/failures.md, 69).} 840 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -100 0 0 {name=Mc l=0.13u w=13u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mc: 1.14 mA at tt = 26 fingers x 44 uA (its 0.5 um
+replica in lna_bias); Vgs 0.794 V (vbc), 737 mV over
+Vdsat. gmc 5.9 mS at 4 GHz: gmc A1 (A1 4.87) = 28.7 mS
+against gma 27.4 mS, the ratio that cancels M1's noise
+(suppression 11.8 dB at 4 GHz, 6.1 at 2.4 GHz; design
+review T5; a larger Mc trades it for NF: docs/failures.md,
+69).} 880 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 -100 1 0 {name=Ccc model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 680 -70 2 0 {name=Rbc w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=10.4k}
-T {Cc_c 0.29 pF: ~4x Mc's gate (70 fF); small,
-as it loads node d. Rb_c ~ 10 kohm: Mc's bias feed.} 400 60 0 0 0.2 0.2 {}
+T {Cc_c 0.29 pF: ~4x Mc's gate; top plate gc, bottom
+plate on d (d costs 0.013 dB/fF, gc 0.025: docs/layout.md).
+Rb_c ~ 10 kohm: Mc's bias feed.} 400 60 0 0 0.2 0.2 {}

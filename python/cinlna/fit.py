@@ -86,7 +86,7 @@ CYCLES = 10
 C_PAD = 100e-15
 C_WIRE = {"rfin": 15e-15, "out": 15e-15, "lx": 5e-15}
 L_S, Q_S = 4e-9, 8.0
-L_L, Q_L = 3e-9, 6.0
+L_L, Q_L = 5e-9, 6.0
 F0_Q = 3.5e9
 
 # Block benches' columns (benches/model_blocks.sp): y_ij as <block>_<i><j>, port letters r rfin,

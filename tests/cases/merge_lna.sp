@@ -21,6 +21,6 @@ set wr_vecnames
 ac lin 71 1e9 8e9
 wrdata merge_ac.dat v(rfin) v(out)
 tran 6.25p 20n 0 6.25p
-wrdata merge_tran.dat v(rfin) v(out) v(xlna.d)
+wrdata merge_tran.dat v(rfin) v(out) v(xlna.xcore.d)
 .endc
 .end

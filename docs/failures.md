@@ -579,3 +579,60 @@ power-up, and the corner crossings (docs/corners.md).
     ends 250-400 ns after det_en (item 64), so at the slow corners the step fell inside the zero and
     the loop still moved dout. Fix: the step at 1 us, the windows at 980-1000 and 1180-1200 ns:
     0.46 and 0.54 kohm at ss_cold and ss_hot, 0.34-0.54 kohm over the seven corners.
+
+## The cancellation restored and the core made placeable
+
+69. **M1's channel noise was suppressed only 4.1-4.6 dB, and the gain fell 4.7 dB across the band**
+    (design review T5; feedcut's supp rows and ac's gain rows, sign-off run of 33da31c). The review
+    put it on node d's pole (R1 C_d = 37 ps, A1 lagging 32 degrees at 4 GHz). What a sizing sweep
+    showed (the schematic cells with each net's extracted wiring of the previous layout lumped to
+    vss, and the ac, noise and feedcut analyses in one deck, tt unless named; the sweep deck is
+    not kept): (1) cutting d's wiring to zero *lowered* the suppression (4.25/5.16/3.78 to
+    4.23/3.83/2.18 dB at 2.4/4/5 GHz): the main path was already too strong, gmc R1 above gma Rs,
+    and the lag only hid it; (2) the NF-optimal sizing sits far from cancellation: with Mc at 24,
+    18 and 13 um (the rest as adopted below) NF is 3.62, 3.73 and 3.96 dB at tt and 4.54, 4.70 and
+    4.99 dB at ss_hot while the least suppression is 3.6, 4.9 and 6.7 dB (3.7, 4.7, 6.3 at
+    ss_hot): the aux pair's noise (Mn + Mp about 0.45 of F - 1 at 4 GHz) is divided by the main
+    path's extra gain when gmc R1 exceeds gma Rs, and cancelling M1 (0.10 of F - 1) saves less
+    than that costs; (3) the gain's fall came from out, not from d: Cx in series with xa's
+    drain capacitance puts ~0.23 of the ~0.35 pF at out (the admittance at out with Cx shrunk to
+    1 um: 87 against 317 fF), so RL (303 ohm) and C_out made a pole near 2.6 GHz that LL's 3 nH
+    hardly peaked (LL 3, 4, 5 nH: 14.3, 14.5, 14.7 dB at 5 GHz). Adopted: Mc 13 um (26 fingers,
+    1.14 mA at tt), RL 4 x 1.8 um (~130 ohm) with LL 5 nH (a low-Q load tuned into the band), R1
+    4 x 5.0 um (~340 ohm; NF and the ratio), the aux current 7/6 of before (lna_bias's P2 7
+    fingers into a two-finger Mn replica) and the cascode gates moved for Mn's and Mp's margins
+    (Rn 25, Rp 28 um). On the schematics (`signoff sim signoff/cinlna.toml ac noise feedcut stab
+    --schematic --samples 0`): the least suppression 6.19 dB (ss_hot), 10.1-11.1 dB at 4 GHz at
+    every corner, gain 18.9-19.7 dB over the band at tt, supply 5.87 mA (7.04 mW), NF 3.79 dB at
+    tt and 5.13 dB at ss_bcs_hot. The NF targets (3.5 dB at tt, 4.8 dB at every corner) are not
+    met by any sizing of the sweep that also holds 6 dB of suppression within 7.51 mW: listed in
+    signoff/pending with the best figures of the extracted core.
+70. **The aux stack's saturation margins cannot all reach 50 mV with Mp's gate biased from xa**
+    (design review T6; the ac bench's vsat rows, schematic run above): Mn, Mnc, Mp and Mpc share
+    the supply, and Rf holds Mp's gate at xa's DC level, so the PMOS pair takes |Vgs,p| whatever
+    the corner and the NMOS pair what is left: at ss_cold xa is 0.39 V and the NMOS pair has 8 mV
+    of margin in all (Mn 25, Mnc -17 mV) while the PMOS pair holds 347 mV; at ff_hot_hi xa is
+    0.81 V and the PMOS pair has 26 mV in all (Mp 76, Mpc -50 mV) while the NMOS pair holds 335.
+    The cascode gates (Rn, Rp) only move margin within a pair. Attempts (the sizing sweep of item
+    69, least margin at ss_bcs_hot, ss_cold, ff_hot_lo): (1) Rn 15 to 30 um, Rp 19 to 36 um: the
+    NMOS pair's split moves, its sum does not (-10 to -36 mV at ss_bcs_hot); (2) Mnc 180 um
+    (200 fingers): -25 to 15 mV, the gain 1 dB lower from xa's added drain capacitance; (3) Mn
+    120 um: -10 to -63 mV. What is left is a bias of Mp's gate that does not follow Vt,p (gp from
+    a level-shifted tap of xa, or its own replica with xa held by a common-mode loop): a change of
+    lna_nc's circuit and layout, listed in signoff/pending (row saturation) with its best figure.
+71. **The core as drawn misses 6 dB of suppression at 2.4 GHz at the slow hot and cold corners,
+    and the NF targets everywhere** (`signoff sim signoff/cinlna.toml ac noise feedcut stab
+    --samples 0`, core extracted, the design of item 69): the least suppression 5.72 dB (ss_hot)
+    and 5.82 dB (ss_cold) at 2.4 GHz (4 GHz 11.3-12.6, 5 GHz 9.5-10.4 dB at every corner); NF
+    3.91 dB at tt and 5.27 dB at ss_bcs_hot against the architecture's 3.5 and 4.8 dB (the
+    specification's 5.5 dB met). Attempts: (1) lna_bias's P4 at 5 fingers for 6 (Mc at 5/6 of its
+    current; `signoff sim ... feedcut noise ac --corner C`, core extracted): the least suppression
+    6.01 dB (ss_hot), 6.13 (ss_cold), 6.46 (tt), 6.94 (ss_bcs_hot), but NF 3.98 dB at tt and 5.36
+    dB at ss_bcs_hot, 0.09 dB nearer the specification's limit than the adopted design, and 6.84
+    mW: not adopted, the limit's room first; (2) Ls 4.5 and 5 nH for 4 (the sizing sweep of item
+    69): the suppression at 2.4 GHz rises (7.65 dB at ss_hot with 5 nH) but falls at 5 GHz (6.51)
+    and NF rises 0.04-0.08 dB; (3) the aux stack without its cascodes (same sweep): every device
+    at least 164 mV over Vdsat and NF 3.85 dB at tt, 4.94 dB at ss_bcs_hot, but Mn's and Mp's
+    Miller capacitance at the input takes S11 to -5.7 dB at 5 GHz and the suppression to 2.6-3.4
+    dB at 2.4 GHz for any Mc (8-20 um). Listed in signoff/pending (suppression_6db_band,
+    nf_targets).
