@@ -25,12 +25,12 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
 
 | cell | what | source | drawn |
 |---|---|---|---|
-| lna_cg | M1, R1, gate decoupling Cg | xschem/lna_cg.sch | layout/lna_cg.py, 55.5 x 65.5 um |
-| lna_nc | aux pair Mn-Mnc-Mpc-Mp, combiner Mc, Cc_n Cc_p Cc_c Cx, Rf Rb_n Rb_c, RL | xschem/lna_nc.sch | layout/lna_nc.py, 132.6 x 72.6 um |
+| lna_cg | M1, R1, gate decoupling Cg | xschem/lna_cg.sch | layout/lna_cg.py, 54.3 x 65.5 um |
+| lna_nc | aux pair Mn-Mnc-Mpc-Mp, combiner Mc, Cc_n Cc_p Cc_c Cx, Rf Rb_n Rb_c, RL | xschem/lna_nc.sch | layout/lna_nc.py, 108.0 x 72.6 um |
 | lna_bias | replica bias from iref, detector bias gated by det_en | xschem/lna_bias.sch | schematic, estimated wire loads |
 | lna_det | square-law envelope detector, zeroed when det_en rises, used twice as the matched pair | xschem/lna_det.sch | schematic, estimated wire loads |
 | lna_mux | four transmission gates to the test pin | xschem/lna_mux.sch | schematic, estimated wire loads |
-| lna_core | lna_cg and lna_nc abutted | spice/lna_core.spice | layout/lna_core.py, 188.1 x 72.6 um |
+| lna_core | lna_cg and lna_nc abutted | spice/lna_core.spice | layout/lna_core.py, 162.3 x 72.6 um |
 | lna_top | the whole LNA; top-level wire loads in spice/lna_wires.spice | spice/lna_top.spice | not drawn |
 | ind_q | inductor model, series R for Q 8 (Ls) or 6 (LL) at 3.5 GHz, off the core | spice/ind_q.spice | model |
 | lna_ctrl | 3-wire serial control port (8-bit word, MSB first) and the test-mode decode | rtl/lna_ctrl.sv | OpenROAD flow (flow/), 67 cells; gate-level netlist flow/lna_ctrl.gl.v (generated, `make gl-netlist`) |
@@ -41,43 +41,49 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
 
 ## Layout
 
-The drawn core, lna_cg (west) and lna_nc (east) abutted: 188.1 x 72.6 um, 13,656 um2 (0.0137
+The drawn core, lna_cg (west) and lna_nc (east) abutted: 162.3 x 72.6 um, 11,783 um2 (0.0118
 mm2), from `signoff run signoff/lna_core.toml` (lna_core.area_um2). Its MIMs (2.4, 2.3, 1.0, 1.0
-and 0.3 pF) take most of it. docs/layout.md holds the floorplan, the shared edge, where each
-MIM's bottom plate goes, and the extracted wiring per net against its budget.
+and 0.3 pF) take most of it. Every port reaches the outline (rfin west, out east, lx, the bias
+lines, vdd and vss south), a substrate-tap ring stands around M1, around Mc and around the aux
+stack, every transistor row has a dummy at each end, and every DC route is drawn for the
+highest-current corner's op current, which `make density` checks (layout/rules.py, the kit's
+maximum current densities). docs/layout.md holds the floorplan with the core's pins, the shared
+edge, where each MIM's bottom plate goes, and the extracted wiring per net against its budget in
+measured dB per fF.
 
 ![the core as drawn](docs/lna_core_layout.png)
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 33da31c, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 081ee0d, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | ac.s11_max_db | dB | -9.4366 | -9.4602 | -9.1978 | -9.35 | -9.3499 | -9.5192 | -9.5415 | core extracted |
-| gain | ac.gain_min_db | dB | 15.1613 | 14.6887 | 13.0341 | 16.9723 | 13.7133 | 15.125 | 12.5917 | core extracted |
-| nf | noise.nf_max_db | dB | 3.8991 | 3.3022 | 4.8421 | 3.095 | 4.8359 | 4.4954 | 5.2923 | core extracted |
-| p1db | model.p1db_dbm | dBm | -13.8386 | -15.2705 | -14.3042 | -13.6205 | -14.2939 | -13.5741 | -12.9553 | model |
-| mc_gain | ac.gain_4g_db | dB |  | 15.72 to 16.85 (30 samples) |  |  |  |  |  | core extracted |
-| mc_nf | noise.nf_4g_db | dB |  | 2.955 to 3.178 (30 samples) |  |  |  |  |  | core extracted |
-| power | power.power_mw | mW | 7.5118092 |  |  |  |  |  |  | core extracted |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.1441 | 0.2967 | 0.09 | 0.4427 | 0.391 | 0.022 | 0.0938 | core extracted |
-| testmode_4g | testmode.err_4g_db | dB | 0.2641 | 0.2424 | 0.1874 | 0.2042 | 0.1667 | 0.1124 | 0.2315 | core extracted |
-| stability_k | stab.k_min |  | 6.16524 | 5.9664 | 6.32274 | 6.09839 | 6.65345 | 6.23237 | 7.42496 | core extracted |
-| stability_delta | stab.delta_max |  | 0.389302 | 0.406168 | 0.418779 | 0.36097 | 0.383579 | 0.368914 | 0.399204 | core extracted |
-| model_gain | model.gain_err_4g_db | dB | 0.0019 | 0.0023 | 0.0013 | 0.0026 | 0.0004 | 0.0003 | 0.0019 | model |
-| nf_typical | noise.nf_max_db | dB | 3.8991 |  |  |  |  |  |  | core extracted |
-| p1db_stretch | model.p1db_dbm | dBm | -13.8386 | -15.2705 | -14.3042 | -13.6205 | -14.2939 | -13.5741 | -12.9553 | model |
-| p1db_transistors | model.p1db_tr_dbm | dBm | -13.9662 | -15.4508 | -14.4972 | -13.8064 | -14.5972 | -13.9887 | -13.0913 | core extracted |
-| p1db_model_match | model.p1db_diff_db | dB | 0.1276 | 0.1803 | 0.193 | 0.1859 | 0.3033 | 0.4146 | 0.1359 | model |
-| testmode_settle | testmode.settle_uv | uV | 0.2294 | 0.9827 | 0.1884 | 3.2165 | 0.9849 | 0.4928 | 1.4332 | core extracted |
-| testmode_drive | testmode.dout_drive |  | 0.3649 | 0.4871 | 0.2904 | 0.4473 | 0.2475 | 0.2699 | 0.2414 | core extracted |
-| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.2064 | 1.8543 | 1.0213 | 1.5006 | 0.7078 | 0.7725 | 0.7878 | core extracted |
-| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1264 | 1.7253 | 0.947 | 1.3036 | 0.6614 | 0.7048 | 0.7557 | core extracted |
-| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0324 | 0.0124 | 0.0301 | 0.0321 | 0.5208 | 0.236 | 0.0642 | hold part: schematic (lna_bias, lna_det) |
-| testmode_drift_4g | testmode.drift_4g_db | dB | 0.1041 | 0.0002 | 0.0328 | 0.0834 | 0.3938 | 0.1299 | 0.0137 | hold part: schematic (lna_bias, lna_det) |
-| cancellation | feedcut.nf_rise_min_db | dB | 2.9927 | 2.9424 | 3.6688 | 2.404 | 3.3926 | 3.0542 | 3.6249 | core extracted |
-| suppression | feedcut.supp_min_db | dB | 4.346 | 4.2316 | 4.1175 | 4.6322 | 4.46 | 4.4765 | 4.2503 | core extracted |
+| s11 | ac.s11_max_db | dB | -9.2582 | -9.2448 | -8.911 | -9.2725 | -9.2808 | -9.5189 | -9.405 | core extracted |
+| gain | ac.gain_min_db | dB | 16.7287 | 15.9052 | 14.3127 | 18.7772 | 15.4038 | 16.4991 | 14.4708 | core extracted |
+| nf | noise.nf_max_db | dB | 3.9101 | 3.3237 | 4.8487 | 3.0901 | 4.7812 | 4.4964 | 5.2748 | core extracted |
+| p1db | model.p1db_dbm | dBm | -15.5012 | -16.5701 | -15.6131 | -15.1905 | -15.5576 | -14.2078 | -14.9238 | model |
+| mc_gain | ac.gain_4g_db | dB |  | 16.7 to 17.77 (30 samples) |  |  |  |  |  | core extracted |
+| mc_nf | noise.nf_4g_db | dB |  | 2.952 to 3.245 (30 samples) |  |  |  |  |  | core extracted |
+| power | power.power_mw | mW | 7.0424256 |  |  |  |  |  |  | core extracted |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.0725 | 0.1569 | 0.0018 | 0.3066 | 0.4298 | 0.1219 | 0.0532 | core extracted |
+| testmode_4g | testmode.err_4g_db | dB | 0.2471 | 0.1848 | 0.1191 | 0.1973 | 0.2279 | 0.0474 | 0.1286 | core extracted |
+| stability_k | stab.k_min |  | 4.67698 | 4.70271 | 5.00862 | 4.46951 | 4.63726 | 4.31647 | 5.52285 | core extracted |
+| stability_delta | stab.delta_max |  | 0.450096 | 0.455507 | 0.469142 | 0.430803 | 0.444735 | 0.42384 | 0.460945 | core extracted |
+| model_gain | model.gain_err_4g_db | dB | 0.0012 | 0.0001 | 0.0014 | 0.0023 | 0.001 | 0.0024 | 0.001 | model |
+| nf_typical | noise.nf_max_db | dB | 3.9101 |  |  |  |  |  |  | core extracted |
+| p1db_stretch | model.p1db_dbm | dBm | -15.5012 | -16.5701 | -15.6131 | -15.1905 | -15.5576 | -14.2078 | -14.9238 | model |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -15.8474 | -16.8484 | -15.8981 | -15.5311 | -15.9644 | -14.5458 | -15.0725 | core extracted |
+| p1db_model_match | model.p1db_diff_db | dB | 0.3462 | 0.2782 | 0.285 | 0.3406 | 0.4068 | 0.338 | 0.1486 | model |
+| testmode_settle | testmode.settle_uv | uV | 1.1962 | 0.5751 | 0.2196 | 0.3234 | 0.1698 | 0.0283 | 1.3121 | core extracted |
+| testmode_drive | testmode.dout_drive |  | 0.3251 | 0.4232 | 0.2553 | 0.4026 | 0.2237 | 0.2379 | 0.2127 | core extracted |
+| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3317 | 2.0267 | 1.1166 | 1.6575 | 0.7759 | 0.8394 | 0.8389 | core extracted |
+| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1797 | 1.7903 | 0.9897 | 1.3663 | 0.6831 | 0.7171 | 0.7781 | core extracted |
+| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0293 | 0.0116 | 0.0269 | 0.0289 | 0.4736 | 0.2195 | 0.087 | hold part: schematic (lna_bias, lna_det) |
+| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0992 | 0.0 | 0.027 | 0.0806 | 0.3783 | 0.1388 | 0.0254 | hold part: schematic (lna_bias, lna_det) |
+| cancellation | feedcut.nf_rise_min_db | dB | 4.6461 | 4.5651 | 5.597 | 3.7633 | 5.1485 | 4.6475 | 5.6582 | core extracted |
+| suppression | feedcut.supp_min_db | dB | 6.1087 | 5.8201 | 5.719 | 6.5034 | 6.275 | 6.1517 | 6.5781 | core extracted |
+| saturation | ac.vsat_min_mv | mV | 78.180874737 | -17.09423926 | -12.29781181 | 78.986920542 | -22.77014939 | -50.43327319 | -7.002747372 | core extracted |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | logic |
 | ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | logic |
 | ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | logic |
@@ -91,12 +97,12 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | logic |
-| powerup_op | powerup.powerup_dev_pct | % | 0.001291867145 | 4.337964532e-05 | 0.0010286876067 | 0.00047585615623 | 0.015844092407 | 0.012335125124 | 0.001060876 | core extracted |
-| powerup_vbd | powerup.vbd_settle_ns | ns | 21.202980799 | 28.718375558 | 28.102763737 | 16.099916844 | 18.150052172 | 16.756824183 | 23.344483698 | core extracted |
-| detpair | detpair.detpair_err_db | dB |  | 0.009015 to 0.1993 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| powerup_op | powerup.powerup_dev_pct | % | 0.0012520332812 | 4.5688670358e-05 | 0.00098907855353 | 0.00046362974173 | 0.015023278257 | 0.011784714398 | 0.0010365680915 | core extracted |
+| powerup_vbd | powerup.vbd_settle_ns | ns | 21.883949616 | 28.719306546 | 28.10510842 | 16.097384392 | 18.190012187 | 16.855299045 | 23.346379797 | core extracted |
+| detpair | detpair.detpair_err_db | dB |  | 0.009015 to 0.199 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
 | detpair_low | detpair.detpair_low_v | V |  | 0.2009 to 0.2258 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
 | detpair_high | detpair.detpair_read_max_v | V |  | 0.4158 to 0.4331 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
-| det_off | detoff.det_off_na | nA | 1.144546 | 0.01487986 | 2.366805 | 0.5103742 | 58.39482 | 61.94353 | 2.366783 | schematic (lna_det) |
+| det_off | detoff.det_off_na | nA | 1.144545 | 0.0148783 | 2.366803 | 0.5103744 | 58.39483 | 61.94353 | 2.36678 | schematic (lna_det) |
 
 Rows are the specification's (signoff/cinlna.limits.toml) and the project's own (signoff/cinlna.toml).
 Netlist: core extracted = lna_cg and lna_nc from their layouts' extraction (capacitance only),
@@ -106,28 +112,35 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of 33da31c, empty HOME, 8 cores: 1431 s of wall time,
-158 CPU-minutes in all against a budget of 200; each bench's CPU time per corner in
-docs/results.md): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna SIGNOFF OPEN, every failure on
-signoff/pending. Spec: 37 of 41 rows met at every corner and mismatch sample, every row of the
-specification among them (the test-mode rows on the tester's timeline: errors 0.02-0.44 dB against
-1.5 dB); missed, the project's own rows testmode_din_2g4/_4g (din's difference 0.66-0.95 mV
+The same run (`.ci/run` on a fresh clone of 081ee0d, empty HOME, 8 cores shared with a run of
+the corner crossings: 1999 s of wall time, 160 CPU-minutes in all against a budget of 200; each
+bench's CPU time per corner in docs/results.md): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna
+SIGNOFF OPEN, every failure on signoff/pending; `make density` (the kit's current densities on
+every DC route, with the run's op currents) clean. Spec: 37 of 42 rows met at every corner and
+mismatch sample, every row of the specification among them (NF 5.27 dB at ss_bcs_hot against
+5.5; the test-mode rows on the tester's timeline: errors 0.00-0.43 dB against 1.5 dB); missed,
+the project's own rows saturation (Vds - Vdsat of the aux stack, -50 to -7 mV at five corners
+against 50 mV; docs/failures.md, 70), testmode_din_2g4/_4g (din's difference 0.68-0.99 mV
 against 1 mV at ss_hot (4 GHz), ss_bcs_hot, ff_hot_hi, ff_hot_lo) and testmode_drift_2g4/_4g (the
-held zero's drift 0.13-0.52 dB against the 0.1 dB budget at ff_hot_lo, ff_hot_hi and, at 4 GHz,
-0.104 dB at tt) (docs/failures.md, 64 and 67). Faults 3 of 4 caught: the circuit fault (Mn's
-replica, suppression), the logic fault (ctrl_failures) and the model fault of the fit (the cubic's
-factor, p1db_model_match 1.34-1.64 dB); the combiner fault gives no value at three corners, which
-signoff does not count (signoff/pending; docs/failures.md, 58).
+held zero's drift 0.14-0.47 dB against the 0.1 dB budget at ff_hot_lo and ff_hot_hi)
+(docs/failures.md, 64 and 67). The suppression of M1's channel noise, restored by the ratio gmc
+R1 = gma Rs (docs/failures.md, 69): 5.72-6.58 dB at 2.4 GHz, 11.3-12.6 dB at 4 GHz, 9.5-10.4 dB
+at 5 GHz (row at 5.5 dB). Faults 4 of 5 caught: the circuit faults (Mn's replica: suppression
+1.88-2.89 dB; R1 drawn 6.5 um long in schematic and layout: 4.28-4.91 dB), the logic fault
+(ctrl_failures) and the model fault of the fit (the cubic's factor, p1db_model_match 1.35-1.62
+dB); the combiner fault gives no value at some corners, which signoff does not count
+(signoff/pending; docs/failures.md, 58).
 
 | figure (tt, same run) | value | bench |
 |---|---|---|
-| supply current, test mode off | 6.26 mA | ac op point |
-| M1 / combiner current | 2.12 / 1.84 mA | ac op point |
-| C at rfin, Miller and pad included | 841 / 759 / 725 fF at 2.4 / 4 / 5 GHz | ac |
-| Rin at 4 GHz | 48.9 ohm | ac |
-| gain at 2.4 / 4 GHz (AC) | 19.77 / 16.88 dB | testmode's ac deck |
-| test-mode gain, 2.4 / 4 GHz, on the tester's timeline | 19.62 / 16.62 dB | testmode |
-| din difference, -45 to -35 dBm | 1.21 mV (2.4 GHz), 1.13 mV (4 GHz) | testmode |
+| supply current, test mode off | 5.87 mA (7.04 mW) | ac op point |
+| M1 / combiner current | 2.07 / 1.14 mA | ac op point |
+| C at rfin, Miller and pad included | 849 / 781 / 729 fF at 2.4 / 4 / 5 GHz | ac |
+| Rin at 4 GHz | 51.9 ohm | ac |
+| A1 = v(d)/v(rfin), 2.4 / 4 / 5 GHz | 4.25 at -20.5 deg / 3.74 at -31.2 deg / 3.45 at -35.5 deg | core_ac (signoff/lna_core.toml) |
+| gain at 2.4 / 4 GHz (AC) | 18.26 / 18.03 dB | testmode's ac deck |
+| test-mode gain, 2.4 / 4 GHz, on the tester's timeline | 18.19 / 17.79 dB | testmode |
+| din difference, -45 to -35 dBm | 1.33 mV (2.4 GHz), 1.18 mV (4 GHz) | testmode |
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)
 
@@ -136,10 +149,13 @@ signoff does not count (signoff/pending; docs/failures.md, 58).
     make              # netlists, layouts, lna_ctrl, every bench at tt (signoff sim), their results
                       # table and plots in build/make/ (docs/ keeps the sign-off run's figures)
     make test         # known-answer tests, layout/rules.py on the drawn cells, then `signoff run` of
-                      # lna_cg, lna_nc, lna_core and cinlna (every corner, 30 mismatch samples, faults)
+                      # lna_cg, lna_nc, lna_core and cinlna (every corner, 30 mismatch samples, faults),
+                      # then make density on that run
     make datasheet    # docs/datasheet.md's rows table and docs/ds_*.png from a sign-off run (RUN=folder)
     make layout       # build/layout/lna_cg.gds, lna_nc.gds, lna_core.gds (never committed)
     make rules        # the specification's latch-up and wide-line spacing rules on the three layouts
+    make density      # the kit's current densities on each leaf's DC routes, with the op currents of a
+                      # sign-off run's ac bench (AC_RUN=folder, default build/signoff/cinlna/spec/ac)
     make pictures     # the schematics' and layouts' pictures in docs/
     make noise-shares # the largest noise contributors at tt, on the schematic (they name devices)
     make model-records # records on the model too long for CI: IIP3, a fine P1dB sweep, NF against frequency

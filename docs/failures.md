@@ -606,7 +606,12 @@ power-up, and the corner crossings (docs/corners.md).
     every corner, gain 18.9-19.7 dB over the band at tt, supply 5.87 mA (7.04 mW), NF 3.79 dB at
     tt and 5.13 dB at ss_bcs_hot. The NF targets (3.5 dB at tt, 4.8 dB at every corner) are not
     met by any sizing of the sweep that also holds 6 dB of suppression within 7.51 mW: listed in
-    signoff/pending with the best figures of the extracted core.
+    signoff/pending with the best figures of the extracted core. Power against NF (the
+    architecture asks for the trade toward its 6.0 mW): the aux pair at 6/7 of its current (P2 at
+    6 fingers) saves 0.43 mW for +0.10 dB of NF at tt and +0.05 dB at ss_bcs_hot (the sweep); the
+    combiner at 5/6 (P4 at 5 fingers) saves 0.20 mW for +0.07 and +0.09 dB (core extracted, item
+    71); the two added (not simulated together) give about 6.4 mW with NF about 4.1 dB at tt and 5.4 dB at
+    ss_bcs_hot, 0.1 dB from the specification's limit: 7.04 mW is kept.
 70. **The aux stack's saturation margins cannot all reach 50 mV with Mp's gate biased from xa**
     (design review T6; the ac bench's vsat rows, schematic run above): Mn, Mnc, Mp and Mpc share
     the supply, and Rf holds Mp's gate at xa's DC level, so the PMOS pair takes |Vgs,p| whatever
@@ -620,6 +625,14 @@ power-up, and the corner crossings (docs/corners.md).
     120 um: -10 to -63 mV. What is left is a bias of Mp's gate that does not follow Vt,p (gp from
     a level-shifted tap of xa, or its own replica with xa held by a common-mode loop): a change of
     lna_nc's circuit and layout, listed in signoff/pending (row saturation) with its best figure.
+    Even that would not be enough at the slow hot corners: the four devices' Vdsat add to 0.72 V
+    at ss_cold, 0.96 V at ff_hot_hi, 0.88 V at ss_hot and ss_bcs_hot (each pair's Vds less its
+    margins, sign-off run of 081ee0d), leaving 0.36, 0.36, 0.196 and 0.197 V of the supply for
+    four margins of 50 mV (0.2 V): at ss_hot and ss_bcs_hot no split reaches the row with this
+    current and these sizes, and the xa that would split best moves from about 0.56 V (ss_cold)
+    to 0.61 V (ff_hot_hi) while Mp's diode puts it at 0.39 and 0.81 V. The row needs a stack of
+    three (one cascode fewer, with the Miller capacitance at the input answered otherwise, item
+    71) or less current per um in the aux pair.
 71. **The core as drawn misses 6 dB of suppression at 2.4 GHz at the slow hot and cold corners,
     and the NF targets everywhere** (`signoff sim signoff/cinlna.toml ac noise feedcut stab
     --samples 0`, core extracted, the design of item 69): the least suppression 5.72 dB (ss_hot)

@@ -7,17 +7,20 @@ which lna_cg and lna_nc abut.
 ## Floorplan sketch (top level, not drawn yet)
 
 ```
-        west                                                             east
-  rfin pad --100 um--> [ lna_cg | lna_nc ] --out, 100 um--> mixer input device
-     |   Ls (off core)     core ~ 200 x 120 um        |   LL (off core)
-     +--50 um--> din detector              dout detector <--50 um--+
-                 |                                     |
+        west                                                               east
+  rfin pad --100 um--> rfin [ lna_cg | lna_nc ] out --100 um--> mixer input device
+     |   Ls (off core)        core 162 x 73 um          |
+     +--50 um--> din detector     |  |  |  ||||    |  | +--50 um--> dout detector
+                 |           vbcg vdd  lx vbc vbnc vbpc vbn vdd   (south edge; vss rail all along)
+                 |                 LL (off core) to lx; lna_bias south of the core
                  +------------- 200 um ----------> lna_mux --300 um--> tp pad
-   lna_bias, south of the core: bias lines vbcg vbn vbnc vbpc vbc 150 um each;
+   bias lines vbcg vbn vbnc vbpc vbc from lna_bias 150 um each, up to the core's south pins;
    vbd 300 um to both detectors; det_en and s0..s3 from lna_ctrl 200 um
 ```
 
-Lengths are route lengths along this sketch, rounded up to 50 um.
+The core's pins are where the table "Ports on the outline" below puts them: rfin on the west
+edge, out on the east edge, everything else on the south edge, where lna_bias and the load choke
+will meet them. Lengths are route lengths along this sketch, rounded up to 50 um.
 
 ## Wire loads of the schematic cells and the top level
 
@@ -129,98 +132,142 @@ touch when the cells abut (layout/lna_core.py places them so):
 ## Which node takes each MIM's bottom plate
 
 cap_cmim's bottom plate (Metal5, 0.6 um wider than the MIM all round) carries about 0.025 fF/um2
-to the substrate (the kit and tool notes, Layout); the top plate (TopMetal1) almost none.
+to the substrate (the kit and tool notes, Layout); the top plate (TopMetal1) almost none. Where a
+plate goes follows the gain each fF of a node costs, measured below (4 GHz, tt).
 
 | MIM | size | bottom plate on | about | why |
 |---|---|---|---|---|
-| Cc_n | 26 x 26 um | gn | 19 fF | rfin already carries 0.91 pF at 2.4 GHz (budget 0.8 pF): on rfin it would cost S11 and NF; on Mn's gate (~0.25 pF) it lowers the Cc divider k by ~1 % |
-| Cc_p | 39 x 39 um | gp | 41 fF | the same; Mp's gate (~0.45 pF) loses ~1.5 % of k |
-| Cc_c | 14 x 14 um | gc | 6 fF | d sets the node-d pole (R1 C_d), gc is Mc's gate |
-| Cx | 26 x 26 um | xa | 19 fF | xa is driven by the cascodes' high impedance and sees Cx's ~40 ohm at 4 GHz: 19 fF there loses < 2 % of the aux current; on out it would add to C_out, which LL peaks |
+| Cc_n | 26 x 26 um | gn | 19 fF | on rfin it would cost S11 and NF at the pad (rfin carries 0.85 pF at 2.4 GHz); gn costs 0.004 dB/fF |
+| Cc_p | 39 x 39 um | gp | 41 fF | the same; gp costs 0.002 dB/fF |
+| Cc_c | 14 x 14 um | d | 6 fF | d costs 0.012-0.014 dB/fF, gc (Mc's gate) 0.023: the schematic lists gc first, so the top plate is gc (LVS takes a MIM's first node as its top plate) |
+| Cx | 26 x 26 um | xa | 19 fF | xa costs 0.007 dB/fF, out 0.023 |
 | Cg | 40 x 40 um | vss | 43 fF | an AC ground either way; vbcg keeps the top plate |
 
-## Wiring budget per RF net (extracted wiring, devices' own capacitance excluded)
+## Wiring budget per RF net, and what a fF costs
 
-| net | budget (fF) | what it costs if exceeded |
-|---|---|---|
-| rfin | 30 (bottom plates excluded: none on rfin) | C at the pad: S11 at 2.4 and 5 GHz, the choke's loss and NF |
-| d | 20 | node-d pole R1 C_d (R1 ~ 300 ohm: 20 fF is 6 ps) and the cancellation ratio at 5 GHz |
-| gn | 30 (Cc_n's bottom plate included) | Cc divider k of Mn: aux gain, NF |
-| gp | 50 (Cc_p's bottom plate included) | Cc divider k of Mp |
-| gc | 15 (Cc_c's bottom plate included) | Mc's drive, the cancellation ratio |
-| xa | 40 (Cx's bottom plate included) | aux current lost before Cx |
-| out | 40 | C_out against LL's peaking: gain at 5 GHz |
+The budget (the architecture, Layout: rfin 30 fF, the other nets as first set here) is extracted
+wiring, devices' own capacitance excluded, a coupling capacitor counting on both its nets; a net
+that both leaves hold (rfin, d) has one budget for the whole net, shared out below. The cost
+column is measured, not estimated: the gain at 4 GHz that removing the net's wiring capacitors
+gives back to the whole LNA at tt (`signoff sim signoff/cinlna.toml ac --samples 0`, core
+extracted, then `python3 python/cinlna/wiring_cost.py RUN CELL NET ...`), divided by the net's
+extracted fF. An overrun is listed in signoff/pending with its figure, never absorbed by raising
+the budget (design review T8).
 
-signoff reports each drawn cell's extracted wiring as CELL.wiring_fF (the whole cell); the
-per-net figures come from the extracted netlist (build/extracted/CELL.spice). Both are compared
-with this budget in the section below once the cells are drawn.
+| net | budget (fF) | lna_cg / lna_nc share | extracted (fF) | gain it costs at 4 / 5 GHz (dB) | dB per fF at 4 GHz | status |
+|---|---|---|---|---|---|---|
+| rfin | 30, bottom plates excluded | 15 / 15 | 23.1 + 16.0 = 39.1 | 0.085 + 0.019 = 0.10 / 0.13 | 0.004 (lna_cg), 0.001 (lna_nc) | over by 9.1 fF |
+| d | 20 | 12 / 8 | 18.1 + 6.6 = 24.7 | 0.21 + 0.07 = 0.28 / 0.36 | 0.012 (lna_cg), 0.011 (lna_nc) | over by 4.7 fF |
+| gn | 30, Cc_n's bottom plate included | - / 30 | 46.5 | 0.17 / 0.17 | 0.004 | over by 16.5 fF |
+| gp | 50, Cc_p's bottom plate included | - / 50 | 57.1 | 0.10 / 0.11 | 0.002 | over by 7.1 fF |
+| gc | 15, Cc_c's top plate only now | - / 15 | 11.7 | 0.29 / 0.32 | 0.024 | met |
+| xa | 40, Cx's bottom plate included | - / 40 | 69.5 | 0.46 / 0.69 | 0.007 | over by 29.5 fF |
+| out | 40, its route to the east edge included | - / 40 | 26.4 | 0.60 / 0.84 | 0.023 | met |
+
+Extracted figures: `signoff extract signoff/lna_cg.toml lna_cg` and `signoff extract
+signoff/lna_nc.toml lna_nc`, then `python3 python/cinlna/wiring.py build/extracted/CELL.spice
+--pairs NET ...`; the costs from the ac run at tt of the same layouts (all of lna_nc's wiring
+1.55 dB at 4 GHz and 2.14 dB at 5 GHz, all of lna_cg's 0.22 and 0.27 dB). Per fF, out and gc
+cost the most (0.023-0.024 dB), then d (0.012), xa (0.007), gn and rfin in lna_cg (0.004), gp
+(0.002) and rfin in lna_nc (0.001): the first budget's weights (gn 30, gp 50, xa 40 against gc
+15 and out 40) follow the gain poorly, so the overruns on gn, gp and xa cost 0.06, 0.01 and 0.21
+dB at 4 GHz while gc and out, within budget, cost the most. What the overruns are made of: rfin's
+and d's mostly M1's own finger metal (d to rfin 7.1 fF, the 80 source and drain strips side by
+side: no routing moves it), the rest d's riser and R1's head and rfin's stacks to TopMetal1; gn's
+and gp's the MIM plates' 26 and 18 fF to vss and their couplings to n1, p1 and vdd inside the
+PCell rows; xa's the cascodes' own fingers (26.1 fF to p1, 12.5 to n1, unchanged by three
+drawings: docs/failures.md, 32).
+
+## Ports on the outline (design review T9)
+
+Every port of each drawn cell reaches its outline on a stated layer and side, labelled on its
+shape at the edge, so that the extraction counts every route to the edge and the top level meets
+each pin there (the architecture, Layout: rfin west, out east toward the mixer, lx, the bias
+lines, vdd and vss south). Coordinates are each cell's own (outline's lower-left corner at 0, 0);
+in the core lna_nc sits 54.3 um east of lna_cg.
+
+| port | cell | edge | layer | span (um) | in the core (um) |
+|---|---|---|---|---|---|
+| rfin | lna_cg | west | TopMetal1 | y 8.0-10.3 | west, y 8.0-10.3 |
+| vss | both | south (the rail) | Metal2 | y 0-3 along the whole edge | south, x 0-162.3 |
+| vbcg | lna_cg | south | Metal3 | x 3.0-4.0 | south, x 3.0-4.0 |
+| vdd | lna_cg | south | Metal4 | x 49.8-53.2 | south, x 49.8-53.2 |
+| lx | lna_nc | south | Metal3 | x 22.6-24.6 | south, x 76.9-78.9 |
+| vbc | lna_nc | south | Metal3 | x 25.0-25.6 | south, x 79.3-79.9 |
+| vbnc | lna_nc | south | Metal3 | x 30.0-30.6 | south, x 84.3-84.9 |
+| vbpc | lna_nc | south | Metal3 | x 31.2-31.8 | south, x 85.5-86.1 |
+| vbn | lna_nc | south | Metal3 | x 81.84-82.44 | south, x 136.14-136.74 |
+| vdd | lna_nc | south | Metal3 | x 104.2-107.2 | south, x 158.5-161.5 |
+| out | lna_nc | east | TopMetal1 | y 6.6-8.4 | east, y 6.6-8.4 |
+| rfin, d, vdd, vss | both | the shared edge | as its table above | | inside the core |
+
+d is an inner net of the core (spice/lna_core.spice): it joins the two leaves at their shared
+edge and goes nowhere else; it keeps its label for the benches' probes. Both leaves bring vdd to
+the south edge, so the top level's supply reaches each cell directly; lna_cg's vdd riser and the
+shared vss rail are drawn for both cells' currents.
+
+## Substrate-tap rings and dummies (design review T9)
+
+A closed ptap ring (Activ under pSD with contacts and Metal1, on vss) stands around M1 in lna_cg,
+around Mc, and around the aux stack's four rows in lna_nc; the stack's NWell is tied to vdd by
+the ntap in its vdd bus. Every multi-finger row has a dummy finger at each end with all its
+terminals on the rail (M1, Mn, Mnc and Mc on vss, Mpc and Mp on vdd), which LVS drops as shorted.
+The farthest N+ point from a tie: 4.2 um in lna_cg, 6.0 um in lna_nc (layout/rules.py, LU.b: 20
+um).
+
+## Current density (design review T7)
+
+Each leaf's layout script writes its DC route list (build/layout/CELL.routes.json, generated with
+the GDS): every rail, bus, riser, strap group, via array and resistor head that carries DC, a
+metal route by a segment across it, a cut route by a box around its cuts, with the current it
+carries (m1, mc, aux or their sum) and its share. layout/rules.py checks each against the kit's
+process specification (Maximum Current Densities, 11 years at 105 C: Metal1 1 mA/um, Metal2-5 2
+mA/um, TopMetal1 15 mA/um, Cont 0.3 mA, Via1-4 0.4 mA, TopVia1 1.4 mA a cut; the bar contact of
+an rppd head counted as the minimum contacts that fit along it) with the currents read from the
+sign-off run's ac bench, the largest over its corners and samples (`make density`, run by `make
+test` after the sign-off runs; known-answer tests in tests/test_rules.py). rppd's own 1.2 mA/um
+of width is a hand check: R1 and RL are 4 um wide (4.8 mA) for at most 2.42 and 1.35 mA. The
+figures of the last sign-off run are in docs/results.md.
 
 ## lna_nc as drawn (layout/lna_nc.py)
 
 ![lna_nc layout](lna_nc_layout.png)
 
-Outline 132.6 x 72.6 um = 9,627 um2 (`signoff run signoff/lna_nc.toml`: lna_nc.area_um2; DRC
-clean, LVS match, the aux_gain row met at tt, ss_hot and ff_cold). West, by the shared edge, the
-combiner block: Mc by the vss rail (mirrored: its gate bar below, its drains' Metal2 straps rising
-over its vss bus to a 1 um out bus), RL east of Mc at the same level (upper head on the out bus),
-Cc_c over them where d enters (d meets its top plate within 7 um), Rb_c standing on Cc_c, and Cx
-beside Cc_c, its top plate brought down to the one via stack from the out bus; out crosses the
-rfin strip on a 1 um Metal2 riser. East, the stack as four single-PCell rows, Mn and Mnc under Mpc
-and Mp, the rows offset by six fingers so that the drains of Mnc and Mpc line up and meet on
-Metal2 straps at one Metal3 line (xa) between the cascodes' gate bars; the xa line runs west under
-Cx to a via stack onto its bottom plate; n1 and p1 are Metal1 buses right between their rows; Rf
-and Rb_n lie as poly bars under the stack; Cc_p and Cc_n over it, fed by one TopMetal1 spine from
-the rfin strip in the gap between them. Mc has a dummy finger at each end (all terminals on vss,
-dropped by LVS as shorted).
+Outline 108.0 x 72.6 um = 7,841 um2 (`signoff run signoff/lna_nc.toml`: lna_nc.area_um2; DRC
+clean, LVS match, the aux_gain row met at tt, ss_hot and ff_cold). South-west, the combiner: Mc
+(26 fingers of 0.5 um, a dummy at each end) in its own tap ring, gate bar below, its drains'
+straps rising over its vss bus (the ring's upper side) to a 1.2 um out bus; RL east of it, its lx
+head straight down to the south edge; Rb_c lying over the out bus; Cc_c above, where d enters (d
+reaches its bottom plate within 6 um of the shared edge). rfin rises along the west edge straight
+into Cc_p's top plate, with a short bridge to Cc_n's. Middle and east, the stack's four rows,
+each with a dummy finger at both ends, in one tap ring whose lower side is the 2 um vss bus. out
+leaves the combiner as one TopMetal1 line to the east edge and rises there to Cx's top plate; Cx
+(bottom plate xa) sits over the stack's east end, Cc_n (gn) set high beside it so that their
+plates face over 13 um only, 8.4 um apart. The whole cell's extracted wiring: lna_nc.wiring_fF =
+339.0 fF.
 
-Wiring per net against the budget above, from `signoff extract signoff/lna_nc.toml lna_nc` and
-`python3 python/cinlna/wiring.py build/extracted/lna_nc.spice --pairs NET ...` (a coupling
-capacitor counts on both its nets; the whole cell: lna_nc.wiring_fF = 335.9 fF):
+## lna_cg as drawn (layout/lna_cg.py)
 
-| net | budget (fF) | extracted (fF) | largest parts (fF) | gain it costs at 4 / 5 GHz (dB) |
-|---|---|---|---|---|
-| rfin | 30 | 30.0 | vss 16.1, gp 4.7, gn 2.7, out 2.1 | 0.06 / 0.07 |
-| d | 20 (both cells) | 5.2 | vss 2.3, gc 1.6 | 0.07 / 0.08 |
-| gn | 30 | 41.3 | vss 24.3 (Cc_n's bottom plate), n1 12.5 | 0.11 / 0.11 |
-| gp | 50 | 60.3 | vss 19.7 (Cc_p's bottom plate), vdd 17.6, p1 14.9 | 0.14 / 0.15 |
-| gc | 15 | 18.7 | vss 13.4, out 1.7, d 1.6 | 0.47 / 0.52 |
-| xa | 40 | 71.9 | p1 26.1, n1 12.5, vss 11.8 (Cx's bottom plate) | 0.46 / 0.55 |
-| out | 40 | 21.6 | vss 14.2, xa 2.3, rfin 2.1 | 0.48 / 0.56 |
+![lna_cg layout](lna_cg_layout.png)
 
-The last column is what removing that net's wiring capacitors gives back to the whole LNA's
-gain (`signoff sim signoff/cinlna.toml ac --corner tt --samples 0`, then
-`python3 python/cinlna/wiring_cost.py build/signoff/cinlna.sim.ac lna_nc NET ...`); all of
-lna_nc's wiring costs 1.61 dB at 4 GHz and 1.88 dB at 5 GHz. Per fF, out and gc cost about
-0.025 dB, d 0.013, xa 0.006 and the gates of the aux pair 0.003, so the budget's weights do not
-follow the gain: gn, gp and xa overrun their budgets for about a tenth of a dB each, while out
-and gc, within or near theirs, cost the most. xa's overrun lies mostly in the cascodes' own
-fingers: its couplings to p1 and n1 hardly moved when its Metal2 plate became straps
-(docs/failures.md, 32). The bottom plates are where this table put them: Cx's, on xa, would cost
-about four times as much per fF on out, and Cc_n's and Cc_p's cost little on the gates. rfin's
-2.1 fF to out counts about seven times at the pad (out swings about -6 rfin): it is the residue
-of the rfin strip's crossing of the combiner block (docs/failures.md, 33).
+Outline 54.3 x 65.5 um = 3,557 um2 (`signoff run signoff/lna_cg.toml`; DRC clean, LVS match, the
+rin row met). M1's row of 80 fingers with a dummy at each end inside its tap ring; sources down
+to a 1.7 um Metal2 bus, which leaves by three stacks to rfin's TopMetal1 at the row's west end
+(none over the row: TopMetal1 over the fingers added 2-3 fF to rfin); the gate bus below with a
+contact every fourth drain column; drains up to a Metal2 bus that widens eastward (0.8, 1.35, 2
+um) as its current builds up, to a Metal3 riser into R1's d head right above the bus's east end
+(d's DC path 7 um long). R1 upright, its vdd head on the vdd strap (Metal2 y 26-29), fed from the
+south edge by a 3.4 um Metal4 riser; Cg over the west part, bottom plate on vss. lna_cg.wiring_fF
+= 61.0 fF.
 
-## lna_cg as drawn, and the core whole
+## The core whole
 
-lna_cg (layout/lna_cg.py; docs/lna_cg.md has the drawing): M1's row of 80 fingers with a dummy at
-each end, sources down to a Metal2 bus under rfin's TopMetal1, drains up to a Metal2 bus and a
-Metal3 riser to R1, Cg above the row with its bottom plate on vss. From `signoff extract
-signoff/lna_cg.toml lna_cg` and `python3 python/cinlna/wiring.py build/extracted/lna_cg.spice`
-(lna_cg.wiring_fF = 62.7 fF):
-
-| net | budget (fF) | extracted (fF) | largest parts (fF) |
-|---|---|---|---|
-| rfin | 30 (lna_nc's side takes its own 30) | 29.1 | vss 13.3, vbcg 8.2, d 7.6 |
-| d | 20 (both cells) | 19.6 | vss 7.7, rfin 7.6, vbcg 3.8 |
-
-d's two halves add to 24.8 fF (19.6 here, 5.2 in lna_nc), 4.8 fF over its budget of 20 for the
-whole net.
-
-The core whole (layout/lna_core.py; `signoff run signoff/lna_core.toml`): 188.1 x 72.6 um, 13,656
-um2 (0.0137 mm2, inside the 0.04 mm2 of the architecture's budget). Its extracted wiring,
-lna_core.wiring_fF = 397.8 fF, against the leaves' sum 62.7 + 335.9 = 398.6 fF: the shared edge
-adds no coupling that the two cells alone do not already hold (the pieces of rfin, d, vdd and vss
-that meet there are each one cell's). DRC is clean across the edge and the core matches
-spice/lna_core.spice with the leaves' netlists in LVS.
+layout/lna_core.py abuts the two leaves (`signoff run signoff/lna_core.toml`): 162.3 x 72.6 um,
+11,783 um2 (0.0118 mm2, inside the architecture's 0.04 mm2), DRC clean across the shared edge,
+LVS against spice/lna_core.spice with the leaves' netlists, its extracted wiring lna_core.wiring_fF
+= 399.4 fF against the leaves' sum 61.0 + 339.0 = 400.1 fF, and the core_gain row. The core_ac bench prints
+A1 = v(d)/v(rfin) at 2.4, 4 and 5 GHz and the pole that A1's lag at 4 GHz reads as: at tt 4.25 at
+-20.5 deg, 3.74 at -31.2 deg and 3.45 at -35.5 deg, 24 ps (6.6 GHz); by the same reading the
+previous core's was 25 ps, so the lag was not cut but matched (docs/failures.md, 69).
 
 ![the core as drawn: lna_cg west, lna_nc east](lna_core_layout.png)

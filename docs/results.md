@@ -1,31 +1,32 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 33da31c, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 081ee0d, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | ac.s11_max_db | dB | -9.4366 | -9.4602 | -9.1978 | -9.35 | -9.3499 | -9.5192 | -9.5415 | schematic |
-| gain | ac.gain_min_db | dB | 15.1613 | 14.6887 | 13.0341 | 16.9723 | 13.7133 | 15.125 | 12.5917 | schematic |
-| nf | noise.nf_max_db | dB | 3.8991 | 3.3022 | 4.8421 | 3.095 | 4.8359 | 4.4954 | 5.2923 | schematic |
-| p1db | model.p1db_dbm | dBm | -13.8386 | -15.2705 | -14.3042 | -13.6205 | -14.2939 | -13.5741 | -12.9553 | schematic |
-| mc_gain | ac.gain_4g_db | dB |  | 15.72 to 16.85 (30 samples) |  |  |  |  |  | schematic |
-| mc_nf | noise.nf_4g_db | dB |  | 2.955 to 3.178 (30 samples) |  |  |  |  |  | schematic |
-| power | power.power_mw | mW | 7.5118092 |  |  |  |  |  |  | schematic |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.1441 | 0.2967 | 0.09 | 0.4427 | 0.391 | 0.022 | 0.0938 | schematic |
-| testmode_4g | testmode.err_4g_db | dB | 0.2641 | 0.2424 | 0.1874 | 0.2042 | 0.1667 | 0.1124 | 0.2315 | schematic |
-| stability_k | stab.k_min |  | 6.16524 | 5.9664 | 6.32274 | 6.09839 | 6.65345 | 6.23237 | 7.42496 | schematic |
-| stability_delta | stab.delta_max |  | 0.389302 | 0.406168 | 0.418779 | 0.36097 | 0.383579 | 0.368914 | 0.399204 | schematic |
-| model_gain | model.gain_err_4g_db | dB | 0.0019 | 0.0023 | 0.0013 | 0.0026 | 0.0004 | 0.0003 | 0.0019 | schematic |
-| nf_typical | noise.nf_max_db | dB | 3.8991 |  |  |  |  |  |  | schematic |
-| p1db_stretch | model.p1db_dbm | dBm | -13.8386 | -15.2705 | -14.3042 | -13.6205 | -14.2939 | -13.5741 | -12.9553 | schematic |
-| p1db_transistors | model.p1db_tr_dbm | dBm | -13.9662 | -15.4508 | -14.4972 | -13.8064 | -14.5972 | -13.9887 | -13.0913 | schematic |
-| p1db_model_match | model.p1db_diff_db | dB | 0.1276 | 0.1803 | 0.193 | 0.1859 | 0.3033 | 0.4146 | 0.1359 | schematic |
-| testmode_settle | testmode.settle_uv | uV | 0.2294 | 0.9827 | 0.1884 | 3.2165 | 0.9849 | 0.4928 | 1.4332 | schematic |
-| testmode_drive | testmode.dout_drive |  | 0.3649 | 0.4871 | 0.2904 | 0.4473 | 0.2475 | 0.2699 | 0.2414 | schematic |
-| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.2064 | 1.8543 | 1.0213 | 1.5006 | 0.7078 | 0.7725 | 0.7878 | schematic |
-| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1264 | 1.7253 | 0.947 | 1.3036 | 0.6614 | 0.7048 | 0.7557 | schematic |
-| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0324 | 0.0124 | 0.0301 | 0.0321 | 0.5208 | 0.236 | 0.0642 | schematic |
-| testmode_drift_4g | testmode.drift_4g_db | dB | 0.1041 | 0.0002 | 0.0328 | 0.0834 | 0.3938 | 0.1299 | 0.0137 | schematic |
-| cancellation | feedcut.nf_rise_min_db | dB | 2.9927 | 2.9424 | 3.6688 | 2.404 | 3.3926 | 3.0542 | 3.6249 | schematic |
-| suppression | feedcut.supp_min_db | dB | 4.346 | 4.2316 | 4.1175 | 4.6322 | 4.46 | 4.4765 | 4.2503 | schematic |
+| s11 | ac.s11_max_db | dB | -9.2582 | -9.2448 | -8.911 | -9.2725 | -9.2808 | -9.5189 | -9.405 | schematic |
+| gain | ac.gain_min_db | dB | 16.7287 | 15.9052 | 14.3127 | 18.7772 | 15.4038 | 16.4991 | 14.4708 | schematic |
+| nf | noise.nf_max_db | dB | 3.9101 | 3.3237 | 4.8487 | 3.0901 | 4.7812 | 4.4964 | 5.2748 | schematic |
+| p1db | model.p1db_dbm | dBm | -15.5012 | -16.5701 | -15.6131 | -15.1905 | -15.5576 | -14.2078 | -14.9238 | schematic |
+| mc_gain | ac.gain_4g_db | dB |  | 16.7 to 17.77 (30 samples) |  |  |  |  |  | schematic |
+| mc_nf | noise.nf_4g_db | dB |  | 2.952 to 3.245 (30 samples) |  |  |  |  |  | schematic |
+| power | power.power_mw | mW | 7.0424256 |  |  |  |  |  |  | schematic |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.0725 | 0.1569 | 0.0018 | 0.3066 | 0.4298 | 0.1219 | 0.0532 | schematic |
+| testmode_4g | testmode.err_4g_db | dB | 0.2471 | 0.1848 | 0.1191 | 0.1973 | 0.2279 | 0.0474 | 0.1286 | schematic |
+| stability_k | stab.k_min |  | 4.67698 | 4.70271 | 5.00862 | 4.46951 | 4.63726 | 4.31647 | 5.52285 | schematic |
+| stability_delta | stab.delta_max |  | 0.450096 | 0.455507 | 0.469142 | 0.430803 | 0.444735 | 0.42384 | 0.460945 | schematic |
+| model_gain | model.gain_err_4g_db | dB | 0.0012 | 0.0001 | 0.0014 | 0.0023 | 0.001 | 0.0024 | 0.001 | schematic |
+| nf_typical | noise.nf_max_db | dB | 3.9101 |  |  |  |  |  |  | schematic |
+| p1db_stretch | model.p1db_dbm | dBm | -15.5012 | -16.5701 | -15.6131 | -15.1905 | -15.5576 | -14.2078 | -14.9238 | schematic |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -15.8474 | -16.8484 | -15.8981 | -15.5311 | -15.9644 | -14.5458 | -15.0725 | schematic |
+| p1db_model_match | model.p1db_diff_db | dB | 0.3462 | 0.2782 | 0.285 | 0.3406 | 0.4068 | 0.338 | 0.1486 | schematic |
+| testmode_settle | testmode.settle_uv | uV | 1.1962 | 0.5751 | 0.2196 | 0.3234 | 0.1698 | 0.0283 | 1.3121 | schematic |
+| testmode_drive | testmode.dout_drive |  | 0.3251 | 0.4232 | 0.2553 | 0.4026 | 0.2237 | 0.2379 | 0.2127 | schematic |
+| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3317 | 2.0267 | 1.1166 | 1.6575 | 0.7759 | 0.8394 | 0.8389 | schematic |
+| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1797 | 1.7903 | 0.9897 | 1.3663 | 0.6831 | 0.7171 | 0.7781 | schematic |
+| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0293 | 0.0116 | 0.0269 | 0.0289 | 0.4736 | 0.2195 | 0.087 | schematic |
+| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0992 | 0.0 | 0.027 | 0.0806 | 0.3783 | 0.1388 | 0.0254 | schematic |
+| cancellation | feedcut.nf_rise_min_db | dB | 4.6461 | 4.5651 | 5.597 | 3.7633 | 5.1485 | 4.6475 | 5.6582 | schematic |
+| suppression | feedcut.supp_min_db | dB | 6.1087 | 5.8201 | 5.719 | 6.5034 | 6.275 | 6.1517 | 6.5781 | schematic |
+| saturation | ac.vsat_min_mv | mV | 78.180874737 | -17.09423926 | -12.29781181 | 78.986920542 | -22.77014939 | -50.43327319 | -7.002747372 | schematic |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | configured |
 | ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | configured |
 | ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | configured |
@@ -39,54 +40,56 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | configured |
 | flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | configured |
 | flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | configured |
-| powerup_op | powerup.powerup_dev_pct | % | 0.001291867145 | 4.337964532e-05 | 0.0010286876067 | 0.00047585615623 | 0.015844092407 | 0.012335125124 | 0.001060876 | schematic |
-| powerup_vbd | powerup.vbd_settle_ns | ns | 21.202980799 | 28.718375558 | 28.102763737 | 16.099916844 | 18.150052172 | 16.756824183 | 23.344483698 | schematic |
-| detpair | detpair.detpair_err_db | dB |  | 0.009015 to 0.1993 (30 samples) |  |  |  |  |  | schematic |
+| powerup_op | powerup.powerup_dev_pct | % | 0.0012520332812 | 4.5688670358e-05 | 0.00098907855353 | 0.00046362974173 | 0.015023278257 | 0.011784714398 | 0.0010365680915 | schematic |
+| powerup_vbd | powerup.vbd_settle_ns | ns | 21.883949616 | 28.719306546 | 28.10510842 | 16.097384392 | 18.190012187 | 16.855299045 | 23.346379797 | schematic |
+| detpair | detpair.detpair_err_db | dB |  | 0.009015 to 0.199 (30 samples) |  |  |  |  |  | schematic |
 | detpair_low | detpair.detpair_low_v | V |  | 0.2009 to 0.2258 (30 samples) |  |  |  |  |  | schematic |
 | detpair_high | detpair.detpair_read_max_v | V |  | 0.4158 to 0.4331 (30 samples) |  |  |  |  |  | schematic |
-| det_off | detoff.det_off_na | nA | 1.144546 | 0.01487986 | 2.366805 | 0.5103742 | 58.39482 | 61.94353 | 2.366783 | schematic |
+| det_off | detoff.det_off_na | nA | 1.144545 | 0.0148783 | 2.366803 | 0.5103744 | 58.39483 | 61.94353 | 2.36678 | schematic |
 
 ## Time of the same run
 
 CPU time is user + sys. Each bench's CPU time per corner is sampled from /proc while the run goes on (python/cinlna/cputime.py; each process's figure is short by less than the 0.25 s between samples); the totals are the shell's own.
 
-signoff run wall time: 1334 s, CPU time (user + sys): 9298 s = 154 CPU-min (lna_cg lna_nc lna_core cinlna)
+signoff run wall time: 1911 s, CPU time (user + sys): 9508 s = 158 CPU-min (lna_cg lna_nc lna_core cinlna)
 
 | configuration | bench | run folders | CPU-s in all | CPU-s per corner (mismatch samples summed) |
 |---|---|---|---|---|
-| cinlna | testmode | 7 | 4583 | ff_cold 680, ff_hot_hi 692, ff_hot_lo 602, ss_bcs_hot 594, ss_cold 692, ss_hot 639, tt 684 |
-| cinlna | ctrl_spice | 7 | 1621 | ff_cold 186, ff_hot_hi 186, ff_hot_lo 166, ss_bcs_hot 183, ss_cold 570, ss_hot 176, tt 153 |
-| cinlna | detpair | 30 | 655 | ss_cold samples 655 |
-| cinlna | powerup | 7 | 521 | ff_cold 76, ff_hot_hi 63, ff_hot_lo 68, ss_bcs_hot 78, ss_cold 83, ss_hot 76, tt 77 |
-| cinlna | model | 7 | 364 | ff_cold 50, ff_hot_hi 50, ff_hot_lo 52, ss_bcs_hot 50, ss_cold 61, ss_hot 51, tt 50 |
-| cinlna | fault model_cubic_factor: model | 7 | 343 | ff_cold 49, ff_hot_hi 54, ff_hot_lo 53, ss_bcs_hot 49, ss_cold 46, ss_hot 47, tt 46 |
-| cinlna | fault combiner_replica_wide: model | 7 | 335 | ff_cold 45, ff_hot_hi 57, ff_hot_lo 53, ss_bcs_hot 45, ss_cold 46, ss_hot 46, tt 43 |
-| cinlna | ac | 37 | 141 | ff_cold 4, ff_hot_hi 4, ff_hot_lo 2, ss_bcs_hot 3, ss_cold 5, ss_cold samples 116, ss_hot 2, tt 4 |
-| cinlna | noise | 37 | 111 | ff_cold 4, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 2, ss_cold samples 91, ss_hot 2, tt 3 |
-| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 97 | ff_cold 15, ff_hot_hi 16, ff_hot_lo 8, ss_bcs_hot 16, ss_cold 13, ss_hot 15, tt 14 |
+| cinlna | testmode | 7 | 4851 | ff_cold 708, ff_hot_hi 698, ff_hot_lo 688, ss_bcs_hot 667, ss_cold 717, ss_hot 679, tt 694 |
+| cinlna | ctrl_spice | 7 | 1560 | ff_cold 176, ff_hot_hi 155, ff_hot_lo 152, ss_bcs_hot 169, ss_cold 560, ss_hot 173, tt 176 |
+| cinlna | detpair | 30 | 648 | ss_cold samples 648 |
+| cinlna | powerup | 7 | 421 | ff_cold 59, ff_hot_hi 60, ff_hot_lo 61, ss_bcs_hot 59, ss_cold 60, ss_hot 58, tt 64 |
+| cinlna | fault combiner_replica_wide: model | 7 | 387 | ff_cold 55, ff_hot_hi 64, ff_hot_lo 69, ss_bcs_hot 53, ss_cold 46, ss_hot 45, tt 55 |
+| cinlna | model | 7 | 379 | ff_cold 56, ff_hot_hi 55, ff_hot_lo 58, ss_bcs_hot 50, ss_cold 52, ss_hot 52, tt 56 |
+| cinlna | fault model_cubic_factor: model | 7 | 366 | ff_cold 58, ff_hot_hi 52, ff_hot_lo 64, ss_bcs_hot 53, ss_cold 46, ss_hot 46, tt 45 |
+| cinlna | ac | 37 | 150 | ff_cold 3, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 4, ss_cold samples 133, ss_hot 2, tt 2 |
+| cinlna | noise | 37 | 111 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 3, ss_cold samples 98, ss_hot 2, tt 2 |
 | cinlna | flow | 1 | 95 | tt 95 |
-| cinlna | feedcut | 7 | 75 | ff_cold 16, ff_hot_hi 10, ff_hot_lo 6, ss_bcs_hot 6, ss_cold 11, ss_hot 9, tt 17 |
-| cinlna | stab | 7 | 23 | ff_cold 5, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 3, ss_hot 2, tt 5 |
-| lna_cg | drc | 1 | 19 | - 19 |
-| lna_nc | drc | 1 | 19 | - 19 |
-| lna_nc | nc_aux | 3 | 18 | ff_cold 7, ss_hot 4, tt 6 |
-| lna_core | drc | 1 | 18 | - 18 |
-| cinlna | power | 1 | 16 | tt 16 |
-| lna_core | core_ac | 3 | 11 | ff_cold 4, ss_hot 3, tt 4 |
-| cinlna | detoff | 7 | 10 | ff_cold 2, ff_hot_hi 1, ff_hot_lo 1, ss_bcs_hot 2, ss_cold 2, ss_hot 2, tt 1 |
-| lna_cg | cg_rin | 3 | 2 | ff_cold 1, ss_hot 0, tt 0 |
-| lna_nc | cells | 1 | 1 | - 1 |
+| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 71 | ff_cold 10, ff_hot_hi 18, ff_hot_lo 8, ss_bcs_hot 6, ss_cold 14, ss_hot 7, tt 9 |
+| cinlna | fault cg_r1_long: feedcut | 7 | 61 | ff_cold 14, ff_hot_hi 7, ff_hot_lo 7, ss_bcs_hot 7, ss_cold 15, ss_hot 7, tt 6 |
+| cinlna | feedcut | 7 | 60 | ff_cold 13, ff_hot_hi 5, ff_hot_lo 5, ss_bcs_hot 6, ss_cold 16, ss_hot 7, tt 8 |
+| cinlna | stab | 7 | 24 | ff_cold 4, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 3, ss_cold 6, ss_hot 2, tt 3 |
+| cinlna | power | 1 | 18 | tt 18 |
+| lna_nc | drc | 1 | 13 | - 13 |
+| lna_core | drc | 1 | 12 | - 12 |
+| lna_cg | drc | 1 | 12 | - 12 |
+| cinlna | detoff | 7 | 11 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 1, ss_bcs_hot 2, ss_cold 1, ss_hot 1, tt 2 |
+| lna_nc | nc_aux | 3 | 7 | ff_cold 2, ss_hot 2, tt 2 |
+| lna_core | core_ac | 3 | 6 | ff_cold 2, ss_hot 2, tt 2 |
+| cinlna | fault cg_r1_long | 2 | 1 | - 1 |
+| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
 | cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
 | cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
+| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
 | cinlna | cells | 2 | 1 | - 1 |
 | lna_core | cells | 1 | 1 | - 1 |
-| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
-| lna_cg | cells | 1 | 0 | - 0 |
+| lna_nc | cells | 1 | 0 | - 0 |
 | lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
-| cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
+| lna_cg | cells | 1 | 0 | - 0 |
 | cinlna | ctrl | 1 | 0 | tt 0 |
+| cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
 
-Attributed to sign-off runs: 9080 CPU-s (151.3 CPU-min); other processes sampled: 136 CPU-s.
-The run's own total (the shell's children): 9298 CPU-s (155.0 CPU-min); not attributed to a bench: 218 CPU-s.
+Attributed to sign-off runs: 9269 CPU-s (154.5 CPU-min); other processes sampled: 4752 CPU-s.
+The run's own total (the shell's children): 9508 CPU-s (158.5 CPU-min); not attributed to a bench: 239 CPU-s.
 
-CI: wall time 1431 s; CPU time (user + sys) 9484 s = 158 CPU-min (budget 200)
+CI: wall time 1999 s; CPU time (user + sys) 9647 s = 160 CPU-min (budget 200)
