@@ -649,3 +649,19 @@ power-up, and the corner crossings (docs/corners.md).
     Miller capacitance at the input takes S11 to -5.7 dB at 5 GHz and the suppression to 2.6-3.4
     dB at 2.4 GHz for any Mc (8-20 um). Listed in signoff/pending (suppression_6db_band,
     nf_targets).
+72. **The test mode's error reaches 3.8 and 4.2 dB at the crossing sf_cold_hi** (slow NMOS, fast
+    PMOS, 1.32 V, -40 C; `bash benches/crossings.sh 3`, docs/corners.md, circuit of 081ee0d; the
+    specification's limit is 1.5 dB; met at the other eleven crossings and at the seven sign-off
+    corners). Almost all of it is the hold part's drift (drift_2g4 3.50, drift_4g 3.94 dB): in the
+    FREE run of benches/hold.sp both held nodes of each detector, h and hr, fall together at 3.39
+    V/s from 1.185 V (27 mV over the 8 ms timeline), and din follows (-21 mV by 8 ms). What was
+    checked, on that corner's own decks: the fall is the same with reltol 1e-6 and chgtol 1e-18,
+    with a 0.1 us step and with trap for gear (-3.385 to -3.389 V/s), so it is not the integration;
+    it halves when Ch is doubled, so a current of ~3.4 pA leaves h; but the devices on h print fA
+    at 1 ms (Msw ids 4e-22 A, its junctions 6e-21 A, Ma's gate currents 0), and in the PINNED run
+    the pin holding h supplies 1-2 fA; with the bench's open pin switches (roff 1e16) returned to
+    sources at the pinned values instead of 0 V, the FREE fall stops (-0.0004 V/s), while with the
+    switches removed it stays (-3.39 V/s). Not traced further: either a conductance of the
+    simulator's own at the floating held nodes that only this corner's operating point exposes, or
+    a real leak of the hold that the PINNED construction hides. Listed in signoff/pending
+    (testmode_crossing_sf_cold_hi); the crossings run outside CI.
