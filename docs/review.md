@@ -57,10 +57,10 @@ without a line here is still being answered.
 | T | finding (the failing case) | status | run and figures |
 |---|---|---|---|
 | T1 | The sign-off run spends most of CI's time on duplicate fingers: lna_nc's extraction has 482 MOS instances of which 28 are distinct; the sign-off run took 672 CPU-minutes, 96 minutes on 8 cores | closed | python/cinlna/merge.py merges MOS instances that are the same to the letter after their name (nodes in order, model, parameters) into one with m = N inside each subcircuit, and copies a mismatch sample's netlist unchanged (its header loads a *_mismatch library); the testmode and model benches write every deck through it and run one ngspice process at a time. Known-answer tests (tests/test_merge.py): the whole LNA at tt, core extracted (614 MOS instances to 84), AC 1-8 GHz within 3.5e-8 dB and a 20 ns transient at 4 GHz on the same 3208 time points within 1 nV, merged against as extracted; a finger with drain and source swapped, another bulk, larger junctions, another width or model is never merged; a mismatch header is never merged. Same figures: the model bench at tt gave p1db -13.8386 dBm, p1db_tr -13.9662 dBm, gain_err 0.0019 dB, and the test mode of the time (before the procedure changed, T3) err 0.3034 / 0.231 dB, each equal to the sign-off run of 65ba3f8; CPU at tt 663 s for testmode (about 54 minutes before) and 48 s for model (about 4.5 minutes) (`/usr/bin/time signoff sim signoff/cinlna.toml BENCH --corner tt --samples 0`). `.ci/run` on a fresh clone of 081ee0d (the circuit of T5) with an empty HOME, 8 cores: 9647 CPU-s = 160 CPU-minutes in all, 1999 s of wall time with the corner crossings running beside it; on 33da31c 1431 s and 158 CPU-minutes (budget 200; 1404 s and 153 CPU-minutes for 34633f2, 1399 s and 155 for 45fe622, the same circuit and benches); each bench's CPU time per corner in docs/results.md. What does not come down further: testmode, 10-12 CPU-minutes a corner (594-692 CPU-s, half of the run: 3.6 us of GHz tones at 1/40 of a period or finer, with lna_ctrl through d_cosim; the logic in its cells' transistors would cost 14 times as much, signoff/pending testmode_logic_cells); ctrl_spice, 153-570 CPU-s a corner (860 transistors of the logic over 920 ns); and plain-deck transients (powerup 63-83 CPU-s a corner), which can't merge, as signoff inserts their netlist unchanged (design review V4). |
-| T2 | The detector's held zero drifts: +59 uV by 10 us, +1.06 mV by 200 us at ff_hot_hi with no tone, against din differences of 0.76-1.25 mV; a tester reads for ~1 ms | open | lna_det: thick-oxide switch Msw and its twin Mswr holding vref on hr (the pair rejects their common leakage), vref waiting at vdd, Ms 22 um for the pair's balance, Mqp for the operating point (docs/failures.md, 64, 65). The testmode bench carries the hold over the eight 1 ms readings (benches/hold.sp) and adds each reading's drift: errors on that timeline 0.02-0.44 dB at the seven corners (1.5 dB); drift's share 0.00-0.10 dB at tt, ss_cold, ss_hot, ff_cold, ss_bcs_hot, 0.52/0.39 dB at ff_hot_lo and 0.24/0.13 dB at ff_hot_hi (budget 0.1 dB: signoff/pending). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0` |
+| T2 | The detector's held zero drifts: +59 uV by 10 us, +1.06 mV by 200 us at ff_hot_hi with no tone, against din differences of 0.76-1.25 mV; a tester reads for ~1 ms | open | lna_det: thick-oxide switch Msw and its twin Mswr holding vref on hr (the pair rejects their common leakage), vref waiting at vdd, Ms 22 um for the pair's balance, Mqp for the operating point (docs/failures.md, 64, 65). The testmode bench carries the hold over the eight 1 ms readings (benches/hold.sp) and adds each reading's drift: errors on that timeline 0.02-0.44 dB at the seven corners (1.5 dB); drift's share 0.00-0.10 dB at tt, ss_cold, ss_hot, ff_cold, ss_bcs_hot, 0.52/0.39 dB at ff_hot_lo and 0.24/0.13 dB at ff_hot_hi (budget 0.1 dB: signoff/pending). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0`. At the crossing sf_cold_hi both held nodes fall 3.39 V/s in the hold part's FREE run and the error reaches 3.82/4.19 dB (docs/corners.md; docs/failures.md, 72): not traced, listed. |
 | T3 | The procedure written is not the one simulated: the benches applied P1 before det_en rose and gave the 4 GHz tone its own det_en edge | closed | One deck, benches/testmode_tran.sp, runs the datasheet's steps 1-5 as written: test mode on at no tone, both tones in turn on one det_en edge, the mux words between readings, the monitors, test off; detpair zeroes at no tone too; levels in one file, benches/tester_levels.inc (docs/failures.md, 66) |
 | T4 | The din-difference rows hide their worst corner | open | testmode_din_2g4/_4g at every corner with the 1 mV limit: met at tt, ss_cold, ff_cold (and 2.4 GHz at ss_hot, 1.02 mV); missed at ss_hot (4 GHz, 0.95), ss_bcs_hot (0.79/0.76), ff_hot_hi (0.77/0.70), ff_hot_lo (0.71/0.66 mV). Three attempts on the conversion (Rl, vref, Mf) and one on the drive (Md's current) recorded in docs/failures.md, 67; listed in signoff/pending; drive 0.24-0.49 against 0.4 (V5) not met at ss_cold and ff_cold |
-| T5 | Node d's pole sits near 6 GHz and caps the cancellation: R1 C_d = 37 ps, A1 lagging 32 deg at 4 GHz, M1's channel noise suppressed only 4.1-4.6 dB, NF 5.29 dB at ss_bcs_hot, the gain falling 4.7 dB across the band at tt | partly closed | The sizing sweep (docs/failures.md, 69) found the cause elsewhere: gmc R1 stood above gma Rs (cutting d's wiring lowered the suppression), and the gain fell at out, where Cx in series with xa's drains puts ~0.23 of out's ~0.35 pF against RL. Mc 13 um (26 fingers, 1.14 mA at tt), RL 4 x 1.8 um with LL 5 nH, R1 4 x 5.0 um, the aux current 7/6, the cascode gates moved (xschem/lna_nc.sch, lna_cg.sch, lna_bias.sch, spice/lna_top.spice); core_ac prints A1 and its pole. On the extracted core (`signoff run signoff/cinlna.toml` in `.ci/run` on a fresh clone of 081ee0d): the least suppression 5.72-6.58 dB at 2.4 GHz, 11.3-12.6 dB at 4 GHz (11.8 at tt; target 10), 9.5-10.4 dB at 5 GHz over the seven corners (row suppression raised from 3 to 5.5 dB; the 6 dB target at 2.4 GHz missed at ss_hot and ss_cold, signoff/pending suppression_6db_band); gain 16.73-18.26 dB over the band at tt (ripple 1.5 dB, target 3), 14.31 dB at the worst corner (ss_hot; 12.59 before); S11 -8.91 dB at worst (target -8.5); NF 3.91 dB at tt and 5.27 dB at ss_bcs_hot (targets 3.5 and 4.8 missed, signoff/pending nf_targets; 5.29 before); supply 5.87 mA, 7.04 mW (7.51 before, the budget's 6.0 not reached: the trade in docs/failures.md, 69). A1 (core_ac, `signoff run signoff/lna_core.toml`): 4.25 at -20.5 deg, 3.74 at -31.2 deg, 3.45 at -35.5 deg at 2.4, 4, 5 GHz, the single-pole reading 24 ps (25 ps before): the lag is matched by the aux path's, not cut. A circuit fault aimed at the raised row, tests/faults/cg_r1_long.patch (R1 drawn 6.5 um in lna_cg's schematic and layout), is caught: suppression 4.28-4.91 dB. The test-mode rows rerun at every corner with the higher gain: testmode_drive 0.21-0.42 (row 0.5; V5's 0.4 missed at ss_cold 0.423 and ff_cold 0.403), din 0.68-2.03 mV (the hot corners' misses stay listed). The corner crossings rerun on this circuit: docs/corners.md. |
+| T5 | Node d's pole sits near 6 GHz and caps the cancellation: R1 C_d = 37 ps, A1 lagging 32 deg at 4 GHz, M1's channel noise suppressed only 4.1-4.6 dB, NF 5.29 dB at ss_bcs_hot, the gain falling 4.7 dB across the band at tt | partly closed | The sizing sweep (docs/failures.md, 69) found the cause elsewhere: gmc R1 stood above gma Rs (cutting d's wiring lowered the suppression), and the gain fell at out, where Cx in series with xa's drains puts ~0.23 of out's ~0.35 pF against RL. Mc 13 um (26 fingers, 1.14 mA at tt), RL 4 x 1.8 um with LL 5 nH, R1 4 x 5.0 um, the aux current 7/6, the cascode gates moved (xschem/lna_nc.sch, lna_cg.sch, lna_bias.sch, spice/lna_top.spice); core_ac prints A1 and its pole. On the extracted core (`signoff run signoff/cinlna.toml` in `.ci/run` on a fresh clone of 081ee0d): the least suppression 5.72-6.58 dB at 2.4 GHz, 11.3-12.6 dB at 4 GHz (11.8 at tt; target 10), 9.5-10.4 dB at 5 GHz over the seven corners (row suppression raised from 3 to 5.5 dB; the 6 dB target at 2.4 GHz missed at ss_hot and ss_cold, signoff/pending suppression_6db_band); gain 16.73-18.26 dB over the band at tt (ripple 1.5 dB, target 3), 14.31 dB at the worst corner (ss_hot; 12.59 before); S11 -8.91 dB at worst (target -8.5); NF 3.91 dB at tt and 5.27 dB at ss_bcs_hot (targets 3.5 and 4.8 missed, signoff/pending nf_targets; 5.29 before); supply 5.87 mA, 7.04 mW (7.51 before, the budget's 6.0 not reached: the trade in docs/failures.md, 69). A1 (core_ac, `signoff run signoff/lna_core.toml`): 4.25 at -20.5 deg, 3.74 at -31.2 deg, 3.45 at -35.5 deg at 2.4, 4, 5 GHz, the single-pole reading 24 ps (25 ps before): the lag is matched by the aux path's, not cut. A circuit fault aimed at the raised row, tests/faults/cg_r1_long.patch (R1 drawn 6.5 um in lna_cg's schematic and layout), is caught: suppression 4.28-4.91 dB. The test-mode rows rerun at every corner with the higher gain: testmode_drive 0.21-0.42 (row 0.5; V5's 0.4 missed at ss_cold 0.423 and ff_cold 0.403), din 0.68-2.03 mV (the hot corners' misses stay listed). The corner crossings rerun on this circuit (docs/corners.md): every specification row met at the twelve crossings but the test mode's at sf_cold_hi, 3.82/4.19 dB against 1.5 dB from the hold part's drift (docs/failures.md, 72; signoff/pending); the saturation row misses at most crossings (T6). |
 | T6 | Mn at Vds 0.175 V against Vdsat 0.185 V at ss_cold, Mp 27 mV at ss_hot; no row holds the margins | open | benches/ac.sp reads Vds - Vdsat of M1, Mn, Mnc, Mp, Mpc and Mc from one-finger sense copies whose terminals copy the labelled nets (works on the extraction); row saturation (>= 50 mV, every corner). `signoff run signoff/cinlna.toml` in `.ci/run` on a fresh clone of 081ee0d: met at tt (78 mV, Mnc) and ff_cold (79 mV); missed at ff_hot_hi (Mpc -50 mV), ff_hot_lo (Mpc -23), ss_cold (Mnc -17), ss_hot (Mnc -12), ss_bcs_hot (Mn -7); M1 and Mc 164 mV or more everywhere. The cascode gates moved (lna_bias's Rn 25, Rp 28 um) from Mn's 5 mV at tt (Vds 0.216 against Vdsat 0.211 V before) to 88 mV there. Rf holds Mp's gate at xa's DC level, so the PMOS pair takes |Vgs,p| and the NMOS pair what is left: the NMOS pair short at the slow 1.08 V corners, the PMOS pair at the fast hot ones; three attempts (cascode gates, Mnc 200 fingers, Mn 120 um) and the stack without cascodes (S11 -5.7 dB) in docs/failures.md, 70 and 71; listed in signoff/pending with its best figure. With Mp's diode the four Vdsat leave 0.196-0.197 V of the 1.08 V supply at ss_hot and ss_bcs_hot for four 50 mV margins: the row needs a three-device stack or less current per um (docs/failures.md, 70). |
 | T7 | Routes carry more current than the kit allows (out's bus 1 um of Metal2 at 1.84-2.18 mA; Mc's vss bus 1 um of Metal1 at ~1 mA each end); signoff checks no current density | closed | layout/rules.py's rule 3: each leaf's layout script writes its DC route list (a segment across each metal route, a box around each cut group, the current m1, mc or aux it carries and its share); the check measures the width and counts the cuts (a bar contact as the minimum contacts that fit along it) against the kit's Maximum Current Densities with the currents read from the sign-off run's ac bench, the largest over its corners and samples. Known-answer tests in tests/test_rules.py (Metal2 1.0 um at 2.5 mA fails, 1.5 um passes; Metal1 0.3 um at 0.4 mA fails on the 0.36 mA cap; four Via1 at 2.0 mA fail, at 1.2 mA pass; a 3.86 um contact bar counts 11; a summed current with a share; the largest over two corners; every refusal exits 2). `signoff run signoff/cinlna.toml` in `.ci/run` on a fresh clone of 081ee0d, then `make density`: the largest currents over the run's 37 ac logs m1 2.419, mc 1.353, aux 3.035 mA (ff_hot_hi); lna_cg's 30 and lna_nc's 56 routes clean, the worst lna_cg's vdd riser at 80 % of its limit (5.45 mA in 3.4 um of Metal4); out's bus now 1.2 um of Metal2 at Mc's 1.35 mA, Mc's vss bus 1.5 um of Metal1 fed from both ends, the stack's 2 um, each rppd head's contact bar counted as 11 contacts. |
 | T8 | The wiring budget was eased without a note (rfin 30 to 60 fF); gn, gp, gc, xa, d 21-80 % over; out's route to the edge counted nowhere | partly closed | docs/layout.md: rfin's 30 fF restored for the whole net and shared 15/15 between the leaves, d's 20 shared 12/8; every port routed to the outline inside its leaf (out's TopMetal1 to the east edge counted: out 26.4 fF of 40); the budget restated in measured dB per fF at 4 GHz (`python3 python/cinlna/wiring_cost.py`: out 0.023, gc 0.024, d 0.012, xa 0.007, gn 0.004, gp 0.002, rfin 0.001-0.004); Cc_c's bottom plate moved to d by those weights. Over budget, listed in signoff/pending with their figures: rfin 39.1 fF (23.1 + 16.0; 0.10 dB at 4 GHz), d 24.7 (0.28 dB), gn 46.5, gp 57.1, xa 69.5 fF (0.17, 0.10, 0.46 dB); met: gc 11.7 of 15, out 26.4 of 40. What the overruns are made of: M1's and the cascodes' own finger metal (d to rfin 7.1 fF, xa to p1 26.1 and n1 12.5 fF), the MIM plates on gn and gp. |
