@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PY      := python3
 XHOME   := build/xhome
 
-.PHONY: density all netlist rtl test clean noise-shares layout pictures rules datasheet model-records flow gl-netlist
+.PHONY: touchstone density all netlist rtl test clean noise-shares layout pictures rules datasheet model-records flow gl-netlist
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
@@ -145,6 +145,15 @@ AC_RUN ?= build/signoff/cinlna/spec/ac
 density: layout
 	@for c in lna_cg lna_nc; do echo "== layout/rules.py build/layout/$$c.gds, current density from $(AC_RUN)"; \
 	  $(PY) layout/rules.py build/layout/$$c.gds --routes build/layout/$$c.routes.json --currents $(AC_RUN) || exit 1; done
+
+# Touchstone files of the two-port, docs/sparams/cinlna_CORNER.s2p (tt and the corners where S11,
+# gain, NF or K are at their worst), from the stab bench's tables of a sign-off run
+# (python/cinlna/touchstone.py). Default: the run `make test` leaves, with its commit file.
+RUN_COMMIT ?= build/run-commit.txt
+RUN_NAME_SP ?= signoff run signoff/cinlna.toml (make test)
+SPARAMS ?= docs/sparams
+touchstone:
+	$(PY) python/cinlna/touchstone.py $(RUN) $(SPARAMS) --commit-file $(RUN_COMMIT) --run-name '$(RUN_NAME_SP)'
 
 # The pictures in docs/: the drawn cells and the schematics drawn by hand.
 pictures: docs/lna_cg_layout.png docs/lna_nc_layout.png docs/lna_core_layout.png docs/lna_cg_sch.png docs/lna_nc_sch.png docs/lna_bias_sch.png docs/lna_det_sch.png docs/lna_mux_sch.png

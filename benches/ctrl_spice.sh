@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # ctrl_spice: lna_ctrl's flow netlist (flow/lna_ctrl.gl.v) in the kit's standard-cell transistors,
 # written through its serial port by benches/ctrl_spice.sp, at the corner signoff gives
-# ($SIGNOFF_HEADER). flow/gl2spice.py writes the subcircuit lna_ctrl_gl; the deck reads det_en and
-# s0..s3 35 times and prints spice_failures; this script adds the deck's size and its CPU time.
+# ($SIGNOFF_HEADER). flow/gl2spice.py writes the subcircuit lna_ctrl_gl; the deck reads lp, det_en
+# and s0..s3 42 times and prints spice_failures; this script adds the deck's size and its CPU time.
 # Any failed step exits non-zero.
 set -euo pipefail
 dir=${SIGNOFF_DIR:?ctrl_spice.sh runs under signoff (SIGNOFF_DIR is not set)}

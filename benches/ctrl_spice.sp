@@ -5,12 +5,12 @@ cinlna-sg13 ctrl_spice: lna_ctrl's flow netlist in the kit's standard-cell trans
 * so csb falls 10 ns before the first sampling edge and rises 10 ns after the last (the interface's
 * limits, rtl/lna_ctrl.sv).
 * Four 8-bit frames, MSB first (csb low 40-200, 260-420, 480-640, 700-860 ns):
-*   00000100  test on, sel 0: din (s0)
-*   00000101  test on, sel 1: dout (s1)
-*   00000110  test on, sel 2: bias monitor vbcg (s2)
-*   00000000  test off
-* det_en and s0..s3 are read after reset, in the middle of the first two frames (no change yet),
-* and 50 ns after each frame: 35 readings, each within 10 % of the rail it should be at.
+*   00001100  lp set, test on, sel 0: din (s0)
+*   00000101  lp cleared, test on, sel 1: dout (s1)
+*   00001110  lp set, test on, sel 2: bias monitor vbcg (s2)
+*   00000000  lp cleared, test off
+* lp, det_en and s0..s3 are read after reset, in the middle of the first two frames (no change
+* yet), and 50 ns after each frame: 42 readings, each within 10 % of the rail it should be at.
 vsup vdd 0 {vdd}
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 vsck sck 0 pwl(0n 0
@@ -24,11 +24,13 @@ vsck sck 0 pwl(0n 0
 + 790n 0 790.1n {vdd} 800n {vdd} 800.1n 0 810n 0 810.1n {vdd} 820n {vdd} 820.1n 0 830n 0 830.1n {vdd} 840n {vdd} 840.1n 0 850n 0 850.1n {vdd} 860n {vdd} 860.1n 0)
 vcsb csb 0 pwl(0n {vdd} 40n {vdd} 40.1n 0 200n 0 200.1n {vdd} 260n {vdd} 260.1n 0 420n 0 420.1n {vdd}
 + 480n {vdd} 480.1n 0 640n 0 640.1n {vdd} 700n {vdd} 700.1n 0 860n 0 860.1n {vdd})
-vsdi sdi 0 pwl(0n 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 360n 0 360.1n {vdd} 380n {vdd} 380.1n 0
-+ 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0 580n 0 580.1n {vdd} 620n {vdd} 620.1n 0)
-xctl rst_n csb sck sdi det_en s0 s1 s2 s3 vdd 0 lna_ctrl_gl
+vsdi sdi 0 pwl(0n 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0 360n 0 360.1n {vdd} 380n {vdd} 380.1n 0
++ 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0 560n 0 560.1n {vdd} 620n {vdd} 620.1n 0)
+xctl rst_n csb sck sdi det_en s0 s1 s2 s3 lp vdd 0 lna_ctrl_gl
 * the loads of flow/lna_ctrl.sdc: s0..s3 each lna_mux's 100 um NMOS gate and its inverter with
-* 200 um of wire, det_en lna_bias's inverter with the same wire
+* 200 um of wire, det_en lna_bias's inverter with the same wire, lp lna_bias's lp switches
+* (an estimate: that circuit is not drawn yet) with the same wire
+clp lp 0 30f
 cden det_en 0 25f
 cs0 s0 0 105f
 cs1 s1 0 105f
@@ -36,12 +38,13 @@ cs2 s2 0 105f
 cs3 s3 0 105f
 .control
 set num_threads=1
-save det_en s0 s1 s2 s3 vdd
+save lp det_en s0 s1 s2 s3 vdd
 * A step of at most 0.5 ns between the sources' corners (each a breakpoint): the logic settles
 * within a few hundred ps of each edge, and every reading lies 30 ns or more from one.
 tran 0.5n 920n
 meas tran vrail find v(vdd) at=10n
 compose tread values 35n 120n 250n 330n 470n 690n 910n
+compose want_lp values 0 0 1 1 0 1 0
 compose want_det_en values 0 0 1 1 1 1 0
 compose want_s0 values 0 0 1 1 0 0 0
 compose want_s1 values 0 0 0 0 1 0 0
@@ -52,7 +55,7 @@ let checks = 0
 let k = 0
 while k < 7
   let tk = tread[k]
-  foreach out det_en s0 s1 s2 s3
+  foreach out lp det_en s0 s1 s2 s3
     unlet got
     meas tran got find v($out) at=$&tk
     let wvec = want_$out

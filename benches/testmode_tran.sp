@@ -74,7 +74,7 @@ vsck sck 0 pwl(0 0
 + 4095n 0 4095.1n {vdd} 4105n {vdd} 4105.1n 0 4115n 0 4115.1n {vdd} 4125n {vdd} 4125.1n 0 4135n 0 4135.1n {vdd} 4145n {vdd} 4145.1n 0
 + 4155n 0 4155.1n {vdd} 4165n {vdd} 4165.1n 0 4175n 0 4175.1n {vdd} 4185n {vdd} 4185.1n 0)
 * logic
-xctl rst_n csb sck sdi den sel0 sel1 sel2 sel3 vdd 0 lna_ctrl_cosim
+xctl rst_n csb sck sdi den sel0 sel1 sel2 sel3 lp vdd 0 lna_ctrl_cosim
 * The time step follows the signal, not a fixed bound: trtol = 1 (ngspice's default is 7) and
 * reltol = 3e-5 (the header's 1e-4) make the truncation-error control take ~10 ps steps under a
 * tone and long ones where nothing moves (the zero, the monitors). At ss_cold the 2.4 GHz dout

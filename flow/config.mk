@@ -19,11 +19,11 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# About 60 cells: a small square core, the platform's ring margin kept.
+# About 70 cells: a small square core, the platform's ring margin kept.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
-# Liberty's fanout limit of 8 binds the clock tree too (sck has 13 sinks, csb 5 and a gate).
+# Liberty's fanout limit of 8 binds the clock tree too (sck has 13 sinks, csb 6 and a gate).
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 

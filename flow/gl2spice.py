@@ -5,7 +5,7 @@
 
 Reads the structural Verilog that OpenROAD writes (cell instances with named pins, no assign,
 physical-only cells already left out by the flow) and writes `.subckt lna_ctrl_gl rst_n csb sck
-sdi det_en s0 s1 s2 s3 vdd vss`, one X line a cell, its pins in the order of that cell's .subckt
+sdi det_en s0 s1 s2 s3 lp vdd vss`, one X line a cell, its pins in the order of that cell's .subckt
 in the kit's sg13g2_stdcell.spice (CELLS.spice), VDD and VSS on vdd and vss. An output pin left
 open by the flow (the clock tree's load cells) gets a node of its own; an open input is an error
 (pin directions from the kit's Verilog models, CELLS.v). Every cell kept as
@@ -16,7 +16,7 @@ know stops it with an error: a netlist it cannot read whole is never written in 
 import re
 import sys
 
-PORTS = ["rst_n", "csb", "sck", "sdi", "det_en", "s[0]", "s[1]", "s[2]", "s[3]"]
+PORTS = ["rst_n", "csb", "sck", "sdi", "det_en", "s[0]", "s[1]", "s[2]", "s[3]", "lp"]
 
 
 def die(msg):

@@ -15,6 +15,13 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {rst_n csb sck sdi}]
 # spice/lna_wires.spice); det_en drives lna_bias's inverter (~3 fF) and the same wire.
 set_load 0.105 [get_ports {s[*]}]
 set_load 0.025 [get_ports det_en]
+# lp goes to lna_bias too, to the switches that are to change its mirrors' ratios (the
+# architecture, Power-down and low-power mode); that circuit is not drawn yet, so its load is an
+# estimate: a few switch gates and the inverter of their complement, taken as 10 fF (more than
+# det_en's one inverter, since lp drives several mirrors' switches), and the same 200 um of wire
+# (20 fF, the rule of spice/lna_wires.spice). To be replaced by a measured figure, as for s[*],
+# once lna_bias has its lp switches.
+set_load 0.030 [get_ports lp]
 
 set_input_delay -clock sck -clock_fall -max 2.0 [get_ports sdi]
 set_input_delay -clock sck -clock_fall -min -2.0 [get_ports sdi]
@@ -24,7 +31,8 @@ set_input_delay -clock sck 0.0 [get_ports rst_n]
 set_max_delay 10.0 -from [get_ports rst_n] -ignore_clock_latency
 # Its release keeps no removal (hold) check: no clock edge comes within 10 ns of it.
 set_false_path -hold -from [get_ports rst_n]
-# det_en and s reach lna_mux within 20 ns of csb rising (the mux settles in hundreds of ns).
+# det_en and s reach lna_mux, and lp lna_bias, within 20 ns of csb rising (the mux settles in
+# hundreds of ns; lp is a static setting, given 1 us to settle by the architecture).
 set_output_delay -clock csb -max 20.0 [all_outputs]
 set_output_delay -clock csb -min 0.0 [all_outputs]
 

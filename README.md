@@ -20,7 +20,7 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
   the core)      Rf: xa -> Mp gate (DC)                                RL in series with LL to vdd
  lna_det x2: din senses rfin, dout senses rfout --> lna_mux (a0 din, a1 dout, a2 vbcg, a3 vbn) --> tp
  lna_bias: iref (50 uA) -> vbcg vbn vbnc vbpc vbc, vbd (0 when det_en = 0)
- lna_ctrl (SystemVerilog): serial port rst_n, csb, sck, sdi -> det_en, s[3:0]
+ lna_ctrl (SystemVerilog): serial port rst_n, csb, sck, sdi -> det_en, s[3:0], lp
 ```
 
 | cell | what | source | drawn |
@@ -33,7 +33,7 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
 | lna_core | lna_cg and lna_nc abutted | spice/lna_core.spice | layout/lna_core.py, 162.3 x 72.6 um |
 | lna_top | the whole LNA; top-level wire loads in spice/lna_wires.spice | spice/lna_top.spice | not drawn |
 | ind_q | inductor model, series R for Q 8 (Ls) or 6 (LL) at 3.5 GHz, off the core | spice/ind_q.spice | model |
-| lna_ctrl | 3-wire serial control port (8-bit word, MSB first) and the test-mode decode | rtl/lna_ctrl.sv | OpenROAD flow (flow/), 67 cells; gate-level netlist flow/lna_ctrl.gl.v (generated, `make gl-netlist`) |
+| lna_ctrl | 3-wire serial control port (8-bit word, MSB first): the test-mode decode and the lp bit (the low-power circuit it is to drive is not built yet) | rtl/lna_ctrl.sv | OpenROAD flow (flow/), 69 cells; gate-level netlist flow/lna_ctrl.gl.v (generated, `make gl-netlist`) |
 | lna_model | behavioural model of the signal path: admittances, poles and zeros, cubic, input noise | model/lna_model.va | fitted per corner by python/cinlna/fit.py from block benches (benches/model.sh) |
 
 ![lna_cg](docs/lna_cg_sch.png)
@@ -152,6 +152,7 @@ dB); the combiner fault gives no value at some corners, which signoff does not c
                       # lna_cg, lna_nc, lna_core and cinlna (every corner, 30 mismatch samples, faults),
                       # then make density on that run
     make datasheet    # docs/datasheet.md's rows table and docs/ds_*.png from a sign-off run (RUN=folder)
+    make touchstone   # docs/sparams/cinlna_CORNER.s2p from a sign-off run's stab bench (RUN=folder)
     make layout       # build/layout/lna_cg.gds, lna_nc.gds, lna_core.gds (never committed)
     make rules        # the specification's latch-up and wide-line spacing rules on the three layouts
     make density      # the kit's current densities on each leaf's DC routes, with the op currents of a
@@ -196,6 +197,7 @@ dB); the combiner fault gives no value at some corners, which signoff does not c
 - `docs/layout.md`: floorplan, the core's shared edge, MIM bottom plates, wire loads of the
   schematic cells, the wiring budget and the extracted wiring against it.
 - `docs/corners.md`: the corner crossings, bench by crossing.
+- `docs/lp_budget.md`: the low-power mode's noise and gain budget (current ratio against NF, gain, S11, K and power at tt and ss_bcs_hot), from which lp's ratio is chosen.
 - `docs/lna_cg.md`: lna_cg as drawn, its own figures.
 - `docs/failures.md`: each design failure met, with cause and fix.
 - `signoff/pending`: every row not met yet, with its best figure, and every part of the

@@ -26,7 +26,7 @@ Every figure below is marked with the netlist that made it:
                  Rf: xa -> Mp gate (DC)                                RL in series with LL to vdd
  lna_det x2: din senses rfin, dout senses rfout --> lna_mux (a0 din, a1 dout, a2 vbcg, a3 vbn) --> tp
  lna_bias: iref (50 uA) -> vbcg vbn vbnc vbpc vbc, vbd (0 when det_en = 0)
- lna_ctrl: serial port (rst_n, csb, sck, sdi) -> det_en, s[3:0]
+ lna_ctrl: serial port (rst_n, csb, sck, sdi) -> det_en, s[3:0], lp
 ```
 
 The input device M1's channel noise gives opposite-sign voltages at rfin and d; the aux pair
@@ -164,6 +164,161 @@ lna_bias, lna_det and lna_mux are not drawn yet; the inductors and the pad stay 
 
 ![the core as drawn](lna_core_layout.png)
 
+## Integrator's conditions
+
+What an integrator must provide around the hard IP and what the IP gives back, each figure from
+the run named beside it. All of it is for the full mode, the one mode the circuit has (no
+low-power or power-down mode is built); test mode off unless said. Circuit: commit 5cd14a5 (the circuit of
+Figures, 081ee0d's), with one change that these runs need and that moves no figure:
+spice/lna_top.spice takes the off-core inductors' L, Q and a parasitic C across each as deck
+parameters (ls_l, ls_q, ls_cp, ll_l, ll_q, ll_cp), defaults the design's values and C 0, so that
+`signoff sim ... --at ls_l=4.4n` reaches them; with the defaults the ac bench at tt prints the
+same figures and the same ac.dat before and after the change, and so do stab, noise, power,
+feedcut, powerup, tp_zout and model at tt (`signoff sim signoff/cinlna.toml BENCH --corner tt
+--samples 0`). Core extracted (lna_cg, lna_nc, capacitance only), lna_bias, lna_det and lna_mux
+from their schematics with estimated wire loads, inductors ind_q. The reference for every
+change below is the run with the design's values: `signoff sim signoff/cinlna.toml stab ac noise
+--samples 0` (every corner; S11, gain, NF as in Figures: -9.26 dB, 16.73 dB, 3.91 dB at tt;
+-9.40 dB, 14.47 dB, 5.27 dB at ss_bcs_hot) and, for power and the feedcut bench,
+`signoff sim signoff/cinlna.toml ac noise power feedcut --corner tt,ss_bcs_hot --samples 0`.
+The tables of changes are printed by `python3 benches/sens_table.py RUN ... --ref REFRUN`
+(S11 at 4 GHz from the ac bench's ac.dat by measure.py's conversion; every other figure as the
+benches printed it).
+
+### Off-core inductors: the specification
+
+| | Ls (rfin to vss) | LL (vdd to lx) |
+|---|---|---|
+| inductance | 4.0 nH +-5 % | 5.0 nH +-10 % |
+| Q at 3.5 GHz, minimum | 7 | 4.8 |
+| parallel (self) capacitance, maximum | 50 fF (self-resonance above 11 GHz) | 100 fF (self-resonance above 7.1 GHz) |
+| DC current it carries | M1's: 1.71-2.42 mA over the corners (Operating point) | Mc's: 0.91-1.35 mA |
+| what sets it | NF at ss_bcs_hot (tolerance and Q: L low and Q low both raise NF at 2.4 GHz); S11 (C: every 50 fF raises S11 by about 0.8 dB at 5 GHz) | gain at 5 GHz (C: the coil's self-resonance moves into the band); L and Q move gain by tenths of a dB |
+
+The specification holds every row at every corner with all its tolerances at their worst at
+once: the four corners of the specification (Ls 3.8 nH Q 7 C 0, where NF is worst, or Ls 4.2 nH
+Q 7 C 50 fF, where S11 is worst; each with LL 4.5 nH Q 4.8, C 0 or 100 fF), run at all seven
+corners with `signoff sim signoff/cinlna.toml ac noise --samples 0 --at ls_l=3.8n --at ls_q=7
+--at ls_cp=0 --at ll_l=4.5n --at ll_q=4.8 --at ll_cp=0` and its three siblings:
+
+| row (limit) | design values, worst corner | specification's worst point, worst corner | margin left |
+|---|---|---|---|
+| s11 (<= -7 dB) | -8.91 dB, ss_hot | -7.96 dB, ss_hot (Ls 4.2 nH, Q 7, 50 fF; LL 4.5 nH, Q 4.8, C 0) | 0.96 dB |
+| gain (>= 10 dB) | 14.31 dB, ss_hot | 14.01 dB, ss_hot (same point) | 4.0 dB |
+| nf (<= 5.5 dB) | 5.27 dB, ss_bcs_hot | 5.44 dB, ss_bcs_hot (Ls 3.8 nH, Q 7, C 0; LL 4.5 nH, Q 4.8, C 0) | 0.06 dB |
+
+The design's own values (Ls 4 nH Q 8, LL 5 nH Q 6) lie inside the specification. The looser
++-10 % and Q -20 % on Ls do not hold: each alone costs about 0.14-0.15 dB of NF at ss_bcs_hot
+(below), together about 0.29 dB, more than the 0.23 dB the NF row has there.
+A better part than the minimum holds too: Q 50 on Ls (a chip inductor's) gives S11 -8.60 dB at
+ss_hot (0.31 dB worse than Q 8), NF 5.05 dB at ss_bcs_hot, K 4.28 at ff_hot_hi; Q 50 on LL gives
+S11 -8.91 dB, gain 14.66 dB (ss_hot), NF 5.30 dB (ss_bcs_hot), K 4.17 at ff_hot_hi
+(`signoff sim signoff/cinlna.toml ac noise stab --samples 0 --at ls_q=50`, and `--at ll_q=50`;
+every corner). ind_q's R also carries the DC current: with Ls at Q 50 (1.8 ohm) rfin sits at
+4.1 mV instead of 22.7 mV at tt, and M1 draws 2.35 mA instead of 2.07 mA (supply 6.15 mA
+instead of 5.87 mA); a real coil's DC resistance, lower than its RF loss, moves the bias the same
+way. Not run: a coil whose Q falls with frequency (ind_q's grows above 3.5 GHz); the stab bench
+at the specification's four points.
+
+**Sensitivities, one change at a time** (change from the design's values in brackets; S11 and NF
+worst over 2.4-5 GHz, gain least over the band; dB):
+
+| corner | change | S11 max | S11 4 GHz | gain min | gain 4 GHz | NF max | NF 4 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | Ls 3.6 nH (-10 %) | -9.71 (-0.45) | -13.50 (-0.95) | 16.75 (+0.02) | 18.05 (+0.02) | 4.04 (+0.12) | 3.60 (+0.01) |
+| tt | Ls 4.4 nH (+10 %) | -8.91 (+0.35) | -11.84 (+0.71) | 16.71 (-0.02) | 18.01 (-0.02) | 3.85 (-0.06) | 3.59 (-0.00) |
+| tt | Ls Q 6.4 (-20 %) | -9.30 (-0.04) | -12.60 (-0.06) | 16.67 (-0.06) | 17.98 (-0.05) | 4.05 (+0.14) | 3.66 (+0.06) |
+| tt | Ls C 50 fF | -8.51 (+0.75) | -11.56 (+0.98) | 16.73 (+0.00) | 18.03 (+0.00) | 3.90 (-0.01) | 3.62 (+0.03) |
+| tt | Ls C 100 fF | -7.85 (+1.41) | -10.70 (+1.85) | 16.73 (+0.00) | 18.03 (+0.00) | 3.98 (+0.07) | 3.66 (+0.06) |
+| tt | Ls C 200 fF | -6.72 (+2.53) | -9.25 (+3.30) | 16.73 (+0.00) | 18.03 (+0.00) | 4.17 (+0.26) | 3.75 (+0.15) |
+| tt | Ls C 400 fF | -5.07 (+4.19) | -7.10 (+5.44) | 16.73 (+0.00) | 18.03 (+0.00) | 4.62 (+0.71) | 4.00 (+0.40) |
+| ss_bcs_hot | Ls 3.6 nH (-10 %) | -9.93 (-0.53) | -14.06 (-1.13) | 14.49 (+0.02) | 15.68 (+0.02) | 5.42 (+0.14) | 4.92 (+0.00) |
+| ss_bcs_hot | Ls 4.4 nH (+10 %) | -9.00 (+0.41) | -12.11 (+0.82) | 14.45 (-0.02) | 15.63 (-0.02) | 5.23 (-0.05) | 4.92 (+0.00) |
+| ss_bcs_hot | Ls Q 6.4 (-20 %) | -9.42 (-0.01) | -12.97 (-0.04) | 14.42 (-0.05) | 15.60 (-0.05) | 5.43 (+0.15) | 4.99 (+0.07) |
+| ss_bcs_hot | Ls C 50 fF | -8.59 (+0.81) | -11.86 (+1.07) | 14.47 (+0.00) | 15.65 (+0.00) | 5.29 (+0.01) | 4.95 (+0.04) |
+| ss_bcs_hot | Ls C 100 fF | -7.88 (+1.53) | -10.92 (+2.01) | 14.47 (+0.00) | 15.65 (+0.00) | 5.38 (+0.11) | 5.00 (+0.08) |
+| ss_bcs_hot | Ls C 200 fF | -6.69 (+2.72) | -9.36 (+3.57) | 14.47 (+0.00) | 15.65 (+0.00) | **5.61** (+0.33) | 5.11 (+0.19) |
+| ss_bcs_hot | Ls C 400 fF | -4.95 (+4.45) | -7.08 (+5.85) | 14.47 (+0.00) | 15.65 (+0.00) | **6.15** (+0.87) | 5.41 (+0.50) |
+| tt | LL 4.5 nH (-10 %) | -9.18 (+0.07) | -12.49 (+0.05) | 16.52 (-0.21) | 17.66 (-0.38) | 3.92 (+0.01) | 3.61 (+0.02) |
+| tt | LL 5.5 nH (+10 %) | -9.33 (-0.07) | -12.61 (-0.07) | 16.87 (+0.15) | 18.36 (+0.33) | 3.90 (-0.01) | 3.58 (-0.02) |
+| tt | LL Q 4.8 (-20 %) | -9.26 (-0.01) | -12.58 (-0.04) | 16.63 (-0.10) | 17.95 (-0.08) | 3.91 (-0.00) | 3.59 (-0.00) |
+| tt | LL C 50 fF | -9.46 (-0.20) | -12.70 (-0.16) | 16.88 (+0.15) | 18.50 (+0.47) | 3.90 (-0.01) | 3.56 (-0.03) |
+| tt | LL C 100 fF | -9.64 (-0.38) | -12.97 (-0.42) | 16.51 (-0.22) | 18.84 (+0.81) | 3.89 (-0.02) | 3.53 (-0.06) |
+| tt | LL C 200 fF | -9.62 (-0.37) | -13.67 (-1.13) | 14.41 (-2.32) | 18.49 (+0.45) | 3.88 (-0.03) | 3.46 (-0.13) |
+| tt | LL C 400 fF | -9.26 (+0.00) | -13.70 (-1.16) | 11.54 (-5.19) | 14.81 (-3.22) | 3.85 (-0.06) | 3.46 (-0.13) |
+| ss_bcs_hot | LL 4.5 nH (-10 %) | -9.33 (+0.07) | -12.85 (+0.07) | 14.25 (-0.22) | 15.23 (-0.43) | 5.30 (+0.02) | 4.95 (+0.03) |
+| ss_bcs_hot | LL 5.5 nH (+10 %) | -9.47 (-0.07) | -13.02 (-0.09) | 14.62 (+0.14) | 16.02 (+0.36) | 5.25 (-0.02) | 4.89 (-0.03) |
+| ss_bcs_hot | LL Q 4.8 (-20 %) | -9.41 (-0.00) | -12.96 (-0.04) | 14.35 (-0.12) | 15.56 (-0.09) | 5.27 (-0.01) | 4.92 (-0.00) |
+| ss_bcs_hot | LL C 50 fF | -9.59 (-0.18) | -13.12 (-0.19) | 14.58 (+0.11) | 16.17 (+0.52) | 5.26 (-0.01) | 4.87 (-0.05) |
+| ss_bcs_hot | LL C 100 fF | -9.71 (-0.31) | -13.40 (-0.47) | 14.11 (-0.36) | 16.53 (+0.87) | 5.25 (-0.03) | 4.81 (-0.10) |
+| ss_bcs_hot | LL C 200 fF | -9.62 (-0.22) | -13.98 (-1.05) | 11.87 (-2.60) | 16.06 (+0.40) | 5.22 (-0.06) | 4.72 (-0.20) |
+| ss_bcs_hot | LL C 400 fF | -9.30 (+0.11) | -13.74 (-0.81) | **8.79** (-5.68) | 12.18 (-3.48) | 5.23 (-0.05) | 4.71 (-0.20) |
+
+Bold: the row misses. Runs: `signoff sim signoff/cinlna.toml ac noise --corner tt,ss_bcs_hot
+--samples 0 --at X` with X = ls_l=3.6n,4.4n; ls_q=6.4; ls_cp=50f,100f,200f,400f,800f;
+ll_l=4.5n,5.5n; ll_q=4.8; ll_cp=50f,100f,200f,400f,800f (800 fF: S11 -3.0 dB with Ls, gain
+8.2 dB and NF 5.54 dB at ss_bcs_hot with LL, every one a miss).
+What the rows stand, one change alone at tt and ss_bcs_hot: C across Ls 100 fF (200 fF misses S11
+at both corners and NF at ss_bcs_hot), C across LL 200 fF (400 fF misses gain at ss_bcs_hot;
+at 200 fF the coil resonates at 5.0 GHz and the gain at the band's top edge falls 2.3-2.6 dB,
+which is why the specification holds LL's C to 100 fF, -0.36 dB).
+
+### Reference current iref
+
+iref is 50 uA into the pin from vdd (Pins). How a +-10 % error moves the figures; runs
+`signoff sim signoff/cinlna.toml ac noise power feedcut --corner tt,ss_bcs_hot --samples 0` in a
+copy of the tree at 5cd14a5 with iref (benches/dut.spice) and the feed-cut copy's reference
+(benches/feedcut.sp, ibc) both at 45 uA, or both at 55 uA (changes from 50 uA in brackets):
+
+| corner | iref | S11 max (dB) | gain min (dB) | NF max (dB) | power (mW) | suppression, least (dB) | supply current (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 45 uA | -9.33 (-0.07) | 16.33 (-0.40) | 4.03 (+0.12) | 6.51 (-0.54) | 6.12 (+0.01) | 5.42 |
+| tt | 50 uA | -9.26 | 16.73 | 3.91 | 7.04 | 6.11 | 5.87 |
+| tt | 55 uA | -9.16 (+0.10) | 17.03 (+0.30) | 3.81 (-0.10) | 7.56 (+0.52) | 6.08 (-0.03) | 6.30 |
+| ss_bcs_hot | 45 uA | -9.39 (+0.01) | 14.07 (-0.40) | 5.42 (+0.15) | 5.15 (-0.43) | 6.61 (+0.03) | 4.77 |
+| ss_bcs_hot | 50 uA | -9.40 | 14.47 | 5.27 | 5.58 | 6.58 | 5.16 |
+| ss_bcs_hot | 55 uA | -9.37 (+0.03) | 14.77 (+0.30) | 5.17 (-0.11) | 5.99 (+0.41) | 6.51 (-0.07) | 5.55 |
+
+Every row of these figures holds from 45 to 55 uA; NF at ss_bcs_hot comes within 0.08 dB of its
+5.5 dB at 45 uA, so iref's tolerance is +-10 % with no other error taken there (iref low and the
+inductors at the specification's worst point together were not run). The saturation margin
+(row saturation, signoff/pending) falls at the top of the range: 53 mV at tt with 55 uA (78 mV
+at 50 uA). The suppression row's worst corner, ss_hot, was not run here.
+
+### Logic inputs (rst_n, csb, sck, sdi)
+
+CMOS levels referred to vdd: **VIL 0.3 vdd maximum, VIH 0.7 vdd minimum**; no hysteresis.
+Each pin drives one cell of the kit's library in the flow's netlist (flow/lna_ctrl.gl.v):
+sg13g2_buf_1 on rst_n and sdi, sg13g2_buf_2 on csb and sck. Their DC transfer in transistors
+(benches/input_levels.sp, run by `bash benches/input_levels.sh build/w_t13/input_levels`: each
+cell at MOS corners tt, ss, ff, sf, fs, vdd 1.08, 1.2 and 1.32 V, -40, 27 and 85 C, 90 runs):
+an input is read as 0 (output within 10 % of vdd of 0, and below the cell's unity-gain point)
+up to at least 0.464 vdd (0.504 V at 1.08 V), and read as 1 from at most 0.551 vdd (0.716 V at
+1.32 V); the switching point lies at 0.48-0.54 vdd.
+
+| cell (pins) | highest input read as 0, least over the runs | lowest input read as 1, most over the runs |
+|---|---|---|
+| sg13g2_buf_1 (rst_n, sdi) | 0.464 vdd (fs, 1.32 V, 85 C) | 0.551 vdd (sf, 1.08 V, 85 C) |
+| sg13g2_buf_2 (csb, sck) | 0.464 vdd (fs, 1.32 V, 85 C) | 0.551 vdd (sf, 1.08 V, 85 C) |
+
+0.3 and 0.7 vdd leave 0.16 vdd or more on each side. The pins have no pull-up or pull-down:
+drive each one (rst_n low holds the test mode off).
+
+### S-parameter files (Touchstone)
+
+docs/sparams/cinlna_CORNER.s2p for tt, ss_hot (S11 and gain worst), ss_bcs_hot (NF worst),
+ff_cold (most gm: lowest input resistance, highest gain) and ff_hot_hi (Rollett K least): the
+stab bench's two-port from 1 to 8 GHz in 141 points, Touchstone 1.1, `# GHz S RI R 50`, one line
+a frequency (f, S11, S21, S12, S22, real and imaginary parts). Port 1 is the pad rfin, with the
+100 fF of pad and ESD, Ls and LL inside the two-port; port 2 the output rfout with the mixer's
+input device inside; both 50 ohm, each behind an ideal DC block; test mode off. Each file's
+header names its generator, run and commit, the ports, the corner and the netlist. Made by
+python/cinlna/touchstone.py (known-answer tests in tests/test_touchstone.py) with
+`make touchstone RUN=... RUN_COMMIT=...` from a sign-off run's tables; the committed files are
+from the sign-off run of 5cd14a5 (`signoff run signoff/cinlna.toml`, `.ci/run` on a fresh clone;
+the circuit of Figures, whose run is 081ee0d's; Rollett K from the tt file, 4.677, is the stab bench's k_min there). S21 is into 50 ohm
+at port 2, not the voltage gain into the mixer that row gain judges.
+
 ## Test procedure (production tester)
 
 The tester needs a CW source into the pad (50 ohm, available power set in dBm) and a DC voltmeter
@@ -225,15 +380,24 @@ Three wires and a reset, at vdd's CMOS levels (rtl/lna_ctrl.sv, its header):
 
 | pin | what |
 |---|---|
-| rst_n | asynchronous reset, active low: test mode off (det_en = 0, s = 0, tp high-impedance) |
+| rst_n | asynchronous reset, active low: test mode off (det_en = 0, s = 0, tp high-impedance), lp = 0 |
 | csb | chip select, active low; a frame is the time csb is low; the word applies when csb rises |
 | sck | serial clock, 50 MHz at most; sdi is sampled on its rising edge |
 | sdi | data, changed on sck's falling edge |
 
-One 8-bit word, MSB first: b7..b3 reserved (write 0), b2 test_en, b1..b0 sel. A frame applies only
-when exactly 8 bits were sampled and the reserved bits are 0; any other frame changes nothing (sdi
-stuck at 1 never turns the test mode on). csb falls 10 ns or more before the first sampling edge
-and rises 10 ns or more after the last; rst_n is released while csb is high.
+One 8-bit word, MSB first. A frame applies only when exactly 8 bits were sampled and b7..b4 are
+0; any other frame changes nothing, lp included (sdi stuck at 1 never turns the test mode on).
+csb falls 10 ns or more before the first sampling edge and rises 10 ns or more after the last;
+rst_n is released while csb is high.
+
+| bit | name | meaning | reset |
+|---|---|---|---|
+| b7..b4 | reserved | write 0; a frame with any of them set is refused | 0 |
+| b3 | lp | low-power mode: 1 is to scale the core's currents through lna_bias's mirror ratios (docs/lp_budget.md); that circuit is not built in this revision, so lp has no effect yet; independent of test_en | 0 |
+| b2 | test_en | test mode: 1 powers both detectors (det_en) and closes the lna_mux gate that sel chooses; 0 opens every gate, tp high-impedance | 0 |
+| b1..b0 | sel | tp with test_en = 1: 0 din (s0), 1 dout (s1), 2 vbcg (s2), 3 vbn (s3) | 00 |
+
+Words 0x0C to 0x0F are 0x04 to 0x07 with lp = 1; 0x08 is lp with the test mode off.
 
 | word | det_en | tp |
 |---|---|---|
@@ -243,7 +407,7 @@ and rises 10 ns or more after the last; rst_n is released while csb is high.
 | 0x07 | 1 | vbn (bias monitor, s3) |
 | 0x00 | 0 | high-impedance, detectors off |
 
-The logic is lna_ctrl through the kit's OpenROAD flow (flow/, 67 cells), timed at the slow and fast
+The logic is lna_ctrl through the kit's OpenROAD flow (flow/, 69 cells), timed at the slow and fast
 corners with a 5 % derate (rows flow_*). Its gate-level netlist is the one the test-mode bench
 writes frames to (through d_cosim, with the kit's cell models) and, in the cells' transistors, the
 one the ctrl_spice bench writes four frames to at every corner (row ctrl_spice).

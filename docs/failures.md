@@ -665,3 +665,12 @@ power-up, and the corner crossings (docs/corners.md).
     simulator's own at the floating held nodes that only this corner's operating point exposes, or
     a real leak of the hold that the PINNED construction hides. Listed in signoff/pending
     (testmode_crossing_sf_cold_hi); the crossings run outside CI.
+73. **The off-core choke's loss resistance sets M1's bias** (datasheet, Integrator's conditions;
+    `signoff sim signoff/cinlna.toml ac noise stab --samples 0 --at ls_q=50`, circuit of 5cd14a5):
+    ind_q puts the coil's RF loss as a series resistance that carries DC as well, and lna_bias's M1
+    replica sits over Rr1 (about 80 x that resistance at Q 8, design review F12), so a better coil
+    moves the operating point: at Q 50 rfin sits at 4.1 mV instead of 22.7 mV at tt and M1 draws
+    2.35 mA instead of 2.07 mA (supply 6.15 against 5.87 mA); a real coil's DC resistance, lower
+    than its loss at 3.5 GHz, does the same. Every row still holds at Q 50 on either choke (every
+    corner), but the datasheet's Ls specification takes Q >= 7 and no maximum; a model with a DC
+    resistance of its own, and Rr1 set from it, is left for the choke's specification to fix.

@@ -68,6 +68,7 @@ without a line here is still being answered.
 | T10 | The argued sizes describe an older circuit: lna_nc.sch's notes said Mn/Mp 2.7 mA, Mc 1.3 mA, out ~0.78 V, where the ac bench gives Mc 1.84 mA and out 0.623 V at tt | closed | The notes beside Mp, Mpc, Mnc, Mn, Mc and RL (xschem/lna_nc.sch) and beside M1 and R1 (xschem/lna_cg.sch) rewritten from the operating point of `signoff sim signoff/cinlna.toml ac --corner tt --samples 0`, core extracted, at 9c2e592, which a note in each schematic names: out 0.623 V, xa 0.609 V, d 0.557 V, rfin 23 mV, M1 2.12 mA, Mc 1.84 mA, supply 6.26 mA, vbn 0.655 V, vbnc 0.880 V, vbpc 0.342 V, vbc 0.794 V from its run.log; from the same deck's .op, the extracted fingers summed: the aux pair 2.08 mA, gmn 19.0 mS, gmp 20.2 mS, gmc 10.7 mS, gm1 17.8 mS, n1 0.216 V, p1 0.959 V, Mn's Vds 0.216 V against Vdsat 0.211 V (T6), and A1 = v(d)/v(rfin) 3.48 at -32 deg at 4 GHz (node d's pole near 6 GHz, T5); d at the 1.08 V corners 0.466-0.564 V (the same bench at ss_cold, ss_hot, ff_hot_lo, ss_bcs_hot). Text only: `make netlist` writes the same lna_cg and lna_nc netlists as before, line for line; pictures redrawn (`make docs/lna_cg_sch.png docs/lna_nc_sch.png`). The docs restated: F11 above; the datasheet's pins, operating point and test pin (T12). |
 | T11 | A model fault that fails with a value exists: fit_cubic's describing-function factor 3/4 written as 1/2 keeps the fit self-consistent and moves the model's P1dB 1.64 dB from the transistors' at tt (row 1 dB) | closed | tests/faults/model_cubic_factor.patch plants it (the factor 1/2 in the fit and in its check); signoff/cinlna.toml lists it as a fault with fails = "spec:p1db_model_match", so the sign-off run reruns that row at every corner with the patch in a copy. Planted in a clone of 9c2e592 and run with `signoff sim signoff/cinlna.toml model --corner C --samples 0`: at tt the cubic's residual is 0.035 dB with and without the patch, g3 3388 against 2259 mA/V^3, the model's P1dB -15.60 dBm against the transistors' -13.97 dBm: p1db_diff_db 1.64 dB, the row fails with a value; at ff_hot_hi, where the unpatched model sits furthest above the transistors (0.41 dB), 1.34 dB (-15.33 against -13.99 dBm). In the sign-off runs of 34633f2, 45fe622 and 33da31c (`.ci/run` on a fresh clone) signoff counts it caught (faults 3 of 4, the fourth the combiner fault): p1db_diff_db 1.34-1.64 dB at the seven corners with the patch (ff_hot_hi 1.34, ff_hot_lo 1.43, ss_hot 1.53, ss_cold 1.54, ff_cold 1.57, tt 1.64, ss_bcs_hot 1.64). The combiner fault stays a listed miss (signoff/pending, docs/failures.md 58). |
 | T12 | `make` overwrites the committed results: it rewrote docs/results.md and the tt plots from a tt-only run, and needs Python packages that only .ci/run installs | closed | The Makefile's `all` target writes report.py's table and plots to build/make/, from the folders of the benches it ran (not every `signoff sim` folder); report.py refuses a run that lacks a corner as the source of docs/ (report.py given the ac bench's run at tt with `--out docs`: refused with the missing corners named, nothing written). The README names the packages `make` needs (numpy, matplotlib) and `make test` adds (pytest, klayout), with the install command. README and datasheet cite the specification, the architecture and the design review by title and section, no path outside the repository; the datasheet gives the inductors, the operating point at every corner (ac bench) and the test pin's readings and source resistance at every corner (tp_zout bench, benches/tp_zout.sp). |
+| T13 | The integrator's conditions are missing: no specification of the off-core Ls and LL (L, Q, tolerance, parasitic C), no supply current over corners, no logic input levels, no tp output impedance, no iref tolerance, no S-parameter file | partly closed | docs/datasheet.md, Integrator's conditions, each figure from its run (circuit of 5cd14a5; `signoff sim signoff/cinlna.toml ac noise --corner C --samples 0 --at ...` with the inductors' L, Q and a parasitic C made deck parameters of spice/lna_top.spice, defaults the design's, the ac bench's tt figures and table unchanged by it): Ls 4.0 nH +-5 %, Q >= 7 at 3.5 GHz, <= 50 fF across it; LL 5.0 nH +-10 %, Q >= 4.8, <= 100 fF; at the four worst points of that specification at every corner S11 -7.96 dB (ss_hot), gain 14.01 dB, NF 5.44 dB (ss_bcs_hot, 0.06 dB from its limit), so Ls's +-10 % or Q -20 % would not hold (each +0.14-0.15 dB of NF at ss_bcs_hot); iref 45-55 uA holds every row (NF 5.42 dB at ss_bcs_hot at 45 uA); logic inputs VIL 0.3 vdd, VIH 0.7 vdd from DC sweeps of the input cells in transistors at 90 conditions (benches/input_levels.sp: read as 0 up to 0.464 vdd, as 1 from 0.551 vdd); supply current at every corner (Operating point) and tp's source resistance (Test pin) from the sign-off run; Touchstone files docs/sparams/cinlna_{tt,ss_hot,ss_bcs_hot,ff_cold,ff_hot_hi}.s2p made by `make touchstone` (python/cinlna/touchstone.py, known-answer tests in tests/test_touchstone.py) from the stab bench of the sign-off run of 5cd14a5. Open: the same for the low-power and power-down modes, not built yet. |
 
 ## P1: the PMOS half of the aux pair at fast and hot
 
