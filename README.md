@@ -55,7 +55,7 @@ measured dB per fF.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 081ee0d, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit fca4bfd, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -90,10 +90,10 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | ctrl_spice | ctrl_spice.spice_failures |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | logic (cells' transistors) |
 | flow_route | flow.route_violations |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_drc | flow.drc_violations |  | 0.0 |  |  |  |  |  |  | logic |
-| flow_setup_slow | flow.setup_slack_slow_ns | ns | 8.0004 |  |  |  |  |  |  | logic |
-| flow_hold_slow | flow.hold_slack_slow_ns | ns | 0.3194 |  |  |  |  |  |  | logic |
-| flow_setup_fast | flow.setup_slack_fast_ns | ns | 8.0063 |  |  |  |  |  |  | logic |
-| flow_hold_fast | flow.hold_slack_fast_ns | ns | 0.1337 |  |  |  |  |  |  | logic |
+| flow_setup_slow | flow.setup_slack_slow_ns | ns | 7.9986 |  |  |  |  |  |  | logic |
+| flow_hold_slow | flow.hold_slack_slow_ns | ns | 0.297 |  |  |  |  |  |  | logic |
+| flow_setup_fast | flow.setup_slack_fast_ns | ns | 8.0053 |  |  |  |  |  |  | logic |
+| flow_hold_fast | flow.hold_slack_fast_ns | ns | 0.125 |  |  |  |  |  |  | logic |
 | flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | logic |
@@ -112,9 +112,9 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of 081ee0d, empty HOME, 8 cores shared with a run of
-the corner crossings: 1999 s of wall time, 160 CPU-minutes in all against a budget of 200; each
-bench's CPU time per corner in docs/results.md): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna
+The same run (`.ci/run` on a fresh clone of fca4bfd, empty HOME, 8 cores: 1555 s of wall time,
+147 CPU-minutes in all against a budget of 200; each bench's CPU time per corner in
+docs/results.md; the circuit is 081ee0d's, whose run gave the same figures): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna
 SIGNOFF OPEN, every failure on signoff/pending; `make density` (the kit's current densities on
 every DC route, with the run's op currents) clean. Spec: 37 of 42 rows met at every corner and
 mismatch sample, every row of the specification among them (NF 5.27 dB at ss_bcs_hot against
@@ -125,9 +125,9 @@ against 1 mV at ss_hot (4 GHz), ss_bcs_hot, ff_hot_hi, ff_hot_lo) and testmode_d
 held zero's drift 0.14-0.47 dB against the 0.1 dB budget at ff_hot_lo and ff_hot_hi)
 (docs/failures.md, 64 and 67). The suppression of M1's channel noise, restored by the ratio gmc
 R1 = gma Rs (docs/failures.md, 69): 5.72-6.58 dB at 2.4 GHz, 11.3-12.6 dB at 4 GHz, 9.5-10.4 dB
-at 5 GHz (row at 5.5 dB). Faults 4 of 5 caught: the circuit faults (Mn's replica: suppression
-1.88-2.89 dB; R1 drawn 6.5 um long in schematic and layout: 4.28-4.91 dB), the logic fault
-(ctrl_failures) and the model fault of the fit (the cubic's factor, p1db_model_match 1.35-1.62
+at 5 GHz (row at 5.5 dB). Faults 5 of 6 caught: the circuit faults (Mn's replica: suppression
+1.88-2.89 dB; R1 drawn 6.5 um long in schematic and layout: 4.28-4.91 dB), the logic faults
+(the shift reversed; lp taken from b4: ctrl_failures) and the model fault of the fit (the cubic's factor, p1db_model_match 1.35-1.62
 dB); the combiner fault gives no value at some corners, which signoff does not count
 (signoff/pending; docs/failures.md, 58).
 

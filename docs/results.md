@@ -1,4 +1,4 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 081ee0d, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit fca4bfd, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -33,10 +33,10 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | ctrl_spice | ctrl_spice.spice_failures |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | configured |
 | flow_route | flow.route_violations |  | 0.0 |  |  |  |  |  |  | configured |
 | flow_drc | flow.drc_violations |  | 0.0 |  |  |  |  |  |  | configured |
-| flow_setup_slow | flow.setup_slack_slow_ns | ns | 8.0004 |  |  |  |  |  |  | configured |
-| flow_hold_slow | flow.hold_slack_slow_ns | ns | 0.3194 |  |  |  |  |  |  | configured |
-| flow_setup_fast | flow.setup_slack_fast_ns | ns | 8.0063 |  |  |  |  |  |  | configured |
-| flow_hold_fast | flow.hold_slack_fast_ns | ns | 0.1337 |  |  |  |  |  |  | configured |
+| flow_setup_slow | flow.setup_slack_slow_ns | ns | 7.9986 |  |  |  |  |  |  | configured |
+| flow_hold_slow | flow.hold_slack_slow_ns | ns | 0.297 |  |  |  |  |  |  | configured |
+| flow_setup_fast | flow.setup_slack_fast_ns | ns | 8.0053 |  |  |  |  |  |  | configured |
+| flow_hold_fast | flow.hold_slack_fast_ns | ns | 0.125 |  |  |  |  |  |  | configured |
 | flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | configured |
 | flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | configured |
 | flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | configured |
@@ -51,45 +51,46 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 
 CPU time is user + sys. Each bench's CPU time per corner is sampled from /proc while the run goes on (python/cinlna/cputime.py; each process's figure is short by less than the 0.25 s between samples); the totals are the shell's own.
 
-signoff run wall time: 1911 s, CPU time (user + sys): 9508 s = 158 CPU-min (lna_cg lna_nc lna_core cinlna)
+signoff run wall time: 1444 s, CPU time (user + sys): 8653 s = 144 CPU-min (lna_cg lna_nc lna_core cinlna)
 
 | configuration | bench | run folders | CPU-s in all | CPU-s per corner (mismatch samples summed) |
 |---|---|---|---|---|
-| cinlna | testmode | 7 | 4851 | ff_cold 708, ff_hot_hi 698, ff_hot_lo 688, ss_bcs_hot 667, ss_cold 717, ss_hot 679, tt 694 |
-| cinlna | ctrl_spice | 7 | 1560 | ff_cold 176, ff_hot_hi 155, ff_hot_lo 152, ss_bcs_hot 169, ss_cold 560, ss_hot 173, tt 176 |
-| cinlna | detpair | 30 | 648 | ss_cold samples 648 |
-| cinlna | powerup | 7 | 421 | ff_cold 59, ff_hot_hi 60, ff_hot_lo 61, ss_bcs_hot 59, ss_cold 60, ss_hot 58, tt 64 |
-| cinlna | fault combiner_replica_wide: model | 7 | 387 | ff_cold 55, ff_hot_hi 64, ff_hot_lo 69, ss_bcs_hot 53, ss_cold 46, ss_hot 45, tt 55 |
-| cinlna | model | 7 | 379 | ff_cold 56, ff_hot_hi 55, ff_hot_lo 58, ss_bcs_hot 50, ss_cold 52, ss_hot 52, tt 56 |
-| cinlna | fault model_cubic_factor: model | 7 | 366 | ff_cold 58, ff_hot_hi 52, ff_hot_lo 64, ss_bcs_hot 53, ss_cold 46, ss_hot 46, tt 45 |
-| cinlna | ac | 37 | 150 | ff_cold 3, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 4, ss_cold samples 133, ss_hot 2, tt 2 |
-| cinlna | noise | 37 | 111 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 3, ss_cold samples 98, ss_hot 2, tt 2 |
-| cinlna | flow | 1 | 95 | tt 95 |
-| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 71 | ff_cold 10, ff_hot_hi 18, ff_hot_lo 8, ss_bcs_hot 6, ss_cold 14, ss_hot 7, tt 9 |
-| cinlna | fault cg_r1_long: feedcut | 7 | 61 | ff_cold 14, ff_hot_hi 7, ff_hot_lo 7, ss_bcs_hot 7, ss_cold 15, ss_hot 7, tt 6 |
-| cinlna | feedcut | 7 | 60 | ff_cold 13, ff_hot_hi 5, ff_hot_lo 5, ss_bcs_hot 6, ss_cold 16, ss_hot 7, tt 8 |
-| cinlna | stab | 7 | 24 | ff_cold 4, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 3, ss_cold 6, ss_hot 2, tt 3 |
-| cinlna | power | 1 | 18 | tt 18 |
-| lna_nc | drc | 1 | 13 | - 13 |
-| lna_core | drc | 1 | 12 | - 12 |
-| lna_cg | drc | 1 | 12 | - 12 |
-| cinlna | detoff | 7 | 11 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 1, ss_bcs_hot 2, ss_cold 1, ss_hot 1, tt 2 |
-| lna_nc | nc_aux | 3 | 7 | ff_cold 2, ss_hot 2, tt 2 |
-| lna_core | core_ac | 3 | 6 | ff_cold 2, ss_hot 2, tt 2 |
+| cinlna | testmode | 7 | 4157 | ff_cold 623, ff_hot_hi 601, ff_hot_lo 581, ss_bcs_hot 565, ss_cold 604, ss_hot 577, tt 606 |
+| cinlna | ctrl_spice | 7 | 1559 | ff_cold 167, ff_hot_hi 162, ff_hot_lo 157, ss_bcs_hot 162, ss_cold 583, ss_hot 159, tt 169 |
+| cinlna | detpair | 30 | 600 | ss_cold samples 600 |
+| cinlna | fault model_cubic_factor: model | 7 | 388 | ff_cold 60, ff_hot_hi 52, ff_hot_lo 51, ss_bcs_hot 62, ss_cold 55, ss_hot 58, tt 52 |
+| cinlna | fault combiner_replica_wide: model | 7 | 387 | ff_cold 59, ff_hot_hi 56, ff_hot_lo 46, ss_bcs_hot 58, ss_cold 59, ss_hot 55, tt 54 |
+| cinlna | powerup | 7 | 382 | ff_cold 53, ff_hot_hi 56, ff_hot_lo 54, ss_bcs_hot 57, ss_cold 50, ss_hot 48, tt 65 |
+| cinlna | model | 7 | 331 | ff_cold 48, ff_hot_hi 49, ff_hot_lo 48, ss_bcs_hot 46, ss_cold 46, ss_hot 48, tt 47 |
+| cinlna | ac | 37 | 124 | ff_cold 5, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 3, ss_cold 4, ss_cold samples 105, ss_hot 2, tt 2 |
+| cinlna | noise | 37 | 91 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 3, ss_cold samples 75, ss_hot 2, tt 2 |
+| cinlna | flow | 1 | 88 | tt 88 |
+| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 70 | ff_cold 8, ff_hot_hi 16, ff_hot_lo 10, ss_bcs_hot 6, ss_cold 14, ss_hot 9, tt 7 |
+| cinlna | fault cg_r1_long: feedcut | 7 | 70 | ff_cold 16, ff_hot_hi 7, ff_hot_lo 7, ss_bcs_hot 8, ss_cold 17, ss_hot 6, tt 8 |
+| cinlna | feedcut | 7 | 61 | ff_cold 13, ff_hot_hi 6, ff_hot_lo 6, ss_bcs_hot 7, ss_cold 16, ss_hot 6, tt 6 |
+| cinlna | stab | 7 | 19 | ff_cold 5, ff_hot_hi 2, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 4, ss_hot 2, tt 2 |
+| lna_nc | drc | 1 | 18 | - 18 |
+| lna_core | drc | 1 | 17 | - 17 |
+| lna_cg | drc | 1 | 14 | - 14 |
+| cinlna | power | 1 | 14 | tt 14 |
+| lna_nc | nc_aux | 3 | 10 | ff_cold 3, ss_hot 4, tt 3 |
+| cinlna | detoff | 7 | 8 | ff_cold 1, ff_hot_hi 1, ff_hot_lo 1, ss_bcs_hot 1, ss_cold 1, ss_hot 1, tt 2 |
+| lna_core | core_ac | 3 | 7 | ff_cold 2, ss_hot 2, tt 2 |
+| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
 | cinlna | fault cg_r1_long | 2 | 1 | - 1 |
-| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
+| lna_nc | cells | 1 | 1 | - 1 |
+| lna_core | cells | 1 | 1 | - 1 |
 | cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
 | cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
-| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
 | cinlna | cells | 2 | 1 | - 1 |
-| lna_core | cells | 1 | 1 | - 1 |
-| lna_nc | cells | 1 | 0 | - 0 |
+| cinlna | fault model_cubic_factor | 2 | 0 | - 0 |
 | lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
 | lna_cg | cells | 1 | 0 | - 0 |
-| cinlna | ctrl | 1 | 0 | tt 0 |
 | cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
+| cinlna | fault ctrl_lp_decode: ctrl | 1 | 0 | tt 0 |
+| cinlna | ctrl | 1 | 0 | tt 0 |
 
-Attributed to sign-off runs: 9269 CPU-s (154.5 CPU-min); other processes sampled: 4752 CPU-s.
-The run's own total (the shell's children): 9508 CPU-s (158.5 CPU-min); not attributed to a bench: 239 CPU-s.
+Attributed to sign-off runs: 8421 CPU-s (140.3 CPU-min); other processes sampled: 226 CPU-s.
+The run's own total (the shell's children): 8653 CPU-s (144.2 CPU-min); not attributed to a bench: 232 CPU-s.
 
-CI: wall time 1999 s; CPU time (user + sys) 9647 s = 160 CPU-min (budget 200)
+CI: wall time 1555 s; CPU time (user + sys) 8873 s = 147 CPU-min (budget 200)
