@@ -150,10 +150,9 @@ density: layout
 # gain, NF or K are at their worst), from the stab bench's tables of a sign-off run
 # (python/cinlna/touchstone.py). Default: the run `make test` leaves, with its commit file.
 RUN_COMMIT ?= build/run-commit.txt
-RUN_NAME_SP ?= signoff run signoff/cinlna.toml (make test)
 SPARAMS ?= docs/sparams
 touchstone:
-	$(PY) python/cinlna/touchstone.py $(RUN) $(SPARAMS) --commit-file $(RUN_COMMIT) --run-name '$(RUN_NAME_SP)'
+	$(PY) python/cinlna/touchstone.py $(RUN) $(SPARAMS) --commit-file $(RUN_COMMIT) --run-name '$(RUN_NAME)'
 
 # The pictures in docs/: the drawn cells and the schematics drawn by hand.
 pictures: docs/lna_cg_layout.png docs/lna_nc_layout.png docs/lna_core_layout.png docs/lna_cg_sch.png docs/lna_nc_sch.png docs/lna_bias_sch.png docs/lna_det_sch.png docs/lna_mux_sch.png

@@ -56,7 +56,7 @@ at its current.} 2120 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 40 0 0 {name=Rn w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=12.9k}
 T {Rn ~ 13 kohm: vbnc 1.00 V at tt, n1 as
 high as Mnc's margin allows: Mn 88, Mnc 78 mV
-over Vdsat at tt (ac bench, schematic run).} 2250 10 0 0 0.2 0.2 {}
+over Vdsat at tt (ac bench, sign-off run).} 2250 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -560 0 0 {name=Rp w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=14.4k}
 T {Rp ~ 14 kohm: vbpc 0.25 V at tt; Mp 97,
 Mpc 86 mV over Vdsat at tt (Mp and Mpc

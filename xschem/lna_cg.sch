@@ -34,8 +34,8 @@ one 0.8 um finger of the same shape); rfin 23 mV, Vds - Vdsat 250 mV (the ac ben
 sense copy). With R1, Rin 51.9 ohm at 4 GHz (ac: rin_4g_ohm). W is kept to 64 um:
 its Cgs (~0.15 pF) is part of the 0.8 pF budget at rfin (design review F1).} 420 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 140 -40 0 0 {name=Cg model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-T {Figures at tt, core drawn and extracted: the ac bench's op prints (d, rfin, the
-currents, the sense copies' Vds - Vdsat; signoff sim signoff/cinlna.toml ac --samples 0)
+T {Figures at tt, core drawn and extracted: the ac bench's op prints in the sign-off run
+(d, rfin, the currents, the sense copies' Vds - Vdsat; signoff run signoff/cinlna.toml)
 and A1 from the core_ac bench (signoff run signoff/lna_core.toml); d at 1.08 V: the
 same ac run at ss_cold, ss_hot, ff_hot_lo and ss_bcs_hot (0.408-0.512 V).} 480 -480 0 0 0.2 0.2 {}
 T {Cg = 2.4 pF (40 x 40 um MIM): holds M1's gate

@@ -80,8 +80,8 @@ C {lab_wire.sym} -250 -520 0 0 {name=l4 lab=gp}
 C {lab_wire.sym} -290 20 0 0 {name=l5 lab=gn}
 C {lab_wire.sym} 580 -100 0 0 {name=l6 lab=gc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=Mp l=0.13u w=224u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Mp: the pair's one current (Mn sets it; about 2.1 mA at tt:
-supply 5.87 mA less M1's 2.07, Mc's 1.14 and lna_bias's),
+T {Mp: the pair's one current (Mn sets it: 2.19 mA nominal,
+Mn's note; of the 5.87 mA supply at tt, M1 and Mc take 3.21),
 |Vgs| = vdd - xa = 0.601 V, 97 mV over Vdsat. gma = 27.4 mS
 at 4 GHz (model bench's block fit). 112 fingers of 2 um,
 minimum length (docs/failures.md, 2).} 80 -610 0 0 0.2 0.2 {}
@@ -118,10 +118,10 @@ drain capacitance it is most of out's ~0.35 pF, which
 LL tunes (docs/failures.md, 69).} 480 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -400 0 0 {name=RL w=4e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=133}
 T {Figures at tt, core drawn and extracted: the ac
-bench's op prints (signoff sim signoff/cinlna.toml ac
---samples 0): out, xa, the bias lines, the currents and the
-sense copies' Vds - Vdsat at every corner; gma, gmc and RL
-from the model bench's block fit at tt.} 860 -690 0 0 0.2 0.2 {}
+bench's op prints in the sign-off run (signoff run
+signoff/cinlna.toml): out, xa, the bias lines, the currents
+and the sense copies' Vds - Vdsat at every corner; gma, gmc
+and RL from the same run's model bench (block fit at tt).} 860 -690 0 0 0.2 0.2 {}
 T {RL 134 ohm (4 x 1.8 um; model bench): out 1.03 V at
 tt with Mc's 1.14 mA; with LL (5 nH, off core) a low-Q
 load tuned by out's ~0.35 pF: gain 16.7-18.3 dB over

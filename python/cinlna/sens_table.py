@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sensitivity tables of the datasheet's Integrator's conditions from `signoff sim` run folders.
 
-    python3 benches/sens_table.py RUN [RUN ...] --ref REFRUN [--worst]
+    python3 python/cinlna/sens_table.py RUN [RUN ...] --ref REFRUN [--worst]
 
 Each RUN is a folder of `signoff sim signoff/cinlna.toml ac noise ... --out RUN`, one point a
 folder under RUN/spec/ac/ and RUN/spec/noise/ (the corner, then any --at values, as signoff names
@@ -19,8 +19,8 @@ import os
 import re
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "python"))
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from cinlna.measure import TableError, read_table, s11_gain_db, value_at  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi", "ss_bcs_hot"]

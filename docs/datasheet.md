@@ -181,7 +181,7 @@ change below is the run with the design's values: `signoff sim signoff/cinlna.to
 --samples 0` (every corner; S11, gain, NF as in Figures: -9.26 dB, 16.73 dB, 3.91 dB at tt;
 -9.40 dB, 14.47 dB, 5.27 dB at ss_bcs_hot) and, for power and the feedcut bench,
 `signoff sim signoff/cinlna.toml ac noise power feedcut --corner tt,ss_bcs_hot --samples 0`.
-The tables of changes are printed by `python3 benches/sens_table.py RUN ... --ref REFRUN`
+The tables of changes are printed by `python3 python/cinlna/sens_table.py RUN ... --ref REFRUN`
 (S11 at 4 GHz from the ac bench's ac.dat by measure.py's conversion; every other figure as the
 benches printed it).
 

@@ -3,8 +3,9 @@
 One line for each finding of the design reviews, with the run that shows it closed, or "open"
 with the reason: F1-F12 (the review of the architecture, held on the plan before any circuit),
 P1 (a case of the plan's second reading), R1-R6 (the review of the first cut), G1-G5 (the
-review of the plan for the drawn core, the model and the logic) and T1-T13 (the review of the
-built specification, every row met on the extracted core). Each finding states its failing
+review of the plan for the drawn core, the model and the logic), T1-T13 (the review of the
+built specification, every row met on the extracted core) and V1-V5 (the review of the plan
+beyond the specification: power-down and the low-power mode). Each finding states its failing
 case in its own words. Unless a line says otherwise, the figures come from
 `signoff run signoff/cinlna.toml` as `make test` ran it in `.ci/run` on a fresh clone at commit 4465980 (schematic netlists, six corners: the four
 locked ones and the project's ff_hot_lo and ff_hot_hi), read from the run's logs under
@@ -27,7 +28,7 @@ and in the 30 samples, and `make test` took 3735 s of sign-off runs on 8 cores (
 | F9 | detector output impedance | closed | lna_det drives tp from 0.34-0.54 kohm over the seven corners (benches/tp_zout.sp, `signoff sim signoff/cinlna.toml tp_zout --corner C --samples 0`, circuit of 34633f2; docs/datasheet.md, Test pin), so a reading settles within its 300 ns window (row testmode_settle, 0.19-3.2 uV in the sign-off run of 33da31c). The test-mode bench, one deck for both tones on the tester's procedure plus the hold part, takes 594-692 CPU-s a corner in the sign-off run of 33da31c (docs/results.md; T1). |
 | F10 | fixed tester levels out of square law at ff_cold | closed | The levels are -45 and -35 dBm (were -44/-34, chosen before lna_bias's gate lines were decoupled, which raised the gain 0.9 dB; docs/failures.md, 54 and 59). The testmode bench now prints Md's overdrive at the corner (benches/mdvov.sp: 2 Id/gm of Md's geometry at the corner's vbd) and dout_drive, det_out's gate amplitude at P2 over it; project rows testmode_drive (<= 0.5, every corner) and testmode_din_2g4/_4g (>= 1 mV, ss_hot). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0` on the tree as committed: dout_drive 0.446 at ff_cold (42.6 mV against 95.5 mV), 0.486 at ss_cold (42.3 against 87.2 mV; 0.545 there at -44/-34, a corner the review did not name), 0.289 at ss_hot; din's difference at ss_hot 1.079 mV (2.4 GHz) and 1.012 mV (4 GHz); err_2g4_db 0.488 dB at ff_cold (0.535 at -44/-34). din's difference is lower at the hot corners the review did not name: 0.76-0.85 mV at ff_hot_lo, ff_hot_hi and ss_bcs_hot in the sign-off run of 65ba3f8 (0.96-1.07 mV at ff_hot_lo/hi at -44/-34 dBm, run of edb91ed), where 10 uV on a reading moves the gain ~0.11 dB; the test-mode errors there are 0.19-0.26 dB. The sign-off run of 65ba3f8 (README) holds testmode_drive at 0.241-0.486 over the seven corners. detpair at ss_cold, 30 samples, at the new levels: mismatch 0.0002-0.208 dB, lowest reading 0.168 V, highest 0.405 V. |
 | F11 | compute budget unstated | closed | Mismatch reruns only ac and noise (the rows with samples); benches save only what they read; `make test` prints the sign-off run's wall time (and, from a515432, its CPU time and each bench's per corner). The last whole run, the sign-off run of 65ba3f8 (`.ci/run` on a fresh clone, README): 5765 s of `signoff run` on 8 cores (5801 s for `.ci/run` in all), inside CI's 120 minutes; its test-mode decks then took ~18 and ~36 CPU-minutes a corner, run at once, over the review's 15 minutes a corner. With the extraction's duplicate fingers merged (a515432) the test-mode bench takes 663 CPU-s at tt (`signoff sim signoff/cinlna.toml testmode --corner tt --samples 0`, signoff/cinlna.toml). The whole run after the merge and the new test-mode procedure, `.ci/run` on a fresh clone of 33da31c (8 cores, empty HOME): 1431 s of wall time and 158 CPU-minutes in all, against design review T1's 200 CPU-minutes and 40 minutes; each bench's CPU time per corner in docs/results.md (T1). |
-| F12 | choke's series resistance lifts rfin | closed | The vbcg replica has 80 x R_Ls (Rr1 ~ 880 ohm) under its source. ac prints M1's current and Rin: op_i_m1_ma 2.12 mA, rfin 23 mV, rin_4g_ohm 44.6 ohm at tt (38.4-52.8 ohm over the corners). |
+| F12 | choke's series resistance lifts rfin | closed | The vbcg replica has 80 x R_Ls (Rr1 ~ 880 ohm) under its source. ac prints M1's current and Rin: op_i_m1_ma 2.12 mA, rfin 23 mV, rin_4g_ohm 44.6 ohm at tt (38.4-52.8 ohm over the corners).  Since Ls's loss resistance sets rfin's DC, a better coil moves M1's bias: Q 50 on Ls gives rfin 4.1 mV and M1 2.35 mA at tt against 22.7 mV and 2.07 mA (`signoff sim signoff/cinlna.toml ac noise stab --samples 0 --at ls_q=50`, circuit of 5cd14a5; docs/failures.md, 73; datasheet, Integrator's conditions). |
 
 
 ## The review of the first cut (R1-R6) and of the plan for the drawn core (G1-G5)
@@ -69,6 +70,16 @@ without a line here is still being answered.
 | T11 | A model fault that fails with a value exists: fit_cubic's describing-function factor 3/4 written as 1/2 keeps the fit self-consistent and moves the model's P1dB 1.64 dB from the transistors' at tt (row 1 dB) | closed | tests/faults/model_cubic_factor.patch plants it (the factor 1/2 in the fit and in its check); signoff/cinlna.toml lists it as a fault with fails = "spec:p1db_model_match", so the sign-off run reruns that row at every corner with the patch in a copy. Planted in a clone of 9c2e592 and run with `signoff sim signoff/cinlna.toml model --corner C --samples 0`: at tt the cubic's residual is 0.035 dB with and without the patch, g3 3388 against 2259 mA/V^3, the model's P1dB -15.60 dBm against the transistors' -13.97 dBm: p1db_diff_db 1.64 dB, the row fails with a value; at ff_hot_hi, where the unpatched model sits furthest above the transistors (0.41 dB), 1.34 dB (-15.33 against -13.99 dBm). In the sign-off runs of 34633f2, 45fe622 and 33da31c (`.ci/run` on a fresh clone) signoff counts it caught (faults 3 of 4, the fourth the combiner fault): p1db_diff_db 1.34-1.64 dB at the seven corners with the patch (ff_hot_hi 1.34, ff_hot_lo 1.43, ss_hot 1.53, ss_cold 1.54, ff_cold 1.57, tt 1.64, ss_bcs_hot 1.64). The combiner fault stays a listed miss (signoff/pending, docs/failures.md 58). |
 | T12 | `make` overwrites the committed results: it rewrote docs/results.md and the tt plots from a tt-only run, and needs Python packages that only .ci/run installs | closed | The Makefile's `all` target writes report.py's table and plots to build/make/, from the folders of the benches it ran (not every `signoff sim` folder); report.py refuses a run that lacks a corner as the source of docs/ (report.py given the ac bench's run at tt with `--out docs`: refused with the missing corners named, nothing written). The README names the packages `make` needs (numpy, matplotlib) and `make test` adds (pytest, klayout), with the install command. README and datasheet cite the specification, the architecture and the design review by title and section, no path outside the repository; the datasheet gives the inductors, the operating point at every corner (ac bench) and the test pin's readings and source resistance at every corner (tp_zout bench, benches/tp_zout.sp). |
 | T13 | The integrator's conditions are missing: no specification of the off-core Ls and LL (L, Q, tolerance, parasitic C), no supply current over corners, no logic input levels, no tp output impedance, no iref tolerance, no S-parameter file | partly closed | docs/datasheet.md, Integrator's conditions, each figure from its run (circuit of 5cd14a5; `signoff sim signoff/cinlna.toml ac noise --corner C --samples 0 --at ...` with the inductors' L, Q and a parasitic C made deck parameters of spice/lna_top.spice, defaults the design's, the ac bench's tt figures and table unchanged by it): Ls 4.0 nH +-5 %, Q >= 7 at 3.5 GHz, <= 50 fF across it; LL 5.0 nH +-10 %, Q >= 4.8, <= 100 fF; at the four worst points of that specification at every corner S11 -7.96 dB (ss_hot), gain 14.01 dB, NF 5.44 dB (ss_bcs_hot, 0.06 dB from its limit), so Ls's +-10 % or Q -20 % would not hold (each +0.14-0.15 dB of NF at ss_bcs_hot); iref 45-55 uA holds every row (NF 5.42 dB at ss_bcs_hot at 45 uA); logic inputs VIL 0.3 vdd, VIH 0.7 vdd from DC sweeps of the input cells in transistors at 90 conditions (benches/input_levels.sp: read as 0 up to 0.464 vdd, as 1 from 0.551 vdd); supply current at every corner (Operating point) and tp's source resistance (Test pin) from the sign-off run; Touchstone files docs/sparams/cinlna_{tt,ss_hot,ss_bcs_hot,ff_cold,ff_hot_hi}.s2p made by `make touchstone` (python/cinlna/touchstone.py, known-answer tests in tests/test_touchstone.py) from the stab bench of the sign-off run of 5cd14a5. Open: the same for the low-power and power-down modes, not built yet. |
+
+## The review of the plan beyond the specification (V1-V5)
+
+| V | finding (the failing case) | status | run and figures |
+|---|---|---|---|
+| V1 | lp's 3.5 mW could not be met by halving: lna_bias's unscaled branches keep the supply above half | open (budget done, circuit not built) | docs/lp_budget.md: P1, P2, P4 scaled by r in scratch copies, `signoff sim signoff/cinlna.toml ac noise stab feedcut --corner tt,ss_bcs_hot --samples 0`, core extracted at 081ee0d: r = 0.5 draws 3.40 mA at tt, 58 % of the full mode's 5.87 mA (the power row's 60 % needs r <= ~0.52); r = 0.6 and 0.7 draw 67 and 75 %. |
+| V2 | Half current takes lp's worst-corner NF past 5.5 dB | open | The same runs: NF at ss_bcs_hot 6.27 dB at r = 0.5 (5.90 at 0.6, 5.66 at 0.7), 4.84 dB at tt; S11 -8.96 dB, gain 11.07 dB, K 6.56 there: the specification's limits hold, the 5.5 dB target does not within the power row (signoff/pending, lp_mode). |
+| V3 | The pd rows passed only because the bench turned iref off | open | Not built (signoff/pending, pd_mode). |
+| V4 | The sign-off breaks on the new tone transients unless they merge fingers | open | No wake-up or lp-change bench yet (pd_mode, lp_mode); the sign-off run stays at 147 CPU-minutes (`.ci/run` on a fresh clone of fca4bfd). |
+| V5 | Raising the cancellation breaks the test mode's drive row | partly closed | The test-mode rows rerun at every corner on the restored cancellation (sign-off run of fca4bfd, same figures as 081ee0d's): testmode_drive 0.21-0.42, row 0.5 met, the review's 0.4 missed at ss_cold 0.423 and ff_cold 0.403 (signoff/pending, testmode_drive_v5); din 0.68-2.03 mV, the hot corners' misses stay listed. The power-up bench with rst_n held low and the logic in the deck: not built (pd_mode). |
 
 ## P1: the PMOS half of the aux pair at fast and hot
 
