@@ -55,7 +55,7 @@ measured dB per fF.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit fca4bfd, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 603ab3d, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -112,8 +112,8 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of fca4bfd, empty HOME, 8 cores: 1555 s of wall time,
-147 CPU-minutes in all against a budget of 200; each bench's CPU time per corner in
+The same run (`.ci/run` on a fresh clone of 603ab3d, empty HOME, 8 cores: 1593 s of wall time,
+159 CPU-minutes in all against a budget of 200; each bench's CPU time per corner in
 docs/results.md; the circuit is 081ee0d's, whose run gave the same figures): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna
 SIGNOFF OPEN, every failure on signoff/pending; `make density` (the kit's current densities on
 every DC route, with the run's op currents) clean. Spec: 37 of 42 rows met at every corner and

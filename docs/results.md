@@ -1,4 +1,4 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit fca4bfd, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 603ab3d, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -51,46 +51,46 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 
 CPU time is user + sys. Each bench's CPU time per corner is sampled from /proc while the run goes on (python/cinlna/cputime.py; each process's figure is short by less than the 0.25 s between samples); the totals are the shell's own.
 
-signoff run wall time: 1444 s, CPU time (user + sys): 8653 s = 144 CPU-min (lna_cg lna_nc lna_core cinlna)
+signoff run wall time: 1502 s, CPU time (user + sys): 9401 s = 156 CPU-min (lna_cg lna_nc lna_core cinlna)
 
 | configuration | bench | run folders | CPU-s in all | CPU-s per corner (mismatch samples summed) |
 |---|---|---|---|---|
-| cinlna | testmode | 7 | 4157 | ff_cold 623, ff_hot_hi 601, ff_hot_lo 581, ss_bcs_hot 565, ss_cold 604, ss_hot 577, tt 606 |
-| cinlna | ctrl_spice | 7 | 1559 | ff_cold 167, ff_hot_hi 162, ff_hot_lo 157, ss_bcs_hot 162, ss_cold 583, ss_hot 159, tt 169 |
-| cinlna | detpair | 30 | 600 | ss_cold samples 600 |
-| cinlna | fault model_cubic_factor: model | 7 | 388 | ff_cold 60, ff_hot_hi 52, ff_hot_lo 51, ss_bcs_hot 62, ss_cold 55, ss_hot 58, tt 52 |
-| cinlna | fault combiner_replica_wide: model | 7 | 387 | ff_cold 59, ff_hot_hi 56, ff_hot_lo 46, ss_bcs_hot 58, ss_cold 59, ss_hot 55, tt 54 |
-| cinlna | powerup | 7 | 382 | ff_cold 53, ff_hot_hi 56, ff_hot_lo 54, ss_bcs_hot 57, ss_cold 50, ss_hot 48, tt 65 |
-| cinlna | model | 7 | 331 | ff_cold 48, ff_hot_hi 49, ff_hot_lo 48, ss_bcs_hot 46, ss_cold 46, ss_hot 48, tt 47 |
-| cinlna | ac | 37 | 124 | ff_cold 5, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 3, ss_cold 4, ss_cold samples 105, ss_hot 2, tt 2 |
-| cinlna | noise | 37 | 91 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 3, ss_cold samples 75, ss_hot 2, tt 2 |
-| cinlna | flow | 1 | 88 | tt 88 |
-| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 70 | ff_cold 8, ff_hot_hi 16, ff_hot_lo 10, ss_bcs_hot 6, ss_cold 14, ss_hot 9, tt 7 |
-| cinlna | fault cg_r1_long: feedcut | 7 | 70 | ff_cold 16, ff_hot_hi 7, ff_hot_lo 7, ss_bcs_hot 8, ss_cold 17, ss_hot 6, tt 8 |
-| cinlna | feedcut | 7 | 61 | ff_cold 13, ff_hot_hi 6, ff_hot_lo 6, ss_bcs_hot 7, ss_cold 16, ss_hot 6, tt 6 |
-| cinlna | stab | 7 | 19 | ff_cold 5, ff_hot_hi 2, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 4, ss_hot 2, tt 2 |
-| lna_nc | drc | 1 | 18 | - 18 |
-| lna_core | drc | 1 | 17 | - 17 |
+| cinlna | testmode | 7 | 4635 | ff_cold 710, ff_hot_hi 642, ff_hot_lo 656, ss_bcs_hot 651, ss_cold 661, ss_hot 646, tt 670 |
+| cinlna | ctrl_spice | 7 | 1640 | ff_cold 175, ff_hot_hi 165, ff_hot_lo 173, ss_bcs_hot 162, ss_cold 625, ss_hot 174, tt 166 |
+| cinlna | detpair | 30 | 654 | ss_cold samples 654 |
+| cinlna | powerup | 7 | 431 | ff_cold 70, ff_hot_hi 61, ff_hot_lo 60, ss_bcs_hot 64, ss_cold 68, ss_hot 53, tt 55 |
+| cinlna | model | 7 | 421 | ff_cold 66, ff_hot_hi 59, ff_hot_lo 57, ss_bcs_hot 62, ss_cold 62, ss_hot 55, tt 60 |
+| cinlna | fault model_cubic_factor: model | 7 | 350 | ff_cold 45, ff_hot_hi 53, ff_hot_lo 48, ss_bcs_hot 52, ss_cold 52, ss_hot 47, tt 54 |
+| cinlna | fault combiner_replica_wide: model | 7 | 349 | ff_cold 44, ff_hot_hi 50, ff_hot_lo 46, ss_bcs_hot 47, ss_cold 58, ss_hot 44, tt 60 |
+| cinlna | ac | 37 | 142 | ff_cold 5, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 3, ss_cold 5, ss_cold samples 117, ss_hot 3, tt 3 |
+| cinlna | noise | 37 | 124 | ff_cold 3, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 3, ss_cold 4, ss_cold samples 103, ss_hot 3, tt 3 |
+| cinlna | flow | 1 | 80 | tt 80 |
+| cinlna | fault cg_r1_long: feedcut | 7 | 74 | ff_cold 20, ff_hot_hi 7, ff_hot_lo 6, ss_bcs_hot 8, ss_cold 18, ss_hot 6, tt 10 |
+| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 71 | ff_cold 9, ff_hot_hi 15, ff_hot_lo 7, ss_bcs_hot 7, ss_cold 13, ss_hot 9, tt 11 |
+| cinlna | feedcut | 7 | 67 | ff_cold 14, ff_hot_hi 6, ff_hot_lo 6, ss_bcs_hot 7, ss_cold 17, ss_hot 8, tt 8 |
+| cinlna | power | 1 | 18 | tt 18 |
+| lna_core | drc | 1 | 18 | - 18 |
+| cinlna | stab | 7 | 18 | ff_cold 4, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 4, ss_hot 2, tt 2 |
+| lna_nc | drc | 1 | 17 | - 17 |
 | lna_cg | drc | 1 | 14 | - 14 |
-| cinlna | power | 1 | 14 | tt 14 |
-| lna_nc | nc_aux | 3 | 10 | ff_cold 3, ss_hot 4, tt 3 |
-| cinlna | detoff | 7 | 8 | ff_cold 1, ff_hot_hi 1, ff_hot_lo 1, ss_bcs_hot 1, ss_cold 1, ss_hot 1, tt 2 |
-| lna_core | core_ac | 3 | 7 | ff_cold 2, ss_hot 2, tt 2 |
-| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
-| cinlna | fault cg_r1_long | 2 | 1 | - 1 |
-| lna_nc | cells | 1 | 1 | - 1 |
-| lna_core | cells | 1 | 1 | - 1 |
-| cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
+| lna_nc | nc_aux | 3 | 9 | ff_cold 3, ss_hot 3, tt 3 |
+| cinlna | detoff | 7 | 8 | ff_cold 1, ff_hot_hi 1, ff_hot_lo 1, ss_bcs_hot 2, ss_cold 1, ss_hot 1, tt 1 |
+| lna_core | core_ac | 3 | 8 | ff_cold 3, ss_hot 2, tt 2 |
 | cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
+| cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
+| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
 | cinlna | cells | 2 | 1 | - 1 |
-| cinlna | fault model_cubic_factor | 2 | 0 | - 0 |
+| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
+| cinlna | fault cg_r1_long | 2 | 1 | - 1 |
+| lna_core | cells | 1 | 1 | - 1 |
+| lna_nc | cells | 1 | 1 | - 1 |
 | lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
-| lna_cg | cells | 1 | 0 | - 0 |
 | cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
 | cinlna | fault ctrl_lp_decode: ctrl | 1 | 0 | tt 0 |
+| lna_cg | cells | 1 | 0 | - 0 |
 | cinlna | ctrl | 1 | 0 | tt 0 |
 
-Attributed to sign-off runs: 8421 CPU-s (140.3 CPU-min); other processes sampled: 226 CPU-s.
-The run's own total (the shell's children): 8653 CPU-s (144.2 CPU-min); not attributed to a bench: 232 CPU-s.
+Attributed to sign-off runs: 9156 CPU-s (152.6 CPU-min); other processes sampled: 244 CPU-s.
+The run's own total (the shell's children): 9401 CPU-s (156.7 CPU-min); not attributed to a bench: 245 CPU-s.
 
-CI: wall time 1555 s; CPU time (user + sys) 8873 s = 147 CPU-min (budget 200)
+CI: wall time 1593 s; CPU time (user + sys) 9588 s = 159 CPU-min (budget 200)
