@@ -12,7 +12,7 @@ XHOME   := build/xhome
 # the commit a run is made at, with +changes when tracked files differ from it (for report.py)
 record_commit = { git rev-parse --short HEAD 2>/dev/null || echo unknown; } | tr -d '\n' >$(1); \
   git diff --quiet HEAD -- 2>/dev/null || printf '+changes' >>$(1)
-BENCHES := ac stab noise power feedcut model powerup testmode ctrl ctrl_spice flow
+BENCHES := ac stab noise power feedcut model powerup pdcur wakeup lpstep testmode ctrl ctrl_spice flow
 # The sign-off configurations `make test` runs: the drawn leaves, the core whole, the LNA.
 CONFIGS := lna_cg lna_nc lna_core cinlna
 
@@ -102,8 +102,8 @@ clean:
 SCH_VIEW_lna_cg := 1000 660 -220 -600 1000 140
 SCH_VIEW_lna_nc := 1600 820 -620 -700 1480 200
 SCH_VIEW_lna_det := 2400 1200 -420 -800 2900 680
-SCH_VIEW_lna_mux := 2600 940 -200 -800 3460 520
-SCH_VIEW_lna_bias := 3800 880 -420 -920 4940 320
+SCH_VIEW_lna_mux := 3800 1000 -480 -860 4860 560
+SCH_VIEW_lna_bias := 4200 1160 -420 -1100 5400 320
 docs/%_sch.png: xschem/%.sch xschem/svg_inline.py $(XSCHEMRC)
 	@mkdir -p build $(XHOME)/.xschem && rm -f build/$*_sch.svg
 	HOME=$(abspath $(XHOME)) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
@@ -152,7 +152,7 @@ density: layout
 RUN_COMMIT ?= build/run-commit.txt
 SPARAMS ?= docs/sparams
 touchstone:
-	$(PY) python/cinlna/touchstone.py $(RUN) $(SPARAMS) --commit-file $(RUN_COMMIT) --run-name '$(RUN_NAME)'
+	$(PY) python/cinlna/touchstone.py $(RUN) $(SPARAMS) --modes full,lp --commit-file $(RUN_COMMIT) --run-name '$(RUN_NAME)'
 
 # The pictures in docs/: the drawn cells and the schematics drawn by hand.
 pictures: docs/lna_cg_layout.png docs/lna_nc_layout.png docs/lna_core_layout.png docs/lna_cg_sch.png docs/lna_nc_sch.png docs/lna_bias_sch.png docs/lna_det_sch.png docs/lna_mux_sch.png

@@ -27,9 +27,9 @@ vcsb csb 0 pwl(0n {vdd} 40n {vdd} 40.1n 0 200n 0 200.1n {vdd} 260n {vdd} 260.1n 
 vsdi sdi 0 pwl(0n 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0 360n 0 360.1n {vdd} 380n {vdd} 380.1n 0
 + 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0 560n 0 560.1n {vdd} 620n {vdd} 620.1n 0)
 xctl rst_n csb sck sdi det_en s0 s1 s2 s3 lp vdd 0 lna_ctrl_gl
-* the loads of flow/lna_ctrl.sdc: s0..s3 each lna_mux's 100 um NMOS gate and its inverter with
-* 200 um of wire, det_en lna_bias's inverter with the same wire, lp lna_bias's lp switches
-* (an estimate: that circuit is not drawn yet) with the same wire
+* the loads of flow/lna_ctrl.sdc, each with 200 um of wire: s0..s3 the figure measured when each
+* drove lna_mux's 100 um NMOS gate, kept as a bound (lna_mux's NAND2 with pd now loads ~8 fF),
+* det_en lna_bias's NAND2 with pd, lp lna_bias's lp inverter and switch gates
 clp lp 0 30f
 cden det_en 0 25f
 cs0 s0 0 105f

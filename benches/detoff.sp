@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 iref vdd iref 50u
 vden den 0 0
-xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
+xbias iref vbcg vbn vbnc vbpc vbc vbd den 0 0 bias_den vdd 0 lna_bias
 xd rf vbd den dout vddd 0 lna_det
 rterm rf 0 50
 .control

@@ -24,10 +24,10 @@ vdd vdd 0 {vdd}
 iref vdd iref 50u
 * det_en from 0 to vdd at 5 ns (a logic edge)
 vden den 0 pwl(0 0 5n 0 5.1n {vdd})
-xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
+xbias iref vbcg vbn vbnc vbpc vbc vbd den 0 0 bias_den vdd 0 lna_bias
 xd1 rf vbd den d1 vdd 0 lna_det
 xd2 rf vbd den d2 vdd 0 lna_det
-xw rf 0 0 vbcg vbn vbnc vbpc vbc vbd d1 d2 0 iref den 0 0 0 0 0 lna_wires
+xw rf 0 0 vbcg vbn vbnc vbpc vbc vbd d1 d2 0 iref den 0 0 0 0 0 0 0 0 lna_wires
 * no tone to 505 ns, then P1 to 605 ns, P2 to 705 ns, P2 + 20 dB to 805 ns
 vam am 0 pwl(0 0 505n 0 505.1n {a1} 605n {a1} 605.1n {a2} 705n {a2} 705.1n {a3})
 brf n1 0 v = v(am)*sin(6.283185307179586*4e9*time)

@@ -30,12 +30,12 @@ xcgc rfc dc vbcgc vdd 0 lna_cg
 xncc hold dc outc lxc vbnc_ vbncc vbpcc vbcc vdd 0 lna_nc
 xlsc rfc 0 ind_q l=4n q=8
 xllc vdd lxc ind_q l=5n q=6
-xbiasc ibc vbcgc vbnc_ vbncc vbpcc vbcc vbdc 0 vdd 0 lna_bias
+xbiasc ibc vbcgc vbnc_ vbncc vbpcc vbcc vbdc 0 0 0 biasc_den vdd 0 lna_bias
 xdinc rfc vbdc 0 dinc vdd 0 lna_det
 xdoutc outc vbdc 0 doutc vdd 0 lna_det
 xmixc outc 0 mixer_load
 * the same top-level wire loads as lna_top's (the cut copy has no mux, tp or control lines)
-xwc rfc outc lxc vbcgc vbnc_ vbncc vbpcc vbcc vbdc dinc doutc 0 ibc 0 0 0 0 0 0 lna_wires
+xwc rfc outc lxc vbcgc vbnc_ vbncc vbpcc vbcc vbdc dinc doutc 0 ibc 0 0 0 0 0 0 0 0 0 lna_wires
 vsc srcc 0 dc 0 ac 1
 rsc srcc s1c 50 noisy=0
 cbc s1c rfc 1

@@ -21,10 +21,10 @@ vdd vdd 0 {vdd}
 iref vdd iref 50u
 * det_en rises at 5 ns, as a logic edge; the zero ends 250-400 ns later
 vden den 0 pwl(0 0 5n 0 5.1n {vdd})
-xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
+xbias iref vbcg vbn vbnc vbpc vbc vbd den 0 0 bias_den vdd 0 lna_bias
 xdin rfi vbd den din vdd 0 xin hin hrin lna_det_x
 xdout rfo vbd den dout vdd 0 xout hout hrout lna_det_x
-xw rfi rfo 0 vbcg vbn vbnc vbpc vbc vbd din dout 0 iref den 0 0 0 0 0 lna_wires
+xw rfi rfo 0 vbcg vbn vbnc vbpc vbc vbd din dout 0 iref den 0 0 0 0 0 0 0 0 lna_wires
 * each detector's input at DC as the LNA has it: the pad's 50 ohm, and out's choke (the
 * detectors take rf through Cd, so only the node's DC level matters here)
 rti rfi 0 50

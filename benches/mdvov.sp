@@ -11,7 +11,7 @@ cinlna-sg13 testmode, Md's overdrive: the bound of design review F10 at the corn
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vden den 0 {vdd}
-xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
+xbias iref vbcg vbn vbnc vbpc vbc vbd den 0 0 bias_den vdd 0 lna_bias
 vg g 0 0
 vdm m 0 0.4
 * Md as the corner's netlist has it: benches/testmode.sh writes its device and geometry here

@@ -87,20 +87,20 @@ vbs_gg kbsgg 0 dc {vbcg} ac 1
 vbs_gn kbsgn 0 dc {vbnc} ac 0
 vbs_gp kbsgp 0 dc {vbpc} ac 0
 ibg vdd kbig 50u
-xbiasg kbig kbsgg vbn kbsgn kbsgp vbc vbd 0 vdd 0 lna_bias
-xwbg 0 0 0 kbsgg 0 kbsgn kbsgp 0 0 0 0 0 kbig 0 0 0 0 0 0 lna_wires
+xbiasg kbig kbsgg vbn kbsgn kbsgp vbc vbd 0 0 0 biasg_den vdd 0 lna_bias
+xwbg 0 0 0 kbsgg 0 kbsgn kbsgp 0 0 0 0 0 kbig 0 0 0 0 0 0 0 0 0 lna_wires
 vbs_ng kbsng 0 dc {vbcg} ac 0
 vbs_nn kbsnn 0 dc {vbnc} ac 1
 vbs_np kbsnp 0 dc {vbpc} ac 0
 ibn vdd kbin 50u
-xbiasn kbin kbsng vbn kbsnn kbsnp vbc vbd 0 vdd 0 lna_bias
-xwbn 0 0 0 kbsng 0 kbsnn kbsnp 0 0 0 0 0 kbin 0 0 0 0 0 0 lna_wires
+xbiasn kbin kbsng vbn kbsnn kbsnp vbc vbd 0 0 0 biasn_den vdd 0 lna_bias
+xwbn 0 0 0 kbsng 0 kbsnn kbsnp 0 0 0 0 0 kbin 0 0 0 0 0 0 0 0 0 lna_wires
 vbs_pg kbspg 0 dc {vbcg} ac 0
 vbs_pn kbspn 0 dc {vbnc} ac 0
 vbs_pp kbspp 0 dc {vbpc} ac 1
 ibp vdd kbip 50u
-xbiasp kbip kbspg vbn kbspn kbspp vbc vbd 0 vdd 0 lna_bias
-xwbp 0 0 0 kbspg 0 kbspn kbspp 0 0 0 0 0 kbip 0 0 0 0 0 0 lna_wires
+xbiasp kbip kbspg vbn kbspn kbspp vbc vbd 0 0 0 biasp_den vdd 0 lna_bias
+xwbp 0 0 0 kbspg 0 kbspn kbspp 0 0 0 0 0 kbip 0 0 0 0 0 0 0 0 0 lna_wires
 * lna_det, test mode off (det_en = 0), its rf at rfin's DC (din) and at out's DC (dout)
 vdt_i dt_i 0 dc {vrf} ac 1
 xdti dt_i vbd 0 dti_o vdd 0 lna_det

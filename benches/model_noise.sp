@@ -20,7 +20,7 @@ R1 m b {2*3.141592653589793*f0*l/q} noisy=0
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 cpad rfin 0 100f
-xlna rfin out tp iref den sel0 sel1 sel2 sel3 vdd 0 lna_top
+xlna rfin out tp iref 0 den sel0 sel1 sel2 sel3 0 vdd 0 lna_top
 xmix out 0 mixer_load
 rtp tp 0 1meg
 ctp tp 0 10p

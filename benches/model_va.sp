@@ -22,7 +22,7 @@ cb s1 rfin 1n
 cpad rfin 0 100f
 xls rfin 0 ind_q l=4n q=8
 xll vdd lx ind_q l=5n q=6
-xwires rfin out lx 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lna_wires
+xwires rfin out lx 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lna_wires
 nlna rfin out lx 0 lna_fit
 xmix out 0 mixer_load
 .control

@@ -14,84 +14,25 @@
 # through the same frames with no bridge between it and lna_mux (its cost against d_cosim's:
 # docs/failures.md, 53); the sign-off run keeps d_cosim.
 set -euo pipefail
-root=$(pwd)
-dir=${SIGNOFF_DIR:?testmode.sh runs under signoff (SIGNOFF_DIR is not set)}
 logic=${TESTMODE_LOGIC:-cosim}
 [[ $logic == cosim || $logic == gl ]] || { echo "testmode.sh: TESTMODE_LOGIC is cosim or gl, not $logic" >&2; exit 1; }
-[[ -f $root/build/rtl/lna_ctrl_gl.vvp ]] || { echo "testmode.sh: build/rtl/lna_ctrl_gl.vvp is missing (make rtl)" >&2; exit 1; }
-# ngspice 45's d_cosim runs Icarus in a second thread, handed over by condition variables; now and
-# then both threads end up waiting on each other and ngspice sleeps for ever with no CPU time
-# (seen in 2 of ~20 test-mode runs; docs/failures.md). A run whose CPU time stands still for
-# 120 s is taken as hung: it is killed and run again, at most three times in all, and the log
-# says so. A third hang, or any other failure, fails the bench.
-cpu_ticks() { awk '{print $14 + $15}' "/proc/$1/stat" 2>/dev/null || echo -1; }
-run_watched() {   # run_watched DECK: ngspice -b DECK in $dir; 0 done, 3 hung, else ngspice's exit
-  local deck=$1 pid last now still=0 rc
-  (cd "$dir" && exec ngspice -b "$deck.sp" >"$deck.log" 2>&1) &
-  pid=$!
-  last=$(cpu_ticks "$pid")
-  while kill -0 "$pid" 2>/dev/null; do
-    sleep 10
-    now=$(cpu_ticks "$pid")
-    if [[ $now == "$last" ]]; then still=$((still + 10)); else still=0; last=$now; fi
-    if (( still >= 120 )); then
-      kill "$pid" 2>/dev/null; wait "$pid" 2>/dev/null || true
-      return 3
-    fi
-  done
-  wait "$pid" && rc=0 || rc=$?
-  return "$rc"
-}
-
-# The d_cosim wrapper names the .vvp by $ROOT, which signoff puts in only for the decks it runs.
-# ngspice lower-cases the .model line, path included, so the .vvp is copied into the run folder
-# (where ngspice runs) and named there by a relative, lower-case name.
-cp "$root/build/rtl/lna_ctrl_gl.vvp" "$dir/lna_ctrl.vvp"
-sed 's#\$ROOT/build/rtl/lna_ctrl_gl\.vvp#lna_ctrl.vvp#g' benches/lna_ctrl_cosim.inc >"$dir/lna_ctrl_cosim.inc"
-grep -q 'sim_args=\["lna_ctrl.vvp"\]' "$dir/lna_ctrl_cosim.inc" || { echo "testmode.sh: the d_cosim path in benches/lna_ctrl_cosim.inc was not set" >&2; exit 1; }
 # The gate-level logic: the flow's netlist as the subcircuit lna_ctrl_gl, with the kit's cells.
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 if [[ $logic == gl ]]; then
+  dir=${SIGNOFF_DIR:?testmode.sh runs under signoff (SIGNOFF_DIR is not set)}
   python3 flow/gl2spice.py flow/lna_ctrl.gl.v "$cells/spice/sg13g2_stdcell.spice" \
     "$cells/verilog/sg13g2_stdcell.v" >"$dir/lna_ctrl_gl.spice"
   logic_inc=".include $cells/spice/sg13g2_stdcell.spice\n.include $dir/lna_ctrl_gl.spice"
   logic_cell=lna_ctrl_gl
-else
-  logic_inc=".include $dir/lna_ctrl_cosim.inc"
-  logic_cell=lna_ctrl_cosim
 fi
-# Every deck takes the corner's netlist with the extraction's duplicate fingers merged into one
-# instance with m = N (python/cinlna/merge.py; design review T1): the same figures at about a
-# ninth of the transient's cost. merge.py leaves a mismatch sample's netlist as it is.
-python3 python/cinlna/merge.py "$SIGNOFF_NETLIST" "$dir/cells_merged.spice" --header "$SIGNOFF_HEADER"
+# The shared merge script (benches/merged.sh): the merged netlist, write_deck, run_deck with its
+# watch against a d_cosim hang; d_cosim's .vvp copied into the run folder.
+source benches/merged.sh
+cosim_setup
+merge_netlist
 # Decks: the ac bench's (test mode off), Md's overdrive, the test-mode transient (the datasheet's
 # procedure, both tones in turn), then the hold over the tester's timeline, one ngspice process at
 # a time (signoff gives a bench one core).
-write_deck() {   # write_deck SOURCE NAME [sed expressions...]
-  local src=$1 name=$2; shift 2
-  {
-    sed -n 1p "benches/$src.sp"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $dir/cells_merged.spice"
-    sed -e 1d -e "s#^\.include benches/lna_ctrl_cosim\.inc#$logic_inc#" \
-      -e "s#^\(xctl .*\) lna_ctrl_cosim\$#\1 $logic_cell#" "$@" "benches/$src.sp"
-  } >"$dir/$name.sp"
-}
-run_deck() {     # run_deck NAME: up to three attempts against a d_cosim hang; 0 done, else failed
-  local deck=$1 attempt rc
-  for attempt in 1 2 3; do
-    rc=0; run_watched "$deck" || rc=$?
-    (( rc == 3 )) || break
-    echo "testmode.sh: ngspice hung on $deck (no CPU time for 120 s, d_cosim), attempt $attempt of 3; killed"
-  done
-  if (( rc != 0 )); then
-    cat "$dir/$deck.log"
-    (( rc == 3 )) && echo "testmode.sh: ngspice hung on $deck three times" >&2
-    echo "testmode.sh: ngspice failed on $deck (exit $rc)" >&2
-    return 1
-  fi
-  cat "$dir/$deck.log"
-}
 write_deck ac ac
 run_deck ac || exit 1
 # Md's overdrive at the corner (benches/mdvov.sp), F10's bound on det_out's gate amplitude; Md's

@@ -17,12 +17,12 @@ vs0 sel0 0 {vdd}
 vs1 sel1 0 0
 vs2 sel2 0 0
 vs3 sel3 0 0
-xbias iref vbcg vbn vbnc vbpc vbc vbd den vdd 0 lna_bias
+xbias iref vbcg vbn vbnc vbpc vbc vbd den 0 0 bias_den vdd 0 lna_bias
 rin rfi 0 50
 rout rfo 0 50
 xdin rfi vbd den din vdd 0 lna_det
 xdout rfo vbd den dout vdd 0 lna_det
-xmux din dout vbcg vbn sel0 sel1 sel2 sel3 tp vdd 0 lna_mux
+xmux din dout vbcg vbn sel0 sel1 sel2 sel3 0 tp vdd 0 lna_mux
 rtp tp 0 1meg
 ctp tp 0 10p
 itp tp 0 pwl(0 0 1000n 0 1001n 5u)

@@ -10,17 +10,16 @@ create_clock -name sck -period 20 -waveform {0 10} [get_ports sck]
 create_clock -name csb -period 40 -waveform {10 30} [get_ports csb]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {rst_n csb sck sdi}]
-# Loads, from ngspice on the schematics with their wire loads: s0..s3 each drive lna_mux's
-# 100 um NMOS gate and its own inverter (82 fF, measured by charge) and 200 um of wire (20 fF,
-# spice/lna_wires.spice); det_en drives lna_bias's inverter (~3 fF) and the same wire.
+# Loads, with 200 um of wire each (20 fF, spice/lna_wires.spice). s0..s3: 0.105 pF was measured
+# by charge in ngspice when each s drove lna_mux's 100 um NMOS gate and its inverter (82 fF);
+# since lna_mux gates each s with pd (a NAND2 per channel, two 2 um gates, ~8 fF) the cells see
+# ~28 fF, and the former figure is kept as a bound (the flow sized the outputs for more load than
+# they drive). det_en drives lna_bias's NAND2 with pd (~3 fF) and the same wire. lp drives lna_bias's
+# lp inverter and switch gates (Mli, Mt1_p, Mt4_p, Msw2: ~7 um of gate, ~11 fF from the gate
+# areas, not measured by charge) and the same wire: 0.030 pF, the estimate this was set to before
+# the switches were drawn, holds.
 set_load 0.105 [get_ports {s[*]}]
 set_load 0.025 [get_ports det_en]
-# lp goes to lna_bias too, to the switches that are to change its mirrors' ratios (the
-# architecture, Power-down and low-power mode); that circuit is not drawn yet, so its load is an
-# estimate: a few switch gates and the inverter of their complement, taken as 10 fF (more than
-# det_en's one inverter, since lp drives several mirrors' switches), and the same 200 um of wire
-# (20 fF, the rule of spice/lna_wires.spice). To be replaced by a measured figure, as for s[*],
-# once lna_bias has its lp switches.
 set_load 0.030 [get_ports lp]
 
 set_input_delay -clock sck -clock_fall -max 2.0 [get_ports sdi]

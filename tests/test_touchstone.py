@@ -101,6 +101,29 @@ def test_known_matrix_to_the_digit(tmp_path):
     assert "xls rfin vss ind_q l=4.4n q=8; xll vdd lx ind_q l=5n q=6; iref vdd iref 50u." in text
 
 
+def test_low_power_mode_from_its_own_folder(tmp_path):
+    # signoff runs the lp rows (at = {lpmode = 1}) in CORNER_lpmode_1; the lp file says its mode
+    s_lp = {n: [v * 0.5 for v in S[n]] for n in NAMES}
+    run = make_run(tmp_path)
+    make_run(tmp_path, corners=("ss_bcs_hot_lpmode_1",), s=s_lp,
+             deck=DECK.replace("iref vdd iref 50u", "biref vdd iref i = 50u*v(iref_on)"))
+    out = tmp_path / "sparams"
+    proc = run_cli(TOUCHSTONE, run, out, "--corners", "ss_bcs_hot", "--modes", "full,lp",
+                   "--run-name", "r")
+    assert proc.returncode == 0, proc.stderr
+    full, lp = out / "cinlna_ss_bcs_hot.s2p", out / "cinlna_lp_ss_bcs_hot.s2p"
+    assert "Mode: full (lp low)." in full.read_text()
+    text = lp.read_text()
+    assert "Mode: low-power (lp high" in text and "biref vdd iref i = 50u*v(iref_on)." in text
+    cells = data_lines(lp)[0][0].split()
+    assert cells[1] == f"{s_lp['s_1_1'][0].real:.10e}" and cells[3] == f"{s_lp['s_2_1'][0].real:.10e}"
+    # a missing lp folder refuses the run, and no file is written
+    proc = run_cli(TOUCHSTONE, run, tmp_path / "o2", "--corners", "ss_bcs_hot,tt", "--modes", "lp",
+                   "--run-name", "r")
+    assert_refused(proc)
+    assert not (tmp_path / "o2").exists()
+
+
 def test_commit_file_and_default_run_name(tmp_path):
     run = make_run(tmp_path, commit=None)
     (tmp_path / "commit.txt").write_text("0123abc+changes\n")

@@ -35,6 +35,15 @@ T {vbd} 45 -38 0 0 0.15 0.15 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=det_en dir=in}
 L 4 -100 -90 -80 -90 {}
 T {det_en} -75 -98 0 0 0.15 0.15 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=pd dir=in}
+L 4 -100 -50 -80 -50 {}
+T {pd} -75 -58 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=lp dir=in}
+L 4 -100 -10 -80 -10 {}
+T {lp} -75 -18 0 0 0.15 0.15 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=den dir=out}
+L 4 80 -10 100 -10 {}
+T {den} 45 -18 0 0 0.15 0.15 {}
 B 5 -2.5 -182.5 2.5 -177.5 {name=vdd dir=inout}
 L 4 0 -180 0 -160 {}
 T {vdd} 5 -158 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -140 80 -140 {}
-L 4 80 -140 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -140 {}
+L 4 80 -140 80 170 {}
+L 4 80 170 -80 170 {}
+L 4 -80 170 -80 -140 {}
 T {@symname} -40 -20 0 0 0.3 0.3 {}
 T {@name} -40 -160 0 0 0.2 0.2 {}
 L 7 -100 -120 -80 -120 {}
@@ -37,12 +37,15 @@ B 5 -102.5 87.5 -97.5 92.5 {name=s2 dir=in}
 L 7 -100 120 -80 120 {}
 T {s3} -75 114 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=s3 dir=in}
+L 7 -100 150 -80 150 {}
+T {pd} -75 144 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=pd dir=in}
 L 7 80 0 100 0 {}
 T {tp} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=tp dir=out}
 L 7 0 -140 0 -160 {}
 T {vdd} 5 -138 0 0 0.2 0.2 {}
 B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
-L 7 0 140 0 160 {}
-T {vss} 5 126 0 0 0.2 0.2 {}
-B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+L 7 0 170 0 190 {}
+T {vss} 5 156 0 0 0.2 0.2 {}
+B 5 -2.5 187.5 2.5 192.5 {name=vss dir=inout}

@@ -10,7 +10,12 @@ the rows' limits from signoff/cinlna.toml and the files it includes, and writes
   - the curves, as small PNGs beside it: gain and S11 against frequency at every corner
     (ac.dat), NF against frequency (noise.dat), K against frequency (stab.dat), the input P1dB
     at 4 GHz (the model's level sweep with the transistors' points: model_sweep.dat,
-    tr_sweep.dat) and the test pin through the test procedure at tt (tm_tran.dat).
+    tr_sweep.dat), the test pin through the test procedure at tt (tm_tran.dat) and the 4 GHz
+    gain's wake-up from pd at tt (the wakeup bench's wake_held_env.dat, wake_sw_env.dat);
+  - the two modes' table between '<!-- modes: generated -->' and '<!-- modes: end -->': each
+    corner's supply current in the full mode, in lp and in pd (the pdcur bench), M1's and Mc's
+    currents in both modes (the ac bench's operating point), and each mode's rows and figure of
+    merit at tt (the source paper's Table IV: Av BW[GHz] L[nm] / (I[mA] F)).
 
 Nothing is computed here that a bench did not print or write, except the curves' conversions
 (S11, gain, NF, K) by the same functions the benches' post-processing uses (measure.py).
@@ -33,6 +38,7 @@ from cinlna.measure import (TableError, noise_figure_db, read_table, rollett,  #
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lo", "ff_hot_hi", "ss_bcs_hot"]
 BEGIN, END = "<!-- rows: generated -->", "<!-- rows: end -->"
+MODES_BEGIN, MODES_END = "<!-- modes: generated -->", "<!-- modes: end -->"
 
 # What netlist each bench's figures come from (signoff/cinlna.toml: lna_cg and lna_nc from their
 # layouts' extraction, capacitance only; lna_bias, lna_det and lna_mux schematic with estimated
@@ -112,7 +118,7 @@ def table_lines(rows, vals, run_name):
             continue
         sign = -1.0 if "min" in spec else 1.0     # worst: lowest for a min row, highest for a max row
         where, worst, unit = max(got, key=lambda g: sign * g[1])
-        typ = [v for w, v, _ in got if w == "tt"]
+        typ = [v for w, v, _ in got if w.split()[0] == "tt"]   # "tt" or "tt lpmode=1"
         ok = all(("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"])
                  for _, v, _ in got)
         met = "yes" if ok else ("no (stretch)" if spec.get("stretch") else "no")
@@ -226,6 +232,83 @@ def plots(run, out, run_name):
     save(fig, ax, "ds_testmode.png", legend=False)
 
 
+    fig, ax = figure("4 GHz gain after pd falls, wakeup bench, tt", xlabel="time after pd falls (ns)",
+                     ylabel="gain against its settled value (dB)", band=False)
+    for name, label in (("wake_held_env.dat", "iref held on"), ("wake_sw_env.dat", "iref switched with pd")):
+        te, gdb = env_columns(os.path.join(run, "spec", "wakeup", "tt", name))
+        ax.plot((te - 10e-9) * 1e9, gdb, lw=0.8, label=label)
+    ax.axhspan(-0.5, 0.5, color="C2", alpha=0.15, label="+-0.5 dB")
+    ax.set_ylim(-40, 5)
+    save(fig, ax, "ds_wakeup.png")
+
+
+def env_columns(path):
+    """te and gdb from the wakeup bench's wrdata table (columns: scale, te, scale, gdb)."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise DatasheetError(f"{path}: {exc}") from None
+    if data.shape[0] < 2 or data.shape[1] != 4 or not np.all(np.isfinite(data[:, [1, 3]])):
+        raise DatasheetError(f"{path}: not a table of te and gdb (four finite columns)")
+    return data[:, 1], data[:, 3]
+
+
+def logged(run, bench, folder, log, name):
+    """A figure that a bench printed as 'name = number' in its log of one run folder."""
+    path = os.path.join(run, "spec", bench, folder, log)
+    try:
+        with open(path) as fh:
+            found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)$", fh.read(), re.M)
+    except OSError:
+        raise DatasheetError(f"{path}: missing") from None
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {name} printed {len(found)} times, not once")
+    return float(found[0])
+
+
+def fom(gain_db, nf_db, i_ma, bw_ghz=2.6, l_nm=130):
+    """The source paper's figure of merit (Table IV): Av BW[GHz] L[nm] / (I[mA] F)."""
+    return 10 ** (gain_db / 20) * bw_ghz * l_nm / (i_ma * 10 ** (nf_db / 10))
+
+
+def modes_lines(run, run_name):
+    cur = {c: [logged(run, "pdcur", c, "pdcur.log", f) for f in ("idd_full_ma", "idd_lp_ma", "ipd_ua")]
+           for c in CORNERS}
+    op = {(c, m): [logged(run, "ac", c + m, "run.log", f) for f in ("op_i_m1_ma", "op_i_mc_ma")]
+          for c in CORNERS for m in ("", "_lpmode_1")}
+    lines = [f"Figures of `{run_name}`: supply currents from the pdcur bench (transients after "
+             "settling, iref's 50 uA included, drawn from vdd; pd high with iref held on), M1's and "
+             "Mc's currents from the ac bench's operating point in each mode (core extracted).", "",
+             "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    rows = [("supply current, full mode (mA)", lambda c: f"{cur[c][0]:.2f}"),
+            ("supply current, lp (mA)", lambda c: f"{cur[c][1]:.2f}"),
+            ("lp's share of the full mode's (%)", lambda c: f"{100 * cur[c][1] / cur[c][0]:.1f}"),
+            ("supply current, pd (uA)", lambda c: f"{cur[c][2]:.3g}"),
+            ("M1, full / lp (mA)", lambda c: f"{op[(c, '')][0]:.2f} / {op[(c, '_lpmode_1')][0]:.2f}"),
+            ("Mc, full / lp (mA)", lambda c: f"{op[(c, '')][1]:.2f} / {op[(c, '_lpmode_1')][1]:.2f}")]
+    for label, cell in rows:
+        lines.append(f"| {label} | " + " | ".join(cell(c) for c in CORNERS) + " |")
+    fig = {}
+    for m, tag in (("", "full"), ("_lpmode_1", "lp")):
+        g = logged(run, "ac", "tt" + m, "post.log", "gain_min_db")
+        n = logged(run, "noise", "tt" + m, "post.log", "nf_max_db")
+        s = logged(run, "ac", "tt" + m, "post.log", "s11_max_db")
+        i = cur["tt"][0 if tag == "full" else 1]
+        fig[tag] = (g, n, s, i, 1.2 * i, fom(g, n, i))
+    lines += ["", "Each mode at tt; the figure of merit is the source paper's (Table IV): Av BW[GHz] "
+              "L[nm] / (I[mA] F), with Av the least voltage gain from 2.4 to 5 GHz (linear), BW 2.6 "
+              "GHz (2.4-5), L 130 nm, I the supply current (iref included) and F the largest noise "
+              "factor over the band (linear). The paper's LNA reaches 430.", "",
+              "| mode | gain, least (dB) | NF, worst (dB) | S11, worst (dB) | supply (mA) | power (mW) | figure of merit |",
+              "|---|---|---|---|---|---|---|"]
+    for tag, name in (("full", "full (lp low)"), ("lp", "low-power (lp high)")):
+        g, n, s, i, pw, f = fig[tag]
+        lines.append(f"| {name} | {g:.2f} | {n:.2f} | {s:.2f} | {i:.2f} | {pw:.2f} | {f:.0f} |")
+    return lines
+
+
 def reading_times(bench="benches/testmode.sh"):
     """The tester's read times (ns) and window (ns) as the testmode bench gives them to tester.py."""
     with open(bench) as fh:
@@ -236,16 +319,16 @@ def reading_times(bench="benches/testmode.sh"):
     return [float(x) for x in m.group(1).split(",")], float(m.group(2))
 
 
-def fill(datasheet, lines):
+def fill(datasheet, lines, begin=BEGIN, end=END):
     with open(datasheet) as fh:
         text = fh.read()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise DatasheetError(f"{datasheet}: needs one '{BEGIN}' line and one '{END}' line after it")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise DatasheetError(f"{datasheet}: needs one '{begin}' line and one '{end}' line after it")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
     note = "<!-- generated by python/cinlna/datasheet.py from a sign-off run; do not edit by hand -->"
     with open(datasheet, "w") as fh:
-        fh.write(head + BEGIN + "\n" + note + "\n" + "\n".join(lines) + "\n" + END + tail)
+        fh.write(head + begin + "\n" + note + "\n" + "\n".join(lines) + "\n" + end + tail)
 
 
 def main(argv=None):
@@ -258,12 +341,14 @@ def main(argv=None):
     a = p.parse_args(argv)
     try:
         lines = table_lines(rows_of(a.config), values(a.run), a.run_name)
+        modes = modes_lines(a.run, a.run_name)
         plots(a.run, a.out, a.run_name)
         fill(a.datasheet, lines)
+        fill(a.datasheet, modes, MODES_BEGIN, MODES_END)
     except (DatasheetError, TableError, OSError) as exc:
         sys.stderr.write(f"datasheet.py: {exc}\n")
         return 1
-    print("\n".join(lines))
+    print("\n".join(lines + [""] + modes))
     return 0
 
 

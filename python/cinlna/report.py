@@ -159,7 +159,9 @@ def main(argv=None):
     for row in dict.fromkeys(r for r, _ in vals):
         cells = []
         for c in CORNERS:
-            v = vals.get((row, c))
+            # a row run at other parameters (at = {lpmode = 1}) is found as "CORNER lpmode=1"
+            v = vals.get((row, c)) or next((x for (r, w), x in vals.items() if r == row
+                                            and w.startswith(c + " ") and " sample " not in w), None)
             drawn = [float(x[0]) for (r, w), x in vals.items() if r == row and w.startswith(c + " sample ")]
             if v:
                 cells.append(v[0])

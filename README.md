@@ -4,7 +4,9 @@ A 2.4-5 GHz noise-cancelling low-noise amplifier, hard IP on IHP SG13G2 (sg13_lv
 cap_cmim) at 1.2 V (1.08-1.32 V, -40 to 85 C), for a low-power multi-standard IoT receiver. It
 takes the 50 ohm pad, gives 10 dB or more of voltage gain into the on-chip mixer's input device,
 and has a DC-only test mode with which a production tester screens the gain from two detector
-readings at two tone levels.
+readings at two tone levels. A power-down pin (pd) turns every branch off with a wake-up under
+1 us, and a low-power mode (lp, a bit of the serial word) halves the core's currents for ~57 %
+of the power (docs/datasheet.md, Modes).
 
 A common-gate stage matches the pad; a cascoded current-reuse NMOS-PMOS stage, driven from the
 pad, sums its current with a common-source combiner driven from the common-gate drain, so that
@@ -19,21 +21,21 @@ the input device's channel noise cancels at the output (gma Rs = gmc R1).
  (ind_q, off  +--Cc_p--> Mp - Mpc -+-- xa --Cx-------------------------------------> out (rfout) --> mixer
   the core)      Rf: xa -> Mp gate (DC)                                RL in series with LL to vdd
  lna_det x2: din senses rfin, dout senses rfout --> lna_mux (a0 din, a1 dout, a2 vbcg, a3 vbn) --> tp
- lna_bias: iref (50 uA) -> vbcg vbn vbnc vbpc vbc, vbd (0 when det_en = 0)
- lna_ctrl (SystemVerilog): serial port rst_n, csb, sck, sdi -> det_en, s[3:0], lp
+ lna_bias: iref (50 uA) -> vbcg vbn vbnc vbpc vbc, vbd (0 when det_en = 0); pd: all off; lp: half current
+ lna_ctrl (SystemVerilog): serial port rst_n, csb, sck, sdi -> det_en, s[3:0], lp;  pd (pin) -> lna_bias, lna_mux
 ```
 
 | cell | what | source | drawn |
 |---|---|---|---|
 | lna_cg | M1, R1, gate decoupling Cg | xschem/lna_cg.sch | layout/lna_cg.py, 54.3 x 65.5 um |
 | lna_nc | aux pair Mn-Mnc-Mpc-Mp, combiner Mc, Cc_n Cc_p Cc_c Cx, Rf Rb_n Rb_c, RL | xschem/lna_nc.sch | layout/lna_nc.py, 108.0 x 72.6 um |
-| lna_bias | replica bias from iref, detector bias gated by det_en | xschem/lna_bias.sch | schematic, estimated wire loads |
+| lna_bias | replica bias from iref, detector bias gated by det_en; pd: every branch and line off, det_en gated for the detectors; lp: the mirrors switched to half the core's currents | xschem/lna_bias.sch | schematic, estimated wire loads |
 | lna_det | square-law envelope detector, zeroed when det_en rises, used twice as the matched pair | xschem/lna_det.sch | schematic, estimated wire loads |
-| lna_mux | four transmission gates to the test pin | xschem/lna_mux.sch | schematic, estimated wire loads |
+| lna_mux | four transmission gates to the test pin, all open with pd high | xschem/lna_mux.sch | schematic, estimated wire loads |
 | lna_core | lna_cg and lna_nc abutted | spice/lna_core.spice | layout/lna_core.py, 162.3 x 72.6 um |
 | lna_top | the whole LNA; top-level wire loads in spice/lna_wires.spice | spice/lna_top.spice | not drawn |
 | ind_q | inductor model, series R for Q 8 (Ls) or 6 (LL) at 3.5 GHz, off the core | spice/ind_q.spice | model |
-| lna_ctrl | 3-wire serial control port (8-bit word, MSB first): the test-mode decode and the lp bit (the low-power circuit it is to drive is not built yet) | rtl/lna_ctrl.sv | OpenROAD flow (flow/), 69 cells; gate-level netlist flow/lna_ctrl.gl.v (generated, `make gl-netlist`) |
+| lna_ctrl | 3-wire serial control port (8-bit word, MSB first): the test-mode decode and the lp bit | rtl/lna_ctrl.sv | OpenROAD flow (flow/), 69 cells; gate-level netlist flow/lna_ctrl.gl.v (generated, `make gl-netlist`) |
 | lna_model | behavioural model of the signal path: admittances, poles and zeros, cubic, input noise | model/lna_model.va | fitted per corner by python/cinlna/fit.py from block benches (benches/model.sh) |
 
 ![lna_cg](docs/lna_cg_sch.png)
@@ -152,7 +154,8 @@ dB); the combiner fault gives no value at some corners, which signoff does not c
                       # lna_cg, lna_nc, lna_core and cinlna (every corner, 30 mismatch samples, faults),
                       # then make density on that run
     make datasheet    # docs/datasheet.md's rows table and docs/ds_*.png from a sign-off run (RUN=folder)
-    make touchstone   # docs/sparams/cinlna_CORNER.s2p from a sign-off run's stab bench (RUN=folder)
+    make touchstone   # docs/sparams/cinlna_CORNER.s2p and cinlna_lp_CORNER.s2p (both modes) from a
+                      # sign-off run's stab bench (RUN=folder)
     make layout       # build/layout/lna_cg.gds, lna_nc.gds, lna_core.gds (never committed)
     make rules        # the specification's latch-up and wide-line spacing rules on the three layouts
     make density      # the kit's current densities on each leaf's DC routes, with the op currents of a

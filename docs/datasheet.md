@@ -4,7 +4,9 @@ A 2.4-5 GHz noise-cancelling low-noise amplifier, hard IP on IHP SG13G2 (sg13_lv
 cap_cmim), for the receiver of a low-power multi-standard IoT radio. It takes a 50 ohm pad and
 drives the on-chip mixer's input device with 10 dB or more of voltage gain from one 1.2 V
 supply, and has a DC-only test mode with which a production tester screens the gain from two
-detector readings at two tone levels (specification, Scope).
+detector readings at two tone levels (specification, Scope). A power-down pin (pd) turns every
+branch off with a defined wake-up, and a low-power mode (lp, a bit of the serial word) halves the
+core's currents (Modes).
 
 Every figure below is marked with the netlist that made it:
 - **extracted**: lna_cg and lna_nc simulated from their layouts' extraction (capacitance only),
@@ -25,8 +27,8 @@ Every figure below is marked with the netlist that made it:
  (off core)   +--Cc_p--> Mp - Mpc -+-- xa --Cx-------------------------------------> out (rfout) --> mixer
                  Rf: xa -> Mp gate (DC)                                RL in series with LL to vdd
  lna_det x2: din senses rfin, dout senses rfout --> lna_mux (a0 din, a1 dout, a2 vbcg, a3 vbn) --> tp
- lna_bias: iref (50 uA) -> vbcg vbn vbnc vbpc vbc, vbd (0 when det_en = 0)
- lna_ctrl: serial port (rst_n, csb, sck, sdi) -> det_en, s[3:0], lp
+ lna_bias: iref (50 uA) -> vbcg vbn vbnc vbpc vbc, vbd (0 when det_en = 0); pd: all off; lp: half current
+ lna_ctrl: serial port (rst_n, csb, sck, sdi) -> det_en, s[3:0], lp;   pd (pin) -> lna_bias, lna_mux
 ```
 
 The input device M1's channel noise gives opposite-sign voltages at rfin and d; the aux pair
@@ -40,7 +42,8 @@ gma Rs = gmc R1 (the architecture, Block diagram).
 | vdd, vss | supply | 1.08-1.32 V | one supply; vss is the substrate |
 | rfin | in | DC 22.7 mV at tt (Ls to vss) | the 50 ohm pad; Ls (4 nH, off the core) returns M1's current |
 | rfout | out | DC 1.026 V at tt, 0.918 V at ff_hot_lo, the lowest (Operating point) | to the mixer's input device (AC coupled there) |
-| iref | in | 50 uA into the pin, from vdd | the bias reference |
+| iref | in | 50 uA into the pin, from vdd | the bias reference; with pd high lna_bias draws nothing from it and the pin rises to the reference's compliance (it may stay on or be switched with pd: Modes) |
+| pd | in | CMOS, active high | power-down from the receiver's sequencer: every branch off, tp high-impedance, the serial word kept (Modes) |
 | tp | out | 0-vdd, high-Z when the test mode is off | the test pin: one of din, dout, vbcg, vbn; its readings and source resistance: Test pin |
 | rst_n | in | CMOS, active low | asynchronous reset of lna_ctrl: test mode off |
 | csb, sck, sdi | in | CMOS | lna_ctrl's serial control port (below) |
@@ -51,7 +54,8 @@ gma Rs = gmc R1 (the architecture, Block diagram).
 |---|---|
 | supply vdd | 1.08 to 1.32 V (1.2 V typical) |
 | temperature | -40 to 85 C |
-| reference current iref | 50 uA |
+| reference current iref | 50 uA (with pd high: on or off) |
+| modes | full (lp = 0, pd = 0), low-power (lp = 1), power-down (pd = 1); test mode in the full mode |
 | source | 50 ohm, 2.4 to 5 GHz |
 | load | the mixer's input device: sg13_lv_nmos 16 x 0.13 um through 2 pF (benches/mixer_load.spice) |
 | input choke Ls | 4 nH from rfin to vss, off the core; simulated with Q 8 at 3.5 GHz (a series R, spice/ind_q.spice); it carries M1's DC |
@@ -164,11 +168,49 @@ lna_bias, lna_det and lna_mux are not drawn yet; the inductors and the pad stay 
 
 ![the core as drawn](lna_core_layout.png)
 
+## Modes
+
+**Full mode** (lp = 0, pd = 0): every figure of Figures and Operating point.
+**Low-power mode** (lp = 1, bit b3 of the serial word): lna_bias switches its mirrors so that M1,
+the aux pair and Mc run at half current at the same current densities (P1b and P4b off, the aux
+pair's replica doubled), which keeps the cancellation ratio (docs/lp_budget.md chose the ratio
+from an lp noise and gain budget); vbpc rises with it (docs/failures.md, 77). Its rows (lp_*) are
+the specification's limits held in lp at every corner, lp's power at most 60 % of the full mode's
+at tt, and its NF target of 5.5 dB, which lp misses at the hot corners (row lp_nf,
+signoff/pending). A change of lp settles, the 4 GHz gain within 0.5 dB of the new mode's, within
+the rows lp_settle_on/_off's 1 us (lpstep bench: about 30 ns at tt; lp's edge there from an ideal
+source at lna_top's pin, signoff/pending lpstep_port).
+**Power-down** (pd = 1, a pin, active high): lna_bias opens iref's branch and the NMOS mirror at
+their sources, takes the PMOS mirror's gate to vdd and each bias line to the level that cuts its
+devices off (vbcg, vbn, vbnc, vbc to vss, vbpc to vdd), gates det_en off for the detectors, and
+lna_mux opens every gate (tp high-impedance); lna_ctrl keeps its word, so the LNA wakes in the
+mode it was in. The supply current with pd high, iref held on, is the pdcur bench's (rows
+pd_current_tt at most 1 uA at tt, pd_current at most 5 uA at every corner); from pd rising the
+supply is under 5 uA within the row pd_off's 1 us. From pd falling the bias lines charge their
+decoupling from the mirrors' currents; vbn is held at vss until vbnc lets its replica's cascode
+conduct (docs/failures.md, 79), so no line overshoots its final value by more than the row
+wake_overshoot's 10 %, and the 4 GHz gain is within 0.5 dB of its settled value within the rows
+wake_held's and wake_switched's 1 us, **with iref held on through pd or switched on with pd's
+fall**: the LNA allows both. lna_bias has no self-biased loop (every current is a mirror of
+iref), so it has no zero-current state to start from.
+**Power-up**: ramp vdd with **rst_n held low** until vdd is in range (lna_ctrl's flops power up
+in any state; s = 1111 would tie vbcg to vbn through lna_mux), with pd high or low: the powerup
+bench ramps vdd and iref from 0 in 1 us with lna_ctrl in the deck (the flow's netlist in the
+cells' transistors) and rst_n low, once with pd low (the operating point within 1 %, row
+powerup_op; det_en from a frame then wakes vbd, row powerup_vbd) and once with pd held high
+(supply under 5 uA, row powerup_pd; the lines at their off levels, row powerup_pd_lines); in both
+lna_ctrl's outputs sit at their reset values (row powerup_state).
+
+<!-- modes: generated -->
+<!-- modes: end -->
+
+![the 4 GHz gain after pd falls, tt](ds_wakeup.png)
+
 ## Integrator's conditions
 
 What an integrator must provide around the hard IP and what the IP gives back, each figure from
-the run named beside it. All of it is for the full mode, the one mode the circuit has (no
-low-power or power-down mode is built); test mode off unless said. Circuit: commit 5cd14a5 (the circuit of
+the run named beside it. All of it is for the full mode unless said (each mode's supply current
+at every corner: Modes); test mode off unless said. Circuit: commit 5cd14a5 (the circuit of
 Figures, 081ee0d's), with one change that these runs need and that moves no figure:
 spice/lna_top.spice takes the off-core inductors' L, Q and a parasitic C across each as deck
 parameters (ls_l, ls_q, ls_cp, ll_l, ll_q, ll_cp), defaults the design's values and C 0, so that
@@ -306,8 +348,10 @@ drive each one (rst_n low holds the test mode off).
 
 ### S-parameter files (Touchstone)
 
-docs/sparams/cinlna_CORNER.s2p for tt, ss_hot (S11 and gain worst), ss_bcs_hot (NF worst),
-ff_cold (most gm: lowest input resistance, highest gain) and ff_hot_hi (Rollett K least): the
+docs/sparams/cinlna_CORNER.s2p (full mode) and docs/sparams/cinlna_lp_CORNER.s2p (low-power
+mode, the stab bench run with lp high) for tt, ss_hot (S11 and gain worst), ss_bcs_hot (NF
+worst), ff_cold (most gm: lowest input resistance, highest gain) and ff_hot_hi (Rollett K
+least): the
 stab bench's two-port from 1 to 8 GHz in 141 points, Touchstone 1.1, `# GHz S RI R 50`, one line
 a frequency (f, S11, S21, S12, S22, real and imaginary parts). Port 1 is the pad rfin, with the
 100 fF of pad and ESD, Ls and LL inside the two-port; port 2 the output rfout with the mixer's
@@ -327,8 +371,9 @@ on tp (load 1 Mohm || 10 pF or lighter). Its levels are P1 = -45 dBm and P2 = -3
 them from). Timeline: each DC reading may take up to 1 ms, a tone's four readings lie within 5 ms,
 and the whole of steps 2-4 within 12 ms.
 
-1. Power up with vdd in range and iref = 50 uA; hold rst_n low for 100 ns or more, then high
-   (test mode off, tp high-impedance, detectors unpowered).
+1. Power up with rst_n held low through the ramp, pd low, iref = 50 uA; hold rst_n low for 100
+   ns or more once vdd is in range, then high (test mode off, tp high-impedance, detectors
+   unpowered).
 2. With the RF source off, write the test mode on with the mux on din (word 0x04). det_en rises;
    the detectors' bias settles in under 300 ns (powerup bench, row powerup_vbd), and each
    detector zeroes itself at no tone in the 250-400 ns after det_en rises, then holds that zero
@@ -393,7 +438,7 @@ rst_n is released while csb is high.
 | bit | name | meaning | reset |
 |---|---|---|---|
 | b7..b4 | reserved | write 0; a frame with any of them set is refused | 0 |
-| b3 | lp | low-power mode: 1 is to scale the core's currents through lna_bias's mirror ratios (docs/lp_budget.md); that circuit is not built in this revision, so lp has no effect yet; independent of test_en | 0 |
+| b3 | lp | low-power mode: 1 halves M1's, the aux pair's and Mc's currents through lna_bias's mirrors (Modes); independent of test_en | 0 |
 | b2 | test_en | test mode: 1 powers both detectors (det_en) and closes the lna_mux gate that sel chooses; 0 opens every gate, tp high-impedance | 0 |
 | b1..b0 | sel | tp with test_en = 1: 0 din (s0), 1 dout (s1), 2 vbcg (s2), 3 vbn (s3) | 00 |
 
@@ -438,4 +483,6 @@ before the bias lines were decoupled and before the auto-zeroed lna_det, ~0.9 dB
 ## What this datasheet does not cover
 
 The bias, detector and mux cells are not drawn; their figures come from schematics with
-estimated wire loads. Open items, each with its best figure: signoff/pending.
+estimated wire loads. lp's NF target (5.5 dB) is missed at the hot corners, and the lp step is
+simulated from lp's pin rather than through the serial port in the deck. Open items, each with
+its best figure: signoff/pending.

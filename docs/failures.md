@@ -674,3 +674,69 @@ power-up, and the corner crossings (docs/corners.md).
     than its loss at 3.5 GHz, does the same. Every row still holds at Q 50 on either choke (every
     corner), but the datasheet's Ls specification takes Q >= 7 and no maximum; a model with a DC
     resistance of its own, and Rr1 set from it, is left for the choke's specification to fix.
+74. **lp's NF misses the architecture's 5.5 dB target at the hot corners** (`signoff sim
+    signoff/cinlna.toml ac noise stab --samples 0 --at lpmode=1`, every corner, core extracted,
+    lna_bias with pd and lp as first built): 6.36 dB at ss_bcs_hot, 5.99 at ss_hot, 5.93 at
+    ff_hot_lo, 5.57 at ff_hot_hi (4.93 at tt); every other lp row holds (S11 -8.57 dB at worst,
+    gain 10.80 dB, K 5.45, |delta| 0.50, power 56.6 % of the full mode's). Cause: the power row
+    (60 %) leaves r near 0.5, and at half current the aux pair's gm falls to ~0.65 x (moderate
+    inversion; design review V2). Attempts (figures at ss_bcs_hot unless named): (1) the ratio
+    0.5 for all three currents, as built: 6.36 dB at ss_bcs_hot; (2) the aux pair at 2/3 (a
+    one-finger second replica) and Mc at 1/3 (P4 2 + 4 fingers): 6.30 dB, 59.8 % of the power;
+    (3) Mc at 2/3 (P4 4 + 2 fingers): 6.21 dB at ss_bcs_hot, 5.84 at ss_hot, 4.78 at tt, 59.7 %
+    of the power, 0.3 % from the row. The budget (docs/lp_budget.md) puts 5.5 dB at ss_bcs_hot
+    near r = 0.8, 75 % of the power. Kept: (1), which leaves the power row 3.4 % of margin for a
+    0.15 dB better NF that still misses; listed in signoff/pending (cinlna:spec:lp_nf).
+75. **lp's first switches starved the halves they carried** (lna_bias alone at tt, op): each
+    switched mirror half (P1b, P2b, P4b) reached its replica through an NMOS in its drain, gate at
+    vdd; with its source at the replica's ~0.7 V and its body at vss the switch's threshold rose
+    to ~0.6 V, it dropped 0.47 V and left P4b's drain at 1.19 V, so the full mode's currents fell
+    (vbc 0.712 V against 0.794 V). Fix: the halves switched at the gate (a transmission gate from
+    vpm and a pull-up to vdd, Mt1 and Mt4), where no current flows; the aux pair's half instead
+    by a second replica switched at its source (below), since P2's seven 2 um fingers do not halve
+    and seven-plus-seven 1 um fingers ran 5 % high in the full mode (narrow-width effect).
+76. **pd's series switch at iref's pin starved the reference at ss_cold** (ac bench, ss_cold,
+    lna_bias with an NMOS between the pin and Mref's diode, gate pdb): at 1.08 V, -40 C the switch
+    with its source at the diode's 0.44 V barely conducted; iref's pin rose to 1.047 V, into the
+    reference's compliance, and the supply fell from 4.86 to 2.71 mA. Fix: iref's branch opened
+    at the NMOS mirror's sources instead (Msr, Ms1s, Ms2s, gate pdb, their widths in proportion
+    to the currents), so the pin sits on the diode as before. With 4, 2, 2 um switches the two
+    copies' drops differed by 0.4 mV (3.95 against 4.37 mV at tt), enough at L 0.5's high gm/Id to
+    move the core's currents 0.6 %; at 32, 16, 16 um (~1 mV) the full mode's lines sit within
+    0.25 mV of the lna_bias without pd.
+77. **In lp one fixed vbpc left Mpc 6 mV from triode** (ac bench, tt, lpmode=1): vbpc is set by
+    25 uA in Rp and the Mpc replica, which lp does not scale, while Mpc's own |Vgs| falls at half
+    current, so p1 sank toward xa (Mpc 6 mV, Mp 173 mV over Vdsat; -131 mV at ff_hot_hi). Fix: Rp
+    in two pieces, the 9 um at vdd shorted by Msp in lp, so vbpc rises 91 mV in lp (Mp 99, Mpc 87
+    mV at tt; gain in lp 12.88 against 12.63 dB); the full mode's vbpc moves 1 mV (247 mV).
+78. **lp's step through lna_ctrl's d_cosim cost three times the deck** (`signoff sim` of the lpstep
+    bench at tt, first cut): with lna_ctrl in the deck through d_cosim (as in the test-mode bench),
+    writing the words 0x08 and 0x00, ngspice held its step near 11.5 ps under the 4 GHz probe
+    (5229 points in 60 ns, against 2558 without the d_cosim instance, same deck) and each point cost
+    more, so the bench took 206 CPU-s at tt (a first cut with 600 ns windows 371 CPU-s), ~24
+    CPU-minutes over the corners. The same deck with lp from an ideal 100 ps edge at the instant csb
+    rises takes 76 CPU-s (lp on 23.7 ns, off 27.2 ns at tt; with d_cosim 22.9 and 25.5 ns).
+    Kept: the ideal edge; the port's write of lp is the ctrl_spice bench's. Listed in
+    signoff/pending (lpstep_port).
+79. **vbn overshot 72 % on waking from pd** (wakeup bench, tt, first cut of pd: 43-102 % over the
+    corners against the 10 % row): vbn's replica is Mnr under the cascode Mncr, whose gate is
+    vbnc; P3's 25 uA takes ~50 ns to lift vbnc's 1.95 pF, and until then Mncr is off, so P2's
+    43.75 uA ran vbn's 0.15 pF up to 1.14 V (final 0.66 V) and drove the aux pair's gates through
+    Rb_n. Tried: Cdn 0.15 to 2.4 pF (5.3 % at tt, 1300 um2 more MIM). Fix: an interlock, vbn's pd
+    pull-down Moff3 driven by an inverter of vbnc (Mik, tripping near 0.55 V) instead of by pd, so
+    vbn is held at vss until its cascode can conduct (and in pd, with vbnc at vss, as before):
+    0.82 % at tt, 2.5 % at ss_cold, with the wake-up unchanged (140.6 ns at tt).
+80. **den's driver moved the test-mode readings** (testmode bench, tt, with lna_bias gating
+    det_en with pd): the readings crept (6.4 uV between the last two 20 ns windows of the first,
+    against 1.2 uV before; row testmode_settle at most 5 uV) and sat 0.9 mV higher. Each lna_det's
+    zero timer, Rdl (~300 kohm) into Cdl (1.7 pF), draws ~4 uA from det_en as it rises; through
+    den's 1 um PMOS the line sagged ~12 mV and recovered over a microsecond, and the sag moved the
+    detectors' reference divider through Mvn, whose gate is det_en. With det_en fed to the
+    detectors directly the creep was 0.002 uV. Fix: den's inverter at 8/4 um: 0.83 uV at tt, din's
+    difference 1.318 / 1.177 mV (2.4 / 4 GHz) as before.
+81. **The power-up bench never started cold** (benches/powerup.sp, seen in its logs: "vdd: dc
+    value used for op instead of transient time=0 value"): ngspice takes a source's DC value for
+    a transient's initial operating point, so the ramp started from the powered operating point,
+    fell to 0 V at t = 0 and rose again; the logic's power-up state was never that of a cold start.
+    Fix: the sources' DC values set to the ramp's start before each transient (vdd_at_start = 0
+    printed); the figures moved by nothing visible (powerup_dev_pct 0.0013 %, vbd 22.0 ns at tt).

@@ -34,3 +34,22 @@ What it says:
   sees the same current density in both modes: P1 2 + 2 and P4 3 + 3 fingers; P2's 7 fingers split
   no way in halves (3 + 4 gives the aux pair 0.43 or 0.57 of its current), so P2 is to be redrawn
   as 8 fingers (4 + 4) with the Mn replica's width restated for the full mode's current.
+
+## As built (lna_bias with pd and lp)
+
+- P1 and P4 are split as chosen (P1a, P1b 2 + 2 fingers; P4a, P4b 3 + 3), the halves P1b and P4b
+  switched at the gate (a transmission gate from vpm, a pull-up to vdd in lp), where no current
+  flows; a first cut with NMOS switches in the halves' drains starved them (docs/failures.md, 75).
+- P2 is not redrawn: seven-plus-seven 1 um fingers ran 5 % high in the full mode (narrow-width
+  effect against Mpm's 2 um fingers), so P2 keeps its seven 2 um fingers and lp doubles the aux
+  pair's replica instead (a second two-finger Mnr2/Mncr2 switched in at its source): the same
+  43.75 uA at half the density, so the aux pair runs at exactly half its current.
+- Rp is split so that vbpc rises in lp (docs/failures.md, 77): at half current Mpc's |Vgs| falls
+  and one fixed vbpc left it 6 mV from triode.
+- Figures of the circuit (`signoff sim signoff/cinlna.toml ac noise stab power --samples 0
+  --at lpmode=1`, every corner, core extracted): supply 3.31 mA at tt, 56.6 % of the full mode's
+  power (row lp_power <= 60 %); S11 -8.57 dB at worst (ss_hot), gain 10.80 dB at worst (ss_hot),
+  K 5.45 at least, |delta| 0.50 at most; NF 4.93 dB at tt and 6.36 dB at ss_bcs_hot, the
+  architecture's 5.5 dB target missed at ss_bcs_hot, ss_hot (5.99), ff_hot_lo (5.93) and
+  ff_hot_hi (5.57), with the attempts in docs/failures.md, 74 (best 6.21 dB at ss_bcs_hot with Mc
+  at 2/3, 59.7 % of the power).

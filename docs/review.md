@@ -79,7 +79,7 @@ without a line here is still being answered.
 | V2 | Half current takes lp's worst-corner NF past 5.5 dB | open | The same runs: NF at ss_bcs_hot 6.27 dB at r = 0.5 (5.90 at 0.6, 5.66 at 0.7), 4.84 dB at tt; S11 -8.96 dB, gain 11.07 dB, K 6.56 there: the specification's limits hold, the 5.5 dB target does not within the power row (signoff/pending, lp_mode). |
 | V3 | The pd rows passed only because the bench turned iref off | open | Not built (signoff/pending, pd_mode). |
 | V4 | The sign-off breaks on the new tone transients unless they merge fingers | open | No wake-up or lp-change bench yet (pd_mode, lp_mode); the sign-off run stays at 159 CPU-minutes (`.ci/run` on a fresh clone of 603ab3d). |
-| V5 | Raising the cancellation breaks the test mode's drive row | partly closed | The test-mode rows rerun at every corner on the restored cancellation (sign-off run of fca4bfd, same figures as 081ee0d's): testmode_drive 0.21-0.42, row 0.5 met, the review's 0.4 missed at ss_cold 0.423 and ff_cold 0.403 (signoff/pending, testmode_drive_v5); din 0.68-2.03 mV, the hot corners' misses stay listed. The power-up bench with rst_n held low and the logic in the deck: not built (pd_mode). |
+| V5 | Raising the cancellation breaks the test mode's drive row | partly closed | The test-mode rows rerun at every corner on the restored cancellation (sign-off run of fca4bfd, same figures as 081ee0d's): testmode_drive 0.21-0.42, row 0.5 met, the review's 0.4 missed at ss_cold 0.423 and ff_cold 0.403 (signoff/pending, testmode_drive_v5); din 0.68-2.03 mV, the hot corners' misses stay listed. The power-up bench now ramps with rst_n held low and lna_ctrl in the deck (the flow's netlist in the cells' transistors), from a cold start (docs/failures.md, 81), with pd low and with pd high: reset state seen (powerup_state 8e-6 V at tt), pd current 0.034 uA after the ramp (`signoff sim` of the powerup bench at tt; every corner in the sign-off run). |
 
 ## P1: the PMOS half of the aux pair at fast and hot
 
