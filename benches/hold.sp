@@ -46,7 +46,12 @@ sp4 hrout p4 pctl 0 swpin
 * Tolerances for a node held on 1 pF over milliseconds: with the header's (reltol 1e-4, abstol
 * 1 pA) the held nodes walked by up to ~3 uV/ms with no leakage at all (ss_cold, ff_cold: din's
 * difference off by 31 uV over its 4 GHz windows), against 0.1-5 uV with these (docs/failures.md, 64).
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+* gmin 1e-16 S: ngspice's default 1e-12 S across each junction is a numerical aid, not a device's
+* leakage, and at ff_cold it drained ~3 pA from the held nodes, so din fell 9 mV over the eight
+* readings (3.6-4.1 dB of drift); with 1e-16 din holds to 0.3 mV there, and tt, ss_cold and
+* ff_hot_lo, where the devices' own leakage is the larger, give the same readings to 1 uV
+* (docs/failures.md, 82).
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-16
 .control
 set num_threads=1
 set numdgt=12

@@ -8,8 +8,8 @@ T {lna_mux: test-pin multiplexer of cinlna-sg13. Four transmission gates onto tp
 a0 = det_in.dout, a1 = det_out.dout (<= 2 kOhm, 0.2-0.9 V), a2 = vbcg (0.6-0.8 V), a3 = vbn (0.5-0.7 V). All s low: every gate open, tp high-Z.
 pd high (the LNA's power-down, active high, full swing): every gate open whatever s says, tp high-Z, and the cell draws leakage only (static
 CMOS, no bias): pdb = not pd gates each slice's NAND2(s<i>, pdb), which drives the TG pmos (low = closed), its inverse the TG nmos.
-With pd high at tt (1.2 V, 27 C, inputs at 0.5-0.9 V through 1 kOhm): tp 9 mV, 8.6 nA from the inputs through the four TG nmos at Vgs = 0
-(the same as with every s low), 1.4 nA from vdd; ff 1.32 V 85 C: 74 nA, 63 nA. Figures here from a standalone ngspice check of the cell.
+With pd high the four TG nmos at Vgs = 0 pass leakage only, as with every s low; in pd the mux's inputs sit at vss (vbcg, vbn) or at the
+detectors' off level, and the whole LNA draws 0.018 uA at tt with iref held on (pdcur bench: signoff sim signoff/cinlna.toml pdcur --corner tt).
 Tester on tp: 1 MOhm || 10 pF. Design review F6: at ss 1.08 V -40 C Vthn+|Vthp| ~ vdd, so near 0.55 V both TG devices are in weak inversion.} -440 -840 0 0 0.3 0.3 {}
 C {ipin.sym} 230 -240 1 0 {name=p0 lab=a0}
 C {ipin.sym} 1430 -240 1 0 {name=p1 lab=a1}

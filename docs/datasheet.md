@@ -86,17 +86,17 @@ tone and the pin's source resistance (the fall of v(tp) under a 5 uA load, the 1
 out), from benches/tp_zout.sp (`signoff sim signoff/cinlna.toml tp_zout --corner C --samples 0`;
 lna_bias, lna_det and lna_mux from their schematics, the signal core left out: the mux reads only
 the detectors and two bias lines that feed gates; the 5 uA step at 1 us, after the detectors'
-zero has ended at every corner; circuit of commit 081ee0d, `signoff sim signoff/cinlna.toml tp_zout
---samples 0`). The bias monitors read 0.3-0.6 % low through their 2-6 kohm into the 1 Mohm.
+zero has ended at every corner; circuit of commit 7aeea6d, lna_bias and lna_mux with pd and lp,
+`signoff sim signoff/cinlna.toml tp_zout --samples 0`). The bias monitors read 0.3-0.6 % low through their 2-6 kohm into the 1 Mohm.
 
 | setting | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| din or dout | source resistance (kohm) | 0.43 | 0.46 | 0.54 | 0.34 | 0.46 | 0.39 | 0.54 |
-| din or dout | reading, no tone (V) | 0.608 | 0.423 | 0.493 | 0.714 | 0.590 | 0.789 | 0.494 |
-| vbcg | source resistance (kohm) | 5.11 | 5.32 | 5.63 | 4.59 | 5.17 | 4.94 | 5.55 |
-| vbcg | reading (V) | 0.694 | 0.757 | 0.715 | 0.679 | 0.610 | 0.627 | 0.711 |
-| vbn | source resistance (kohm) | 2.58 | 2.77 | 3.08 | 2.21 | 2.75 | 2.51 | 3.13 |
-| vbn | reading (V) | 0.660 | 0.733 | 0.689 | 0.641 | 0.578 | 0.585 | 0.691 |
+| din or dout | source resistance (kohm) | 0.43 | 0.46 | 0.54 | 0.34 | 0.47 | 0.39 | 0.55 |
+| din or dout | reading, no tone (V) | 0.608 | 0.423 | 0.493 | 0.714 | 0.590 | 0.789 | 0.495 |
+| vbcg | source resistance (kohm) | 5.12 | 5.32 | 5.63 | 4.60 | 5.18 | 4.94 | 5.56 |
+| vbcg | reading (V) | 0.694 | 0.757 | 0.715 | 0.678 | 0.610 | 0.626 | 0.711 |
+| vbn | source resistance (kohm) | 2.59 | 2.77 | 3.08 | 2.22 | 2.76 | 2.51 | 3.13 |
+| vbn | reading (V) | 0.660 | 0.733 | 0.689 | 0.641 | 0.577 | 0.585 | 0.691 |
 
 ## Figures
 

@@ -740,3 +740,14 @@ power-up, and the corner crossings (docs/corners.md).
     fell to 0 V at t = 0 and rose again; the logic's power-up state was never that of a cold start.
     Fix: the sources' DC values set to the ramp's start before each transient (vdd_at_start = 0
     printed); the figures moved by nothing visible (powerup_dev_pct 0.0013 %, vbd 22.0 ns at tt).
+82. **The held zero drifted 3.6-4.1 dB at ff_cold** (sign-off run in `.ci/run` on a fresh clone
+    of 7aeea6d: testmode_2g4 3.96 dB, testmode_4g 4.42 dB against 1.5; drift_2g4/_4g 3.64/4.14
+    dB; the transient's own errors 0.32/0.28 dB; 0.03 dB of drift at ff_cold in the run of
+    603ab3d). In the hold bench's FREE run at ff_cold din fell 9 mV over the eight 1 ms readings
+    (712.9 to 703.9 mV), the held nodes sinking as in item 72. The same deck with ngspice's gmin
+    at 1e-16 S instead of its default 1e-12 S held din to 0.3 mV (714.1, 714.2 mV), while tt,
+    ss_cold and ff_hot_lo gave the same readings to 1 uV either way: the drift was the
+    simulator's junction conductance, ~3 pA from the held nodes once the devices' own leakage is
+    fA, not a leak of the circuit; what moved it at this commit (the operating point of lna_bias
+    with its pd and lp devices) was not traced. Fix: gmin 1e-16 in benches/hold.sp. The crossing
+    sf_cold_hi (item 72) shows the same signature; not rerun.
