@@ -46,7 +46,10 @@ MODES_BEGIN, MODES_END = "<!-- modes: generated -->", "<!-- modes: end -->"
 # signoff_netlist_label), so the mark is the project's, from the configuration.
 EXTRACTED = "extracted"
 MARKS = {"ac": EXTRACTED, "stab": EXTRACTED, "noise": EXTRACTED, "power": EXTRACTED,
-         "testmode": EXTRACTED, "feedcut": EXTRACTED, "powerup": EXTRACTED,
+         "testmode": EXTRACTED, "feedcut": EXTRACTED, "pdcur": EXTRACTED, "wakeup": EXTRACTED,
+         "lpstep": EXTRACTED,
+         # the power-up ramp with lna_ctrl in the deck as the flow's netlist in cells' transistors
+         "powerup": EXTRACTED + ", logic in cells' transistors",
          # lna_bias and lna_det alone (detpair), lna_det alone (detoff): cells that stay schematics
          "detpair": "schematic", "detoff": "schematic",
          # lna_ctrl: its RTL and gate-level netlist (ctrl), the flow (flow), the flow's netlist in

@@ -57,35 +57,50 @@ measured dB per fF.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 603ab3d, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit cf11c11, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | ac.s11_max_db | dB | -9.2582 | -9.2448 | -8.911 | -9.2725 | -9.2808 | -9.5189 | -9.405 | core extracted |
-| gain | ac.gain_min_db | dB | 16.7287 | 15.9052 | 14.3127 | 18.7772 | 15.4038 | 16.4991 | 14.4708 | core extracted |
-| nf | noise.nf_max_db | dB | 3.9101 | 3.3237 | 4.8487 | 3.0901 | 4.7812 | 4.4964 | 5.2748 | core extracted |
-| p1db | model.p1db_dbm | dBm | -15.5012 | -16.5701 | -15.6131 | -15.1905 | -15.5576 | -14.2078 | -14.9238 | model |
-| mc_gain | ac.gain_4g_db | dB |  | 16.7 to 17.77 (30 samples) |  |  |  |  |  | core extracted |
-| mc_nf | noise.nf_4g_db | dB |  | 2.952 to 3.245 (30 samples) |  |  |  |  |  | core extracted |
-| power | power.power_mw | mW | 7.0424256 |  |  |  |  |  |  | core extracted |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.0725 | 0.1569 | 0.0018 | 0.3066 | 0.4298 | 0.1219 | 0.0532 | core extracted |
-| testmode_4g | testmode.err_4g_db | dB | 0.2471 | 0.1848 | 0.1191 | 0.1973 | 0.2279 | 0.0474 | 0.1286 | core extracted |
-| stability_k | stab.k_min |  | 4.67698 | 4.70271 | 5.00862 | 4.46951 | 4.63726 | 4.31647 | 5.52285 | core extracted |
-| stability_delta | stab.delta_max |  | 0.450096 | 0.455507 | 0.469142 | 0.430803 | 0.444735 | 0.42384 | 0.460945 | core extracted |
-| model_gain | model.gain_err_4g_db | dB | 0.0012 | 0.0001 | 0.0014 | 0.0023 | 0.001 | 0.0024 | 0.001 | model |
-| nf_typical | noise.nf_max_db | dB | 3.9101 |  |  |  |  |  |  | core extracted |
-| p1db_stretch | model.p1db_dbm | dBm | -15.5012 | -16.5701 | -15.6131 | -15.1905 | -15.5576 | -14.2078 | -14.9238 | model |
-| p1db_transistors | model.p1db_tr_dbm | dBm | -15.8474 | -16.8484 | -15.8981 | -15.5311 | -15.9644 | -14.5458 | -15.0725 | core extracted |
-| p1db_model_match | model.p1db_diff_db | dB | 0.3462 | 0.2782 | 0.285 | 0.3406 | 0.4068 | 0.338 | 0.1486 | model |
-| testmode_settle | testmode.settle_uv | uV | 1.1962 | 0.5751 | 0.2196 | 0.3234 | 0.1698 | 0.0283 | 1.3121 | core extracted |
-| testmode_drive | testmode.dout_drive |  | 0.3251 | 0.4232 | 0.2553 | 0.4026 | 0.2237 | 0.2379 | 0.2127 | core extracted |
-| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3317 | 2.0267 | 1.1166 | 1.6575 | 0.7759 | 0.8394 | 0.8389 | core extracted |
-| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1797 | 1.7903 | 0.9897 | 1.3663 | 0.6831 | 0.7171 | 0.7781 | core extracted |
-| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0293 | 0.0116 | 0.0269 | 0.0289 | 0.4736 | 0.2195 | 0.087 | hold part: schematic (lna_bias, lna_det) |
-| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0992 | 0.0 | 0.027 | 0.0806 | 0.3783 | 0.1388 | 0.0254 | hold part: schematic (lna_bias, lna_det) |
-| cancellation | feedcut.nf_rise_min_db | dB | 4.6461 | 4.5651 | 5.597 | 3.7633 | 5.1485 | 4.6475 | 5.6582 | core extracted |
-| suppression | feedcut.supp_min_db | dB | 6.1087 | 5.8201 | 5.719 | 6.5034 | 6.275 | 6.1517 | 6.5781 | core extracted |
-| saturation | ac.vsat_min_mv | mV | 78.180874737 | -17.09423926 | -12.29781181 | 78.986920542 | -22.77014939 | -50.43327319 | -7.002747372 | core extracted |
+| s11 | ac.s11_max_db | dB | -9.2617 | -9.2453 | -8.9122 | -9.2788 | -9.2878 | -9.527 | -9.4057 | core extracted |
+| gain | ac.gain_min_db | dB | 16.719 | 15.9043 | 14.3093 | 18.7609 | 15.3866 | 16.4768 | 14.4681 | core extracted |
+| nf | noise.nf_max_db | dB | 3.9116 | 3.3237 | 4.8495 | 3.0925 | 4.7839 | 4.5 | 5.2749 | core extracted |
+| p1db | model.p1db_dbm | dBm | -15.499 | -16.5711 | -15.6114 | -15.1868 | -15.5428 | -14.1843 | -14.9235 | model |
+| mc_gain | ac.gain_4g_db | dB |  | 16.72 to 17.79 (30 samples) |  |  |  |  |  | core extracted |
+| mc_nf | noise.nf_4g_db | dB |  | 2.951 to 3.242 (30 samples) |  |  |  |  |  | core extracted |
+| power | power.power_mw | mW | 7.0315944 |  |  |  |  |  |  | core extracted |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.0271 | 0.1315 | 0.0728 | 0.2082 | 0.4708 | 0.1563 | 0.0941 | core extracted |
+| testmode_4g | testmode.err_4g_db | dB | 0.2377 | 0.1916 | 0.0891 | 0.2494 | 0.2288 | 0.047 | 0.1232 | core extracted |
+| stability_k | stab.k_min |  | 4.67856 | 4.70327 | 5.0108 | 4.47032 | 4.63796 | 4.31676 | 5.52364 | core extracted |
+| stability_delta | stab.delta_max |  | 0.450115 | 0.455558 | 0.46919 | 0.430824 | 0.444643 | 0.423729 | 0.461016 | core extracted |
+| model_gain | model.gain_err_4g_db | dB | 0.0016 | 0.0004 | 0.0017 | 0.0018 | 0.0005 | 0.0029 | 0.0014 | model |
+| nf_typical | noise.nf_max_db | dB | 3.9116 |  |  |  |  |  |  | core extracted |
+| p1db_stretch | model.p1db_dbm | dBm | -15.499 | -16.5711 | -15.6114 | -15.1868 | -15.5428 | -14.1843 | -14.9235 | model |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -15.8463 | -16.849 | -15.8963 | -15.5294 | -15.9463 | -14.5162 | -15.0719 | core extracted |
+| p1db_model_match | model.p1db_diff_db | dB | 0.3473 | 0.2779 | 0.2849 | 0.3426 | 0.4035 | 0.3319 | 0.1485 | model |
+| testmode_settle | testmode.settle_uv | uV | 0.827 | 1.5164 | 1.518 | 1.9999 | 0.5653 | 0.4098 | 0.9786 | core extracted |
+| testmode_drive | testmode.dout_drive |  | 0.3251 | 0.4234 | 0.2554 | 0.4025 | 0.2236 | 0.2377 | 0.2127 | core extracted |
+| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3178 | 2.0147 | 1.098 | 1.6206 | 0.768 | 0.8323 | 0.8307 | core extracted |
+| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.177 | 1.7932 | 0.9823 | 1.3836 | 0.6828 | 0.7015 | 0.7769 | core extracted |
+| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0439 | 0.0018 | 0.0281 | 0.1138 | 0.4848 | 0.2326 | 0.0787 | hold part: schematic (lna_bias, lna_det) |
+| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0943 | 0.0143 | 0.0442 | 0.0268 | 0.3772 | 0.2309 | 0.027 | hold part: schematic (lna_bias, lna_det) |
+| cancellation | feedcut.nf_rise_min_db | dB | 4.6478 | 4.5664 | 5.5978 | 3.766 | 5.1494 | 4.6481 | 5.6603 | core extracted |
+| suppression | feedcut.supp_min_db | dB | 6.111 | 5.8225 | 5.7209 | 6.5058 | 6.2761 | 6.1507 | 6.5827 | core extracted |
+| saturation | ac.vsat_min_mv | mV | 78.882461143 | -16.94257298 | -12.08673993 | 77.661846466 | -23.72754547 | -51.21252303 | -6.970589435 | core extracted |
+| lp_s11 | ac.s11_max_db | dB | -9.1908 | -8.8988 | -8.5736 | -9.6814 | -9.2273 | -9.7875 | -8.8068 | core extracted |
+| lp_gain | ac.gain_min_db | dB | 12.8844 | 12.3421 | 10.8005 | 14.9107 | 11.6306 | 12.7348 | 10.9338 | core extracted |
+| lp_k | stab.k_min |  | 5.81001 | 5.76621 | 6.24199 | 5.45379 | 5.92537 | 5.56042 | 6.61633 | core extracted |
+| lp_delta | stab.delta_max |  | 0.48655 | 0.49725 | 0.504207 | 0.468918 | 0.480705 | 0.461488 | 0.501741 | core extracted |
+| lp_nf | noise.nf_max_db | dB | 4.9296 | 4.2222 | 5.9941 | 3.9118 | 5.9269 | 5.5672 | 6.3644 | core extracted |
+| lp_power | power.lp_share_pct | % | 56.558671814 |  |  |  |  |  |  | core extracted |
+| pd_current_tt | pdcur.ipd_ua | uA | 0.018293913605 |  |  |  |  |  |  | core extracted |
+| pd_current | pdcur.ipd_ua | uA | 0.018293913605 | 0.00058443563554 | 0.027152944343 | 0.0099451131585 | 0.63856501931 | 0.71826011959 | 0.027055215525 | core extracted |
+| pd_off | pdcur.pd_off_ns | ns | 39.091972872 | 45.482090088 | 46.699306448 | 34.393836436 | 36.023172051 | 36.624924037 | 37.861400157 | core extracted |
+| pd_off_tt | pdcur.pd_off_tt_ns | ns | 66.091972872 |  |  |  |  |  |  | core extracted |
+| wake_held | wakeup.wake_held_ns | ns | 140.5834538 | 184.0834886 | 171.8334788 | 113.0834318 | 107.5417607 | 98.2917533 | 148.33346 | core extracted |
+| wake_switched | wakeup.wake_sw_ns | ns | 141.0834542 | 184.0834886 | 172.083479 | 113.5834322 | 107.8334276 | 98.5834202 | 148.5834602 | core extracted |
+| wake_overshoot | wakeup.overshoot_pct | % | 0.82172 | 2.50792 | 0.82137 | 0.575329 | 0.838584 | 0.31696 | 1.43455 | core extracted |
+| lp_settle_on | lpstep.lp_on_ns | ns | 30.833498 | 44.8335092 | 42.8335076 | 23.0834918 | 20.7084899 | 33.2084999 | 31.3334984 | core extracted |
+| lp_settle_off | lpstep.lp_off_ns | ns | 28.0836598 | 43.0836718 | 39.8336692 | 21.0836542 | 17.8336516 | 12.5836474 | 29.583661 | core extracted |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | logic |
 | ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | logic |
 | ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | logic |
@@ -99,12 +114,15 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | logic |
 | flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | logic |
-| powerup_op | powerup.powerup_dev_pct | % | 0.0012520332812 | 4.5688670358e-05 | 0.00098907855353 | 0.00046362974173 | 0.015023278257 | 0.011784714398 | 0.0010365680915 | core extracted |
-| powerup_vbd | powerup.vbd_settle_ns | ns | 21.883949616 | 28.719306546 | 28.10510842 | 16.097384392 | 18.190012187 | 16.855299045 | 23.346379797 | core extracted |
-| detpair | detpair.detpair_err_db | dB |  | 0.009015 to 0.199 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
-| detpair_low | detpair.detpair_low_v | V |  | 0.2009 to 0.2258 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
-| detpair_high | detpair.detpair_read_max_v | V |  | 0.4158 to 0.4331 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
-| det_off | detoff.det_off_na | nA | 1.144545 | 0.0148783 | 2.366803 | 0.5103744 | 58.39483 | 61.94353 | 2.36678 | schematic (lna_det) |
+| powerup_op | powerup.powerup_dev_pct | % | 0.0012828375516 | 4.1882664625e-05 | 0.0010495603772 | 0.00046593063729 | 0.014417324043 | 0.011341084215 | 0.0011001055655 | core extracted; lna_ctrl in cells' transistors |
+| powerup_vbd | powerup.vbd_settle_ns | ns | 22.07937805 | 29.532002564 | 28.599167189 | 16.918368758 | 18.93017031 | 17.629218625 | 24.034667848 | core extracted; lna_ctrl in cells' transistors |
+| powerup_pd | powerup.powerup_pd_ua | uA | 0.03436190417 | 0.0056347846873 | 0.041872503659 | 0.038976615508 | 1.4391374886 | 1.6696929684 | 0.041152541411 | core extracted; lna_ctrl in cells' transistors |
+| powerup_state | powerup.powerup_state_err | V | 7.86653301e-06 | 8.5104161753e-06 | 9.8309454275e-06 | 7.0101986291e-06 | 1.3709530395e-05 | 1.3348451937e-05 | 9.8309243795e-06 | core extracted; lna_ctrl in cells' transistors |
+| powerup_pd_lines | powerup.powerup_pd_line_mv | mV | 0.00053788128788 | 0.00013250766829 | 0.001576798735 | 0.00030479798461 | 0.046863256654 | 0.039469074014 | 0.001577346541 | core extracted; lna_ctrl in cells' transistors |
+| detpair | detpair.detpair_err_db | dB |  | 0.0009928 to 0.1708 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| detpair_low | detpair.detpair_low_v | V |  | 0.1978 to 0.2319 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| detpair_high | detpair.detpair_read_max_v | V |  | 0.4175 to 0.4347 (30 samples) |  |  |  |  |  | schematic (lna_bias, lna_det) |
+| det_off | detoff.det_off_na | nA | 1.144546 | 0.01488134 | 2.366801 | 0.5103861 | 58.39483 | 61.94353 | 2.366786 | schematic (lna_det) |
 
 Rows are the specification's (signoff/cinlna.limits.toml) and the project's own (signoff/cinlna.toml).
 Netlist: core extracted = lna_cg and lna_nc from their layouts' extraction (capacitance only),
@@ -114,35 +132,47 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of 603ab3d, empty HOME, 8 cores: 1593 s of wall time,
-159 CPU-minutes in all against a budget of 200; each bench's CPU time per corner in
-docs/results.md; the circuit is 081ee0d's, whose run gave the same figures): lna_cg, lna_nc, lna_core SIGNOFF PASS; cinlna
-SIGNOFF OPEN, every failure on signoff/pending; `make density` (the kit's current densities on
-every DC route, with the run's op currents) clean. Spec: 37 of 42 rows met at every corner and
-mismatch sample, every row of the specification among them (NF 5.27 dB at ss_bcs_hot against
-5.5; the test-mode rows on the tester's timeline: errors 0.00-0.43 dB against 1.5 dB); missed,
-the project's own rows saturation (Vds - Vdsat of the aux stack, -50 to -7 mV at five corners
-against 50 mV; docs/failures.md, 70), testmode_din_2g4/_4g (din's difference 0.68-0.99 mV
-against 1 mV at ss_hot (4 GHz), ss_bcs_hot, ff_hot_hi, ff_hot_lo) and testmode_drift_2g4/_4g (the
-held zero's drift 0.14-0.47 dB against the 0.1 dB budget at ff_hot_lo and ff_hot_hi)
-(docs/failures.md, 64 and 67). The suppression of M1's channel noise, restored by the ratio gmc
-R1 = gma Rs (docs/failures.md, 69): 5.72-6.58 dB at 2.4 GHz, 11.3-12.6 dB at 4 GHz, 9.5-10.4 dB
-at 5 GHz (row at 5.5 dB). Faults 5 of 6 caught: the circuit faults (Mn's replica: suppression
-1.88-2.89 dB; R1 drawn 6.5 um long in schematic and layout: 4.28-4.91 dB), the logic faults
-(the shift reversed; lp taken from b4: ctrl_failures) and the model fault of the fit (the cubic's factor, p1db_model_match 1.35-1.62
-dB); the combiner fault gives no value at some corners, which signoff does not count
-(signoff/pending; docs/failures.md, 58).
+The same run (`.ci/run` on a fresh clone of cf11c11, empty HOME: 2643 s of wall time and 251
+CPU-minutes in all, **over the budget of 200** (signoff/pending, ci_cpu_budget): the run an hour
+before, of 7aeea6d, whose benches differ only in the hold deck's gmin, took 184 CPU-minutes, and
+every bench took 30-35 % more CPU time in this one (wakeup 122 against 159 CPU-s at tt, powerup
+53 against 92); each bench's CPU time per corner in docs/results.md): lna_cg, lna_nc, lna_core
+SIGNOFF PASS; cinlna SIGNOFF OPEN, every failure on signoff/pending; `make density` (the kit's
+current densities on every DC route, with the run's op currents) clean. Spec: 54 of 60 rows met
+at every corner and mismatch sample, every row of the specification among them (NF 5.27 dB at
+ss_bcs_hot against 5.5; the test-mode rows on the tester's timeline: errors 0.03-0.47 dB against
+1.5 dB); missed, the project's own rows saturation (Vds - Vdsat of the aux stack, -51 to -7 mV at
+five corners against 50 mV; docs/failures.md, 70), testmode_din_2g4/_4g (din's difference
+0.68-0.98 mV against 1 mV at ss_hot (4 GHz), ss_bcs_hot, ff_hot_hi, ff_hot_lo),
+testmode_drift_2g4/_4g (the held zero's drift 0.11-0.48 dB against the 0.1 dB budget at
+ff_cold (2.4 GHz), ff_hot_lo and ff_hot_hi; docs/failures.md, 64, 67, 82) and lp_nf (lp's NF
+5.57-6.36 dB at four hot corners against the 5.5 dB target; docs/failures.md, 74). The two new
+modes (docs/datasheet.md, Modes): in lp every specification limit holds at every corner (S11
+-8.57 dB, gain 10.80 dB, K 5.45 at worst) at 56.6 % of the full mode's power; with pd high the
+LNA draws 0.018 uA at tt and 0.72 uA at ff_hot_hi with iref held on, is under 5 uA within 47 ns
+of pd rising, and its 4 GHz gain is within 0.5 dB 98-184 ns after pd falls, iref held on or
+switched with pd (no bias line overshooting by more than 2.5 %); a change of lp settles in 13-45
+ns; the power-up ramp with lna_ctrl in transistors and rst_n low comes up in the state pd asks
+for at every corner. The suppression of M1's channel noise (docs/failures.md, 69): 5.72-6.58 dB
+at 2.4 GHz (row at 5.5 dB). Faults 6 of 7 caught: the circuit faults (Mn's replica: suppression;
+R1 drawn 6.5 um long in schematic and layout; vbcg left floating in pd: pd_off 4638-4980 ns
+against 1000), the logic faults (the shift reversed; lp taken from b4: ctrl_failures) and the
+model fault of the fit (the cubic's factor: p1db_model_match); the combiner fault gives no value
+at some corners, which signoff does not count (signoff/pending; docs/failures.md, 58).
 
 | figure (tt, same run) | value | bench |
 |---|---|---|
-| supply current, test mode off | 5.87 mA (7.04 mW) | ac op point |
-| M1 / combiner current | 2.07 / 1.14 mA | ac op point |
-| C at rfin, Miller and pad included | 849 / 781 / 729 fF at 2.4 / 4 / 5 GHz | ac |
+| supply current, test mode off | 5.86 mA (7.03 mW) | ac op point |
+| M1 / combiner current | 2.06 / 1.14 mA | ac op point |
+| C at rfin, Miller and pad included | 848 / 780 / 729 fF at 2.4 / 4 / 5 GHz | ac |
 | Rin at 4 GHz | 51.9 ohm | ac |
 | A1 = v(d)/v(rfin), 2.4 / 4 / 5 GHz | 4.25 at -20.5 deg / 3.74 at -31.2 deg / 3.45 at -35.5 deg | core_ac (signoff/lna_core.toml) |
-| gain at 2.4 / 4 GHz (AC) | 18.26 / 18.03 dB | testmode's ac deck |
-| test-mode gain, 2.4 / 4 GHz, on the tester's timeline | 18.19 / 17.79 dB | testmode |
-| din difference, -45 to -35 dBm | 1.33 mV (2.4 GHz), 1.18 mV (4 GHz) | testmode |
+| gain at 2.4 / 4 GHz (AC) | 18.25 / 18.02 dB | testmode's ac deck |
+| test-mode gain, 2.4 / 4 GHz, on the tester's timeline | 18.23 / 17.79 dB | testmode |
+| din difference, -45 to -35 dBm | 1.32 mV (2.4 GHz), 1.18 mV (4 GHz) | testmode |
+| supply current in lp / in pd (iref held on) | 3.31 mA (3.98 mW) / 0.018 uA | pdcur |
+| wake-up from pd, iref held / switched; lp on / off | 141 / 141 ns; 31 / 28 ns | wakeup, lpstep |
+| figure of merit (the source paper's Table IV), full / lp | 161 / 144 (the paper: 430) | docs/datasheet.md, Modes |
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)
 

@@ -1,32 +1,47 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 603ab3d, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit cf11c11, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | ac.s11_max_db | dB | -9.2582 | -9.2448 | -8.911 | -9.2725 | -9.2808 | -9.5189 | -9.405 | schematic |
-| gain | ac.gain_min_db | dB | 16.7287 | 15.9052 | 14.3127 | 18.7772 | 15.4038 | 16.4991 | 14.4708 | schematic |
-| nf | noise.nf_max_db | dB | 3.9101 | 3.3237 | 4.8487 | 3.0901 | 4.7812 | 4.4964 | 5.2748 | schematic |
-| p1db | model.p1db_dbm | dBm | -15.5012 | -16.5701 | -15.6131 | -15.1905 | -15.5576 | -14.2078 | -14.9238 | schematic |
-| mc_gain | ac.gain_4g_db | dB |  | 16.7 to 17.77 (30 samples) |  |  |  |  |  | schematic |
-| mc_nf | noise.nf_4g_db | dB |  | 2.952 to 3.245 (30 samples) |  |  |  |  |  | schematic |
-| power | power.power_mw | mW | 7.0424256 |  |  |  |  |  |  | schematic |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.0725 | 0.1569 | 0.0018 | 0.3066 | 0.4298 | 0.1219 | 0.0532 | schematic |
-| testmode_4g | testmode.err_4g_db | dB | 0.2471 | 0.1848 | 0.1191 | 0.1973 | 0.2279 | 0.0474 | 0.1286 | schematic |
-| stability_k | stab.k_min |  | 4.67698 | 4.70271 | 5.00862 | 4.46951 | 4.63726 | 4.31647 | 5.52285 | schematic |
-| stability_delta | stab.delta_max |  | 0.450096 | 0.455507 | 0.469142 | 0.430803 | 0.444735 | 0.42384 | 0.460945 | schematic |
-| model_gain | model.gain_err_4g_db | dB | 0.0012 | 0.0001 | 0.0014 | 0.0023 | 0.001 | 0.0024 | 0.001 | schematic |
-| nf_typical | noise.nf_max_db | dB | 3.9101 |  |  |  |  |  |  | schematic |
-| p1db_stretch | model.p1db_dbm | dBm | -15.5012 | -16.5701 | -15.6131 | -15.1905 | -15.5576 | -14.2078 | -14.9238 | schematic |
-| p1db_transistors | model.p1db_tr_dbm | dBm | -15.8474 | -16.8484 | -15.8981 | -15.5311 | -15.9644 | -14.5458 | -15.0725 | schematic |
-| p1db_model_match | model.p1db_diff_db | dB | 0.3462 | 0.2782 | 0.285 | 0.3406 | 0.4068 | 0.338 | 0.1486 | schematic |
-| testmode_settle | testmode.settle_uv | uV | 1.1962 | 0.5751 | 0.2196 | 0.3234 | 0.1698 | 0.0283 | 1.3121 | schematic |
-| testmode_drive | testmode.dout_drive |  | 0.3251 | 0.4232 | 0.2553 | 0.4026 | 0.2237 | 0.2379 | 0.2127 | schematic |
-| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3317 | 2.0267 | 1.1166 | 1.6575 | 0.7759 | 0.8394 | 0.8389 | schematic |
-| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1797 | 1.7903 | 0.9897 | 1.3663 | 0.6831 | 0.7171 | 0.7781 | schematic |
-| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0293 | 0.0116 | 0.0269 | 0.0289 | 0.4736 | 0.2195 | 0.087 | schematic |
-| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0992 | 0.0 | 0.027 | 0.0806 | 0.3783 | 0.1388 | 0.0254 | schematic |
-| cancellation | feedcut.nf_rise_min_db | dB | 4.6461 | 4.5651 | 5.597 | 3.7633 | 5.1485 | 4.6475 | 5.6582 | schematic |
-| suppression | feedcut.supp_min_db | dB | 6.1087 | 5.8201 | 5.719 | 6.5034 | 6.275 | 6.1517 | 6.5781 | schematic |
-| saturation | ac.vsat_min_mv | mV | 78.180874737 | -17.09423926 | -12.29781181 | 78.986920542 | -22.77014939 | -50.43327319 | -7.002747372 | schematic |
+| s11 | ac.s11_max_db | dB | -9.2617 | -9.2453 | -8.9122 | -9.2788 | -9.2878 | -9.527 | -9.4057 | schematic |
+| gain | ac.gain_min_db | dB | 16.719 | 15.9043 | 14.3093 | 18.7609 | 15.3866 | 16.4768 | 14.4681 | schematic |
+| nf | noise.nf_max_db | dB | 3.9116 | 3.3237 | 4.8495 | 3.0925 | 4.7839 | 4.5 | 5.2749 | schematic |
+| p1db | model.p1db_dbm | dBm | -15.499 | -16.5711 | -15.6114 | -15.1868 | -15.5428 | -14.1843 | -14.9235 | schematic |
+| mc_gain | ac.gain_4g_db | dB |  | 16.72 to 17.79 (30 samples) |  |  |  |  |  | schematic |
+| mc_nf | noise.nf_4g_db | dB |  | 2.951 to 3.242 (30 samples) |  |  |  |  |  | schematic |
+| power | power.power_mw | mW | 7.0315944 |  |  |  |  |  |  | schematic |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.0271 | 0.1315 | 0.0728 | 0.2082 | 0.4708 | 0.1563 | 0.0941 | schematic |
+| testmode_4g | testmode.err_4g_db | dB | 0.2377 | 0.1916 | 0.0891 | 0.2494 | 0.2288 | 0.047 | 0.1232 | schematic |
+| stability_k | stab.k_min |  | 4.67856 | 4.70327 | 5.0108 | 4.47032 | 4.63796 | 4.31676 | 5.52364 | schematic |
+| stability_delta | stab.delta_max |  | 0.450115 | 0.455558 | 0.46919 | 0.430824 | 0.444643 | 0.423729 | 0.461016 | schematic |
+| model_gain | model.gain_err_4g_db | dB | 0.0016 | 0.0004 | 0.0017 | 0.0018 | 0.0005 | 0.0029 | 0.0014 | schematic |
+| nf_typical | noise.nf_max_db | dB | 3.9116 |  |  |  |  |  |  | schematic |
+| p1db_stretch | model.p1db_dbm | dBm | -15.499 | -16.5711 | -15.6114 | -15.1868 | -15.5428 | -14.1843 | -14.9235 | schematic |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -15.8463 | -16.849 | -15.8963 | -15.5294 | -15.9463 | -14.5162 | -15.0719 | schematic |
+| p1db_model_match | model.p1db_diff_db | dB | 0.3473 | 0.2779 | 0.2849 | 0.3426 | 0.4035 | 0.3319 | 0.1485 | schematic |
+| testmode_settle | testmode.settle_uv | uV | 0.827 | 1.5164 | 1.518 | 1.9999 | 0.5653 | 0.4098 | 0.9786 | schematic |
+| testmode_drive | testmode.dout_drive |  | 0.3251 | 0.4234 | 0.2554 | 0.4025 | 0.2236 | 0.2377 | 0.2127 | schematic |
+| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3178 | 2.0147 | 1.098 | 1.6206 | 0.768 | 0.8323 | 0.8307 | schematic |
+| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.177 | 1.7932 | 0.9823 | 1.3836 | 0.6828 | 0.7015 | 0.7769 | schematic |
+| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0439 | 0.0018 | 0.0281 | 0.1138 | 0.4848 | 0.2326 | 0.0787 | schematic |
+| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0943 | 0.0143 | 0.0442 | 0.0268 | 0.3772 | 0.2309 | 0.027 | schematic |
+| cancellation | feedcut.nf_rise_min_db | dB | 4.6478 | 4.5664 | 5.5978 | 3.766 | 5.1494 | 4.6481 | 5.6603 | schematic |
+| suppression | feedcut.supp_min_db | dB | 6.111 | 5.8225 | 5.7209 | 6.5058 | 6.2761 | 6.1507 | 6.5827 | schematic |
+| saturation | ac.vsat_min_mv | mV | 78.882461143 | -16.94257298 | -12.08673993 | 77.661846466 | -23.72754547 | -51.21252303 | -6.970589435 | schematic |
+| lp_s11 | ac.s11_max_db | dB | -9.1908 | -8.8988 | -8.5736 | -9.6814 | -9.2273 | -9.7875 | -8.8068 | schematic |
+| lp_gain | ac.gain_min_db | dB | 12.8844 | 12.3421 | 10.8005 | 14.9107 | 11.6306 | 12.7348 | 10.9338 | schematic |
+| lp_k | stab.k_min |  | 5.81001 | 5.76621 | 6.24199 | 5.45379 | 5.92537 | 5.56042 | 6.61633 | schematic |
+| lp_delta | stab.delta_max |  | 0.48655 | 0.49725 | 0.504207 | 0.468918 | 0.480705 | 0.461488 | 0.501741 | schematic |
+| lp_nf | noise.nf_max_db | dB | 4.9296 | 4.2222 | 5.9941 | 3.9118 | 5.9269 | 5.5672 | 6.3644 | schematic |
+| lp_power | power.lp_share_pct | % | 56.558671814 |  |  |  |  |  |  | schematic |
+| pd_current_tt | pdcur.ipd_ua | uA | 0.018293913605 |  |  |  |  |  |  | schematic |
+| pd_current | pdcur.ipd_ua | uA | 0.018293913605 | 0.00058443563554 | 0.027152944343 | 0.0099451131585 | 0.63856501931 | 0.71826011959 | 0.027055215525 | schematic |
+| pd_off | pdcur.pd_off_ns | ns | 39.091972872 | 45.482090088 | 46.699306448 | 34.393836436 | 36.023172051 | 36.624924037 | 37.861400157 | schematic |
+| pd_off_tt | pdcur.pd_off_tt_ns | ns | 66.091972872 |  |  |  |  |  |  | schematic |
+| wake_held | wakeup.wake_held_ns | ns | 140.5834538 | 184.0834886 | 171.8334788 | 113.0834318 | 107.5417607 | 98.2917533 | 148.33346 | schematic |
+| wake_switched | wakeup.wake_sw_ns | ns | 141.0834542 | 184.0834886 | 172.083479 | 113.5834322 | 107.8334276 | 98.5834202 | 148.5834602 | schematic |
+| wake_overshoot | wakeup.overshoot_pct | % | 0.82172 | 2.50792 | 0.82137 | 0.575329 | 0.838584 | 0.31696 | 1.43455 | schematic |
+| lp_settle_on | lpstep.lp_on_ns | ns | 30.833498 | 44.8335092 | 42.8335076 | 23.0834918 | 20.7084899 | 33.2084999 | 31.3334984 | schematic |
+| lp_settle_off | lpstep.lp_off_ns | ns | 28.0836598 | 43.0836718 | 39.8336692 | 21.0836542 | 17.8336516 | 12.5836474 | 29.583661 | schematic |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | configured |
 | ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | configured |
 | ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | configured |
@@ -40,57 +55,65 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | flow_sdc | flow.sdc_issues |  | 0.0 |  |  |  |  |  |  | configured |
 | flow_electrical | flow.electrical_violations |  | 0.0 |  |  |  |  |  |  | configured |
 | flow_netlist | flow.gl_netlist_diff_lines |  | 0.0 |  |  |  |  |  |  | configured |
-| powerup_op | powerup.powerup_dev_pct | % | 0.0012520332812 | 4.5688670358e-05 | 0.00098907855353 | 0.00046362974173 | 0.015023278257 | 0.011784714398 | 0.0010365680915 | schematic |
-| powerup_vbd | powerup.vbd_settle_ns | ns | 21.883949616 | 28.719306546 | 28.10510842 | 16.097384392 | 18.190012187 | 16.855299045 | 23.346379797 | schematic |
-| detpair | detpair.detpair_err_db | dB |  | 0.009015 to 0.199 (30 samples) |  |  |  |  |  | schematic |
-| detpair_low | detpair.detpair_low_v | V |  | 0.2009 to 0.2258 (30 samples) |  |  |  |  |  | schematic |
-| detpair_high | detpair.detpair_read_max_v | V |  | 0.4158 to 0.4331 (30 samples) |  |  |  |  |  | schematic |
-| det_off | detoff.det_off_na | nA | 1.144545 | 0.0148783 | 2.366803 | 0.5103744 | 58.39483 | 61.94353 | 2.36678 | schematic |
+| powerup_op | powerup.powerup_dev_pct | % | 0.0012828375516 | 4.1882664625e-05 | 0.0010495603772 | 0.00046593063729 | 0.014417324043 | 0.011341084215 | 0.0011001055655 | schematic |
+| powerup_vbd | powerup.vbd_settle_ns | ns | 22.07937805 | 29.532002564 | 28.599167189 | 16.918368758 | 18.93017031 | 17.629218625 | 24.034667848 | schematic |
+| powerup_pd | powerup.powerup_pd_ua | uA | 0.03436190417 | 0.0056347846873 | 0.041872503659 | 0.038976615508 | 1.4391374886 | 1.6696929684 | 0.041152541411 | schematic |
+| powerup_state | powerup.powerup_state_err | V | 7.86653301e-06 | 8.5104161753e-06 | 9.8309454275e-06 | 7.0101986291e-06 | 1.3709530395e-05 | 1.3348451937e-05 | 9.8309243795e-06 | schematic |
+| powerup_pd_lines | powerup.powerup_pd_line_mv | mV | 0.00053788128788 | 0.00013250766829 | 0.001576798735 | 0.00030479798461 | 0.046863256654 | 0.039469074014 | 0.001577346541 | schematic |
+| detpair | detpair.detpair_err_db | dB |  | 0.0009928 to 0.1708 (30 samples) |  |  |  |  |  | schematic |
+| detpair_low | detpair.detpair_low_v | V |  | 0.1978 to 0.2319 (30 samples) |  |  |  |  |  | schematic |
+| detpair_high | detpair.detpair_read_max_v | V |  | 0.4175 to 0.4347 (30 samples) |  |  |  |  |  | schematic |
+| det_off | detoff.det_off_na | nA | 1.144546 | 0.01488134 | 2.366801 | 0.5103861 | 58.39483 | 61.94353 | 2.366786 | schematic |
 
 ## Time of the same run
 
 CPU time is user + sys. Each bench's CPU time per corner is sampled from /proc while the run goes on (python/cinlna/cputime.py; each process's figure is short by less than the 0.25 s between samples); the totals are the shell's own.
 
-signoff run wall time: 1502 s, CPU time (user + sys): 9401 s = 156 CPU-min (lna_cg lna_nc lna_core cinlna)
+signoff run wall time: 2534 s, CPU time (user + sys): 14857 s = 247 CPU-min (lna_cg lna_nc lna_core cinlna)
 
 | configuration | bench | run folders | CPU-s in all | CPU-s per corner (mismatch samples summed) |
 |---|---|---|---|---|
-| cinlna | testmode | 7 | 4635 | ff_cold 710, ff_hot_hi 642, ff_hot_lo 656, ss_bcs_hot 651, ss_cold 661, ss_hot 646, tt 670 |
-| cinlna | ctrl_spice | 7 | 1640 | ff_cold 175, ff_hot_hi 165, ff_hot_lo 173, ss_bcs_hot 162, ss_cold 625, ss_hot 174, tt 166 |
-| cinlna | detpair | 30 | 654 | ss_cold samples 654 |
-| cinlna | powerup | 7 | 431 | ff_cold 70, ff_hot_hi 61, ff_hot_lo 60, ss_bcs_hot 64, ss_cold 68, ss_hot 53, tt 55 |
-| cinlna | model | 7 | 421 | ff_cold 66, ff_hot_hi 59, ff_hot_lo 57, ss_bcs_hot 62, ss_cold 62, ss_hot 55, tt 60 |
-| cinlna | fault model_cubic_factor: model | 7 | 350 | ff_cold 45, ff_hot_hi 53, ff_hot_lo 48, ss_bcs_hot 52, ss_cold 52, ss_hot 47, tt 54 |
-| cinlna | fault combiner_replica_wide: model | 7 | 349 | ff_cold 44, ff_hot_hi 50, ff_hot_lo 46, ss_bcs_hot 47, ss_cold 58, ss_hot 44, tt 60 |
-| cinlna | ac | 37 | 142 | ff_cold 5, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 3, ss_cold 5, ss_cold samples 117, ss_hot 3, tt 3 |
-| cinlna | noise | 37 | 124 | ff_cold 3, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 3, ss_cold 4, ss_cold samples 103, ss_hot 3, tt 3 |
-| cinlna | flow | 1 | 80 | tt 80 |
-| cinlna | fault cg_r1_long: feedcut | 7 | 74 | ff_cold 20, ff_hot_hi 7, ff_hot_lo 6, ss_bcs_hot 8, ss_cold 18, ss_hot 6, tt 10 |
-| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 71 | ff_cold 9, ff_hot_hi 15, ff_hot_lo 7, ss_bcs_hot 7, ss_cold 13, ss_hot 9, tt 11 |
-| cinlna | feedcut | 7 | 67 | ff_cold 14, ff_hot_hi 6, ff_hot_lo 6, ss_bcs_hot 7, ss_cold 17, ss_hot 8, tt 8 |
-| cinlna | power | 1 | 18 | tt 18 |
-| lna_core | drc | 1 | 18 | - 18 |
-| cinlna | stab | 7 | 18 | ff_cold 4, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 4, ss_hot 2, tt 2 |
-| lna_nc | drc | 1 | 17 | - 17 |
-| lna_cg | drc | 1 | 14 | - 14 |
-| lna_nc | nc_aux | 3 | 9 | ff_cold 3, ss_hot 3, tt 3 |
-| cinlna | detoff | 7 | 8 | ff_cold 1, ff_hot_hi 1, ff_hot_lo 1, ss_bcs_hot 2, ss_cold 1, ss_hot 1, tt 1 |
-| lna_core | core_ac | 3 | 8 | ff_cold 3, ss_hot 2, tt 2 |
-| cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
-| cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
-| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
-| cinlna | cells | 2 | 1 | - 1 |
-| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
+| cinlna | testmode | 7 | 6862 | ff_cold 1007, ff_hot_hi 1001, ff_hot_lo 978, ss_bcs_hot 914, ss_cold 1021, ss_hot 925, tt 1015 |
+| cinlna | ctrl_spice | 7 | 1803 | ff_cold 202, ff_hot_hi 172, ff_hot_lo 194, ss_bcs_hot 196, ss_cold 642, ss_hot 184, tt 214 |
+| cinlna | wakeup | 7 | 1159 | ff_cold 160, ff_hot_hi 173, ff_hot_lo 154, ss_bcs_hot 178, ss_cold 183, ss_hot 153, tt 159 |
+| cinlna | detpair | 30 | 932 | ss_cold samples 932 |
+| cinlna | powerup | 7 | 606 | ff_cold 76, ff_hot_hi 69, ff_hot_lo 77, ss_bcs_hot 86, ss_cold 107, ss_hot 99, tt 92 |
+| cinlna | fault model_cubic_factor: model | 7 | 601 | ff_cold 97, ff_hot_hi 83, ff_hot_lo 82, ss_bcs_hot 80, ss_cold 74, ss_hot 92, tt 94 |
+| cinlna | fault combiner_replica_wide: model | 7 | 578 | ff_cold 90, ff_hot_hi 90, ff_hot_lo 83, ss_bcs_hot 84, ss_cold 82, ss_hot 73, tt 77 |
+| cinlna | model | 7 | 502 | ff_cold 72, ff_hot_hi 69, ff_hot_lo 72, ss_bcs_hot 75, ss_cold 75, ss_hot 67, tt 71 |
+| cinlna | lpstep | 7 | 346 | ff_cold 51, ff_hot_hi 50, ff_hot_lo 49, ss_bcs_hot 50, ss_cold 49, ss_hot 45, tt 52 |
+| cinlna | ac | 44 | 175 | ff_cold 4, ff_cold_lpmode_1 4, ff_hot_hi 5, ff_hot_hi_lpmode_1 4, ff_hot_lo 3, ff_hot_lo_lpmode_1 5, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 2, ss_cold 4, ss_cold samples 126, ss_cold_lpmode_1 4, ss_hot 4, ss_hot_lpmode_1 2, tt 4, tt_lpmode_1 4 |
+| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 156 | ff_cold 31, ff_hot_hi 20, ff_hot_lo 24, ss_bcs_hot 9, ss_cold 29, ss_hot 15, tt 30 |
+| cinlna | noise | 44 | 141 | ff_cold 3, ff_cold_lpmode_1 4, ff_hot_hi 2, ff_hot_hi_lpmode_1 2, ff_hot_lo 2, ff_hot_lo_lpmode_1 3, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 2, ss_cold 3, ss_cold samples 103, ss_cold_lpmode_1 3, ss_hot 2, ss_hot_lpmode_1 3, tt 2, tt_lpmode_1 4 |
+| cinlna | fault cg_r1_long: feedcut | 7 | 137 | ff_cold 18, ff_hot_hi 20, ff_hot_lo 17, ss_bcs_hot 20, ss_cold 21, ss_hot 17, tt 23 |
+| cinlna | feedcut | 7 | 111 | ff_cold 17, ff_hot_hi 12, ff_hot_lo 11, ss_bcs_hot 15, ss_cold 21, ss_hot 15, tt 18 |
+| cinlna | fault bias_vbcg_floating: pdcur | 7 | 95 | ff_cold 11, ff_hot_hi 12, ff_hot_lo 14, ss_bcs_hot 18, ss_cold 16, ss_hot 10, tt 14 |
+| cinlna | flow | 1 | 91 | tt 91 |
+| cinlna | pdcur | 7 | 83 | ff_cold 11, ff_hot_hi 12, ff_hot_lo 10, ss_bcs_hot 9, ss_cold 14, ss_hot 17, tt 10 |
+| cinlna | stab | 14 | 50 | ff_cold 4, ff_cold_lpmode_1 4, ff_hot_hi 3, ff_hot_hi_lpmode_1 4, ff_hot_lo 3, ff_hot_lo_lpmode_1 6, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 2, ss_cold 4, ss_cold_lpmode_1 3, ss_hot 2, ss_hot_lpmode_1 3, tt 2, tt_lpmode_1 7 |
+| cinlna | power | 1 | 35 | tt 35 |
+| lna_core | drc | 1 | 16 | - 16 |
+| lna_nc | drc | 1 | 15 | - 15 |
+| lna_cg | drc | 1 | 15 | - 15 |
+| cinlna | detoff | 7 | 15 | ff_cold 2, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 3, ss_hot 2, tt 2 |
+| lna_nc | nc_aux | 3 | 9 | ff_cold 4, ss_hot 2, tt 3 |
+| lna_core | core_ac | 3 | 8 | ff_cold 3, ss_hot 3, tt 2 |
+| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 1 |
+| cinlna | fault bias_vbcg_floating | 2 | 1 | - 1 |
 | cinlna | fault cg_r1_long | 2 | 1 | - 1 |
-| lna_core | cells | 1 | 1 | - 1 |
+| cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
+| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
+| cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
+| cinlna | cells | 2 | 1 | - 1 |
 | lna_nc | cells | 1 | 1 | - 1 |
+| lna_core | cells | 1 | 1 | - 1 |
 | lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
+| cinlna | ctrl | 1 | 0 | tt 0 |
+| lna_cg | cells | 1 | 0 | - 0 |
 | cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
 | cinlna | fault ctrl_lp_decode: ctrl | 1 | 0 | tt 0 |
-| lna_cg | cells | 1 | 0 | - 0 |
-| cinlna | ctrl | 1 | 0 | tt 0 |
 
-Attributed to sign-off runs: 9156 CPU-s (152.6 CPU-min); other processes sampled: 244 CPU-s.
-The run's own total (the shell's children): 9401 CPU-s (156.7 CPU-min); not attributed to a bench: 245 CPU-s.
+Attributed to sign-off runs: 14549 CPU-s (242.5 CPU-min); other processes sampled: 320 CPU-s.
+The run's own total (the shell's children): 14857 CPU-s (247.6 CPU-min); not attributed to a bench: 308 CPU-s.
 
-CI: wall time 1593 s; CPU time (user + sys) 9588 s = 159 CPU-min (budget 200)
+CI: wall time 2643 s; CPU time (user + sys) 15073 s = 251 CPU-min (budget 200)
