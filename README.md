@@ -57,7 +57,7 @@ measured dB per fF.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit cf11c11, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit de2583d, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -132,11 +132,11 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of cf11c11, empty HOME: 2643 s of wall time and 251
-CPU-minutes in all, **over the budget of 200** (signoff/pending, ci_cpu_budget): the run an hour
-before, of 7aeea6d, whose benches differ only in the hold deck's gmin, took 184 CPU-minutes, and
-every bench took 30-35 % more CPU time in this one (wakeup 122 against 159 CPU-s at tt, powerup
-53 against 92); each bench's CPU time per corner in docs/results.md): lna_cg, lna_nc, lna_core
+The same run (`.ci/run` on a fresh clone of de2583d, empty HOME: 2636 s of wall time and 247
+CPU-minutes in all, **over the budget of 200** (signoff/pending, ci_cpu_budget); the run of
+cf11c11, the same circuit and benches, took 251; the run of 7aeea6d, whose benches differ only in
+the hold deck's gmin, took 184, with every bench 20-35 % cheaper (wakeup 122 against 145 CPU-s at
+tt, powerup 53 against 85); each bench's CPU time per corner in docs/results.md): lna_cg, lna_nc, lna_core
 SIGNOFF PASS; cinlna SIGNOFF OPEN, every failure on signoff/pending; `make density` (the kit's
 current densities on every DC route, with the run's op currents) clean. Spec: 54 of 60 rows met
 at every corner and mismatch sample, every row of the specification among them (NF 5.27 dB at

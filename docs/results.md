@@ -1,4 +1,4 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit cf11c11, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit de2583d, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -69,51 +69,51 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 
 CPU time is user + sys. Each bench's CPU time per corner is sampled from /proc while the run goes on (python/cinlna/cputime.py; each process's figure is short by less than the 0.25 s between samples); the totals are the shell's own.
 
-signoff run wall time: 2534 s, CPU time (user + sys): 14857 s = 247 CPU-min (lna_cg lna_nc lna_core cinlna)
+signoff run wall time: 2517 s, CPU time (user + sys): 14623 s = 243 CPU-min (lna_cg lna_nc lna_core cinlna)
 
 | configuration | bench | run folders | CPU-s in all | CPU-s per corner (mismatch samples summed) |
 |---|---|---|---|---|
-| cinlna | testmode | 7 | 6862 | ff_cold 1007, ff_hot_hi 1001, ff_hot_lo 978, ss_bcs_hot 914, ss_cold 1021, ss_hot 925, tt 1015 |
-| cinlna | ctrl_spice | 7 | 1803 | ff_cold 202, ff_hot_hi 172, ff_hot_lo 194, ss_bcs_hot 196, ss_cold 642, ss_hot 184, tt 214 |
-| cinlna | wakeup | 7 | 1159 | ff_cold 160, ff_hot_hi 173, ff_hot_lo 154, ss_bcs_hot 178, ss_cold 183, ss_hot 153, tt 159 |
-| cinlna | detpair | 30 | 932 | ss_cold samples 932 |
-| cinlna | powerup | 7 | 606 | ff_cold 76, ff_hot_hi 69, ff_hot_lo 77, ss_bcs_hot 86, ss_cold 107, ss_hot 99, tt 92 |
-| cinlna | fault model_cubic_factor: model | 7 | 601 | ff_cold 97, ff_hot_hi 83, ff_hot_lo 82, ss_bcs_hot 80, ss_cold 74, ss_hot 92, tt 94 |
-| cinlna | fault combiner_replica_wide: model | 7 | 578 | ff_cold 90, ff_hot_hi 90, ff_hot_lo 83, ss_bcs_hot 84, ss_cold 82, ss_hot 73, tt 77 |
-| cinlna | model | 7 | 502 | ff_cold 72, ff_hot_hi 69, ff_hot_lo 72, ss_bcs_hot 75, ss_cold 75, ss_hot 67, tt 71 |
-| cinlna | lpstep | 7 | 346 | ff_cold 51, ff_hot_hi 50, ff_hot_lo 49, ss_bcs_hot 50, ss_cold 49, ss_hot 45, tt 52 |
-| cinlna | ac | 44 | 175 | ff_cold 4, ff_cold_lpmode_1 4, ff_hot_hi 5, ff_hot_hi_lpmode_1 4, ff_hot_lo 3, ff_hot_lo_lpmode_1 5, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 2, ss_cold 4, ss_cold samples 126, ss_cold_lpmode_1 4, ss_hot 4, ss_hot_lpmode_1 2, tt 4, tt_lpmode_1 4 |
-| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 156 | ff_cold 31, ff_hot_hi 20, ff_hot_lo 24, ss_bcs_hot 9, ss_cold 29, ss_hot 15, tt 30 |
-| cinlna | noise | 44 | 141 | ff_cold 3, ff_cold_lpmode_1 4, ff_hot_hi 2, ff_hot_hi_lpmode_1 2, ff_hot_lo 2, ff_hot_lo_lpmode_1 3, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 2, ss_cold 3, ss_cold samples 103, ss_cold_lpmode_1 3, ss_hot 2, ss_hot_lpmode_1 3, tt 2, tt_lpmode_1 4 |
-| cinlna | fault cg_r1_long: feedcut | 7 | 137 | ff_cold 18, ff_hot_hi 20, ff_hot_lo 17, ss_bcs_hot 20, ss_cold 21, ss_hot 17, tt 23 |
-| cinlna | feedcut | 7 | 111 | ff_cold 17, ff_hot_hi 12, ff_hot_lo 11, ss_bcs_hot 15, ss_cold 21, ss_hot 15, tt 18 |
-| cinlna | fault bias_vbcg_floating: pdcur | 7 | 95 | ff_cold 11, ff_hot_hi 12, ff_hot_lo 14, ss_bcs_hot 18, ss_cold 16, ss_hot 10, tt 14 |
-| cinlna | flow | 1 | 91 | tt 91 |
-| cinlna | pdcur | 7 | 83 | ff_cold 11, ff_hot_hi 12, ff_hot_lo 10, ss_bcs_hot 9, ss_cold 14, ss_hot 17, tt 10 |
-| cinlna | stab | 14 | 50 | ff_cold 4, ff_cold_lpmode_1 4, ff_hot_hi 3, ff_hot_hi_lpmode_1 4, ff_hot_lo 3, ff_hot_lo_lpmode_1 6, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 2, ss_cold 4, ss_cold_lpmode_1 3, ss_hot 2, ss_hot_lpmode_1 3, tt 2, tt_lpmode_1 7 |
-| cinlna | power | 1 | 35 | tt 35 |
-| lna_core | drc | 1 | 16 | - 16 |
-| lna_nc | drc | 1 | 15 | - 15 |
-| lna_cg | drc | 1 | 15 | - 15 |
-| cinlna | detoff | 7 | 15 | ff_cold 2, ff_hot_hi 3, ff_hot_lo 3, ss_bcs_hot 2, ss_cold 3, ss_hot 2, tt 2 |
-| lna_nc | nc_aux | 3 | 9 | ff_cold 4, ss_hot 2, tt 3 |
-| lna_core | core_ac | 3 | 8 | ff_cold 3, ss_hot 3, tt 2 |
-| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 1 |
+| cinlna | testmode | 7 | 6750 | ff_cold 968, ff_hot_hi 945, ff_hot_lo 960, ss_bcs_hot 971, ss_cold 983, ss_hot 917, tt 1005 |
+| cinlna | ctrl_spice | 7 | 1834 | ff_cold 211, ff_hot_hi 186, ff_hot_lo 181, ss_bcs_hot 204, ss_cold 668, ss_hot 195, tt 189 |
+| cinlna | wakeup | 7 | 1048 | ff_cold 149, ff_hot_hi 151, ff_hot_lo 144, ss_bcs_hot 157, ss_cold 157, ss_hot 145, tt 145 |
+| cinlna | detpair | 30 | 850 | ss_cold samples 850 |
+| cinlna | model | 7 | 615 | ff_cold 88, ff_hot_hi 101, ff_hot_lo 83, ss_bcs_hot 97, ss_cold 83, ss_hot 87, tt 75 |
+| cinlna | powerup | 7 | 573 | ff_cold 78, ff_hot_hi 76, ff_hot_lo 76, ss_bcs_hot 72, ss_cold 96, ss_hot 90, tt 85 |
+| cinlna | fault model_cubic_factor: model | 7 | 564 | ff_cold 85, ff_hot_hi 74, ff_hot_lo 96, ss_bcs_hot 81, ss_cold 76, ss_hot 67, tt 84 |
+| cinlna | fault combiner_replica_wide: model | 7 | 545 | ff_cold 76, ff_hot_hi 70, ff_hot_lo 92, ss_bcs_hot 74, ss_cold 83, ss_hot 68, tt 84 |
+| cinlna | lpstep | 7 | 301 | ff_cold 45, ff_hot_hi 41, ff_hot_lo 40, ss_bcs_hot 41, ss_cold 48, ss_hot 43, tt 44 |
+| cinlna | ac | 44 | 208 | ff_cold 6, ff_cold_lpmode_1 4, ff_hot_hi 4, ff_hot_hi_lpmode_1 4, ff_hot_lo 3, ff_hot_lo_lpmode_1 4, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 2, ss_cold 6, ss_cold samples 151, ss_cold_lpmode_1 3, ss_hot 5, ss_hot_lpmode_1 2, tt 6, tt_lpmode_1 5 |
+| cinlna | noise | 44 | 166 | ff_cold 4, ff_cold_lpmode_1 4, ff_hot_hi 3, ff_hot_hi_lpmode_1 4, ff_hot_lo 3, ff_hot_lo_lpmode_1 3, ss_bcs_hot 3, ss_bcs_hot_lpmode_1 4, ss_cold 5, ss_cold samples 121, ss_cold_lpmode_1 4, ss_hot 2, ss_hot_lpmode_1 2, tt 3, tt_lpmode_1 4 |
+| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 144 | ff_cold 39, ff_hot_hi 13, ff_hot_lo 19, ss_bcs_hot 8, ss_cold 24, ss_hot 20, tt 22 |
+| cinlna | feedcut | 7 | 129 | ff_cold 18, ff_hot_hi 15, ff_hot_lo 14, ss_bcs_hot 22, ss_cold 21, ss_hot 15, tt 25 |
+| cinlna | fault cg_r1_long: feedcut | 7 | 118 | ff_cold 16, ff_hot_hi 18, ff_hot_lo 14, ss_bcs_hot 20, ss_cold 19, ss_hot 14, tt 18 |
+| cinlna | flow | 1 | 96 | tt 96 |
+| cinlna | fault bias_vbcg_floating: pdcur | 7 | 95 | ff_cold 14, ff_hot_hi 15, ff_hot_lo 18, ss_bcs_hot 11, ss_cold 11, ss_hot 13, tt 13 |
+| cinlna | pdcur | 7 | 84 | ff_cold 13, ff_hot_hi 10, ff_hot_lo 9, ss_bcs_hot 10, ss_cold 13, ss_hot 9, tt 21 |
+| cinlna | stab | 14 | 55 | ff_cold 4, ff_cold_lpmode_1 4, ff_hot_hi 3, ff_hot_hi_lpmode_1 3, ff_hot_lo 4, ff_hot_lo_lpmode_1 4, ss_bcs_hot 3, ss_bcs_hot_lpmode_1 2, ss_cold 4, ss_cold_lpmode_1 4, ss_hot 2, ss_hot_lpmode_1 3, tt 3, tt_lpmode_1 10 |
+| cinlna | power | 1 | 49 | tt 49 |
+| lna_core | drc | 1 | 17 | - 17 |
+| lna_cg | drc | 1 | 16 | - 16 |
+| lna_nc | drc | 1 | 16 | - 16 |
+| cinlna | detoff | 7 | 12 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 2, ss_hot 2, tt 2 |
+| lna_core | core_ac | 3 | 10 | ff_cold 4, ss_hot 3, tt 2 |
+| lna_nc | nc_aux | 3 | 9 | ff_cold 3, ss_hot 3, tt 2 |
 | cinlna | fault bias_vbcg_floating | 2 | 1 | - 1 |
+| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
 | cinlna | fault cg_r1_long | 2 | 1 | - 1 |
-| cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
-| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
 | cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
 | cinlna | cells | 2 | 1 | - 1 |
+| cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
 | lna_nc | cells | 1 | 1 | - 1 |
+| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
 | lna_core | cells | 1 | 1 | - 1 |
-| lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
-| cinlna | ctrl | 1 | 0 | tt 0 |
 | lna_cg | cells | 1 | 0 | - 0 |
-| cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
 | cinlna | fault ctrl_lp_decode: ctrl | 1 | 0 | tt 0 |
+| cinlna | ctrl | 1 | 0 | tt 0 |
+| lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
+| cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
 
-Attributed to sign-off runs: 14549 CPU-s (242.5 CPU-min); other processes sampled: 320 CPU-s.
-The run's own total (the shell's children): 14857 CPU-s (247.6 CPU-min); not attributed to a bench: 308 CPU-s.
+Attributed to sign-off runs: 14313 CPU-s (238.5 CPU-min); other processes sampled: 342 CPU-s.
+The run's own total (the shell's children): 14623 CPU-s (243.7 CPU-min); not attributed to a bench: 310 CPU-s.
 
-CI: wall time 2643 s; CPU time (user + sys) 15073 s = 251 CPU-min (budget 200)
+CI: wall time 2636 s; CPU time (user + sys) 14851 s = 247 CPU-min (budget 200)
