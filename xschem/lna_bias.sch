@@ -59,7 +59,7 @@ T {Mnc2: Vgs of one Mnc finger
 at its current.} 2120 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 40 0 0 {name=Rn w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=12.9k}
 T {Rn ~ 13 kohm: vbnc 1.00 V at tt, n1 as
-high as Mnc's margin allows: Mn 88, Mnc 78 mV
+high as Mnc's margin allows: Mn 87, Mnc 79 mV
 over Vdsat at tt (ac bench, sign-off run).} 2250 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -560 0 0 {name=Rp w=0.5e-6 l=18.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=9.7k}
 T {Rp2 + Rp ~ 14 kohm (9 + 18.8 um): vbpc 0.25 V

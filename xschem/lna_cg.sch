@@ -22,15 +22,15 @@ C {iopin.sym} 320 60 1 0 {name=p2 lab=rfin}
 C {iopin.sym} 140 60 1 0 {name=p5 lab=vss}
 C {lab_pin.sym} 380 -100 2 0 {name=l1 lab=vss}
 C {sg13g2_pr/rppd.sym} 320 -300 0 0 {name=R1 w=4e-6 l=5.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R1 ~340 ohm (rppd 4 x 5.0 um): d 0.494 V at tt with M1's 2.07 mA; 0.408 V at ss_hot,
+T {R1 ~340 ohm (rppd 4 x 5.0 um): d 0.495 V at tt with M1's 2.06 mA; 0.408 V at ss_hot,
 the lowest of the 1.08 V corners (M1 still 164 mV over Vdsat there). Longer than before
 for the Rs/R1 noise term; gmc R1 = gma Rs is then met with the smaller Mc. Node d's pole,
 core drawn: A1 = v(d)/v(rfin) 4.25 at -20.5 deg at 2.4 GHz, 3.74 at -31.2 deg at 4 GHz,
 3.45 at -35.5 deg at 5 GHz (single-pole reading 24 ps, 6.6 GHz); the aux path lags as much
 through xa, so M1's noise is suppressed 11.8 dB at 4 GHz (design review T5).} 360 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M1 l=0.13u w=64u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1: 2.07 mA at tt = 80 fingers x 25.8 uA (set by the vbcg replica in lna_bias,
-one 0.8 um finger of the same shape); rfin 23 mV, Vds - Vdsat 250 mV (the ac bench's
+T {M1: 2.06 mA at tt = 80 fingers x 25.8 uA (set by the vbcg replica in lna_bias,
+one 0.8 um finger of the same shape); rfin 23 mV, Vds - Vdsat 251 mV (the ac bench's
 sense copy). With R1, Rin 51.9 ohm at 4 GHz (ac: rin_4g_ohm). W is kept to 64 um:
 its Cgs (~0.15 pF) is part of the 0.8 pF budget at rfin (design review F1).} 420 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 140 -40 0 0 {name=Cg model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}

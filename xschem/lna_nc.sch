@@ -81,23 +81,23 @@ C {lab_wire.sym} -290 20 0 0 {name=l5 lab=gn}
 C {lab_wire.sym} 580 -100 0 0 {name=l6 lab=gc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=Mp l=0.13u w=224u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Mp: the pair's one current (Mn sets it: 2.19 mA nominal,
-Mn's note; of the 5.87 mA supply at tt, M1 and Mc take 3.21),
-|Vgs| = vdd - xa = 0.601 V, 97 mV over Vdsat. gma = 27.4 mS
+Mn's note; of the 5.86 mA supply at tt, M1 and Mc take 3.20),
+|Vgs| = vdd - xa = 0.600 V, 98 mV over Vdsat. gma = 27.4 mS
 at 4 GHz (model bench's block fit). 112 fingers of 2 um,
 minimum length (docs/failures.md, 2).} 80 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=Mpc l=0.13u w=224u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Mpc: cascode, keeps xa off Mp's drain (F1: no Miller
-on rfin). Same fingers as Mp; vbpc (0.248 V, replica in
-lna_bias) splits |Vgs,p| between Mp and Mpc: 86 mV over
-Vdsat at tt, -50 mV at ff_hot_hi, where xa is 0.81 V
+on rfin). Same fingers as Mp; vbpc (0.247 V, replica in
+lna_bias) splits |Vgs,p| between Mp and Mpc: 85 mV over
+Vdsat at tt, -51 mV at ff_hot_hi, where xa is 0.81 V
 (design review T6; docs/failures.md, 70).} 80 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=Mnc l=0.13u w=90u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Mnc: cascode of Mn; vbnc (1.003 V, replica in lna_bias)
-sets n1: 78 mV over Vdsat at tt, -17 mV at ss_cold where xa
+T {Mnc: cascode of Mn; vbnc (1.002 V, replica in lna_bias)
+sets n1: 79 mV over Vdsat at tt, -17 mV at ss_cold where xa
 is 0.39 V (T6). Same fingers as Mn.} 80 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=Mn l=0.13u w=90u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Mn: 100 fingers x 21.9 uA nominal (its two-finger
-replica in lna_bias); Vgs 0.662 V (vbn), 88 mV over Vdsat
+replica in lna_bias); Vgs 0.662 V (vbn), 87 mV over Vdsat
 at tt, -7 mV at ss_bcs_hot (design review T6).} 80 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -370 -520 3 0 {name=Ccp model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X}
 T {Cc_p 2.3 pF: ~5x Mp's gate (~0.45 pF).} -440 -600 0 0 0.2 0.2 {}
