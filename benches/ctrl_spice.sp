@@ -36,12 +36,19 @@ cs0 s0 0 105f
 cs1 s1 0 105f
 cs2 s2 0 105f
 cs3 s3 0 105f
+* The deck judges levels within 10 % of the rail, 30 ns or more from any edge: ngspice's own
+* reltol (1e-3) in place of the header's 1e-4, and steps of up to 5 ns between the sources'
+* corners (each a breakpoint; the truncation-error control resolves the edges); KLU in place of
+* SPARSE, whose time per iteration is ~2.5 times as long at ss_cold with these cells (as in
+* benches/powerup.sp). By hand on the decks of the sign-off run of de2583d (one thread): 2251
+* time points and 65 CPU-s at tt, 2296 and 75 CPU-s at ss_cold, against 7329 / 222 and
+* 7696 / 715 with reltol 1e-4, 0.5 ns steps and SPARSE; the same 42 readings pass
+* (docs/failures.md, 84).
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 save lp det_en s0 s1 s2 s3 vdd
-* A step of at most 0.5 ns between the sources' corners (each a breakpoint): the logic settles
-* within a few hundred ps of each edge, and every reading lies 30 ns or more from one.
-tran 0.5n 920n
+tran 0.5n 920n 0 5n
 meas tran vrail find v(vdd) at=10n
 compose tread values 35n 120n 250n 330n 470n 690n 910n
 compose want_lp values 0 0 1 1 0 1 0

@@ -35,12 +35,14 @@ vs2 sel2 0 0
 vs3 sel3 0 0
 .control
 set num_threads=1
-* 6 points a 4 GHz period (41.7 ps), every step at the bound (trtol = 100), as in
-* benches/wakeup.sp: the same uniform grid and so the same integration error in both runs, which
-* makes the gain itself read ~4 dB low but leaves the gain against its mode's settled value, the
-* only figure judged, where finer steps put it
+* 6 points a 4 GHz period (41.7 ps), every step at the bound (trtol = 100), trapezoidal, as in
+* benches/wakeup.sp: the same uniform grid and so the same integration error in both runs; only
+* the gain against its mode's settled value is judged. Gear at this step read the gain ~4 dB low
+* and the settling slower: lp on 30.8, off 28.1 ns at tt, against 21.1 and 25.1 ns trapezoidal
+* (ngspice by hand on the decks of the sign-off run of de2583d; docs/failures.md, 84), for 16 %
+* more CPU time
 set wppp = 6
-option trtol=100
+option trtol=100 method=trap
 save vdd#branch vdd out lpn
 let w4g = 6.283185307179586*4e9
 let wstepv = 250e-12/$wppp

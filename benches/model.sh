@@ -14,9 +14,8 @@
 #      the tables model_ac.dat, model_sweep.dat, tr_sweep.dat, model_nf.dat for the datasheet.
 # Exits non-zero on any failed simulation, a refused table, a fit above its bound, g3 <= 0 or a
 # sweep with no 1 dB point. ngspice logs go to the run folder, and to stdout when a run fails.
-# Time at one corner (tt, core extracted, duplicate fingers merged): 48 CPU-s in all
-# (`signoff sim signoff/cinlna.toml model --corner tt`), most of it the transistors' sweep (122 ns
-# of transient at 5 ps; 3.6 CPU-minutes before the merge).
+# Time at one corner (tt, core extracted, duplicate fingers merged): most of it the transistors'
+# sweep, 122 ns of transient at 10 ps (trapezoidal), 54 CPU-s by hand on one thread.
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?model.sh runs under signoff (SIGNOFF_DIR is not set)}

@@ -8,8 +8,10 @@ cinlna-sg13 model, the transistors' level sweep at 4 GHz: the cubic's source and
 * of v(n1), v(rfin) and v(out) over the last 10 periods of each level. A level starts from the
 * large-signal state of the one below, so 7 ns (the coupling networks' Rb Cc ~ 7 ns) stands for
 * the 25 ns of a cold start. The amplitude's PWL is written by fit.py staircase (staircase.inc).
-* Step 5 ps (50 points a period): at 10 ps gear's damping reads the small-signal gain 0.12 dB low
-* and less so at the top levels, which put P1dB 0.24 dB high at tt (docs/failures.md).
+* Trapezoidal integration at 10 ps (25 points a period), which does not damp the tone as gear
+* does: against trapezoidal at 5 ps the gain of every level reads 0.022 dB low at tt (gear at
+* 5 ps, the former setting: 0.030 dB low; gear at 10 ps put P1dB 0.24 dB high), for 54 CPU-s
+* against gear's 86 (ngspice by hand on the tt netlist, one thread; docs/failures.md, 83).
 .include benches/dut.spice
 .include staircase.inc
 brf n1 0 v = v(am)*sin(6.283185307179586*4e9*time)
@@ -28,7 +30,8 @@ set wr_singlescale
 set wr_vecnames
 save n1 rfin out
 * stop: the staircase's last level end (fit.py refuses a table short of it)
-tran 5p 122n 0 5p
+option method=trap
+tran 10p 122n 0 10p
 wrdata model_tr_sweep.dat v(n1) v(rfin) v(out)
 .endc
 .end

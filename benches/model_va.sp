@@ -7,7 +7,7 @@ cinlna-sg13 model: the Verilog-A model (model/lna_model.va) in the LNA's surroun
 * (spice/lna_wires.spice, its other nets tied to vss) and the mixer load. The model stands for the
 * drawn core, its bias and the detectors' load.
 * Analyses: AC 1-8 GHz (model_va_ac.dat), the staircase of benches/model_sweep.sp at 4 GHz
-* (model_va_sweep.dat, the same 5 ps step), .noise 2.4-5 GHz (model_va_noise.dat).
+* (model_va_sweep.dat, the same integration: trapezoidal at 10 ps), .noise 2.4-5 GHz (model_va_noise.dat).
 .include spice/ind_q.spice
 .include spice/lna_wires.spice
 .include benches/mixer_load.spice
@@ -37,8 +37,9 @@ setplot noise1
 wrdata model_va_noise.dat inoise_spectrum
 setplot const
 save n1 rfin out
-* stop: the staircase's last level end, as benches/model_sweep.sp
-tran 5p 122n 0 5p
+* stop: the staircase's last level end, as benches/model_sweep.sp, with its method and step
+option method=trap
+tran 10p 122n 0 10p
 wrdata model_va_sweep.dat v(n1) v(rfin) v(out)
 .endc
 .end

@@ -75,14 +75,19 @@ vsck sck 0 pwl(0 0
 + 4155n 0 4155.1n {vdd} 4165n {vdd} 4165.1n 0 4175n 0 4175.1n {vdd} 4185n {vdd} 4185.1n 0)
 * logic
 xctl rst_n csb sck sdi den sel0 sel1 sel2 sel3 lp vdd 0 lna_ctrl_cosim
-* The time step follows the signal, not a fixed bound: trtol = 1 (ngspice's default is 7) and
-* reltol = 3e-5 (the header's 1e-4) make the truncation-error control take ~10 ps steps under a
-* tone and long ones where nothing moves (the zero, the monitors). At ss_cold the 2.4 GHz dout
-* readings (a 160 mV step) wandered by 15-26 uV from one 20 ns window to the next with reltol 1e-4
-* (4.3 uV with trtol 0.5) and came out 0.7-3.3 mV high; with 3e-5 they hold to 0.1 uV
-* (docs/failures.md, 66). A fixed bound of 6.25 ps a step (docs/failures.md, 37) would cost as much
-* through the zero and the monitors as under the tones.
-.option trtol=1 reltol=3e-5
+* The time step follows the signal, not a fixed bound: trapezoidal integration with trtol = 1
+* (ngspice's default is 7) and reltol = 3e-5 (the header's 1e-4) takes ~17 ps steps under the
+* 2.4 GHz tone and ~11 ps under the 4 GHz one (about 24 points a period) and long ones where
+* nothing moves (the zero, the monitors). The readings need the tight reltol, a Newton tolerance
+* as well as a truncation one: at 1e-4 they wandered from one 20 ns window to the next, by 15-26
+* uV at ss_cold with gear (docs/failures.md, 66), and trapezoidal put settle_uv at 8.8 uV at
+* ff_cold and 4.3 uV at ff_hot_lo (row: 5 uV). Gear, the header's method, damps a tone unless its
+* step is short and took ~38 % more points at the same reltol (255,000 against 186,000 at
+* ss_cold); against it, trapezoidal read din's differences within 3 uV, the errors within
+* 0.04 dB (lower: less damping), settle_uv 1.516 against 1.516 uV at ss_cold and 0.42 against
+* 2.0 uV at ff_cold (ngspice by hand on the decks of the sign-off run of de2583d;
+* docs/failures.md, 84).
+.option trtol=1 reltol=3e-5 method=trap
 .control
 set num_threads=1
 set wr_singlescale

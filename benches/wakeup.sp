@@ -40,11 +40,12 @@ vs3 sel3 0 0
 .control
 set num_threads=1
 * The time step under the tone: wppp points a 4 GHz period (6: 41.7 ps), a whole number of points
-* in the window and in the 10 ns before the edge. Gear at 6 points a period makes every capacitor
-* ~24 % larger and lossy (Q ~ 5), so the gain itself reads ~4 dB low (12.8 dB at tt against 16.6
-* at 12 points), but the reference run has the same error at the same operating point, and only
-* the gain against it is judged: twice the points a period (20.8 ps) moved wake_held_ns from 140.1
-* to 139.8 ns at tt (set wppp = 12, a run of 236 CPU-s).
+* in the window and in the 10 ns before the edge, with trapezoidal integration, which does not
+* damp the tone: the reference gain reads 17.07 dB at tt. Gear, the header's method, made every
+* capacitor ~24 % larger and lossy at that step (12.8 dB), for 12 % more CPU time and wake-up
+* times 2 ns longer (140.6 against 138.3 ns held at tt; ngspice by hand on the decks of the
+* sign-off run of de2583d; docs/failures.md, 84). The reference run has the same integration
+* error at the same operating point, and only the gain against it is judged.
 * The tone runs take every step at the bound (trtol = 100 leaves the truncation-error control
 * no say): the same uniform grid and so the same integration error in the reference and the
 * wake-up runs, and ~46k points for 1.1 us at 25 ps (~90 CPU-s a run at tt) would break the
@@ -64,7 +65,7 @@ let vsup = v(vdd)
 set vsupv = "$&vsup"
 
 * 1. the reference: the probe from the pd-low operating point, 30 ns
-option trtol=100
+option trtol=100 method=trap
 alter @vpd[pwl] = [ 0 0 1 0 ]
 alter vton dc = 1
 tran $wstep 30n 0 $wstep

@@ -751,3 +751,42 @@ power-up, and the corner crossings (docs/corners.md).
     fA, not a leak of the circuit; what moved it at this commit (the operating point of lna_bias
     with its pd and lp devices) was not traced. Fix: gmin 1e-16 in benches/hold.sp. The crossing
     sf_cold_hi (item 72) shows the same signature; not rerun.
+83. **A fault patch no longer applied after a change of notes** (`.ci/run` on the project's CI at
+    a5a4bed: exit 2, `SIGNOFF FAIL cinlna`, failed: faults; seen again in a fresh-clone run here:
+    "error cg_r1_long: patch exited with 1", hunk 1 of xschem/lna_cg.sch failed). The commit that
+    moved lna_cg's device notes to the op prints of the last run changed R1's note, a context line
+    of tests/faults/cg_r1_long.patch; the rehearsal before it had run de2583d, whose notes the
+    patch still matched, so the run of the commit that went in was the first to patch the new
+    notes. Fix: the patch written again against the present files (the same slip: R1 5.0 to
+    6.5 um in the schematic and the layout); every patch of tests/faults dry-run against the tree
+    (all eight apply); `.ci/run` now ends with the verdicts and failed items of make
+    test, so that the tail of its log says which check failed.
+84. **The sign-off run took 247-253 CPU-minutes against the budget of 200** (fresh-clone runs of
+    cf11c11, de2583d and a5a4bed; the CI's own run of a5a4bed 253). Where it went (de2583d):
+    testmode 113 CPU-minutes, ctrl_spice 31, wakeup 17, detpair 14, model 10 and its two faults
+    18, powerup 10, lpstep 5. Causes and cuts, each checked by ngspice by hand on that run's decks
+    (one thread, the machine shared):
+    - testmode's transient ran gear at reltol 3e-5 (item 66): 253,000 time points at tt, ~3.8 ms
+      each. Gear damps a tone unless its step is short; trapezoidal integration does not, and at
+      the same reltol it took 186,000 points at ss_cold (gear 255,000), reading din's
+      differences within 3 uV, the errors within 0.04 dB (lower), settle_uv 1.516 against
+      1.516 uV at ss_cold and 0.42 against 2.0 uV at ff_cold. At the header's reltol (1e-4) it
+      took 129,000, but settle_uv rose to 8.8 uV at ff_cold and 4.3 uV at ff_hot_lo (row: 5 uV;
+      the wander of item 66): not taken.
+    - ctrl_spice checks levels within 10 % of the rail but ran the header's reltol (1e-4), steps
+      of at most 0.5 ns and SPARSE, whose time per iteration at ss_cold is ~2.5 times that at tt
+      with the standard cells (as the power-up bench had shown): with ngspice's own
+      reltol (1e-3), steps of up to 5 ns and KLU, 65 and 75 CPU-s at tt and ss_cold against 222
+      and 715, the same 42 readings passing.
+    - the power-up bench at reltol 1e-3: its figures (currents, levels, settling to 1 %) the same
+      to 0.3 ns and 1e-4 relative at tt, 51 against 75 CPU-s.
+    - the model bench's level sweep ran gear at 5 ps; trapezoidal at 10 ps reads every level's
+      gain 0.022 dB under trapezoidal at 5 ps (gear at 5 ps: 0.030 dB under), P1dB within
+      0.04 dB, 54 against 86 CPU-s; the model's own sweep (model_va) takes the same setting.
+    - wakeup and lpstep (6 points a 4 GHz period on a fixed grid) with trapezoidal integration:
+      the gain no longer reads ~4 dB low, the times against the settled gain move by 2 ns
+      (wakeup) and 10 ns (lp on: 21.1 against 30.8 ns, nearer the 22.9 ns of a fine step), for
+      12-16 % less CPU time.
+    detpair was tried too (trapezoidal: 9 % less CPU time, but the node's amplitude at -35 dBm
+    reads 5.62 mV against gear's 5.43 mV, which moves detpair_low's window by 3 mV; not taken
+    without a rerun of its 30 mismatch samples).
