@@ -50,12 +50,8 @@ bsck sck 0 v = v(vdd)*v(sck_p)
 bsdi sdi 0 v = v(vdd)*v(sdi_p)
 * KLU in place of SPARSE: the same time points, iterations and figures, but SPARSE's time per
 * iteration tripled at ss_cold with the logic in the deck (190 CPU-s a deck against ~60 at the
-* other corners; with KLU ~58 at ss_cold and tt alike). reltol 1e-3 (ngspice's own) in place of the
-* header's 1e-4: the rows' figures are supply currents, levels against the operating point and
-* settling times to 1 %; at tt they agree to 0.3 ns (vbd_settle_ns 21.8 against 22.1 ns) and
-* 1e-4 relative (powerup_pd_ua 0.034365 against 0.034362 uA), for 51 against 75 CPU-s (by hand
-* on the decks of the sign-off run of de2583d; docs/failures.md, 84)
-.option klu reltol=1e-3
+* other corners; with KLU ~58 at ss_cold and tt alike)
+.option klu
 .control
 set num_threads=1
 * 1. the operating point, pd low, rst_n low

@@ -778,8 +778,11 @@ power-up, and the corner crossings (docs/corners.md).
       with the standard cells (as the power-up bench had shown): with ngspice's own
       reltol (1e-3), steps of up to 5 ns and KLU, 65 and 75 CPU-s at tt and ss_cold against 222
       and 715, the same 42 readings passing.
-    - the power-up bench at reltol 1e-3: its figures (currents, levels, settling to 1 %) the same
-      to 0.3 ns and 1e-4 relative at tt, 51 against 75 CPU-s.
+    - the power-up bench at reltol 1e-3 was tried: its figures the same to 0.3 ns and 1e-4
+      relative at tt, 51 against 75 CPU-s, but at ss_cold the pd-high ramp's transient stopped
+      after 40 time points (`.ci/run` on a fresh clone of 2a4555b: "argument out of range for
+      divide" on its empty window, all five powerup rows without a value). Not taken: the bench
+      keeps the header's reltol.
     - the model bench's level sweep ran gear at 5 ps; trapezoidal at 10 ps reads every level's
       gain 0.022 dB under trapezoidal at 5 ps (gear at 5 ps: 0.030 dB under), P1dB within
       0.04 dB, 54 against 86 CPU-s; the model's own sweep (model_va) takes the same setting.
