@@ -38,9 +38,10 @@ set num_threads=1
 * 6 points a 4 GHz period (41.7 ps), every step at the bound (trtol = 100), trapezoidal, as in
 * benches/wakeup.sp: the same uniform grid and so the same integration error in both runs; only
 * the gain against its mode's settled value is judged. Gear at this step read the gain ~4 dB low
-* and the settling slower: lp on 30.8, off 28.1 ns at tt, against 21.1 and 25.1 ns trapezoidal
-* (ngspice by hand on the decks of the sign-off run of de2583d; docs/failures.md, 84), for 16 %
-* more CPU time
+* and the settling wrong: lp on 30.8, off 28.1 ns at tt against 21.1 and 25.1 ns trapezoidal,
+* and at ff_hot_hi on 33.2 against 44.7 ns, where 12 points a period give 43.2 (trapezoidal) and
+* 42.4 ns (gear) (ngspice by hand on the decks of the sign-off runs of de2583d and 87e5d26;
+* docs/failures.md, 84), at the same CPU time (301 against 307 CPU-s over the corners)
 set wppp = 6
 option trtol=100 method=trap
 save vdd#branch vdd out lpn

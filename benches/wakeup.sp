@@ -42,10 +42,12 @@ set num_threads=1
 * The time step under the tone: wppp points a 4 GHz period (6: 41.7 ps), a whole number of points
 * in the window and in the 10 ns before the edge, with trapezoidal integration, which does not
 * damp the tone: the reference gain reads 17.07 dB at tt. Gear, the header's method, made every
-* capacitor ~24 % larger and lossy at that step (12.8 dB), for 12 % more CPU time and wake-up
-* times 2 ns longer (140.6 against 138.3 ns held at tt; ngspice by hand on the decks of the
-* sign-off run of de2583d; docs/failures.md, 84). The reference run has the same integration
-* error at the same operating point, and only the gain against it is judged.
+* capacitor ~24 % larger and lossy at that step (12.8 dB) and read wake_held 140.6 against
+* 138.3 ns at tt but 98 against 169 ns at ff_hot_hi, where 12 points a period give 162 ns
+* (trapezoidal) and 163 ns (gear): gear at 6 points hid part of the settling (ngspice by hand on
+* the decks of the sign-off runs of de2583d and 87e5d26; docs/failures.md, 84), at about the
+* same CPU time (1048 against 983 CPU-s over the corners in those runs). The reference run has
+* the same integration error at the same operating point, and only the gain against it is judged.
 * The tone runs take every step at the bound (trtol = 100 leaves the truncation-error control
 * no say): the same uniform grid and so the same integration error in the reference and the
 * wake-up runs, and ~46k points for 1.1 us at 25 ps (~90 CPU-s a run at tt) would break the

@@ -57,32 +57,32 @@ measured dB per fF.
 
 ## Results
 
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit de2583d, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 87e5d26, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
 | s11 | ac.s11_max_db | dB | -9.2617 | -9.2453 | -8.9122 | -9.2788 | -9.2878 | -9.527 | -9.4057 | core extracted |
 | gain | ac.gain_min_db | dB | 16.719 | 15.9043 | 14.3093 | 18.7609 | 15.3866 | 16.4768 | 14.4681 | core extracted |
 | nf | noise.nf_max_db | dB | 3.9116 | 3.3237 | 4.8495 | 3.0925 | 4.7839 | 4.5 | 5.2749 | core extracted |
-| p1db | model.p1db_dbm | dBm | -15.499 | -16.5711 | -15.6114 | -15.1868 | -15.5428 | -14.1843 | -14.9235 | model |
+| p1db | model.p1db_dbm | dBm | -15.5683 | -16.6357 | -15.6777 | -15.2587 | -15.6075 | -14.251 | -14.9927 | model |
 | mc_gain | ac.gain_4g_db | dB |  | 16.72 to 17.79 (30 samples) |  |  |  |  |  | core extracted |
 | mc_nf | noise.nf_4g_db | dB |  | 2.951 to 3.242 (30 samples) |  |  |  |  |  | core extracted |
 | power | power.power_mw | mW | 7.0315944 |  |  |  |  |  |  | core extracted |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.0271 | 0.1315 | 0.0728 | 0.2082 | 0.4708 | 0.1563 | 0.0941 | core extracted |
-| testmode_4g | testmode.err_4g_db | dB | 0.2377 | 0.1916 | 0.0891 | 0.2494 | 0.2288 | 0.047 | 0.1232 | core extracted |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.0222 | 0.1197 | 0.084 | 0.2082 | 0.4757 | 0.1605 | 0.0989 | core extracted |
+| testmode_4g | testmode.err_4g_db | dB | 0.2004 | 0.1522 | 0.0445 | 0.2192 | 0.2674 | 0.085 | 0.0857 | core extracted |
 | stability_k | stab.k_min |  | 4.67856 | 4.70327 | 5.0108 | 4.47032 | 4.63796 | 4.31676 | 5.52364 | core extracted |
 | stability_delta | stab.delta_max |  | 0.450115 | 0.455558 | 0.46919 | 0.430824 | 0.444643 | 0.423729 | 0.461016 | core extracted |
 | model_gain | model.gain_err_4g_db | dB | 0.0016 | 0.0004 | 0.0017 | 0.0018 | 0.0005 | 0.0029 | 0.0014 | model |
 | nf_typical | noise.nf_max_db | dB | 3.9116 |  |  |  |  |  |  | core extracted |
-| p1db_stretch | model.p1db_dbm | dBm | -15.499 | -16.5711 | -15.6114 | -15.1868 | -15.5428 | -14.1843 | -14.9235 | model |
-| p1db_transistors | model.p1db_tr_dbm | dBm | -15.8463 | -16.849 | -15.8963 | -15.5294 | -15.9463 | -14.5162 | -15.0719 | core extracted |
-| p1db_model_match | model.p1db_diff_db | dB | 0.3473 | 0.2779 | 0.2849 | 0.3426 | 0.4035 | 0.3319 | 0.1485 | model |
-| testmode_settle | testmode.settle_uv | uV | 0.827 | 1.5164 | 1.518 | 1.9999 | 0.5653 | 0.4098 | 0.9786 | core extracted |
-| testmode_drive | testmode.dout_drive |  | 0.3251 | 0.4234 | 0.2554 | 0.4025 | 0.2236 | 0.2377 | 0.2127 | core extracted |
-| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3178 | 2.0147 | 1.098 | 1.6206 | 0.768 | 0.8323 | 0.8307 | core extracted |
-| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.177 | 1.7932 | 0.9823 | 1.3836 | 0.6828 | 0.7015 | 0.7769 | core extracted |
-| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0439 | 0.0018 | 0.0281 | 0.1138 | 0.4848 | 0.2326 | 0.0787 | hold part: schematic (lna_bias, lna_det) |
-| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0943 | 0.0143 | 0.0442 | 0.0268 | 0.3772 | 0.2309 | 0.027 | hold part: schematic (lna_bias, lna_det) |
+| p1db_stretch | model.p1db_dbm | dBm | -15.5683 | -16.6357 | -15.6777 | -15.2587 | -15.6075 | -14.251 | -14.9927 | model |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -15.887 | -16.8851 | -15.933 | -15.5707 | -15.9875 | -14.5579 | -15.1125 | core extracted |
+| p1db_model_match | model.p1db_diff_db | dB | 0.3187 | 0.2493 | 0.2554 | 0.312 | 0.38 | 0.3069 | 0.1198 | model |
+| testmode_settle | testmode.settle_uv | uV | 0.8266 | 1.5163 | 1.5148 | 0.4211 | 0.5651 | 0.4095 | 0.9142 | core extracted |
+| testmode_drive | testmode.dout_drive |  | 0.3255 | 0.4237 | 0.2554 | 0.4025 | 0.2237 | 0.2378 | 0.2136 | core extracted |
+| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3201 | 2.0146 | 1.0996 | 1.6233 | 0.7689 | 0.8341 | 0.8305 | core extracted |
+| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1792 | 1.7962 | 0.984 | 1.3863 | 0.6844 | 0.7035 | 0.7784 | core extracted |
+| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0435 | 0.0018 | 0.0273 | 0.1137 | 0.4843 | 0.2331 | 0.0776 | hold part: schematic (lna_bias, lna_det) |
+| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0945 | 0.0142 | 0.0441 | 0.0265 | 0.3771 | 0.2287 | 0.027 | hold part: schematic (lna_bias, lna_det) |
 | cancellation | feedcut.nf_rise_min_db | dB | 4.6478 | 4.5664 | 5.5978 | 3.766 | 5.1494 | 4.6481 | 5.6603 | core extracted |
 | suppression | feedcut.supp_min_db | dB | 6.111 | 5.8225 | 5.7209 | 6.5058 | 6.2761 | 6.1507 | 6.5827 | core extracted |
 | saturation | ac.vsat_min_mv | mV | 78.882461143 | -16.94257298 | -12.08673993 | 77.661846466 | -23.72754547 | -51.21252303 | -6.970589435 | core extracted |
@@ -96,11 +96,11 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | pd_current | pdcur.ipd_ua | uA | 0.018293913605 | 0.00058443563554 | 0.027152944343 | 0.0099451131585 | 0.63856501931 | 0.71826011959 | 0.027055215525 | core extracted |
 | pd_off | pdcur.pd_off_ns | ns | 39.091972872 | 45.482090088 | 46.699306448 | 34.393836436 | 36.023172051 | 36.624924037 | 37.861400157 | core extracted |
 | pd_off_tt | pdcur.pd_off_tt_ns | ns | 66.091972872 |  |  |  |  |  |  | core extracted |
-| wake_held | wakeup.wake_held_ns | ns | 140.5834538 | 184.0834886 | 171.8334788 | 113.0834318 | 107.5417607 | 98.2917533 | 148.33346 | core extracted |
-| wake_switched | wakeup.wake_sw_ns | ns | 141.0834542 | 184.0834886 | 172.083479 | 113.5834322 | 107.8334276 | 98.5834202 | 148.5834602 | core extracted |
-| wake_overshoot | wakeup.overshoot_pct | % | 0.82172 | 2.50792 | 0.82137 | 0.575329 | 0.838584 | 0.31696 | 1.43455 | core extracted |
-| lp_settle_on | lpstep.lp_on_ns | ns | 30.833498 | 44.8335092 | 42.8335076 | 23.0834918 | 20.7084899 | 33.2084999 | 31.3334984 | core extracted |
-| lp_settle_off | lpstep.lp_off_ns | ns | 28.0836598 | 43.0836718 | 39.8336692 | 21.0836542 | 17.8336516 | 12.5836474 | 29.583661 | core extracted |
+| wake_held | wakeup.wake_held_ns | ns | 138.333452 | 180.833486 | 168.8334764 | 111.0417635 | 104.3334248 | 169.4584769 | 146.8334588 | core extracted |
+| wake_switched | wakeup.wake_sw_ns | ns | 138.8334524 | 180.833486 | 169.0834766 | 111.5417639 | 104.7917585 | 170.1668108 | 147.083459 | core extracted |
+| wake_overshoot | wakeup.overshoot_pct | % | 0.822962 | 2.5086 | 0.823129 | 0.576574 | 0.839667 | 0.318319 | 1.43726 | core extracted |
+| lp_settle_on | lpstep.lp_on_ns | ns | 21.0834902 | 41.8335068 | 38.333504 | 9.4168142 | 28.4584961 | 44.7085091 | 27.8334956 | core extracted |
+| lp_settle_off | lpstep.lp_off_ns | ns | 25.0836574 | 42.3336712 | 38.8336684 | 17.7919849 | 15.3336496 | 9.3336448 | 28.0419931 | core extracted |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | logic |
 | ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | logic |
 | ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | logic |
@@ -132,15 +132,14 @@ the kit's cell transistors). (signoff's own netlist column says "schematic" for 
 signoff/pending, signoff_netlist_label.) docs/datasheet.md gives every row with its limit, typical
 and worst figure from the same run.
 
-The same run (`.ci/run` on a fresh clone of de2583d, empty HOME: 2636 s of wall time and 247
-CPU-minutes in all, **over the budget of 200** (signoff/pending, ci_cpu_budget); the run of
-cf11c11, the same circuit and benches, took 251; the run of 7aeea6d, whose benches differ only in
-the hold deck's gmin, took 184, with every bench 20-35 % cheaper (wakeup 122 against 145 CPU-s at
-tt, powerup 53 against 85); each bench's CPU time per corner in docs/results.md): lna_cg, lna_nc, lna_core
+The same run (`.ci/run` on a fresh clone of 87e5d26, empty HOME: 1687 s of wall time and 172
+CPU-minutes in all, within the budget of 200; the runs of de2583d and a5a4bed took 247 and 253
+before the transients' integration and tolerances were set for their cost (docs/failures.md, 84);
+each bench's CPU time per corner in docs/results.md): lna_cg, lna_nc, lna_core
 SIGNOFF PASS; cinlna SIGNOFF OPEN, every failure on signoff/pending; `make density` (the kit's
 current densities on every DC route, with the run's op currents) clean. Spec: 54 of 60 rows met
 at every corner and mismatch sample, every row of the specification among them (NF 5.27 dB at
-ss_bcs_hot against 5.5; the test-mode rows on the tester's timeline: errors 0.03-0.47 dB against
+ss_bcs_hot against 5.5; the test-mode rows on the tester's timeline: errors 0.02-0.48 dB against
 1.5 dB); missed, the project's own rows saturation (Vds - Vdsat of the aux stack, -51 to -7 mV at
 five corners against 50 mV; docs/failures.md, 70), testmode_din_2g4/_4g (din's difference
 0.68-0.98 mV against 1 mV at ss_hot (4 GHz), ss_bcs_hot, ff_hot_hi, ff_hot_lo),
@@ -150,8 +149,8 @@ ff_cold (2.4 GHz), ff_hot_lo and ff_hot_hi; docs/failures.md, 64, 67, 82) and lp
 modes (docs/datasheet.md, Modes): in lp every specification limit holds at every corner (S11
 -8.57 dB, gain 10.80 dB, K 5.45 at worst) at 56.6 % of the full mode's power; with pd high the
 LNA draws 0.018 uA at tt and 0.72 uA at ff_hot_hi with iref held on, is under 5 uA within 47 ns
-of pd rising, and its 4 GHz gain is within 0.5 dB 98-184 ns after pd falls, iref held on or
-switched with pd (no bias line overshooting by more than 2.5 %); a change of lp settles in 13-45
+of pd rising, and its 4 GHz gain is within 0.5 dB 104-181 ns after pd falls, iref held on or
+switched with pd (no bias line overshooting by more than 2.5 %); a change of lp settles in 9-45
 ns; the power-up ramp with lna_ctrl in transistors and rst_n low comes up in the state pd asks
 for at every corner. The suppression of M1's channel noise (docs/failures.md, 69): 5.72-6.58 dB
 at 2.4 GHz (row at 5.5 dB). Faults 6 of 7 caught: the circuit faults (Mn's replica: suppression;
@@ -168,10 +167,10 @@ at some corners, which signoff does not count (signoff/pending; docs/failures.md
 | Rin at 4 GHz | 51.9 ohm | ac |
 | A1 = v(d)/v(rfin), 2.4 / 4 / 5 GHz | 4.25 at -20.5 deg / 3.74 at -31.2 deg / 3.45 at -35.5 deg | core_ac (signoff/lna_core.toml) |
 | gain at 2.4 / 4 GHz (AC) | 18.25 / 18.02 dB | testmode's ac deck |
-| test-mode gain, 2.4 / 4 GHz, on the tester's timeline | 18.23 / 17.79 dB | testmode |
+| test-mode gain, 2.4 / 4 GHz, on the tester's timeline | 18.23 / 17.82 dB | testmode |
 | din difference, -45 to -35 dBm | 1.32 mV (2.4 GHz), 1.18 mV (4 GHz) | testmode |
 | supply current in lp / in pd (iref held on) | 3.31 mA (3.98 mW) / 0.018 uA | pdcur |
-| wake-up from pd, iref held / switched; lp on / off | 141 / 141 ns; 31 / 28 ns | wakeup, lpstep |
+| wake-up from pd, iref held / switched; lp on / off | 138 / 139 ns; 21 / 25 ns | wakeup, lpstep |
 | figure of merit (the source paper's Table IV), full / lp | 161 / 144 (the paper: 430) | docs/datasheet.md, Modes |
 
 ![gain and S11 at tt](docs/ac_tt.png) ![NF at tt](docs/nf_tt.png)

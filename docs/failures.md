@@ -787,9 +787,18 @@ power-up, and the corner crossings (docs/corners.md).
       gain 0.022 dB under trapezoidal at 5 ps (gear at 5 ps: 0.030 dB under), P1dB within
       0.04 dB, 54 against 86 CPU-s; the model's own sweep (model_va) takes the same setting.
     - wakeup and lpstep (6 points a 4 GHz period on a fixed grid) with trapezoidal integration:
-      the gain no longer reads ~4 dB low, the times against the settled gain move by 2 ns
-      (wakeup) and 10 ns (lp on: 21.1 against 30.8 ns, nearer the 22.9 ns of a fine step), for
-      12-16 % less CPU time.
+      the gain no longer reads ~4 dB low, and the times against the settled gain move to where
+      12 points a period put them. Gear at 6 points had been wrong by up to 71 ns: wake_held at
+      ff_hot_hi 98 ns with gear, 169 trapezoidal, 162-163 at 12 points with either; lp on at
+      ff_hot_hi 33.2 against 44.7 ns (42.4-43.2 at 12 points), at tt 30.8 against 21.1 ns (22.9
+      at a fine step through d_cosim). Every row stays met (wake 104-181 ns, lp 9-45 ns against
+      1000). 12-16 % less CPU time by hand, about the same in the sign-off run (below): taken for
+      the accuracy.
     detpair was tried too (trapezoidal: 9 % less CPU time, but the node's amplitude at -35 dBm
     reads 5.62 mV against gear's 5.43 mV, which moves detpair_low's window by 3 mV; not taken
     without a rerun of its 30 mismatch samples).
+    Result (`.ci/run` on a fresh clone of 87e5d26, empty HOME): 172 CPU-minutes, 1687 s on 8
+    cores, every row as before but those the integration moved (testmode_4g 0.20 against 0.24 dB
+    at tt, wake_held 169 against 98 ns at ff_hot_hi, lp_settle_on 21 against 31 ns at tt); testmode 4803
+    CPU-s (6750), ctrl_spice 383 (1834), model 331 and its faults 319 and 294 (615, 564, 545),
+    powerup 468 (573), wakeup 983 (1048), lpstep 307 (301).

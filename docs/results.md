@@ -1,29 +1,29 @@
-Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit de2583d, one column a corner (worst value there; mismatch rows: the range of their samples).
+Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone)` at commit 87e5d26, one column a corner (worst value there; mismatch rows: the range of their samples).
 
 | row | bench.figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot_lo | ff_hot_hi | ss_bcs_hot | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
 | s11 | ac.s11_max_db | dB | -9.2617 | -9.2453 | -8.9122 | -9.2788 | -9.2878 | -9.527 | -9.4057 | schematic |
 | gain | ac.gain_min_db | dB | 16.719 | 15.9043 | 14.3093 | 18.7609 | 15.3866 | 16.4768 | 14.4681 | schematic |
 | nf | noise.nf_max_db | dB | 3.9116 | 3.3237 | 4.8495 | 3.0925 | 4.7839 | 4.5 | 5.2749 | schematic |
-| p1db | model.p1db_dbm | dBm | -15.499 | -16.5711 | -15.6114 | -15.1868 | -15.5428 | -14.1843 | -14.9235 | schematic |
+| p1db | model.p1db_dbm | dBm | -15.5683 | -16.6357 | -15.6777 | -15.2587 | -15.6075 | -14.251 | -14.9927 | schematic |
 | mc_gain | ac.gain_4g_db | dB |  | 16.72 to 17.79 (30 samples) |  |  |  |  |  | schematic |
 | mc_nf | noise.nf_4g_db | dB |  | 2.951 to 3.242 (30 samples) |  |  |  |  |  | schematic |
 | power | power.power_mw | mW | 7.0315944 |  |  |  |  |  |  | schematic |
-| testmode_2g4 | testmode.err_2g4_db | dB | 0.0271 | 0.1315 | 0.0728 | 0.2082 | 0.4708 | 0.1563 | 0.0941 | schematic |
-| testmode_4g | testmode.err_4g_db | dB | 0.2377 | 0.1916 | 0.0891 | 0.2494 | 0.2288 | 0.047 | 0.1232 | schematic |
+| testmode_2g4 | testmode.err_2g4_db | dB | 0.0222 | 0.1197 | 0.084 | 0.2082 | 0.4757 | 0.1605 | 0.0989 | schematic |
+| testmode_4g | testmode.err_4g_db | dB | 0.2004 | 0.1522 | 0.0445 | 0.2192 | 0.2674 | 0.085 | 0.0857 | schematic |
 | stability_k | stab.k_min |  | 4.67856 | 4.70327 | 5.0108 | 4.47032 | 4.63796 | 4.31676 | 5.52364 | schematic |
 | stability_delta | stab.delta_max |  | 0.450115 | 0.455558 | 0.46919 | 0.430824 | 0.444643 | 0.423729 | 0.461016 | schematic |
 | model_gain | model.gain_err_4g_db | dB | 0.0016 | 0.0004 | 0.0017 | 0.0018 | 0.0005 | 0.0029 | 0.0014 | schematic |
 | nf_typical | noise.nf_max_db | dB | 3.9116 |  |  |  |  |  |  | schematic |
-| p1db_stretch | model.p1db_dbm | dBm | -15.499 | -16.5711 | -15.6114 | -15.1868 | -15.5428 | -14.1843 | -14.9235 | schematic |
-| p1db_transistors | model.p1db_tr_dbm | dBm | -15.8463 | -16.849 | -15.8963 | -15.5294 | -15.9463 | -14.5162 | -15.0719 | schematic |
-| p1db_model_match | model.p1db_diff_db | dB | 0.3473 | 0.2779 | 0.2849 | 0.3426 | 0.4035 | 0.3319 | 0.1485 | schematic |
-| testmode_settle | testmode.settle_uv | uV | 0.827 | 1.5164 | 1.518 | 1.9999 | 0.5653 | 0.4098 | 0.9786 | schematic |
-| testmode_drive | testmode.dout_drive |  | 0.3251 | 0.4234 | 0.2554 | 0.4025 | 0.2236 | 0.2377 | 0.2127 | schematic |
-| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3178 | 2.0147 | 1.098 | 1.6206 | 0.768 | 0.8323 | 0.8307 | schematic |
-| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.177 | 1.7932 | 0.9823 | 1.3836 | 0.6828 | 0.7015 | 0.7769 | schematic |
-| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0439 | 0.0018 | 0.0281 | 0.1138 | 0.4848 | 0.2326 | 0.0787 | schematic |
-| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0943 | 0.0143 | 0.0442 | 0.0268 | 0.3772 | 0.2309 | 0.027 | schematic |
+| p1db_stretch | model.p1db_dbm | dBm | -15.5683 | -16.6357 | -15.6777 | -15.2587 | -15.6075 | -14.251 | -14.9927 | schematic |
+| p1db_transistors | model.p1db_tr_dbm | dBm | -15.887 | -16.8851 | -15.933 | -15.5707 | -15.9875 | -14.5579 | -15.1125 | schematic |
+| p1db_model_match | model.p1db_diff_db | dB | 0.3187 | 0.2493 | 0.2554 | 0.312 | 0.38 | 0.3069 | 0.1198 | schematic |
+| testmode_settle | testmode.settle_uv | uV | 0.8266 | 1.5163 | 1.5148 | 0.4211 | 0.5651 | 0.4095 | 0.9142 | schematic |
+| testmode_drive | testmode.dout_drive |  | 0.3255 | 0.4237 | 0.2554 | 0.4025 | 0.2237 | 0.2378 | 0.2136 | schematic |
+| testmode_din_2g4 | testmode.din_diff_2g4_mv | mV | 1.3201 | 2.0146 | 1.0996 | 1.6233 | 0.7689 | 0.8341 | 0.8305 | schematic |
+| testmode_din_4g | testmode.din_diff_4g_mv | mV | 1.1792 | 1.7962 | 0.984 | 1.3863 | 0.6844 | 0.7035 | 0.7784 | schematic |
+| testmode_drift_2g4 | testmode.drift_2g4_db | dB | 0.0435 | 0.0018 | 0.0273 | 0.1137 | 0.4843 | 0.2331 | 0.0776 | schematic |
+| testmode_drift_4g | testmode.drift_4g_db | dB | 0.0945 | 0.0142 | 0.0441 | 0.0265 | 0.3771 | 0.2287 | 0.027 | schematic |
 | cancellation | feedcut.nf_rise_min_db | dB | 4.6478 | 4.5664 | 5.5978 | 3.766 | 5.1494 | 4.6481 | 5.6603 | schematic |
 | suppression | feedcut.supp_min_db | dB | 6.111 | 5.8225 | 5.7209 | 6.5058 | 6.2761 | 6.1507 | 6.5827 | schematic |
 | saturation | ac.vsat_min_mv | mV | 78.882461143 | -16.94257298 | -12.08673993 | 77.661846466 | -23.72754547 | -51.21252303 | -6.970589435 | schematic |
@@ -37,11 +37,11 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 | pd_current | pdcur.ipd_ua | uA | 0.018293913605 | 0.00058443563554 | 0.027152944343 | 0.0099451131585 | 0.63856501931 | 0.71826011959 | 0.027055215525 | schematic |
 | pd_off | pdcur.pd_off_ns | ns | 39.091972872 | 45.482090088 | 46.699306448 | 34.393836436 | 36.023172051 | 36.624924037 | 37.861400157 | schematic |
 | pd_off_tt | pdcur.pd_off_tt_ns | ns | 66.091972872 |  |  |  |  |  |  | schematic |
-| wake_held | wakeup.wake_held_ns | ns | 140.5834538 | 184.0834886 | 171.8334788 | 113.0834318 | 107.5417607 | 98.2917533 | 148.33346 | schematic |
-| wake_switched | wakeup.wake_sw_ns | ns | 141.0834542 | 184.0834886 | 172.083479 | 113.5834322 | 107.8334276 | 98.5834202 | 148.5834602 | schematic |
-| wake_overshoot | wakeup.overshoot_pct | % | 0.82172 | 2.50792 | 0.82137 | 0.575329 | 0.838584 | 0.31696 | 1.43455 | schematic |
-| lp_settle_on | lpstep.lp_on_ns | ns | 30.833498 | 44.8335092 | 42.8335076 | 23.0834918 | 20.7084899 | 33.2084999 | 31.3334984 | schematic |
-| lp_settle_off | lpstep.lp_off_ns | ns | 28.0836598 | 43.0836718 | 39.8336692 | 21.0836542 | 17.8336516 | 12.5836474 | 29.583661 | schematic |
+| wake_held | wakeup.wake_held_ns | ns | 138.333452 | 180.833486 | 168.8334764 | 111.0417635 | 104.3334248 | 169.4584769 | 146.8334588 | schematic |
+| wake_switched | wakeup.wake_sw_ns | ns | 138.8334524 | 180.833486 | 169.0834766 | 111.5417639 | 104.7917585 | 170.1668108 | 147.083459 | schematic |
+| wake_overshoot | wakeup.overshoot_pct | % | 0.822962 | 2.5086 | 0.823129 | 0.576574 | 0.839667 | 0.318319 | 1.43726 | schematic |
+| lp_settle_on | lpstep.lp_on_ns | ns | 21.0834902 | 41.8335068 | 38.333504 | 9.4168142 | 28.4584961 | 44.7085091 | 27.8334956 | schematic |
+| lp_settle_off | lpstep.lp_off_ns | ns | 25.0836574 | 42.3336712 | 38.8336684 | 17.7919849 | 15.3336496 | 9.3336448 | 28.0419931 | schematic |
 | ctrl_failures | ctrl.failures |  | 0.0 |  |  |  |  |  |  | configured |
 | ctrl_lint | ctrl.lint_warnings |  | 0.0 |  |  |  |  |  |  | configured |
 | ctrl_gl_failures | ctrl.gl_failures |  | 0.0 |  |  |  |  |  |  | configured |
@@ -69,51 +69,51 @@ Figures from `signoff run signoff/cinlna.toml (make test in .ci/run, fresh clone
 
 CPU time is user + sys. Each bench's CPU time per corner is sampled from /proc while the run goes on (python/cinlna/cputime.py; each process's figure is short by less than the 0.25 s between samples); the totals are the shell's own.
 
-signoff run wall time: 2517 s, CPU time (user + sys): 14623 s = 243 CPU-min (lna_cg lna_nc lna_core cinlna)
+signoff run wall time: 1572 s, CPU time (user + sys): 10139 s = 168 CPU-min (lna_cg lna_nc lna_core cinlna)
 
 | configuration | bench | run folders | CPU-s in all | CPU-s per corner (mismatch samples summed) |
 |---|---|---|---|---|
-| cinlna | testmode | 7 | 6750 | ff_cold 968, ff_hot_hi 945, ff_hot_lo 960, ss_bcs_hot 971, ss_cold 983, ss_hot 917, tt 1005 |
-| cinlna | ctrl_spice | 7 | 1834 | ff_cold 211, ff_hot_hi 186, ff_hot_lo 181, ss_bcs_hot 204, ss_cold 668, ss_hot 195, tt 189 |
-| cinlna | wakeup | 7 | 1048 | ff_cold 149, ff_hot_hi 151, ff_hot_lo 144, ss_bcs_hot 157, ss_cold 157, ss_hot 145, tt 145 |
-| cinlna | detpair | 30 | 850 | ss_cold samples 850 |
-| cinlna | model | 7 | 615 | ff_cold 88, ff_hot_hi 101, ff_hot_lo 83, ss_bcs_hot 97, ss_cold 83, ss_hot 87, tt 75 |
-| cinlna | powerup | 7 | 573 | ff_cold 78, ff_hot_hi 76, ff_hot_lo 76, ss_bcs_hot 72, ss_cold 96, ss_hot 90, tt 85 |
-| cinlna | fault model_cubic_factor: model | 7 | 564 | ff_cold 85, ff_hot_hi 74, ff_hot_lo 96, ss_bcs_hot 81, ss_cold 76, ss_hot 67, tt 84 |
-| cinlna | fault combiner_replica_wide: model | 7 | 545 | ff_cold 76, ff_hot_hi 70, ff_hot_lo 92, ss_bcs_hot 74, ss_cold 83, ss_hot 68, tt 84 |
-| cinlna | lpstep | 7 | 301 | ff_cold 45, ff_hot_hi 41, ff_hot_lo 40, ss_bcs_hot 41, ss_cold 48, ss_hot 43, tt 44 |
-| cinlna | ac | 44 | 208 | ff_cold 6, ff_cold_lpmode_1 4, ff_hot_hi 4, ff_hot_hi_lpmode_1 4, ff_hot_lo 3, ff_hot_lo_lpmode_1 4, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 2, ss_cold 6, ss_cold samples 151, ss_cold_lpmode_1 3, ss_hot 5, ss_hot_lpmode_1 2, tt 6, tt_lpmode_1 5 |
-| cinlna | noise | 44 | 166 | ff_cold 4, ff_cold_lpmode_1 4, ff_hot_hi 3, ff_hot_hi_lpmode_1 4, ff_hot_lo 3, ff_hot_lo_lpmode_1 3, ss_bcs_hot 3, ss_bcs_hot_lpmode_1 4, ss_cold 5, ss_cold samples 121, ss_cold_lpmode_1 4, ss_hot 2, ss_hot_lpmode_1 2, tt 3, tt_lpmode_1 4 |
-| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 144 | ff_cold 39, ff_hot_hi 13, ff_hot_lo 19, ss_bcs_hot 8, ss_cold 24, ss_hot 20, tt 22 |
-| cinlna | feedcut | 7 | 129 | ff_cold 18, ff_hot_hi 15, ff_hot_lo 14, ss_bcs_hot 22, ss_cold 21, ss_hot 15, tt 25 |
-| cinlna | fault cg_r1_long: feedcut | 7 | 118 | ff_cold 16, ff_hot_hi 18, ff_hot_lo 14, ss_bcs_hot 20, ss_cold 19, ss_hot 14, tt 18 |
-| cinlna | flow | 1 | 96 | tt 96 |
-| cinlna | fault bias_vbcg_floating: pdcur | 7 | 95 | ff_cold 14, ff_hot_hi 15, ff_hot_lo 18, ss_bcs_hot 11, ss_cold 11, ss_hot 13, tt 13 |
-| cinlna | pdcur | 7 | 84 | ff_cold 13, ff_hot_hi 10, ff_hot_lo 9, ss_bcs_hot 10, ss_cold 13, ss_hot 9, tt 21 |
-| cinlna | stab | 14 | 55 | ff_cold 4, ff_cold_lpmode_1 4, ff_hot_hi 3, ff_hot_hi_lpmode_1 3, ff_hot_lo 4, ff_hot_lo_lpmode_1 4, ss_bcs_hot 3, ss_bcs_hot_lpmode_1 2, ss_cold 4, ss_cold_lpmode_1 4, ss_hot 2, ss_hot_lpmode_1 3, tt 3, tt_lpmode_1 10 |
-| cinlna | power | 1 | 49 | tt 49 |
-| lna_core | drc | 1 | 17 | - 17 |
-| lna_cg | drc | 1 | 16 | - 16 |
-| lna_nc | drc | 1 | 16 | - 16 |
-| cinlna | detoff | 7 | 12 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 2, ss_hot 2, tt 2 |
-| lna_core | core_ac | 3 | 10 | ff_cold 4, ss_hot 3, tt 2 |
-| lna_nc | nc_aux | 3 | 9 | ff_cold 3, ss_hot 3, tt 2 |
-| cinlna | fault bias_vbcg_floating | 2 | 1 | - 1 |
-| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
+| cinlna | testmode | 7 | 4803 | ff_cold 721, ff_hot_hi 663, ff_hot_lo 662, ss_bcs_hot 691, ss_cold 728, ss_hot 646, tt 691 |
+| cinlna | wakeup | 7 | 983 | ff_cold 133, ff_hot_hi 144, ff_hot_lo 130, ss_bcs_hot 141, ss_cold 136, ss_hot 147, tt 151 |
+| cinlna | detpair | 30 | 880 | ss_cold samples 880 |
+| cinlna | powerup | 7 | 468 | ff_cold 73, ff_hot_hi 62, ff_hot_lo 63, ss_bcs_hot 70, ss_cold 70, ss_hot 65, tt 64 |
+| cinlna | ctrl_spice | 7 | 383 | ff_cold 53, ff_hot_hi 52, ff_hot_lo 48, ss_bcs_hot 53, ss_cold 57, ss_hot 59, tt 61 |
+| cinlna | model | 7 | 331 | ff_cold 54, ff_hot_hi 40, ff_hot_lo 47, ss_bcs_hot 43, ss_cold 49, ss_hot 48, tt 50 |
+| cinlna | fault model_cubic_factor: model | 7 | 319 | ff_cold 53, ff_hot_hi 41, ff_hot_lo 42, ss_bcs_hot 52, ss_cold 48, ss_hot 40, tt 44 |
+| cinlna | lpstep | 7 | 307 | ff_cold 39, ff_hot_hi 38, ff_hot_lo 39, ss_bcs_hot 46, ss_cold 47, ss_hot 45, tt 52 |
+| cinlna | fault combiner_replica_wide: model | 7 | 294 | ff_cold 52, ff_hot_hi 39, ff_hot_lo 40, ss_bcs_hot 36, ss_cold 44, ss_hot 41, tt 42 |
+| cinlna | ac | 44 | 194 | ff_cold 6, ff_cold_lpmode_1 4, ff_hot_hi 4, ff_hot_hi_lpmode_1 3, ff_hot_lo 5, ff_hot_lo_lpmode_1 4, ss_bcs_hot 3, ss_bcs_hot_lpmode_1 2, ss_cold 5, ss_cold samples 136, ss_cold_lpmode_1 3, ss_hot 6, ss_hot_lpmode_1 2, tt 5, tt_lpmode_1 4 |
+| cinlna | noise | 44 | 149 | ff_cold 5, ff_cold_lpmode_1 3, ff_hot_hi 4, ff_hot_hi_lpmode_1 3, ff_hot_lo 3, ff_hot_lo_lpmode_1 3, ss_bcs_hot 2, ss_bcs_hot_lpmode_1 3, ss_cold 5, ss_cold samples 105, ss_cold_lpmode_1 3, ss_hot 3, ss_hot_lpmode_1 2, tt 3, tt_lpmode_1 4 |
+| cinlna | fault bias_mn_replica_wide: feedcut | 7 | 131 | ff_cold 33, ff_hot_hi 13, ff_hot_lo 20, ss_bcs_hot 7, ss_cold 22, ss_hot 17, tt 19 |
+| cinlna | fault cg_r1_long: feedcut | 7 | 108 | ff_cold 20, ff_hot_hi 15, ff_hot_lo 12, ss_bcs_hot 17, ss_cold 16, ss_hot 15, tt 13 |
+| cinlna | feedcut | 7 | 103 | ff_cold 16, ff_hot_hi 12, ff_hot_lo 12, ss_bcs_hot 16, ss_cold 18, ss_hot 13, tt 16 |
+| cinlna | fault bias_vbcg_floating: pdcur | 7 | 84 | ff_cold 13, ff_hot_hi 11, ff_hot_lo 10, ss_bcs_hot 15, ss_cold 10, ss_hot 11, tt 13 |
+| cinlna | pdcur | 7 | 79 | ff_cold 10, ff_hot_hi 14, ff_hot_lo 9, ss_bcs_hot 13, ss_cold 12, ss_hot 11, tt 11 |
+| cinlna | flow | 1 | 74 | tt 74 |
+| cinlna | stab | 14 | 55 | ff_cold 5, ff_cold_lpmode_1 4, ff_hot_hi 4, ff_hot_hi_lpmode_1 5, ff_hot_lo 3, ff_hot_lo_lpmode_1 6, ss_bcs_hot 3, ss_bcs_hot_lpmode_1 2, ss_cold 4, ss_cold_lpmode_1 4, ss_hot 2, ss_hot_lpmode_1 3, tt 2, tt_lpmode_1 8 |
+| cinlna | power | 1 | 35 | tt 35 |
+| lna_core | drc | 1 | 22 | - 22 |
+| lna_nc | drc | 1 | 18 | - 18 |
+| cinlna | detoff | 7 | 14 | ff_cold 2, ff_hot_hi 2, ff_hot_lo 2, ss_bcs_hot 2, ss_cold 2, ss_hot 3, tt 2 |
+| lna_cg | drc | 1 | 12 | - 12 |
+| lna_core | core_ac | 3 | 11 | ff_cold 4, ss_hot 3, tt 3 |
+| lna_nc | nc_aux | 3 | 11 | ff_cold 4, ss_hot 4, tt 4 |
 | cinlna | fault cg_r1_long | 2 | 1 | - 1 |
-| cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
-| cinlna | cells | 2 | 1 | - 1 |
-| cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
-| lna_nc | cells | 1 | 1 | - 1 |
-| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
 | lna_core | cells | 1 | 1 | - 1 |
+| cinlna | cells | 2 | 1 | - 1 |
+| lna_cg | cg_rin | 3 | 1 | ff_cold 0, ss_hot 0, tt 0 |
+| cinlna | fault bias_vbcg_floating | 2 | 1 | - 1 |
+| lna_nc | cells | 1 | 1 | - 1 |
+| cinlna | fault bias_mn_replica_wide | 2 | 1 | - 1 |
+| cinlna | fault model_cubic_factor | 2 | 1 | - 1 |
+| cinlna | fault combiner_replica_wide | 2 | 1 | - 1 |
 | lna_cg | cells | 1 | 0 | - 0 |
-| cinlna | fault ctrl_lp_decode: ctrl | 1 | 0 | tt 0 |
-| cinlna | ctrl | 1 | 0 | tt 0 |
 | lna_cg | fault cg_r1_via_missing | 1 | 0 | - 0 |
+| cinlna | ctrl | 1 | 0 | tt 0 |
 | cinlna | fault ctrl_shift_reversed: ctrl | 1 | 0 | tt 0 |
+| cinlna | fault ctrl_lp_decode: ctrl | 1 | 0 | tt 0 |
 
-Attributed to sign-off runs: 14313 CPU-s (238.5 CPU-min); other processes sampled: 342 CPU-s.
-The run's own total (the shell's children): 14623 CPU-s (243.7 CPU-min); not attributed to a bench: 310 CPU-s.
+Attributed to sign-off runs: 9878 CPU-s (164.6 CPU-min); other processes sampled: 402 CPU-s.
+The run's own total (the shell's children): 10139 CPU-s (169.0 CPU-min); not attributed to a bench: 261 CPU-s.
 
-CI: wall time 2636 s; CPU time (user + sys) 14851 s = 247 CPU-min (budget 200)
+CI: wall time 1687 s; CPU time (user + sys) 10362 s = 172 CPU-min (budget 200)

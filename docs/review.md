@@ -75,10 +75,10 @@ without a line here is still being answered.
 
 | V | finding (the failing case) | status | run and figures |
 |---|---|---|---|
-| V1 | lp's 3.5 mW could not be met by halving: lna_bias's unscaled branches keep the supply above half | open (budget done, circuit not built) | docs/lp_budget.md: P1, P2, P4 scaled by r in scratch copies, `signoff sim signoff/cinlna.toml ac noise stab feedcut --corner tt,ss_bcs_hot --samples 0`, core extracted at 081ee0d: r = 0.5 draws 3.40 mA at tt, 58 % of the full mode's 5.87 mA (the power row's 60 % needs r <= ~0.52); r = 0.6 and 0.7 draw 67 and 75 %. |
-| V2 | Half current takes lp's worst-corner NF past 5.5 dB | open | The same runs: NF at ss_bcs_hot 6.27 dB at r = 0.5 (5.90 at 0.6, 5.66 at 0.7), 4.84 dB at tt; S11 -8.96 dB, gain 11.07 dB, K 6.56 there: the specification's limits hold, the 5.5 dB target does not within the power row (signoff/pending, lp_mode). |
-| V3 | The pd rows passed only because the bench turned iref off | open | Not built (signoff/pending, pd_mode). |
-| V4 | The sign-off breaks on the new tone transients unless they merge fingers | open | No wake-up or lp-change bench yet (pd_mode, lp_mode); the sign-off run stays at 159 CPU-minutes (`.ci/run` on a fresh clone of 603ab3d). |
+| V1 | lp's 3.5 mW could not be met by halving: lna_bias's unscaled branches keep the supply above half | closed | docs/lp_budget.md chose r = 0.5 (P1, P2, P4 scaled in scratch copies, core extracted at 081ee0d: 58 % of the full mode's supply at tt). Built in lna_bias: P1 and P4 in halves of whole fingers, the second half switched at the gate; the aux pair's replica doubled in lp; Rp tapped so vbpc rises in lp (docs/failures.md, 75, 77). Sign-off run of 87e5d26 (`.ci/run`, fresh clone): lp_power 56.6 % at tt (row 60 %); lp_s11 -8.57 dB, lp_gain 10.80 dB, lp_k 5.45, lp_delta 0.50 at worst over the seven corners. |
+| V2 | Half current takes lp's worst-corner NF past 5.5 dB | open (listed) | Sign-off run of 87e5d26: lp_nf 4.93 dB at tt, 6.36 dB at ss_bcs_hot, over 5.5 dB at four hot corners; three attempts in docs/failures.md, 74 (best 6.21 dB with Mc at 2/3, 59.7 % of the power); signoff/pending, cinlna:spec:lp_nf. |
+| V3 | The pd rows passed only because the bench turned iref off | closed | pd opens iref's branch and the NMOS mirror inside lna_bias at their sources and takes every line to the level that cuts its devices off; benches/dut.spice's iref is a source with compliance, held on through pd in pdcur and in the wake-up run wake_held. Sign-off run of 87e5d26: pd_current_tt 0.018 uA, pd_current 0.72 uA at ff_hot_hi (rows 1 and 5 uA), pd_off 34-47 ns; wake_held 104-181 ns and wake_switched 105-181 ns (row 1 us), overshoot at most 2.5 %; fault bias_vbcg_floating (vbcg's pull-down left out) caught by pd_off (4638-4980 ns). |
+| V4 | The sign-off breaks on the new tone transients unless they merge fingers | closed | pdcur, wakeup and lpstep write their decks through benches/merged.sh (benches/run_merged.sh) with the merged netlist, as testmode and powerup do. The sign-off run grew to 247 CPU-minutes (de2583d) with the modes' benches; with the transients' integration and tolerances set for their cost (docs/failures.md, 84) it took 172 CPU-minutes, 1687 s on 8 cores (`.ci/run` on a fresh clone of 87e5d26); each bench's CPU time per corner in docs/results.md. |
 | V5 | Raising the cancellation breaks the test mode's drive row | partly closed | The test-mode rows rerun at every corner on the restored cancellation (sign-off run of fca4bfd, same figures as 081ee0d's): testmode_drive 0.21-0.42, row 0.5 met, the review's 0.4 missed at ss_cold 0.423 and ff_cold 0.403 (signoff/pending, testmode_drive_v5); din 0.68-2.03 mV, the hot corners' misses stay listed. The power-up bench now ramps with rst_n held low and lna_ctrl in the deck (the flow's netlist in the cells' transistors), from a cold start (docs/failures.md, 81), with pd low and with pd high: reset state seen (powerup_state 8e-6 V at tt), pd current 0.034 uA after the ramp (`signoff sim` of the powerup bench at tt; every corner in the sign-off run). |
 
 ## P1: the PMOS half of the aux pair at fast and hot
