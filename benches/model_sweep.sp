@@ -11,7 +11,7 @@ cinlna-sg13 model, the transistors' level sweep at 4 GHz: the cubic's source and
 * Trapezoidal integration at 10 ps (25 points a period), which does not damp the tone as gear
 * does: against trapezoidal at 5 ps the gain of every level reads 0.022 dB low at tt (gear at
 * 5 ps, the former setting: 0.030 dB low; gear at 10 ps put P1dB 0.24 dB high), for 54 CPU-s
-* against gear's 86 (ngspice by hand on the tt netlist, one thread; docs/failures.md, 83).
+* against gear's 86 (ngspice by hand on the tt netlist, one thread; docs/failures.md, 84).
 .include benches/dut.spice
 .include staircase.inc
 brf n1 0 v = v(am)*sin(6.283185307179586*4e9*time)

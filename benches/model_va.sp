@@ -7,7 +7,8 @@ cinlna-sg13 model: the Verilog-A model (model/lna_model.va) in the LNA's surroun
 * (spice/lna_wires.spice, its other nets tied to vss) and the mixer load. The model stands for the
 * drawn core, its bias and the detectors' load.
 * Analyses: AC 1-8 GHz (model_va_ac.dat), the staircase of benches/model_sweep.sp at 4 GHz
-* (model_va_sweep.dat, the same integration: trapezoidal at 10 ps), .noise 2.4-5 GHz (model_va_noise.dat).
+* (model_va_sweep.dat, the same integration: trapezoidal at 10 ps), .noise 2.4-5 GHz
+* (model_va_noise.dat).
 .include spice/ind_q.spice
 .include spice/lna_wires.spice
 .include benches/mixer_load.spice

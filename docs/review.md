@@ -57,7 +57,7 @@ without a line here is still being answered.
 
 | T | finding (the failing case) | status | run and figures |
 |---|---|---|---|
-| T1 | The sign-off run spends most of CI's time on duplicate fingers: lna_nc's extraction has 482 MOS instances of which 28 are distinct; the sign-off run took 672 CPU-minutes, 96 minutes on 8 cores | closed | python/cinlna/merge.py merges MOS instances that are the same to the letter after their name (nodes in order, model, parameters) into one with m = N inside each subcircuit, and copies a mismatch sample's netlist unchanged (its header loads a *_mismatch library); the testmode and model benches write every deck through it and run one ngspice process at a time. Known-answer tests (tests/test_merge.py): the whole LNA at tt, core extracted (614 MOS instances to 84), AC 1-8 GHz within 3.5e-8 dB and a 20 ns transient at 4 GHz on the same 3208 time points within 1 nV, merged against as extracted; a finger with drain and source swapped, another bulk, larger junctions, another width or model is never merged; a mismatch header is never merged. Same figures: the model bench at tt gave p1db -13.8386 dBm, p1db_tr -13.9662 dBm, gain_err 0.0019 dB, and the test mode of the time (before the procedure changed, T3) err 0.3034 / 0.231 dB, each equal to the sign-off run of 65ba3f8; CPU at tt 663 s for testmode (about 54 minutes before) and 48 s for model (about 4.5 minutes) (`/usr/bin/time signoff sim signoff/cinlna.toml BENCH --corner tt --samples 0`). `.ci/run` on a fresh clone of 603ab3d (the circuit of T5, lna_ctrl with lp) with an empty HOME, 8 cores: 9588 CPU-s = 159 CPU-minutes in all, 1593 s of wall time (147 and 1555 s for fca4bfd); on 081ee0d 160 CPU-minutes, 1999 s with the corner crossings running beside it; on 33da31c 1431 s and 158 CPU-minutes (budget 200; 1404 s and 153 CPU-minutes for 34633f2, 1399 s and 155 for 45fe622, the same circuit and benches); each bench's CPU time per corner in docs/results.md. What does not come down further: testmode, 10-12 CPU-minutes a corner (594-692 CPU-s, half of the run: 3.6 us of GHz tones at 1/40 of a period or finer, with lna_ctrl through d_cosim; the logic in its cells' transistors would cost 14 times as much, signoff/pending testmode_logic_cells); ctrl_spice, 153-570 CPU-s a corner (860 transistors of the logic over 920 ns); and plain-deck transients (powerup 63-83 CPU-s a corner), which can't merge, as signoff inserts their netlist unchanged (design review V4). |
+| T1 | The sign-off run spends most of CI's time on duplicate fingers: lna_nc's extraction has 482 MOS instances of which 28 are distinct; the sign-off run took 672 CPU-minutes, 96 minutes on 8 cores | closed | python/cinlna/merge.py merges MOS instances that are the same to the letter after their name (nodes in order, model, parameters) into one with m = N inside each subcircuit, and copies a mismatch sample's netlist unchanged (its header loads a *_mismatch library); the testmode and model benches write every deck through it and run one ngspice process at a time. Known-answer tests (tests/test_merge.py): the whole LNA at tt, core extracted (614 MOS instances to 84), AC 1-8 GHz within 3.5e-8 dB and a 20 ns transient at 4 GHz on the same 3208 time points within 1 nV, merged against as extracted; a finger with drain and source swapped, another bulk, larger junctions, another width or model is never merged; a mismatch header is never merged. Same figures: the model bench at tt gave p1db -13.8386 dBm, p1db_tr -13.9662 dBm, gain_err 0.0019 dB, and the test mode of the time (before the procedure changed, T3) err 0.3034 / 0.231 dB, each equal to the sign-off run of 65ba3f8; CPU at tt 663 s for testmode (about 54 minutes before) and 48 s for model (about 4.5 minutes) (`/usr/bin/time signoff sim signoff/cinlna.toml BENCH --corner tt --samples 0`). `.ci/run` on a fresh clone of 603ab3d (the circuit of T5, lna_ctrl with lp) with an empty HOME, 8 cores: 9588 CPU-s = 159 CPU-minutes in all, 1593 s of wall time (147 and 1555 s for fca4bfd); on 081ee0d 160 CPU-minutes, 1999 s with the corner crossings running beside it; on 33da31c 1431 s and 158 CPU-minutes (budget 200; 1404 s and 153 CPU-minutes for 34633f2, 1399 s and 155 for 45fe622, the same circuit and benches); each bench's CPU time per corner in docs/results.md. With the power-down and low-power benches (pdcur, wakeup, lpstep, the power-up bench with the logic in transistors, lp rows) the run grew to 247 CPU-minutes (`.ci/run` on a fresh clone of de2583d; 253 in the project's CI of a5a4bed), over the budget; the transients' integration and tolerances were then set for their cost, each setting checked against the former at the corners where it matters (docs/failures.md, 84: testmode trapezoidal at reltol 3e-5, ctrl_spice at reltol 1e-3 with KLU, the model's sweeps trapezoidal at 10 ps): 172 CPU-minutes, 1687 s on 8 cores (`.ci/run` on a fresh clone of 87e5d26; 166 and 1590 s for 8a5fce9). What is left: testmode, 646-728 CPU-s a corner (2.4 us of GHz tones with lna_ctrl through d_cosim; the logic in its cells' transistors would cost 14 times as much, signoff/pending testmode_logic_cells); wakeup, 124-148 CPU-s a corner (two 1.1 us runs on a 6-points-a-period grid); detpair's 30 samples, 880 CPU-s; and plain-deck transients, which can't merge, as signoff inserts their netlist unchanged (design review V4). |
 | T2 | The detector's held zero drifts: +59 uV by 10 us, +1.06 mV by 200 us at ff_hot_hi with no tone, against din differences of 0.76-1.25 mV; a tester reads for ~1 ms | open | lna_det: thick-oxide switch Msw and its twin Mswr holding vref on hr (the pair rejects their common leakage), vref waiting at vdd, Ms 22 um for the pair's balance, Mqp for the operating point (docs/failures.md, 64, 65). The testmode bench carries the hold over the eight 1 ms readings (benches/hold.sp) and adds each reading's drift: errors on that timeline 0.02-0.44 dB at the seven corners (1.5 dB); drift's share 0.00-0.10 dB at tt, ss_cold, ss_hot, ff_cold, ss_bcs_hot, 0.52/0.39 dB at ff_hot_lo and 0.24/0.13 dB at ff_hot_hi (budget 0.1 dB: signoff/pending). `signoff sim signoff/cinlna.toml testmode --corner C --samples 0`. At the crossing sf_cold_hi both held nodes fall 3.39 V/s in the hold part's FREE run and the error reaches 3.82/4.19 dB (docs/corners.md; docs/failures.md, 72): not traced, listed. |
 | T3 | The procedure written is not the one simulated: the benches applied P1 before det_en rose and gave the 4 GHz tone its own det_en edge | closed | One deck, benches/testmode_tran.sp, runs the datasheet's steps 1-5 as written: test mode on at no tone, both tones in turn on one det_en edge, the mux words between readings, the monitors, test off; detpair zeroes at no tone too; levels in one file, benches/tester_levels.inc (docs/failures.md, 66) |
 | T4 | The din-difference rows hide their worst corner | open | testmode_din_2g4/_4g at every corner with the 1 mV limit: met at tt, ss_cold, ff_cold (and 2.4 GHz at ss_hot, 1.02 mV); missed at ss_hot (4 GHz, 0.95), ss_bcs_hot (0.79/0.76), ff_hot_hi (0.77/0.70), ff_hot_lo (0.71/0.66 mV). Three attempts on the conversion (Rl, vref, Mf) and one on the drive (Md's current) recorded in docs/failures.md, 67; listed in signoff/pending; drive 0.24-0.49 against 0.4 (V5) not met at ss_cold and ff_cold |
